@@ -1,0 +1,74 @@
+preamp_ac: preamp gain, peaking, output common mode and tail headroom, loaded by five slicers and the Gm pair
+
+* The summing node wires the three listed leaves, so it is included here.
+.include "cells/sumnode.spice"
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+vsupq vddq 0 {vddq}
+vgnd vss 0 0
+vhigh hi 0 {vdd}
+
+* BIAS
+xbias vdd vss vss ib_pre ib_dac ib_pole ib_strobe bias
+xstrobe_load ib_strobe ib_strobe vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.3 pd=6.58 ps=9.87
+
+* SLICER LOAD
+* Five slicers with their clocks held low and their references at the output common mode.
+xrref_top vdd ref vss sky130_fd_pr__res_high_po w=0.69 l=45
+xrref_bot ref vss vss sky130_fd_pr__res_high_po w=0.69 l=15
+xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xs1 outp outn ref ref vss s1p s1n vdd vss vss vss vss vss vss hi slicer
+xs2 outp outn ref ref vss s2p s2n vdd vss vss vss vss vss vss hi slicer
+xs3 outp outn ref ref vss s3p s3n vdd vss vss vss vss vss vss hi slicer
+xs4 outp outn ref ref vss s4p s4n vdd vss vss vss vss vss vss hi slicer
+xs5 outp outn ref ref vss s5p s5n vdd vss vss vss vss vss vss hi slicer
+cw_outp outp vss 25f ; wire, est. five slicers in a row
+cw_outn outn vss 25f ; wire, est.
+
+* ATTENUATED PAD AND VREF
+* 50 ohm pad source, then a 3.5k/1.5k divider (a = 0.3) in place of the attenuator, compensated with the
+* preamp input capacitance (about 0.36 pF) counted into its lower capacitor.
+xrpad1 padsrc pad vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrpad2 padsrc pad vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xratt1 pad inp vss sky130_fd_pr__res_high_po w=0.69 l=7.4
+xratt2 inp vss vss sky130_fd_pr__res_high_po w=0.69 l=2.6
+xcatt1 pad inp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcatt2 inp vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xrvref1 vrefsrc vrefatt vss sky130_fd_pr__res_high_po w=0.69 l=7.4
+xrvref2 vrefatt vss vss sky130_fd_pr__res_high_po w=0.69 l=2.6
+xcvref vrefatt vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+cw_inp inp vss 15f ; wire, est.
+cw_inn vrefatt vss 30f ; wire, est.
+
+* DUT
+* Pad at the VREF level, DAC idle, longest pole code.
+vpad padsrc 0 dc {0.745*vddq} ac 1
+vvref vrefsrc 0 {0.745*vddq}
+vdp dp 0 0
+vdn dn 0 {vdd}
+xsum inp vrefatt outp outn dp dn vdd vss vss vss vss vss vss vss vss hi hi hi hi ib_pre ib_dac ib_pole sumnode
+
+.control
+op
+let cm = (v(outp) + v(outn)) / 2
+let tail_vsd = min(abs(@m.xsum.xpreamp.xmtailp.msky130_fd_pr__pfet_01v8[vds]), abs(@m.xsum.xpreamp.xmtailn.msky130_fd_pr__pfet_01v8[vds]))
+let tail_margin = tail_vsd - max(@m.xsum.xpreamp.xmtailp.msky130_fd_pr__pfet_01v8[vdsat], @m.xsum.xpreamp.xmtailn.msky130_fd_pr__pfet_01v8[vdsat])
+let preamp_ma = (@m.xsum.xpreamp.xmtailp.msky130_fd_pr__pfet_01v8[id] + @m.xsum.xpreamp.xmtailn.msky130_fd_pr__pfet_01v8[id]) * 1000
+echo "cm = $&cm"
+echo "tail_vsd = $&tail_vsd"
+echo "tail_margin = $&tail_margin"
+echo "preamp_ma = $&preamp_ma"
+
+* SMALL SIGNAL, PREAMP PINS
+ac dec 40 1e6 2e10
+let h = mag((v(outp) - v(outn)) / (v(inp) - v(vrefatt)))
+meas ac gain_dc find h at=1e6
+meas ac gain_800m find h at=800e6
+meas ac gain_max max h
+meas ac f_3db when h=gain_dc*0.7071 fall=last
+let peaking_db = 20 * log10(gain_800m / gain_dc)
+let attenuator_hf = mag((v(inp) - v(vrefatt)) / v(padsrc))
+meas ac atten_800m find attenuator_hf at=800e6
+echo "peaking_db = $&peaking_db"
+.endc

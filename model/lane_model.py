@@ -1,0 +1,636 @@
+import numpy as np
+from scipy import signal, special
+
+UI = 625e-12
+TAIL_TAPS = 40            # h2 .. h41 after the table is extended
+AMP_MAX = 63
+POLE_MAX = 15
+H1_MAX = 63
+DLEV_MAX = 127
+MID_CODES = {"dlev": 64, "h1": 32, "amp": 32, "pole": 8}
+
+
+# PATTERNS
+
+PRBS_TAPS = {7: (7, 6), 9: (9, 5), 15: (15, 14), 23: (23, 18), 31: (31, 28)}
+
+
+def prbs(order, count, seed=1):
+    """PRBS bits (0/1) of the given order from a Fibonacci register whose start state is seed (nonzero)."""
+    first, second = PRBS_TAPS[order]
+    state = seed & ((1 << order) - 1) or 1
+    bits = np.empty(count, dtype=np.int8)
+    for index in range(count):
+        new = ((state >> (first - 1)) ^ (state >> (second - 1))) & 1
+        state = ((state << 1) | new) & ((1 << order) - 1)
+        bits[index] = new
+    return bits
+
+
+def _parity(phase, shift=0):
+    """Parity of the bit indices that a phase samples."""
+    return (shift + (phase == "odd")) % 2
+
+
+def _levels(bits):
+    return 2.0 * np.asarray(bits, dtype=float) - 1.0
+
+
+def _transitions(bits):
+    bits = np.asarray(bits, dtype=int)
+    rise = np.zeros(len(bits))
+    fall = np.zeros(len(bits))
+    rise[1:] = bits[1:] > bits[:-1]
+    fall[1:] = bits[1:] < bits[:-1]
+    return rise, fall
+
+
+def _on_grid(response, dt, count):
+    """A response resampled to step dt, held at its last value."""
+    source = np.asarray(response["v"], dtype=float)
+    t = np.arange(len(source)) * response["dt"]
+    return np.interp(np.arange(count) * dt, t, source)
+
+
+def extend_tail(taps, count=TAIL_TAPS):
+    """h2 .. h12 continued geometrically with the ratio h12/h11 up to count taps.
+
+    The table stops at h12 while the pole network keeps discharging, and past its first few UI the network is a
+    plain RC, so its samples fall by a constant ratio."""
+    taps = np.asarray(taps, dtype=float)
+    if len(taps) >= count:
+        return taps[:count].copy()
+    ratio = taps[-1] / taps[-2] if abs(taps[-2]) > 0 else 0.0
+    ratio = float(np.clip(ratio, 0.0, 0.98))
+    extra = taps[-1] * ratio ** np.arange(1, count - len(taps) + 1)
+    return np.concatenate([taps, extra])
+
+
+# LANE
+
+class Lane:
+    """One lane at one corner, built from the block responses.
+
+    pad_rise, pad_fall: pad voltage after the driver switches at t = 0, relative to the settled level before
+    the switch, {"dt", "v"}. frontend_step: pad to differential slicer input y, {"dt", "v"} (V/V).
+    tail_codes: {pole code: [h2 .. h12]} in volts at amp = 63. vref_v: 64 volts at the vref pin.
+    Strobe tables in seconds. strobe_ref_s is the strobe crossing at the receiver after the driver's edge;
+    by default the crossing of the rising and falling pad edges."""
+
+    def __init__(self, pad_rise, pad_fall, v_low, v_high, frontend_step, tail_codes, vref_v, attenuation,
+                 sampling_delay_s=0.0, coarse_delay_s=(0.0,), fine_even_s=(0.0,), fine_odd_s=(0.0,),
+                 clk180_skew_s=0.0, h1_step_v=2.4e-3, dlev_step_v=4e-3, offset_v=0.0, strobe_ref_s=None):
+        self.v_low = float(v_low)
+        self.v_high = float(v_high)
+        self.dt = min(pad_rise["dt"], pad_fall["dt"], frontend_step["dt"])
+        span = max(len(pad_rise["v"]) * pad_rise["dt"], len(pad_fall["v"]) * pad_fall["dt"]) \
+            + len(frontend_step["v"]) * frontend_step["dt"]
+        count = int(np.ceil(span / self.dt)) + 1
+        self.span = (count - 1) * self.dt
+        self.edge_t = np.arange(count) * self.dt
+        self.pad_rise = _on_grid(pad_rise, self.dt, count)
+        self.pad_fall = _on_grid(pad_fall, self.dt, count)
+        self.step = _on_grid(frontend_step, self.dt, count)
+        self.gain = float(frontend_step["v"][-1])
+
+        # edges at the slicer input
+        impulse = np.diff(self.step, prepend=0.0)
+        self.y_rise = np.convolve(self.pad_rise, impulse)[:count]
+        self.y_fall = np.convolve(self.pad_fall, impulse)[:count]
+
+        self.tail_table = {int(code): extend_tail(taps) for code, taps in tail_codes.items()}
+        self.vref_v = np.asarray(vref_v, dtype=float)
+        self.attenuation = float(attenuation)
+        self.sampling_delay_s = float(sampling_delay_s)
+        self.coarse_delay_s = np.asarray(coarse_delay_s, dtype=float)
+        self.fine_s = {"even": np.asarray(fine_even_s, dtype=float), "odd": np.asarray(fine_odd_s, dtype=float)}
+        self.clk180_skew_s = float(clk180_skew_s)
+        self.h1_step_v = float(h1_step_v)
+        self.dlev_step_v = float(dlev_step_v)
+        self.offset_v = float(offset_v)
+        if strobe_ref_s is None:
+            crossing = self.pad_rise - self.pad_fall >= self.v_high - self.v_low
+            strobe_ref_s = self.edge_t[np.argmax(crossing)] if crossing.any() else 0.0
+        self.strobe_ref_s = float(strobe_ref_s)
+
+    @classmethod
+    def from_blocks(cls, pad, frontend_step, frontend, sumnode, slicer, strobe, offset_v=0.0):
+        """A lane from the characterisation dicts (model/blocks/*.py) and the pad edges
+        pad = {"rise", "fall", "v_low", "v_high"}. Threshold offsets are left out in this cut."""
+        return cls(pad["rise"], pad["fall"], pad["v_low"], pad["v_high"], frontend_step,
+                   sumnode["tail"]["codes"], frontend["vref_v"], frontend["attenuation"],
+                   sampling_delay_s=slicer["sampling_delay_s"], coarse_delay_s=strobe["coarse_delay_s"],
+                   fine_even_s=strobe["fine_even_s"], fine_odd_s=strobe["fine_odd_s"],
+                   clk180_skew_s=strobe.get("clk180_skew_s", 0.0), h1_step_v=frontend["thr_step_v"]["h1"],
+                   dlev_step_v=frontend["thr_step_v"]["err"],
+                   offset_v=offset_v + sumnode.get("tail_offset_v", 0.0))
+
+    # PAD AND FRONT END
+
+    def vref_pad(self, vref_code):
+        return self.vref_v[vref_code] / self.attenuation
+
+    def pad_waveform(self, bits, dt=None):
+        """Pad voltage of a bit list (bit n launched at n UI, line settled at bits[0] before) as (t, v)."""
+        dt = dt or self.dt
+        bits = np.asarray(bits, dtype=int)
+        t = np.arange(int(np.ceil((len(bits) * UI + self.span) / dt))) * dt
+        v = np.full(len(t), self.v_high if bits[0] else self.v_low)
+        rise, fall = _transitions(bits)
+        for index in np.flatnonzero(rise + fall):
+            edge = self.pad_rise if rise[index] else self.pad_fall
+            v += np.interp(t - index * UI, self.edge_t, edge, left=0.0)
+        return t, v
+
+    def input_waveform(self, bits, vref_code, dt=None):
+        """Differential slicer input y(t) before the tail, for the pad waveform of bits, as (t, y)."""
+        t, v = self.pad_waveform(bits, dt)
+        step = np.interp(t, self.edge_t, self.step)
+        y = self.gain * v[0] + signal.fftconvolve(np.diff(v, prepend=v[0]), step)[:len(t)]
+        return t, y - self.gain * self.vref_pad(vref_code) + self.offset_v
+
+    def sample(self, bits, instant, vref_code):
+        """y(n) = y(n UI + instant) for every bit n, by superposing the sampled edge responses."""
+        bits = np.asarray(bits, dtype=int)
+        count = len(bits)
+        rise, fall = _transitions(bits)
+        first = int(np.ceil(-instant / UI - 1e-9))
+        last = int(np.ceil((self.span - instant) / UI)) + 1
+        t = instant + np.arange(first, last + 1) * UI
+        taps_rise = np.interp(t, self.edge_t, self.y_rise, left=0.0)
+        taps_fall = np.interp(t, self.edge_t, self.y_fall, left=0.0)
+        index = np.arange(count) - first
+        y = np.convolve(rise, taps_rise)[index] + np.convolve(fall, taps_fall)[index]
+
+        # settled part of the older edges
+        settled = np.cumsum(rise * self.y_rise[-1] + fall * self.y_fall[-1])
+        older = np.arange(count) - last - 1
+        y += np.where(older >= 0, settled[np.clip(older, 0, None)], 0.0)
+        start = self.v_high if bits[0] else self.v_low
+        return y + self.gain * (start - self.vref_pad(vref_code)) + self.offset_v
+
+    # TIMING
+
+    def instant(self, phase, coarse, fine):
+        """Sampling instant of the phase's clock edge after the launch of the bit it belongs to, in seconds."""
+        delay = self.strobe_ref_s + self.coarse_delay_s[coarse] + self.fine_s[phase][fine] + self.sampling_delay_s
+        return delay + (self.clk180_skew_s if phase == "odd" else 0.0)
+
+    def sampling_instants(self, codes):
+        """{"even": s, "odd": s}: each phase's sampling instant after the launch of the bit it takes."""
+        shift = codes.get("shift", 0)
+        return {phase: self.instant(phase, codes["coarse"], codes["fine_" + phase]) - shift * UI
+                for phase in ("even", "odd")}
+
+    def sample_phases(self, bits, codes):
+        """y(n) for every bit, each bit sampled by the clock that takes it at the strobe and VREF codes.
+
+        codes["shift"] (default 0) is the bit that clk0 takes relative to its own edge's bit: with shift 1, clk0
+        samples odd bits one UI later than its edge's bit and clk180 the even ones."""
+        y = np.empty(len(bits))
+        for phase, instant in self.sampling_instants(codes).items():
+            first = _parity(phase, codes.get("shift", 0))
+            y[first::2] = self.sample(bits, instant, codes["vref"])[first::2]
+        return y
+
+    # THRESHOLDS AND TAIL
+
+    def h1(self, code):
+        return code * self.h1_step_v
+
+    def dlev(self, code):
+        return code * self.dlev_step_v
+
+    def tail(self, amp, pole):
+        """Tail coefficients c2 .. c41 (volts) at the slicer input for the amp and pole codes."""
+        return amp / AMP_MAX * self.tail_table[pole]
+
+
+# DFE
+
+def tail_sum(decisions, coefficients, history):
+    """v(n) = sum over k of c_k d(n-k), k from 2; decisions before the list equal history."""
+    pad = len(coefficients) + 1
+    d = np.concatenate([np.full(pad, float(history)), decisions])
+    kernel = np.concatenate([[0.0, 0.0], coefficients])
+    return np.convolve(d, kernel)[pad:pad + len(decisions)]
+
+
+def dfe(y, h1_v, coefficients, noise=None, history=-1.0):
+    """Decision-directed speculative DFE on samples y(n).
+
+    y_eq(n) = y(n) - sum_k c_k d(n-k); the slicer pair compares y_eq(n) with +h1 and -h1 and d(n-1) picks one,
+    so d(n) = sign(y_eq(n) - h1 d(n-1)). Returns (d, y_eq) with d in +1/-1."""
+    y = np.asarray(y, dtype=float) + (0.0 if noise is None else noise)
+    coefficients = np.asarray(coefficients, dtype=float)
+    taps = len(coefficients)
+    pad = taps + 2
+    d = np.full(len(y) + pad, float(history))
+    y_eq = np.empty(len(y))
+    for n in range(len(y)):
+        here = n + pad
+        y_eq[n] = y[n] - np.dot(coefficients, d[here - 2:here - 2 - taps:-1])
+        d[here] = 1.0 if y_eq[n] - h1_v * d[here - 1] > 0 else -1.0
+    return d[pad:], y_eq
+
+
+def plain_slicer(y):
+    """Decisions of a slicer without feedback."""
+    return np.where(np.asarray(y) > 0, 1.0, -1.0)
+
+
+def error_sign(y_eq, d, d_previous, even, dlev_v, h1_v, pattern=1):
+    """e(n) = sign(y_eq(n) - (dLev + h1 p)) on the even UIs where d(n) = 1 and d(n-1) = p, else 0."""
+    e = np.where(np.asarray(y_eq) - (dlev_v + pattern * h1_v) > 0, 1.0, -1.0)
+    chosen = np.asarray(even) & (np.asarray(d) > 0) & (np.asarray(d_previous) == pattern)
+    return np.where(chosen, e, 0.0)
+
+
+# ADAPTATION
+
+class Vote:
+    """Sign-sign code update with a dead zone: after block votes the code moves by step when the summed vote
+    exceeds 2 sqrt(block). A reversal doubles the block (up to the longest) or, with halving, halves the step."""
+
+    def __init__(self, code, top, block=16, longest=512, step=1, halve=False, dead_zone=2.0):
+        self.code, self.top = code, top
+        self.dead_zone = dead_zone
+        self.block, self.longest = block, longest
+        self.step, self.halve = step, halve
+        self.total = self.count = 0
+        self.direction = 0
+        self.reversals_longest = 0
+        self.still = 0
+        self.frozen = False
+
+    def add(self, vote):
+        """Count one vote; returns True when the code moved."""
+        if self.frozen:
+            return False
+        self.total += vote
+        self.count += 1
+        if self.count < self.block:
+            return False
+        total, self.total, self.count = self.total, 0, 0
+        if abs(total) <= self.dead_zone * np.sqrt(self.block):
+            self.still += 1
+            return False
+        direction = 1 if total > 0 else -1
+        if self.direction and direction != self.direction:
+            if self.halve and self.step > 1:
+                self.step //= 2
+            elif self.block >= self.longest:
+                self.reversals_longest += 1
+            else:
+                self.block = min(2 * self.block, self.longest)
+        self.direction = direction
+        code = int(np.clip(self.code + direction * self.step, 0, self.top))
+        moved, self.code = code != self.code, code
+        self.still = 0 if moved else self.still + 1
+        return moved
+
+
+def equalise_chunk(y, d, sent, begin, end, coefficients, h1_v):
+    """Decisions of bits begin .. end-1 into d (offset by len(coefficients) + 2, earlier ones already there).
+
+    The sent bits are tried as the decisions first, with the tail and h1 from them in one vectorised step. If
+    the slicers agree with every one of them the guess was right, because each decision depends only on
+    earlier ones; otherwise the chunk is decided again bit by bit. Returns (tail, y_eq) of the chunk."""
+    taps = len(coefficients)
+    offset = taps + 2
+    window = np.concatenate([d[offset + begin - taps - 2:offset + begin], sent[begin:end]])
+    tail = np.convolve(window, np.concatenate([[0.0, 0.0], coefficients]))[taps + 2:taps + 2 + end - begin]
+    y_eq = y[begin:end] - tail
+    decided = np.where(y_eq - h1_v * window[taps + 1:-1] > 0, 1.0, -1.0)
+    if np.array_equal(decided, sent[begin:end]):
+        d[offset + begin:offset + end] = decided
+        return tail, y_eq
+    for n in range(begin, end):
+        here = offset + n
+        tail[n - begin] = np.dot(coefficients, d[here - 2:here - 2 - taps:-1])
+        y_eq[n - begin] = y[n] - tail[n - begin]
+        d[here] = 1.0 if y_eq[n - begin] - h1_v * d[here - 1] > 0 else -1.0
+    return tail, y_eq
+
+
+def settle_ui(trajectory, names=("amp", "pole"), final=None):
+    """The UI after which every named code stays within one step of its final value."""
+    final = final or {name: trajectory[name][-1] for name in names}
+    outside = [index for index in range(len(trajectory["ui"]))
+               if any(abs(trajectory[name][index] - final[name]) > 1 for name in names)]
+    if not outside:
+        return 0
+    return int(trajectory["ui"][outside[-1] + 1])
+
+
+def adapt(lane, bits, codes, start=None, noise_v=1e-3, seed=1, total_ui=4 * 65536, chunk_ui=32,
+          acquire_ui=16384, quiet_blocks=3, pole_freeze_reversals=2, dead_zone=2.0, after_exit="hold"):
+    """Adaptation of dLev, h1, tail amplitude and tail pole, as the logic runs it, on the lane sampled at the
+    strobe and VREF codes (codes = {"coarse", "fine_even", "fine_odd", "vref"}).
+
+    Acquisition: the error slicer's pattern alternates between d(n-1) = +1 and -1 every chunk (threshold
+    dLev + h1 d(n-1), d(n) = 1); dLev moves with e(n) and h1 with e(n) d(n-1), steps from 8 and 4 codes halving
+    on each reversal and then with blocks doubling from 16 to 64 votes, until both step by one code and have
+    stood still for two blocks or reversed twice at 64. Tail: h1 holds, the pattern is d(n) = d(n-1) = 1 with
+    threshold dLev + h1, dLev keeps tracking with e(n), the amplitude moves with e(n) d(n-2) and the pole with
+    e(n) g(n-1), blocks doubling from 16 to 512 votes on each reversal. The pole freezes after
+    pole_freeze_reversals reversals at 512. The phase ends normally when neither tail code has moved for
+    quiet_blocks x 512 votes; dLev is left out because it may toggle between two codes on a clean channel.
+    At the end the logic stops and holds every code (after_exit "hold"). To test the loop for drift, "amplitude"
+    holds only the pole and keeps the amplitude and dLev adapting to total_ui, and "free" holds nothing.
+
+    The regressors follow SM-LMS (Pole-Zero Decision Feedback Equalization with a Rapidly Converging Adaptive
+    IIR Algorithm, Section III-C.2, eq. 9a-9d) with tau = 2, C(z) = c0 and D(z) = 1 - p z^-1: eq. 9d moves c0
+    with e(i) s(i-2), and eq. 9a and 9c move the pole with e(i) g(i-1), g = (1/D)[y - s]. The logic sees only
+    the sign of e, so y - s is replaced by the tail the current codes cancel, v(n) = sum c_k d(n-k), and the
+    realised tail t_(k+2)/t_2 of the current codes stands for the impulse response of 1/D. For a geometric
+    tail g(n-1) is then exactly dv(n)/dp. Sign-sign keeps the signs of both factors.
+
+    Code changes take effect at the next chunk of chunk_ui. Returns a dict: trajectory {"ui", "dlev", "h1",
+    "amp", "pole"} (one row at the start and one per change), final codes, acquired_ui (end of acquisition),
+    done_ui (normal exit, None on time-out), tail_settle_ui, pole_frozen_ui, errors (decisions that differ
+    from the bits)."""
+    start = dict(MID_CODES, **(start or {}))
+    rng = np.random.default_rng(seed)
+    count = min(len(bits), total_ui)
+    bits = np.asarray(bits[:count], dtype=int)
+    sent = _levels(bits)
+    y = lane.sample_phases(bits, codes) + noise_v * rng.standard_normal(count)
+
+    dlev = Vote(start["dlev"], DLEV_MAX, block=16, longest=64, step=8, halve=True)
+    h1 = Vote(start["h1"], H1_MAX, block=16, longest=64, step=4, halve=True)
+    amp = Vote(start["amp"], AMP_MAX, dead_zone=dead_zone)
+    pole = Vote(start["pole"], POLE_MAX, dead_zone=dead_zone)
+
+    taps = TAIL_TAPS
+    d = np.concatenate([np.full(taps + 2, sent[0]), np.zeros(count)])    # decisions, offset by taps + 2
+    v = np.zeros(count + taps + 2)                                        # tail estimate, same offset
+    offset = taps + 2
+    d[offset:offset + taps] = sent[:taps]
+
+    error_parity = _parity("even", codes.get("shift", 0))
+    trajectory = {"ui": [0], "dlev": [dlev.code], "h1": [h1.code], "amp": [amp.code], "pole": [pole.code]}
+    acquiring = True
+    acquired_ui = done_ui = frozen_ui = None
+    pattern = 1
+    errors = quiet_votes = 0
+    cache = {}
+
+    for begin in range(taps, count, chunk_ui):
+        end = min(begin + chunk_ui, count)
+        key = (amp.code, pole.code)
+        if key not in cache:
+            table = lane.tail_table[pole.code]
+            cache[key] = (lane.tail(*key), table / table[0] if table[0] else np.zeros_like(table))
+        coefficients, inverse = cache[key]
+        h1_v, dlev_v = lane.h1(h1.code), lane.dlev(dlev.code)
+
+        tail, y_eq = equalise_chunk(y, d, sent, begin, end, coefficients, h1_v)
+        errors += int(np.sum(d[offset + begin:offset + end] != sent[begin:end]))
+        v[offset + begin:offset + end] = tail
+
+        # error samples on clk0's bits
+        e = error_sign(y_eq, d[offset + begin:offset + end], d[offset + begin - 1:offset + end - 1],
+                       np.arange(begin, end) % 2 == error_parity, dlev_v, h1_v, pattern)
+        moved = False
+        for position in np.flatnonzero(e):
+            n = begin + position
+            sign_e = e[position]
+            if acquiring:
+                moved |= dlev.add(sign_e)
+                moved |= h1.add(sign_e * pattern)
+                continue
+            here = offset + n
+            g = np.dot(inverse, v[here - 1:here - 1 - len(inverse):-1])
+            moved |= dlev.add(sign_e)
+            quiet_votes += 1
+            if amp.add(sign_e * d[here - 2]):
+                moved, quiet_votes = True, 0
+            if pole.add(sign_e * np.sign(g)):
+                moved, quiet_votes = True, 0
+        if not acquiring and pole.reversals_longest >= pole_freeze_reversals and not pole.frozen:
+            pole.frozen = True
+            frozen_ui = end
+
+        if moved:
+            for name, vote in (("dlev", dlev), ("h1", h1), ("amp", amp), ("pole", pole)):
+                trajectory[name].append(vote.code)
+            trajectory["ui"].append(end)
+
+        if acquiring:
+            pattern = -pattern
+            settled = all(vote.step == 1 and (vote.still >= 2 or vote.reversals_longest >= 2)
+                          for vote in (dlev, h1))
+            if settled or end >= acquire_ui:
+                acquiring = False
+                acquired_ui = end
+                pattern = 1
+                dlev = Vote(dlev.code, DLEV_MAX, block=dlev.block)
+        elif done_ui is None:
+            if quiet_votes >= quiet_blocks * amp.longest:
+                done_ui = end
+                if after_exit != "free" and not pole.frozen:
+                    pole.frozen = True
+                    frozen_ui = end
+                if after_exit == "hold":
+                    amp.frozen = dlev.frozen = True
+
+    for name, vote in (("dlev", dlev), ("h1", h1), ("amp", amp), ("pole", pole)):
+        trajectory[name].append(vote.code)
+    trajectory["ui"].append(count)
+    final = {"dlev": dlev.code, "h1": h1.code, "amp": amp.code, "pole": pole.code}
+    return {"trajectory": trajectory, "final": final, "acquired_ui": acquired_ui, "done_ui": done_ui,
+            "pole_frozen_ui": frozen_ui, "tail_settle_ui": settle_ui(trajectory), "errors": errors}
+
+
+# EYE
+
+def feedback(lane, bits, codes):
+    """What the selected slicer subtracts with correct decisions: sum_k c_k d(n-k) + h1 d(n-1)."""
+    d = _levels(bits)
+    previous = np.concatenate([[d[0]], d[:-1]])
+    return tail_sum(d, lane.tail(codes["amp"], codes["pole"]), d[0]) + lane.h1(codes["h1"]) * previous
+
+
+def _phase_mask(count, phase, skip, shift=0):
+    mask = np.zeros(count, dtype=bool)
+    parity = _parity(phase, shift)
+    mask[skip + (skip + parity) % 2::2] = True
+    return mask
+
+
+def _windows(mask):
+    """Contiguous runs of True as (first, last) index pairs."""
+    edges = np.diff(np.concatenate([[0], mask.astype(int), [0]]))
+    return list(zip(np.flatnonzero(edges == 1), np.flatnonzero(edges == -1) - 1))
+
+
+def _eye_centre(instants, openings, near):
+    """Centre of the best eye over sampling instants: the middle of the window where the opening is at least
+    half its best, taking among windows whose peak is within 2 % of the best the one nearest to near."""
+    order = np.argsort(instants)
+    t, opening = instants[order], openings[order]
+    best = opening.max()
+    if best <= 0:
+        return float(t[np.argmax(opening)])
+    runs = [(t[first], t[last], opening[first:last + 1].max()) for first, last in _windows(opening >= best / 2)]
+    runs = [run for run in runs if run[2] >= 0.98 * best]
+    centres = np.array([(left + right) / 2 for left, right, _ in runs])
+    return float(centres[np.argmin(np.abs(centres - near))])
+
+
+def eye_scan(lane, bits, codes, skip=64, shifts=(-1, 0, 1, 2)):
+    """Eye height at the slicer input on the selected branch for every strobe and VREF code, and the chosen codes.
+
+    codes gives the tail and threshold codes {"amp", "pole", "h1"}; decisions are the bits. A clock edge takes
+    the bit whose eye it falls in, so at each instant the opening is the best over the bit shifts tried (see
+    Lane.sample_phases). Heights are {"even": H[vref, coarse, fine], "odd": ...} = 2 min(upper, lower), the
+    margins of the ones above and the zeros below the threshold, negative when closed. Openings
+    {"even": O[coarse, fine], ...} = upper + lower, and shifts {"even": S[coarse, fine], ...}.
+
+    Choice: each phase's target instant is the centre of its best eye over all (coarse, fine) instants (see
+    _eye_centre; the even eye nearest the middle of the scan, the odd eye nearest the even target). The coarse
+    code is shared, so it is the one whose nearest fine codes put both phases closest to their targets; VREF is
+    then the code with the largest smaller height of the two phases at those codes. The chosen shift is the
+    even phase's at its codes."""
+    bits = np.asarray(bits, dtype=int)
+    d = _levels(bits)
+    subtract = feedback(lane, bits, codes)
+    vref_shift = lane.gain * (lane.vref_v / lane.attenuation - lane.vref_pad(0))
+    coarse_count = len(lane.coarse_delay_s)
+    heights, openings, instants, best_shift = {}, {}, {}, {}
+    for phase in ("even", "odd"):
+        fine_count = len(lane.fine_s[phase])
+        upper = np.full((coarse_count, fine_count), -np.inf)
+        lower = np.full((coarse_count, fine_count), -np.inf)
+        instants[phase] = np.array([[lane.instant(phase, coarse, fine) for fine in range(fine_count)]
+                                    for coarse in range(coarse_count)])
+        best_shift[phase] = np.zeros((coarse_count, fine_count), dtype=int)
+        for shift in shifts:
+            mask = _phase_mask(len(bits), phase, skip, shift)
+            ones, zeros = mask & (d > 0), mask & (d < 0)
+            for coarse in range(coarse_count):
+                for fine in range(fine_count):
+                    relative = instants[phase][coarse, fine] - shift * UI
+                    if relative < 0:
+                        continue
+                    z = lane.sample(bits, relative, 0) - subtract
+                    high, low = z[ones].min(), -z[zeros].max()
+                    if high + low > upper[coarse, fine] + lower[coarse, fine]:
+                        upper[coarse, fine], lower[coarse, fine] = high, low
+                        best_shift[phase][coarse, fine] = shift
+        openings[phase] = upper + lower
+        heights[phase] = 2 * np.minimum(upper[None] - vref_shift[:, None, None],
+                                        lower[None] + vref_shift[:, None, None])
+
+    span = instants["even"]
+    even = _eye_centre(span.ravel(), openings["even"].ravel(), (span.min() + span.max()) / 2)
+    odd = _eye_centre(instants["odd"].ravel(), openings["odd"].ravel(), even)
+    best = None
+    for coarse in range(coarse_count):
+        fine_even = int(np.argmin(np.abs(instants["even"][coarse] - even)))
+        fine_odd = int(np.argmin(np.abs(instants["odd"][coarse] - odd)))
+        miss = max(abs(instants["even"][coarse, fine_even] - even), abs(instants["odd"][coarse, fine_odd] - odd))
+        if best is None or miss < best[0] - 1e-15:
+            best = (miss, coarse, fine_even, fine_odd)
+    _, coarse, fine_even, fine_odd = best
+    vref = int(np.argmax(np.minimum(heights["even"][:, coarse, fine_even], heights["odd"][:, coarse, fine_odd])))
+    chosen = {"coarse": coarse, "fine_even": fine_even, "fine_odd": fine_odd, "vref": vref,
+              "shift": int(best_shift["even"][coarse, fine_even])}
+    return {"codes": chosen, "targets": {"even": even, "odd": odd}, "heights": heights, "openings": openings,
+            "instants": instants, "shifts": best_shift}
+
+
+def margins(lane, bits, codes, offsets, skip=64):
+    """Signed margins m[n, i] = s(n) z(n) of each bit of each phase with the sampling instant moved by
+    offsets[i] from the chosen one, at the chosen VREF; positive means decided right."""
+    bits = np.asarray(bits, dtype=int)
+    d = _levels(bits)
+    subtract = feedback(lane, bits, codes)
+    result = {}
+    for phase, instant in lane.sampling_instants(codes).items():
+        mask = _phase_mask(len(bits), phase, skip, codes.get("shift", 0))
+        z = np.array([lane.sample(bits, instant + offset, codes["vref"]) - subtract for offset in offsets])
+        result[phase] = d[mask][:, None] * z[:, mask].T
+    return result
+
+
+def eye(lane, bits, codes, skip=64, resolution=128):
+    """Eye at the chosen codes (codes holds the strobe, VREF, shift, threshold and tail codes).
+
+    height_v: min over phases of (lowest one - highest zero) at the sampling instants. width_ui: min over
+    phases of the span of sampling offsets around the chosen instant where every bit is decided right at the
+    chosen VREF. Per phase also margin_v, the smallest distance of a bit from the threshold."""
+    offsets = np.linspace(-UI, UI, 2 * resolution + 1)
+    found = margins(lane, bits, codes, offsets, skip)
+    d = _levels(bits)
+    result = {}
+    for phase, m in found.items():
+        sent = d[_phase_mask(len(bits), phase, skip, codes.get("shift", 0))]
+        z = m[:, resolution] * sent
+        height = z[sent > 0].min() - z[sent < 0].max()
+        left, right = _open_span(offsets, m.min(axis=0), resolution)
+        result[phase] = {"height_v": float(height), "margin_v": float(m[:, resolution].min()),
+                         "width_ui": (right - left) / UI}
+    result["height_v"] = min(result["even"]["height_v"], result["odd"]["height_v"])
+    result["width_ui"] = min(result["even"]["width_ui"], result["odd"]["width_ui"])
+    return result
+
+
+def _open_span(offsets, values, centre, level=0.0):
+    """Span around offsets[centre] where values stay above level, ends interpolated; (0, 0) if closed there."""
+    above = values > level
+    if not above[centre]:
+        return 0.0, 0.0
+    left = centre
+    while left > 0 and above[left - 1]:
+        left -= 1
+    right = centre
+    while right < len(values) - 1 and above[right + 1]:
+        right += 1
+    t_left, t_right = offsets[left], offsets[right]
+    if left > 0:
+        t_left = np.interp(level, [values[left - 1], values[left]], [offsets[left - 1], offsets[left]])
+    if right < len(values) - 1:
+        t_right = np.interp(level, [values[right + 1], values[right]], [offsets[right + 1], offsets[right]])
+    return float(t_left), float(t_right)
+
+
+# TIMING MARGIN
+
+def bathtub(offsets, bit_margins, noise_v, jitter_s, ber=1e-12, points=361):
+    """Error rate against sampling offset from each bit's margin with Gaussian tails.
+
+    BER(t) = mean over bits of the integral of phi(j) Q(m_n(t + j) / noise) over the strobe jitter j.
+    Returns {"offsets", "ber", "left_s", "right_s", "width_s", "width_ui"}; the width is the span around the
+    lowest rate where the rate stays at or below ber, its ends interpolated in log10(rate)."""
+    offsets = np.asarray(offsets, dtype=float)
+    bit_margins = np.atleast_2d(np.asarray(bit_margins, dtype=float))
+    if jitter_s > 0:
+        jitter = np.linspace(-9, 9, points) * jitter_s
+        weight = np.exp(-0.5 * (jitter / jitter_s) ** 2)
+        weight /= weight.sum()
+    else:
+        jitter, weight = np.zeros(1), np.ones(1)
+    shifted = offsets[:, None] + jitter[None, :]
+    rate = np.zeros(len(offsets))
+    for margin in bit_margins:
+        m = np.interp(shifted, offsets, margin)
+        wrong = special.ndtr(-m / noise_v) if noise_v > 0 else (m <= 0).astype(float)
+        rate += wrong @ weight
+    rate /= len(bit_margins)
+    logs = np.log10(np.maximum(rate, 1e-300))
+    centre = int(np.argmin(logs))
+    left, right = _open_span(offsets, -logs, centre, -np.log10(ber))
+    return {"offsets": offsets, "ber": rate, "left_s": left, "right_s": right, "width_s": right - left,
+            "width_ui": (right - left) / UI}
+
+
+def timing_margin(lane, bits, codes, noise_v=1e-3, jitter_s=8e-12, ber=1e-12, skip=64, resolution=128):
+    """Width of the bathtub at ber for each phase and the smaller of the two, in UI. The rate is an estimate
+    that assumes noise_v rms Gaussian input noise and jitter_s rms Gaussian strobe jitter."""
+    offsets = np.linspace(-UI, UI, 2 * resolution + 1)
+    found = margins(lane, bits, codes, offsets, skip)
+    result = {phase: bathtub(offsets, m, noise_v, jitter_s, ber) for phase, m in found.items()}
+    result["width_ui"] = min(result["even"]["width_ui"], result["odd"]["width_ui"])
+    return result
