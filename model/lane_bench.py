@@ -72,13 +72,13 @@ def far_end(bits, strobe_until):
 
 
 def lane_deck(bits, codes, stop):
-    body = [far_end(bits, stop), lane_instance(codes), f".tran {STEP} {stop}", ".control", "run",
+    body = [far_end(bits, stop), lane_instance(codes), ".options klu", f".tran {STEP} {stop}", ".control", "run",
             f"linearize", "$WRDATA", ".endc"]
     return "\n".join(body)
 
 
 LANE_VECTORS = [*(f"v(q{path}{index})" for path in "eox" for index in range(4)), "v(clk200)",
-                "v(xlane.sum_p)", "v(xlane.sum_n)", "v(xlane.clk0)", "i(vdd)", "i(vddq)", "i(vterm)"]
+                "v(xlane.sum_p)", "v(xlane.sum_n)", "v(xlane.dq_in)", "i(vdd)", "i(vddq)", "i(vterm)"]
 
 
 # TRANSISTOR LANE
@@ -116,6 +116,15 @@ def compare_bits(sent, found):
         if best is None or errors < best[3]:
             best = (odd_first, shift, compared, errors)
     return best
+
+
+def error_samples(found, odd_first, shift, count):
+    """Each demultiplexed error sample with the index of the sent bit it was taken on. The error slicer runs on
+    clk0, so its samples sit at the even stream's places in the interleaved stream."""
+    samples = found["x"].reshape(-1)
+    place = 2 * np.arange(len(samples)) + (1 if odd_first else 0) - shift
+    keep = (place >= SKIP_BITS) & (place < count)
+    return samples[keep], place[keep]
 
 
 def main(bench):
@@ -158,6 +167,29 @@ def main(bench):
     print(f"eye_height_mv = {eye['height_v'] * 1e3:.4g}")
     print(f"eye_width_ui = {eye['width_ui']:.4g}")
     print(f"eye_centre_distance_ui = {measure.centre_distance_ui(eye['centre_s'], UI / 2, UI):.4g}")
+
+    # ERROR SAMPLES AGAINST THEIR OWN BITS
+    samples, places = error_samples(found, odd_first, shift, PATTERN_BITS)
+    instants = DATA_START + places * UI + instant
+    y_at = np.interp(instants, time, y)
+    threshold = codes["err"] * chosen["err_step_v"]
+    pairing = measure.error_pairing(samples, sent[places], previous[places], y_at, threshold)
+    print(f"error_samples_compared = {pairing['compared']}")
+    print(f"error_pairing_mismatches = {pairing['mismatches']}")
+    print(f"error_pairing_mismatches_one_early = {pairing['shifted'][-1][1]}")
+    print(f"error_pairing_mismatches_one_late = {pairing['shifted'][1][1]}")
+
+    # PAD WAVEFORM OF THE MODEL AGAINST THE TRANSISTOR PAD
+    model_time, model_pad = chosen["lane"].pad_waveform(bits)
+    vref_pad = chosen["lane"].vref_pad(codes["vref"])
+    pad_first = SKIP_BITS * UI + chosen["pad_instant_s"] - UI / 2
+    pad_eye = measure.eye(time, waves["v(xlane.dq_in)"] - vref_pad, UI, DATA_START + pad_first, sent[keep],
+                          previous[keep], 0.0, UI / 125)
+    model_pad_eye = measure.eye(model_time, model_pad - vref_pad, UI, pad_first, sent[keep], previous[keep], 0.0,
+                                UI / 125)
+    print(f"pad_eye_height_mv = {pad_eye['height_v'] * 1e3:.4g}")
+    print(f"model_pad_eye_height_mv = {model_pad_eye['height_v'] * 1e3:.4g}")
+    print(f"pad_eye_error_pct = {measure.agreement_pct(model_pad_eye['height_v'], pad_eye['height_v']):.4g}")
 
     # ENERGY
     window = (DATA_START + 8e-9, stop - 1e-9)

@@ -7,7 +7,7 @@ from model.blocks import frontend, slicer, strobe, sumnode
 from model.ngspice import ROOT
 
 UI = lane_model.UI
-STEP = 2e-12
+STEP = 5e-12
 IDLE_UI = 20
 START_S = 1e-9
 EDGE_UI = 48
@@ -22,11 +22,9 @@ def ties(code, width):
 
 
 def front_end(prefix, pad_node, inner_node, code_term, vref_code):
-    """The DQ path from the pad to the slicer inputs, slicers idle as its load."""
+    """The DQ path from the pad to the slicer inputs. The five idle slicers are left out for speed and stand as
+    their input capacitance, about 14 fF each on every preamp output."""
     p = prefix
-    slicers = "\n".join(
-        f"xs{p}{name} {p}sum_p {p}sum_n {p}refp {p}refn 0 {p}o{name} {p}ob{name} vdd 0 {ties(32, 6)} slicer"
-        for name in ("ep", "em", "op", "om", "err"))
     return f"""
 xterm{p} {pad_node} vddq 0 0 {ties(code_term, 6)} termination
 xatt{p} {inner_node} {p}att vdd 0 0 attenuator
@@ -34,10 +32,8 @@ xvref{p} vddq 0 {ties(vref_code, 6)} {p}vref vref_ladder
 xbias{p} vdd 0 0 {p}ib_pre {p}ib_dac {p}ib_pole {p}ib_strobe bias
 cw{p}vref {p}vref 0 30f
 xsum{p} {p}att {p}vref {p}sum_p {p}sum_n 0 vdd vdd 0 0 {ties(0, 6)} {ties(8, 4)} {p}ib_pre {p}ib_dac {p}ib_pole sumnode
-cw{p}sum_p {p}sum_p 0 25f
-cw{p}sum_n {p}sum_n 0 25f
-xthr{p} vdd 0 {ties(0, 7)} {p}refp {p}refn thr_dac
-{slicers}
+cw{p}sum_p {p}sum_p 0 95f
+cw{p}sum_n {p}sum_n 0 95f
 """
 
 
@@ -61,7 +57,7 @@ def characterisation_deck(code_term, vddq):
         f"vstep src 0 pwl(0 {low} {t_step} {low} {t_step + 20e-12} {high})",
         "rsrc src b_in 10",
         front_end("b", "b_in", "b_in", code_term, VREF_MID),
-        f".tran {STEP} {stop}",
+        ".options klu", f".tran {STEP} {stop}",
         ".control", "run", "linearize", "$WRDATA", ".endc",
     ]), bits, t_step, low, high
 
@@ -77,6 +73,7 @@ def edges_and_step(sim, code_term):
     fall = np.interp(t_fall + window, time, pad) - v_high
     rise = np.interp(t_rise + window, time, pad) - v_low
 
+
     # The source's own resistance and the termination divide the step, so it is scaled by the step at b_in.
     y = waves["v(bsum_p)"] - waves["v(bsum_n)"]
     b_in = waves["v(b_in)"]
@@ -90,17 +87,35 @@ def edges_and_step(sim, code_term):
     return pad_edges, {"dt": STEP, "v": step.tolist()}, y_low, low, gain, waves
 
 
-def build(sim):
-    """Every block table at the corner, and the lane model made from them."""
+def characterise(sim):
+    """Every block table at the corner, and the pad edges and front-end step, as plain data."""
     blocks = {"frontend": frontend.characterise(sim), "sumnode": sumnode.characterise(sim),
               "slicer": slicer.characterise(sim), "strobe": strobe.characterise(sim)}
-    code_term = blocks["frontend"]["termination_code"]
-    pad, step, y_low, low, gain, _ = edges_and_step(sim, code_term)
+    pad, step, y_low, low, gain, _ = edges_and_step(sim, blocks["frontend"]["termination_code"])
+    return {"blocks": blocks, "pad": pad, "step": step, "y_low": y_low, "low": low, "gain": gain}
+
+
+def closed_edges(pad):
+    """The model sums the settled values of old edges, so each edge must end at exactly the swing, or a long
+    run of transitions drifts. The last millivolts of the lossy tail are closed by a ramp over the window's
+    second half."""
+    swing = pad["v_high"] - pad["v_low"]
+    closed = dict(pad)
+    for name, end in (("rise", swing), ("fall", -swing)):
+        v = np.asarray(pad[name]["v"], dtype=float)
+        ramp = np.clip(np.arange(len(v)) / (len(v) - 1) * 2 - 1, 0, 1)
+        closed[name] = {"dt": pad[name]["dt"], "v": (v + ramp * (end - v[-1])).tolist()}
+    return closed
+
+
+def build(data):
+    """The lane model made from the characterisation data."""
+    blocks = data["blocks"]
     vref_pad = blocks["frontend"]["vref_v"][VREF_MID] / blocks["frontend"]["attenuation"]
-    offset = y_low - gain * (low - vref_pad)
-    lane = lane_model.Lane.from_blocks(pad, step, blocks["frontend"], blocks["sumnode"], blocks["slicer"],
-                                       blocks["strobe"], offset_v=offset)
-    return lane, blocks, {"pad": pad, "offset_v": offset, "gain": gain}
+    offset = data["y_low"] - data["gain"] * (data["low"] - vref_pad)
+    lane = lane_model.Lane.from_blocks(closed_edges(data["pad"]), data["step"], blocks["frontend"], blocks["sumnode"],
+                                       blocks["slicer"], blocks["strobe"], offset_v=offset)
+    return lane, blocks, {"pad": data["pad"], "offset_v": offset, "gain": data["gain"]}
 
 
 def error_code(lane, dlev, h1):
@@ -108,8 +123,13 @@ def error_code(lane, dlev, h1):
     return int(np.clip(round((lane.dlev(dlev) + lane.h1(h1)) / lane.dlev_step_v), 0, 127))
 
 
-def choose(sim):
-    lane, blocks, extra = build(sim)
+def pad_instant(lane):
+    """The middle of the pad eye after a bit's launch: half a UI after the pad edges cross."""
+    return lane.strobe_ref_s + UI / 2
+
+
+def choose(sim, data=None):
+    lane, blocks, extra = build(data or characterise(sim))
     bits = lane_model.prbs(7, 127 * 8)
     first = lane_model.eye_scan(lane, bits, {"amp": START["amp"], "pole": START["pole"], "h1": START["h1"]})
     strobe_codes = first["codes"]
@@ -140,4 +160,4 @@ def choose(sim):
         return lane_model.eye(lane, pattern, codes, skip=8)["height_v"]
 
     return {"codes": lane_codes, "model_codes": codes, "figures": figures, "instants": instants,
-            "h1_step_v": lane.h1_step_v, "eye_on": eye_on, "lane": lane, "runs": runs, "blocks": blocks}
+            "h1_step_v": lane.h1_step_v, "err_step_v": lane.dlev_step_v, "pad_instant_s": pad_instant(lane), "eye_on": eye_on, "lane": lane, "runs": runs, "blocks": blocks}

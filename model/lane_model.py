@@ -465,16 +465,16 @@ def _windows(mask):
     return list(zip(np.flatnonzero(edges == 1), np.flatnonzero(edges == -1) - 1))
 
 
-def _eye_centre(instants, openings, near):
+def _eye_centre(instants, openings, near, within=0.98):
     """Centre of the best eye over sampling instants: the middle of the window where the opening is at least
-    half its best, taking among windows whose peak is within 2 % of the best the one nearest to near."""
+    half its best, taking among windows whose peak is at least `within` of the best the one nearest to near."""
     order = np.argsort(instants)
     t, opening = instants[order], openings[order]
     best = opening.max()
     if best <= 0:
         return float(t[np.argmax(opening)])
     runs = [(t[first], t[last], opening[first:last + 1].max()) for first, last in _windows(opening >= best / 2)]
-    runs = [run for run in runs if run[2] >= 0.98 * best]
+    runs = [run for run in runs if run[2] >= within * best]
     centres = np.array([(left + right) / 2 for left, right, _ in runs])
     return float(centres[np.argmin(np.abs(centres - near))])
 
@@ -525,7 +525,8 @@ def eye_scan(lane, bits, codes, skip=64, shifts=(-1, 0, 1, 2)):
 
     span = instants["even"]
     even = _eye_centre(span.ravel(), openings["even"].ravel(), (span.min() + span.max()) / 2)
-    odd = _eye_centre(instants["odd"].ravel(), openings["odd"].ravel(), even)
+    # The odd eye must share the coarse code, so it is the open eye nearest the even target, not the best one.
+    odd = _eye_centre(instants["odd"].ravel(), openings["odd"].ravel(), even, within=0.5)
     best = None
     for coarse in range(coarse_count):
         fine_even = int(np.argmin(np.abs(instants["even"][coarse] - even)))

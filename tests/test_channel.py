@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -83,7 +82,6 @@ def _spice_pulse(folder, subcircuit):
     return table[:, 0], table[:, 1]
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_spice_pulse_matches_fft_of_s21(nominal, tmp_path):
     subcircuit = tmp_path / "channel.spice"
     subcircuit.write_text(model.spice_text(nominal))
@@ -155,7 +153,6 @@ def test_missing_parameter_fails():
         model.Channel.from_dict(values)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 @pytest.mark.parametrize("vddq", [1.8, 1.71])
 def test_dram_driver_swing_and_edges(tmp_path, vddq):
     driver = ROOT / "benches/dram_driver.spice"

@@ -8,6 +8,9 @@ DAC_DELAY = 700e-12          # dp/dn cross this long after the sampling edge of 
 FLIP_BIT = 2                 # the bit that differs between the two copies
 TAPS = range(2, 13)
 POLE_CODES = range(16)
+# The tail is simulated at every third pole code and interpolated between them: tau is geometric in the code,
+# so each tap moves smoothly with it, and 12 copies of the summing node run in a third of the time of 32.
+SIMULATED_CODES = (0, 3, 6, 9, 12, 15)
 FULL_AMP = 63
 
 # The inverter pair that drives dp and dn is slower than the source edge by about this much.
@@ -155,10 +158,12 @@ echo "preamp_gain = $&gain"
 .endc
 """
     values, _ = sim.run("sumnode_static", static)
-    body, _ = tail_body()
-    vectors = [f"v({side}{copy}{code})" for code in POLE_CODES for copy in "ab" for side in ("op", "on")]
+    body, _ = tail_body(SIMULATED_CODES)
+    vectors = [f"v({side}{copy}{code})" for code in SIMULATED_CODES for copy in "ab" for side in ("op", "on")]
     _, waves = sim.run("sumnode_tail", body + "\n.control\nrun\n$WRDATA\n.endc\n", vectors=vectors)
-    codes = {code: tail_samples(waves, code) for code in POLE_CODES}
+    simulated = np.array([tail_samples(waves, code) for code in SIMULATED_CODES])
+    codes = {code: [float(np.interp(code, SIMULATED_CODES, simulated[:, tap])) for tap in range(len(TAPS))]
+             for code in POLE_CODES}
     return {
         "preamp_gain": values["preamp_gain"],
         "tail": {"dt": UI, "codes": codes},

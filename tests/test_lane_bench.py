@@ -1,0 +1,99 @@
+import numpy as np
+import pytest
+
+from model import lane_bench, stimulus
+from model.ngspice import SimulationError
+
+WORD = 5e-9
+
+
+def clock_and_words(words, step=10e-12, first=2e-9):
+    """A 200 MHz clock and four data lines per path that change at each rising edge."""
+    time = np.arange(0, first + (len(words["e"]) + 1) * WORD, step)
+    waves = {"v(clk200)": np.where(((time - first) % WORD < WORD / 2) & (time >= first), 1.8, 0.0)}
+    index = np.clip(((time - first) // WORD).astype(int), -1, None)
+    for path, rows in words.items():
+        rows = np.asarray(rows)
+        for bit in range(4):
+            level = np.where(index >= 0, rows[np.clip(index, 0, len(rows) - 1), bit], 0)
+            waves[f"v(q{path}{bit})"] = 1.8 * level
+    return time, waves
+
+
+def test_words_read_mid_word():
+    even = [[1, 0, 0, 1], [0, 1, 1, 0], [1, 1, 0, 0]]
+    odd = [[0, 0, 1, 1], [1, 0, 1, 0], [0, 1, 0, 1]]
+    error = [[1, 1, 1, 1], [0, 0, 0, 0], [1, 0, 1, 0]]
+    time, waves = clock_and_words({"e": even, "o": odd, "x": error})
+    found = lane_bench.words(time, waves)
+    assert found["e"][:3].tolist() == even
+    assert found["o"][:3].tolist() == odd
+    assert found["x"][:3].tolist() == error
+
+
+def test_words_need_a_running_clock():
+    time = np.arange(0, 20e-9, 10e-12)
+    waves = {name: np.zeros_like(time) for name in lane_bench.LANE_VECTORS}
+    with pytest.raises(SimulationError):
+        lane_bench.words(time, waves)
+
+
+def test_interleave_orders():
+    even = np.array([[1, 1, 1, 1]])
+    odd = np.array([[0, 0, 0, 0]])
+    assert lane_bench.interleave(even, odd, False).tolist() == [1, 0, 1, 0, 1, 0, 1, 0]
+    assert lane_bench.interleave(even, odd, True).tolist() == [0, 1, 0, 1, 0, 1, 0, 1]
+
+
+def test_compare_finds_order_and_shift():
+    sent = stimulus.prbs7(200)
+    delay = 13
+    stream = [1] * delay + sent
+    stream = stream[: len(stream) // 8 * 8]
+    rows = np.array(stream).reshape(-1, 8)
+    # The odd stream leads in the received order, so even holds the later bit of each pair.
+    found = {"o": rows[:, 0::2], "e": rows[:, 1::2]}
+    odd_first, shift, compared, errors = lane_bench.compare_bits(sent, found)
+    assert odd_first is True
+    assert shift == delay
+    assert errors == 0
+    assert compared == len(stream) - delay
+
+
+def test_compare_counts_a_planted_error():
+    sent = stimulus.prbs7(200)
+    stream = [1] * 6 + sent
+    stream[60] ^= 1
+    stream = stream[: len(stream) // 8 * 8]
+    rows = np.array(stream).reshape(-1, 8)
+    odd_first, shift, compared, errors = lane_bench.compare_bits(sent, {"e": rows[:, 0::2], "o": rows[:, 1::2]})
+    assert (odd_first, shift, errors) == (False, 6, 1)
+
+
+def test_error_samples_sit_on_even_places():
+    found = {"x": np.array([[1, 0, 1, 0], [1, 1, 0, 0], [0, 0, 0, 1], [1, 1, 1, 1], [0, 1, 0, 1], [1, 0, 0, 1]])}
+    samples, places = lane_bench.error_samples(found, odd_first=False, shift=4, count=30)
+    assert places.tolist() == list(range(lane_bench.SKIP_BITS, 30, 2))
+    assert samples[0] == found["x"].reshape(-1)[(lane_bench.SKIP_BITS + 4) // 2]
+    samples, places = lane_bench.error_samples(found, odd_first=True, shift=4, count=30)
+    assert places[0] % 2 == 1
+
+
+def test_code_ties_are_lsb_first():
+    assert lane_bench.ties(6, 4) == "0 vdd vdd 0"
+    assert lane_bench.ties(1, 3) == "vdd 0 0"
+    with pytest.raises(ValueError):
+        lane_bench.ties(16, 4)
+    with pytest.raises(ValueError):
+        lane_bench.ties(-1, 4)
+
+
+def test_lane_instance_has_every_port():
+    codes = {"termination": 27, "vref": 36, "coarse": 4, "fine_even": 8, "fine_odd": 8, "h1": 20, "err": 80,
+             "amp": 20, "pole": 8}
+    line = lane_bench.lane_instance(codes).split()
+    ports = open(lane_bench.ROOT / "cells/lane.spice").read().split(".ends")[0]
+    names = " ".join(row.lstrip("+") for row in ports.split("\n") if row.startswith((".subckt", "+"))).split()[2:]
+    assert len(line) - 2 == len(names)
+    with pytest.raises(KeyError):
+        lane_bench.lane_instance({key: value for key, value in codes.items() if key != "pole"})
