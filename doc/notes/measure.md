@@ -89,7 +89,7 @@ either shifted pairing.
 ## Tests
 
 tests/test_measure.py checks each function against synthetic inputs with known answers, run with
-`/work/main/.venv/bin/python -m pytest tests/test_measure.py`:
+`.venv/bin/python -m pytest tests/test_measure.py`:
 
 - A trapezoid NRZ eye (±0.2 V, 0.4 UI linear edges, PRBS7) gives 0.4 V, centre 0.5 UI and width 1 UI. Moving
   the waveform 0.2 UI earlier or later moves the centre by 0.2 UI.

@@ -140,7 +140,7 @@ and the pad echo have history.
 
 ## Test results
 
-tests/test_lane_model.py, 24 cases, all passing in about 10 s (`/work/main/.venv/bin/python -m pytest
+tests/test_lane_model.py, 24 cases, all passing in about 10 s (`.venv/bin/python -m pytest
 tests/test_lane_model.py`). The lanes are synthetic: ideal pad steps of 0.92 V with a front end built to
 give chosen cursors, or raised-cosine edges with a pure-delay front end.
 

@@ -148,3 +148,87 @@ design showed about 333 µA, above the budget; the bench was not run there.
   current, and each reference gate takes about 14 fF with kickback at every edge. The threshold gain moves by
   about 18 % for each 50 mV between the preamp's output common mode and the references' common mode, so the
   references should be centred on a replica of the preamp's output common mode rather than a fixed 0.45 V.
+
+## Faster decision path
+
+A faster variant of the cell is in build/slicer_work/slicer.spice, with the same subcircuit name, ports and
+trim. It has not replaced cells/slicer.spice. It shortens clock to output at 5 mV from 557 to 348 ps
+(ss_125C_1v71) and from 529 to 367 ps (ss_n40C_1v71), the worse of the four edges at each corner, and
+its supply current stays within 300 µA at every corner, ff_n40C_1v89 included. It does not reach the
+300 ps budget of DR-1.
+
+Changes against cells/slicer.spice:
+
+- Output latch. The NOR SR latch and its drivers are replaced by a set/reset latch on outp and outn. Each
+  set signal pulls its own output down through a 2 µm NMOS. It also pulls a small node (up) low, which
+  rests high through a PMOS on clk, and up drives a 4 µm PMOS on the other output. A weak cross-coupled
+  inverter pair (0.5/0.42 µm) holds the decision through reset. A falling output now follows its set
+  signal by one gate, a rising output by two lightly loaded gates, and neither edge waits for the held
+  state to flip, so the NOR's series pull-up is gone from both paths.
+- Integrator feedback pair removed. After each decision the cross-coupled NMOS pair held the losing node
+  low against the quad, so the whole tail current flowed until reset. Without it both nodes rise to the
+  tail and stop drawing, and the supply current at tt falls from 333 to 269 µA for about 15 ps more at
+  ss_n40C_1v71. A version in which a NOR of the set signals released the pair after the decision was no
+  faster and drew 22 µA more.
+- First tail 4.5 µm (was 3 µm). Tails of 6 and 8 µm were slower at ss_n40C_1v71, because the quad's
+  overdrive rises and the integrator gain falls.
+- Clock inverter NMOS 3 µm (was 1.5 µm), so clkb falls about 15 ps sooner.
+- Latch drivers 4 µm (was 3 µm), latch PMOS 0.6 µm (was 1 µm), to load the decision nodes less.
+
+The equal skewed inverters on the decision nodes, the quad, the resets and the trim are unchanged, so
+the input pins are unchanged. The clk pin gains about 3 fF (the wider clkb NMOS and the two 0.5 µm
+PMOS that reset the up nodes), to about 12 fF by estimate, which strobe_rx must drive.
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | Deck |
+|---|---|---|---|---|---|
+| clk to outp rising, 5 mV (ps) | 254 | 336 | 339 | 195 | fast_timing |
+| clk to outp falling, 5 mV (ps) | 246 | 330 | 341 | 185 | fast_timing |
+| clk to outn rising, 5 mV (ps) | 263 | 348 | 367 | 201 | fast_timing |
+| clk to outn falling, 5 mV (ps) | 237 | 318 | 313 | 179 | fast_timing |
+| supply current at 800 MHz, toggling (µA) | 269 | 270 | 215 | 281 | fast_timing |
+| held output, lowest high level over two equal decisions at 5 mV (V) | 1.70 | 1.62 | 1.63 | 1.79 | hold |
+| losing set signal, highest level (V) | 0.38 | 0.41 | 0.01 | 0.45 | hold |
+
+slicer_timing.sp, run at the two slow corners, gives the same clock to output figures to within 1 ps
+(worst edge 348 ps at ss_125C_1v71, 367 ps at ss_n40C_1v71). Its sampling delay is 87 ps (ss_125C_1v71)
+and 91 ps (ss_n40C_1v71), against 132 and 117 ps before, and the clock edge at the pin is 73 ps (10 to
+90 %) at both, against 56 and 52 ps, because the clk pin carries more gate.
+
+| Figure | tt_025C_1v80 | ss_n40C_1v71 | Deck |
+|---|---|---|---|
+| threshold gain, d(threshold)/d(refp − refn) | 1.132 | 1.078 | slicer_threshold |
+| largest deviation from a straight line, refp − refn from −0.55 to +0.55 V (mV) | 3.2 | 3.2 | slicer_threshold |
+| threshold at refp − refn = ±0.55 V (mV) | −626 / +625 | −591 / +590 | slicer_threshold |
+| threshold shift, input common mode 0.40 to 0.50 V, refp − refn = 0.3 V (mV) | 101 | 128 | slicer_threshold |
+| trim range, code 0 / code 63 against 100000 (mV) | +54.9 / −53.6 | +50.3 / −48.9 | slicer_threshold |
+| mean trim step / step around 100000 (mV) | 1.72 / 1.52 | 1.57 / 1.35 | slicer_threshold |
+| threshold at code 100000 and refp = refn (mV) | −0.9 | −0.9 | slicer_threshold |
+
+All figures are schematic. The decks are in build/slicer_work and include the kit through
+sky130.lib.spice (tt, ss or ff section), with .temp and the vdd and vddq params of each corner. The plain
+ss and ff sections use nominal resistors and capacitors, so only the transistors are at the corner.
+slicer_timing.sp and slicer_threshold.sp are the benches with those lines added and the print step
+raised to 5 ps, because ngspice also takes the print step as the largest time step. fast_timing.sp is the
+5 mV part of slicer_timing (the same clock driver, 500 Ω sources and 5 fF loads) with probes on the
+internal nodes, and hold.sp clocks two slicers whose input stays at +5 mV and −5 mV.
+
+A decision for outp = 0 is 10 to 30 ps slower than one for outp = 1 at the slow corners, on either
+clock edge. The untrimmed threshold of −0.9 mV makes the two 5 mV inputs 5.9 and 4.1 mV away from it,
+which accounts for most of the difference.
+
+At ss_125C_1v71 clkb falls 35 ps after clk, the integrator nodes reach 0.4 V at 109 ps, the decision
+nodes cross half supply at 196 ps and the set signals at about 260 ps. Three things hold the rest of
+the budget, and none of them was fixed:
+
+- For 5 mV at the input the integrator nodes differ by only about 6 mV when the latch starts, because
+  each side carries a reference device as well as an input device, so the latch resolves from a small
+  start (about 90 ps from 0.4 V on the integrator to half swing on the decision nodes).
+- The integrator nodes dip to about −0.16 V as the tail turns on and only start to rise 70 ps after
+  clk. Halving the resets changed the dip by 20 mV only, and its source was not found.
+- The skewed inverters need about 60 ps from the decision nodes to the set signals, because the losing
+  decision node also falls to about 0.9 V and the inverters must stay below their trip point there.
+
+Not run on the variant: signoff sim (the decks here carry their own models), the sampling instant at
+tt and ff_n40C_1v89, slicer_threshold at ss_125C_1v71 and ff_n40C_1v89, model/blocks/slicer.py, and
+any mismatch run. The dfe_select input is still the assumed 5 fF, now driven by the 4 µm pull-up
+and the 2 µm set NMOS.
