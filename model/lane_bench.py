@@ -16,8 +16,12 @@ from model.ngspice import ROOT, Simulator, SimulationError
 UI = 625e-12
 STEP = 5e-12
 TRIM_MID = 32
-PATTERN_BITS = 168
-DATA_START = 3e-9
+PATTERN_BITS = 150
+# The strobe runs a preamble before the data, as a DRAM's read strobe does: the strobe amplifier's input
+# coupling and the dividers settle over its first cycles.
+STROBE_START = 1e-9
+PREAMBLE_UI = 16
+DATA_START = STROBE_START + PREAMBLE_UI * UI
 MAX_SHIFT = 64
 SKIP_BITS = 8
 
@@ -67,7 +71,7 @@ def far_end(bits, strobe_until):
         "xch_t dqs_t_far dqs_t channel",
         "xdrv_c dqs_c_far ctl_c 0 dram_driver",
         "xch_c dqs_c_far dqs_c channel",
-        *stimulus.strobe_sources(("vctl_t", "ctl_t"), ("vctl_c", "ctl_c"), UI, DATA_START, strobe_until),
+        *stimulus.strobe_sources(("vctl_t", "ctl_t"), ("vctl_c", "ctl_c"), UI, STROBE_START, strobe_until),
     ])
 
 

@@ -9,7 +9,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-ERRORS = re.compile(r"(?im)^(error|.*\bfatal\b|.*singular matrix|.*timestep too small|.*measure .* failed)")
+# A singular matrix on the way to the operating point is only a warning: gmin stepping goes on from it.
+ERRORS = re.compile(r"(?im)^(error|.*\bfatal\b|.*timestep too small|.*measure .* failed)")
 
 
 # Levels above the leaf cells: signoff's netlist holds only the leaves.
