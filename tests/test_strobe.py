@@ -23,7 +23,7 @@ def test_table_sizes(tables):
     assert len(tables["fine_odd_s"]) == 32
 
 
-# A listed miss (signoff/pending, strobe_coarse_monotonic): the NAND4 tap mux steps back at codes 3 to 4 and
+# A listed miss (signoff/pending, dr7_coarse_monotonic): the NAND4 tap mux steps back at codes 3 to 4 and
 # 11 to 12. It stays in, and turns into a failure once it passes, so the pending row is then removed.
 @pytest.mark.xfail(strict=True, reason="tap mux delay depends on the stack position; listed in signoff/pending")
 def test_coarse_taps_are_monotonic(tables):
