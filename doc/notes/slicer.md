@@ -151,7 +151,7 @@ design showed about 333 µA, above the budget; the bench was not run there.
 
 ## Faster decision path
 
-A faster variant of the cell is in build/slicer_work/slicer.spice, with the same subcircuit name, ports and
+A faster variant of the cell is kept as doc/attempts/slicer_faster_decision.spice, with the same subcircuit name, ports and
 trim. It has not replaced cells/slicer.spice. It shortens clock to output at 5 mV from 557 to 348 ps
 (ss_125C_1v71) and from 529 to 367 ps (ss_n40C_1v71), the worse of the four edges at each corner, and
 its supply current stays within 300 µA at every corner, ff_n40C_1v89 included. It does not reach the
