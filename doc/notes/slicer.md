@@ -204,7 +204,7 @@ and 91 ps (ss_n40C_1v71), against 132 and 117 ps before, and the clock edge at t
 | mean trim step / step around 100000 (mV) | 1.72 / 1.52 | 1.57 / 1.35 | slicer_threshold |
 | threshold at code 100000 and refp = refn (mV) | −0.9 | −0.9 | slicer_threshold |
 
-All figures are schematic. The decks are in build/slicer_work and include the kit through
+All figures are schematic. The decks (plain copies of the benches, not kept) included the kit through
 sky130.lib.spice (tt, ss or ff section), with .temp and the vdd and vddq params of each corner. The plain
 ss and ff sections use nominal resistors and capacitors, so only the transistors are at the corner.
 slicer_timing.sp and slicer_threshold.sp are the benches with those lines added and the print step
