@@ -28,7 +28,7 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - Bench sumnode_dr1 at ss_125C_1v71 and ss_n40C_1v71 (schematic): gain 1.47 and 1.79, 7.7 % and 12.7 %
        from typical; smallest preamp saturation margin 64 mV (ss_125C_1v71); smallest tail source-drain
        0.70 and 0.49 V. Passed. Bench slicer_timing at both slow corners: clock to decision 557 and 529 ps
-       against 300 ps. Failed, pending (three attempts recorded under doc/attempts).
+       against 300 ps. Failed, pending (three attempts are recorded in "Slicer decision time at the slow corners").
    * - DR-2
      - During offset calibration the pad-side attenuator output is shorted to the attenuated VREF; with the
        termination on, about 40 uA through the short trims 11 mV of error into every slicer.
