@@ -77,7 +77,7 @@ def far_end(bits, strobe_until):
 
 def lane_deck(bits, codes, stop):
     body = [far_end(bits, stop), lane_instance(codes), ".options klu", f".tran {STEP} {stop}", ".control", "run",
-            f"linearize", "$WRDATA", ".endc"]
+            "linearize", "$WRDATA", ".endc"]
     return "\n".join(body)
 
 

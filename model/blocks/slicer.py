@@ -40,7 +40,8 @@ def characterise(sim):
     """
     coarse = [-20e-12 + 40e-12 * k for k in range(8)]
     _, offset = _sampling_flip(sim, "slicer_sampling_coarse", coarse)
-    fine = [offset - 17.5e-12 + 5e-12 * k for k in range(8)]
+    # The fine sweep spans the whole coarse interval, both ends included, so the flip is always bracketed.
+    fine = [offset - 20e-12 + 5e-12 * k for k in range(9)]
     sampling, _ = _sampling_flip(sim, "slicer_sampling_fine", fine)
     return {
         "sampling_delay_s": sampling,
@@ -59,17 +60,19 @@ def _sampling_flip(sim, name, offsets):
         body.append(f"vi{k} si{k} 0 pwl(0 0.44 {start:.5e} 0.44 {start + STEP_RAMP:.5e} 0.46)")
         body.append(f"vj{k} sj{k} 0 dc 0.45")
         body.append(SLICER.format(k=k, refp=0.45, refn=0.45))
-    body.append(".tran 1p 2.45n")
+    body.append(".tran 1p 2.7n")
+    # The decision is read just before the next clock edge, as outp against outn: near the flip a slow corner
+    # may still be resolving at 2.4 ns.
     control = [".control", "run", "let half = v(vdd)[0]/2"]
     for k in range(len(offsets)):
         control += [f"meas tran c{k} when v(ck{k})=half rise=2",
-                    f"meas tran d{k} find v(op{k}) at=2.4n",
-                    f'echo "c{k} = $&c{k}"', f'echo "d{k} = $&d{k}"']
+                    f"meas tran d{k} find v(op{k}) at=2.65n",
+                    f"meas tran e{k} find v(on{k}) at=2.65n",
+                    f'echo "c{k} = $&c{k}"', f'echo "d{k} = $&d{k}"', f'echo "e{k} = $&e{k}"']
     control.append(".endc")
     values, _ = sim.run(name, "\n".join(body + control))
-    half = sim.vdd / 2
     positions = [SOURCE_EDGE + offset + STEP_RAMP / 2 - values[f"c{k}"] for k, offset in enumerate(offsets)]
-    decisions = [values[f"d{k}"] > half for k in range(len(offsets))]
+    decisions = [values[f"d{k}"] > values[f"e{k}"] for k in range(len(offsets))]
     for k in range(len(offsets) - 1):
         if decisions[k] and not decisions[k + 1]:
             return (positions[k] + positions[k + 1]) / 2, (offsets[k] + offsets[k + 1]) / 2
