@@ -24,7 +24,7 @@ def main():
     ui, h1 = eye["ui"], eye["h1"]
     phase = np.linspace(0, 2 * ui, 200)
 
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=110)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
     for index, (bit, previous) in enumerate(zip(eye["bits"], eye["previous"])):
         start = eye["t_first"] + (index - 0.5) * ui
         if start + 2 * ui > time[-1]:

@@ -25,7 +25,35 @@ adapts h1, dLev and the tail codes, and the transistor lane then carries PRBS7 w
 
 ## Results
 
-RESULTS_TABLE
+All figures below are schematic (the hand-written cells with estimated wire loads) and come from the
+lane and model benches of one whole `signoff run` in a clean clone, unless the row says otherwise.
+
+| Row | Limit | tt_025C_1v80 | ss_n40C_1v71 | ff_n40C_1v89 | Status |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, transistor lane | 0 | 0 of 150 bits | 36 of 150 bits | see signoff report | met at tt; open at the slow corners |
+| Eye height at the slicer input, selected branch | at least 100 mV (slow) | 268 mV | 350 mV | | met at ss_n40C_1v71 |
+| Eye width there | at least 0.40 UI (slow) | 0.90 UI | 0.88 UI | | met at ss_n40C_1v71 |
+| Receiver energy, termination excluded | at most 16 pJ/bit (tt) | 6.7 pJ/bit | 5.4 pJ/bit | | met |
+| Model against transistors, eye height | at most 20 % | 17.6 % | 19.0 % | | pending: close to the limit |
+| Tail adaptation from mid-codes, model | at most 65,536 UI | 44,392 UI | 76,584 UI | 42,056 UI | open at ss_n40C_1v71 |
+| Timing margin at an estimated 1e-12, model (stretch) | at least 0.25 UI | 0.67 UI | 0.67 UI | | met |
+| Pad return loss, 10 to 800 MHz | at most -18 dB | -25.5 dB | -24.7 dB | -25.5 dB | design bench termination_rl; the row's own bench is not built |
+| Slicer offset after trim | at most 12 mV | | | | not built (mismatch bench) |
+| Termination after ZQ calibration | 45 to 55 ohm | | | | not built (ZQ calibration) |
+
+ss_125C_1v71 gave no lane or model figure in that run: the slicer's characterisation did not bracket its
+sampling instant there. That was fixed afterwards (the sweep now spans the whole coarse interval), and the
+slicer characterisation at ss_125C_1v71 then gave a sampling delay of 125 ps and a clock to output of 557 ps.
+
+The timing margin assumes 1 mV rms Gaussian input noise and 8 ps rms Gaussian strobe jitter, and the rate
+is an estimate from the model. The PRBS7 runs compare 150 bits, which proves no low error rate.
+
+The transistor eye at tt (doc/figures/eye_tt.png) is drawn from that run's waveforms. The training trace
+and bathtub (doc/figures/training_tt.png, bathtub_tt.png) are from the model at tt built from a
+characterisation run outside signoff with every pole code simulated (`scripts/plot_model.py`), so their
+codes differ slightly from the bench's (amplitude 15 against 19, settling after 50,600 UI). The channel
+(doc/figures/channel.png) is from `python -m model.channel`: 6.00 dB at 800 MHz with a roughness factor
+of 1.0015.
 
 Each figure names its run. "Schematic" means the hand-written cells with estimated wire loads; nothing is
 extracted from a layout yet. A run of a few hundred bits proves no low error rate, and a rate from the model
