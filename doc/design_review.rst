@@ -87,7 +87,9 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - serious
      - A slicer timing bench at every corner gives the clock-to-sampling delay that the eye scan uses.
      - The lane bench prints eye_centre_distance_ui, the distance between the transistor eye centre at the
-       slicer input and the model's sampling instant. DR8_FIGURE
+       slicer input and the model's sampling instant. At tt_025C_1v80 it is 0.14 UI and at ss_n40C_1v71
+       0.09 UI (whole run, schematic), against 0.05 UI. Failed, pending: the transistor eye centre lies
+       later than the model's instant.
    * - DR-9
      - The driver swings 0.51 VDDQ, not 1.0 V, and with the pull-down off the far end is open, so a linear
        1.0 V model reads the eye about 1.24 times too high.
@@ -95,7 +97,8 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - Budgets use 0.51 VDDQ, and the model builds the pad waveform from the switched driver's own edges
        through the channel.
      - The lane bench compares the model's pad eye, built from the switched driver's edges, with the
-       transistor pad eye of the same bits. DR9_FIGURE
+       transistor pad eye of the same bits. At tt_025C_1v80 the model reads 469 mV against 493 mV
+       (4.9 %), at ss_n40C_1v71 436 against 467 mV (6.6 %), against 3 %. Failed, pending.
    * - DR-10
      - At ss_125C_1v71 a decision retimed by the other phase's clock has no setup room once the two fine
        trims differ.
@@ -120,7 +123,10 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
        reach identical demultiplexers with the same timing. The lane bench compares the demultiplexed
        error samples with the signs expected for their own bits.
      - Built. The lane bench prints error_pairing_mismatches with the error samples paired as built and
-       paired one sample early and late. R21_FIGURE
+       paired one sample early and late. At tt_025C_1v80, of 71 error samples 12 differ from the
+       sign expected for their own bits, against 34 and 38 when paired one sample early or late (whole run,
+       schematic), so the pairing is right; the remaining differences are samples near the error threshold,
+       whose slicer samples at its own instant.
    * - R2-2
      - The dividers start in either phase and the gearbox adds its own ambiguity, but no phase of the
        sequencer finds the word alignment, and PRBS7 passes at any shift.
