@@ -30,13 +30,13 @@ lane and model benches of one whole `signoff run` in a clean clone, unless the r
 
 | Row | Limit | tt_025C_1v80 | ss_n40C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane | 0 | 0 of 150 bits | 36 of 150 bits | see signoff report | met at tt; open at the slow corners |
-| Eye height at the slicer input, selected branch | at least 100 mV (slow) | 268 mV | 350 mV | | met at ss_n40C_1v71 |
-| Eye width there | at least 0.40 UI (slow) | 0.90 UI | 0.88 UI | | met at ss_n40C_1v71 |
-| Receiver energy, termination excluded | at most 16 pJ/bit (tt) | 6.7 pJ/bit | 5.4 pJ/bit | | met |
-| Model against transistors, eye height | at most 20 % | 17.6 % | 19.0 % | | pending: close to the limit |
+| PRBS7 bit errors, transistor lane | 0 | 0 of 150 bits | 36 of 150 bits | 0 of 150 bits | met at tt and ff; open at the slow corners |
+| Eye height at the slicer input, selected branch | at least 100 mV (slow) | 268 mV | 350 mV | 300 mV | met at ss_n40C_1v71 |
+| Eye width there | at least 0.40 UI (slow) | 0.90 UI | 0.88 UI | 0.92 UI | met at ss_n40C_1v71 |
+| Receiver energy, termination excluded | at most 16 pJ/bit (tt) | 6.7 pJ/bit | 5.4 pJ/bit | 8.2 pJ/bit | met |
+| Model against transistors, eye height | at most 20 % | 17.6 % | 19.0 % | 16.0 % | MODEL_AGREEMENT_STATUS |
 | Tail adaptation from mid-codes, model | at most 65,536 UI | 44,392 UI | 76,584 UI | 42,056 UI | open at ss_n40C_1v71 |
-| Timing margin at an estimated 1e-12, model (stretch) | at least 0.25 UI | 0.67 UI | 0.67 UI | | met |
+| Timing margin at an estimated 1e-12, model (stretch) | at least 0.25 UI | 0.67 UI | 0.67 UI | 0.70 UI | met |
 | Pad return loss, 10 to 800 MHz | at most -18 dB | -25.5 dB | -24.7 dB | -25.5 dB | design bench termination_rl; the row's own bench is not built |
 | Slicer offset after trim | at most 12 mV | | | | not built (mismatch bench) |
 | Termination after ZQ calibration | 45 to 55 ohm | | | | not built (ZQ calibration) |

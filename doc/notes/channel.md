@@ -95,6 +95,6 @@ The swing is 0.51 VDDQ at every corner, as the signalling plan expects with 8.4 
 - channel_pad has no row in the limits file. Its figures are printed for the lane and the model to compare with, and judge nothing.
 - The doubled stub was not swept here. `Channel.replace(stub_length=12e-3)` gives the model that variant.
 
-## Outside my files
+## Findings in other blocks
 
 - pad_esd with a DC load on its inner node makes ngspice's transient very slow, even with nothing switching. In plain ngspice runs at tt (pad fed from vddq through 50 ohm, inner node loaded by 10 kohm), the first 0.1 ns took 11,544 Newton iterations for 396 time points. With the two diodes and a plain 100 ohm in place of the cell it took 1,935 iterations for 41 points, without the pd2nw diode 220 for 108, and with the pd2nw diode alone ngspice stopped on "timestep too small" at 1.25 fs. The pd2nw diode model near zero bias appears to be the cause. The attenuator is such a load, so the lane will meet this. channel_pad stays quick with a 5 ps step limit, but took 16 minutes with a 1 ps limit.

@@ -155,7 +155,7 @@ when the slicer meets its 300 ps.
   made 65 errors (the stacked pfets were too weak, 620 ps), and a pass-gate version was valid at 495 ps. The
   fix is the OAI21 and AOI21 pair fed from both flop outputs, 419 ps with 110 ps of slack.
 
-## Outside my files
+## Findings in other blocks
 
 - slicer: clock to output is 420 to 560 ps at ss_125C_1v71 with 30 mV overdrive in the DR-10 deck, against the
   300 ps budget that dfe_select's timing assumes.

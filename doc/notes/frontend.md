@@ -147,7 +147,7 @@ range, monotonicity, the 50 ohm code, the VREF span and the threshold steps.
 - The lane was not run. The channel_pad bench of the channel block was run once at tt_025C_1v80 into a folder of its own
   with the gate-shorted pmos clamp, and its transient completed (pad low 0.883 V, pad high 1.788 V).
 
-## Outside my files
+## Findings in other blocks
 
 - cells/lane.spice connects the terminations to `dq_in`, `dqst_in` and `dqsc_in`, the pad cell's `inner` node.
   They must go on the pad nets (`dq`, `dqs_t`, `dqs_c`); behind the pad cell's 100 ohm the termination reads

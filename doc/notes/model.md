@@ -209,7 +209,7 @@ rows (tail_adaptation and timing_margin) were not run, the termination and stub 
 the model was not compared with the transistor lane. Slicer and threshold offsets, the slicer's aperture,
 front-end compression and error propagation in the eye and bathtub are not modelled.
 
-## Outside my files
+## Findings in other blocks
 
 - Logic: the normal exit should count quiet votes in longest blocks (3 x 512 votes of the amplitude and pole)
   and hold every code at the exit, and dLev should keep tracking on the tail pattern but stay out of the exit

@@ -138,7 +138,7 @@ design showed about 333 µA, above the budget; the bench was not run there.
   asked, through the slicer's 9 fF clock pin.
 - No pytest was written for model/blocks/slicer.py; it was run once at tt (above).
 
-## Outside my files
+## Findings in other blocks
 
 - dfe_select sees outp from a 2/1 µm inverter; 5 fF of its input was assumed.
 - strobe_rx: each slicer's clk pin is about 9 fF.

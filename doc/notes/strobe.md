@@ -105,6 +105,6 @@ strobe_rx_delay is a plain deck with four receivers (each with its own supply so
 - No mismatch, supply noise or jitter run. The strobe legs were driven from ideal trapezoids through 1.5 kohm, not through the real pad, termination and attenuator.
 - The clk180 skew grows with the coarse code (-34 to -96 ps at ff), because the tap chain shifts the duty cycle. The odd fine trim can take it out, but it uses up to 1.1 of the fine range at ff.
 
-## Outside my files
+## Findings in other blocks
 
 - model.ngspice.standalone() writes no .spiceinit, so ngspice runs without hsa mode outside signoff. model/blocks/strobe.py writes one into its own folder when none is there.

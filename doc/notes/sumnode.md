@@ -123,7 +123,7 @@ At tt_025C_1v80 (standalone, 10 ps step): preamp_gain 1.615, tail_offset_v 4 nV 
 - DAC linearity over the amplitude code and the Gm's compression for long runs at long τ were not measured.
 - τ moves with the res and cap corners (about +27 % at ss, −24 % at ff), so the 1.0 to 8.1 ns range holds at tt only; the adapted pole code absorbs it.
 
-## Outside my files
+## Findings in other blocks
 
 - The preamp input is about 0.36 pF (pair W 300 µm). The attenuator's lower capacitor must be smaller by that much, or its high-frequency ratio drops to about 0.22 (preamp_ac, atten_800m with an uncompensated divider).
 - cells/lane.spice ties d_full to dp and d_full_b to dn, which matches the sign convention above.
