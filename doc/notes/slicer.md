@@ -78,7 +78,7 @@ against the references' 0.45 V, because the input and reference devices then run
 0.3 V of threshold it moves by 111 mV (tt) and 146 mV (ss_n40C_1v71) between an input common mode of 0.40
 and 0.50 V, about ±18 to ±24 % of gain.
 The adaptation absorbs a fixed gain, and the model takes threshold_gain at 0.45 V; thr_dac should centre its
-references on the preamp's actual output common mode (see Outside my files).
+references on the preamp's actual output common mode (see Findings in other blocks).
 
 DR-1 (slicer part) is not met. Clock to outp at 5 mV is 529 ps at ss_n40C_1v71 and 557 ps at ss_125C_1v71
 (falling decision, the worse edge) against the 300 ps budget. The integrator reaches the latch drivers'
