@@ -70,8 +70,9 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - Error slicer demultiplexed 1:4; dLev and h1 acquired first; dead-zone votes with blocks that double on
        reversal; pole frozen after two reversals; normal exit when no code moves.
      - The model bench at every corner adapts from mid-codes over four PRBS15 seeds of 262,144 UI each and
-       prints the worst settling time (row tail_adaptation). At tt_025C_1v80 the codes settle within one
-       step after 50,600 UI. The eight-seed run and the cocotb case are pending.
+       prints the worst settling time (row tail_adaptation): 44,392 UI at tt_025C_1v80, 44,136 at ss_125C_1v71,
+       42,056 at ff_n40C_1v89 and 68,648 at ss_n40C_1v71, which misses 65,536 (pending). The eight-seed run
+       and the cocotb case are pending.
    * - DR-7
      - Three coarse strobe bits leave holes of 50 to 95 ps between fine ranges at the slow corners.
      - serious

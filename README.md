@@ -35,8 +35,8 @@ lane and model benches of one whole `signoff run` in a clean clone, unless the r
 | Eye width there | at least 0.40 UI (slow) | 0.90 UI | 0.88 UI | 0.92 UI | met at ss_n40C_1v71 |
 | Receiver energy, termination excluded | at most 16 pJ/bit (tt) | 6.7 pJ/bit | 5.4 pJ/bit | 8.2 pJ/bit | met |
 | Model against transistors, eye height | at most 20 % | 17.6 % | 19.0 % | 16.0 % | MODEL_AGREEMENT_STATUS |
-| Tail adaptation from mid-codes, model | at most 65,536 UI | 44,392 UI | 76,584 UI | 42,056 UI | open at ss_n40C_1v71 |
-| Timing margin at an estimated 1e-12, model (stretch) | at least 0.25 UI | 0.67 UI | 0.67 UI | 0.70 UI | met |
+| Tail adaptation from mid-codes, model | at most 65,536 UI | 44,392 UI | 68,648 UI | 42,056 UI | open at ss_n40C_1v71 (44,136 UI at ss_125C_1v71) |
+| Timing margin at an estimated 1e-12, model (stretch) | at least 0.25 UI | 0.69 UI | 0.67 UI | 0.70 UI | met (0.64 UI at ss_125C_1v71) |
 | Pad return loss, 10 to 800 MHz | at most -18 dB | -25.5 dB | -24.7 dB | -25.5 dB | design bench termination_rl; the row's own bench is not built |
 | Slicer offset after trim | at most 12 mV | | | | not built (mismatch bench) |
 | Termination after ZQ calibration | 45 to 55 ohm | | | | not built (ZQ calibration) |
