@@ -88,8 +88,8 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - serious
      - A slicer timing bench at every corner gives the clock-to-sampling delay that the eye scan uses.
      - The lane bench prints eye_centre_distance_ui, the distance between the transistor eye centre at the
-       slicer input and the model's sampling instant. At tt_025C_1v80 it is 0.14 UI and at ss_n40C_1v71
-       0.09 UI (whole run, schematic), against 0.05 UI. Failed, pending: the transistor eye centre lies
+       slicer input and the model's sampling instant. At tt_025C_1v80 it is 0.14 UI, at ss_125C_1v71 0.12 UI
+       and at ss_n40C_1v71 0.09 UI (whole run, schematic), against 0.05 UI. Failed, pending: the transistor eye centre lies
        later than the model's instant.
    * - DR-9
      - The driver swings 0.51 VDDQ, not 1.0 V, and with the pull-down off the far end is open, so a linear
@@ -124,8 +124,8 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
        reach identical demultiplexers with the same timing. The lane bench compares the demultiplexed
        error samples with the signs expected for their own bits.
      - Built. The lane bench prints error_pairing_mismatches with the error samples paired as built and
-       paired one sample early and late. At tt_025C_1v80, of 71 error samples 12 differ from the
-       sign expected for their own bits, against 34 and 38 when paired one sample early or late (whole run,
+       paired one sample early and late. At tt_025C_1v80, 14 error samples differ from the
+       sign expected for their own bits, against 32 and 36 when paired one sample early or late (whole run,
        schematic), so the pairing is right; the remaining differences are samples near the error threshold,
        whose slicer samples at its own instant.
    * - R2-2

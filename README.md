@@ -26,24 +26,24 @@ adapts h1, dLev and the tail codes, and the transistor lane then carries PRBS7 w
 ## Results
 
 All figures below are schematic (the hand-written cells with estimated wire loads) and come from the
-lane and model benches of one whole `signoff run` in a clean clone, unless the row says otherwise.
+lane and model benches of one whole `signoff run` in a clean clone (ff_n40C_1v89 lane figures from the
+run before it, which had the same codes there), unless the row says otherwise.
 
 | Row | Limit | tt_025C_1v80 | ss_n40C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane | 0 | 0 of 150 bits | 36 of 150 bits | 0 of 150 bits | met at tt and ff; open at the slow corners |
-| Eye height at the slicer input, selected branch | at least 100 mV (slow) | 268 mV | 350 mV | 300 mV | met at ss_n40C_1v71 |
-| Eye width there | at least 0.40 UI (slow) | 0.90 UI | 0.88 UI | 0.92 UI | met at ss_n40C_1v71 |
+| PRBS7 bit errors, transistor lane | 0 | 0 of 150 bits | 36 of 150 bits | 0 of 150 bits | met at tt and ff; open at the slow corners (14 of 150 at ss_125C_1v71) |
+| Eye height at the slicer input, selected branch | at least 100 mV (slow) | 281 mV | 350 mV | 300 mV | met (229 mV at ss_125C_1v71) |
+| Eye width there | at least 0.40 UI (slow) | 0.91 UI | 0.88 UI | 0.92 UI | met (0.87 UI at ss_125C_1v71) |
 | Receiver energy, termination excluded | at most 16 pJ/bit (tt) | 6.7 pJ/bit | 5.4 pJ/bit | 8.2 pJ/bit | met |
-| Model against transistors, eye height | at most 20 % | 17.6 % | 19.0 % | 16.0 % | MODEL_AGREEMENT_STATUS |
+| Model against transistors, eye height | at most 20 % | 17.6 % | 19.1 % | 16.0 % | met, close to the limit (14.5 % at ss_125C_1v71) |
 | Tail adaptation from mid-codes, model | at most 65,536 UI | 44,392 UI | 68,648 UI | 42,056 UI | open at ss_n40C_1v71 (44,136 UI at ss_125C_1v71) |
 | Timing margin at an estimated 1e-12, model (stretch) | at least 0.25 UI | 0.69 UI | 0.67 UI | 0.70 UI | met (0.64 UI at ss_125C_1v71) |
 | Pad return loss, 10 to 800 MHz | at most -18 dB | -25.5 dB | -24.7 dB | -25.5 dB | design bench termination_rl; the row's own bench is not built |
 | Slicer offset after trim | at most 12 mV | | | | not built (mismatch bench) |
 | Termination after ZQ calibration | 45 to 55 ohm | | | | not built (ZQ calibration) |
 
-ss_125C_1v71 gave no lane or model figure in that run: the slicer's characterisation did not bracket its
-sampling instant there. That was fixed afterwards (the sweep now spans the whole coarse interval), and the
-slicer characterisation at ss_125C_1v71 then gave a sampling delay of 125 ps and a clock to output of 557 ps.
+In the first whole run ss_125C_1v71 gave no lane or model figure, because the slicer's characterisation did
+not bracket its sampling instant there. The sweep now spans the whole coarse interval.
 
 The timing margin assumes 1 mV rms Gaussian input noise and 8 ps rms Gaussian strobe jitter, and the rate
 is an estimate from the model. The PRBS7 runs compare 150 bits, which proves no low error rate.
