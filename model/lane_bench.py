@@ -145,7 +145,8 @@ def main(bench):
     codes = chosen["codes"]
     bits = stimulus.prbs7(PATTERN_BITS)
     stop = DATA_START + (PATTERN_BITS + 16) * UI + 6e-9
-    _, waves = sim.run("lane", lane_deck(bits, codes, stop), LANE_VECTORS)
+    # The whole lane takes about 30 CPU minutes, and longer on a loaded machine; the bench allows 90.
+    _, waves = sim.run("lane", lane_deck(bits, codes, stop), LANE_VECTORS, minutes=75)
     time = waves["time"]
     np.savez_compressed(folder / "lane_waves.npz", **{key: value for key, value in waves.items()})
 
