@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from model import lane_codes, measure, stimulus
+from model.lane_codes import ties
 from model.ngspice import ROOT, Simulator, SimulationError
 
 UI = 625e-12
@@ -27,16 +28,6 @@ SKIP_BITS = 8
 
 
 # CODES AND TIES
-
-def bits_of(code, width):
-    if not 0 <= code < 2 ** width:
-        raise ValueError(f"code {code} does not fit {width} bits")
-    return [(code >> bit) & 1 for bit in range(width)]
-
-
-def ties(code, width):
-    return " ".join("vdd" if bit else "0" for bit in bits_of(code, width))
-
 
 def lane_instance(codes):
     """The lane's instance line, code bits tied to the rails, LSB first as the lane's ports are."""

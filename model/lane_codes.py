@@ -17,8 +17,15 @@ ADAPT_SEEDS = (1, 2, 3, 4)
 ADAPT_UI = 4 * 65536
 
 
+def bits_of(code, width):
+    if not 0 <= code < 2 ** width:
+        raise ValueError(f"code {code} does not fit {width} bits")
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
 def ties(code, width):
-    return " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(width))
+    """A code's bits tied to the rails, LSB first."""
+    return " ".join("vdd" if bit else "0" for bit in bits_of(code, width))
 
 
 def front_end(prefix, pad_node, inner_node, code_term, vref_code):
@@ -72,7 +79,6 @@ def edges_and_step(sim, code_term):
     v_low = float(np.interp(t_rise - STEP, time, pad))
     fall = np.interp(t_fall + window, time, pad) - v_high
     rise = np.interp(t_rise + window, time, pad) - v_low
-
 
     # The source's own resistance and the termination divide the step, so it is scaled by the step at b_in.
     y = waves["v(bsum_p)"] - waves["v(bsum_n)"]
