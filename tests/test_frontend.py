@@ -10,8 +10,6 @@ VDDQ = 1.8
 @pytest.fixture(scope="module")
 def tables(tmp_path_factory):
     folder = tmp_path_factory.mktemp("frontend")
-    # Same ngspice start-up as signoff; without hsa mode the termination reads about 1 % off.
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     return frontend.characterise(ngspice.standalone(folder, "tt_025C_1v80"))
 
 

@@ -134,16 +134,8 @@ def characterise(sim):
     clk180_skew_by_coarse_s: the same at each coarse code; duty_cycle: clk0 high time over the period at
     all-zero codes, and duty_cycle_range over every code set; additivity_s: clk0 delay at coarse 15, fine 31 less the
     sum of the two table entries. Times in seconds."""
-    prepare(sim.folder)
-    values, _ = sim.run("strobe_sweep", sweep_deck(SWEEP), may_fail=("singular matrix",))
+    values, _ = sim.run("strobe_sweep", sweep_deck(SWEEP))
     return tables(values, SWEEP)
-
-
-def prepare(folder):
-    """ngspice reads its start-up file from the run folder; a folder that signoff did not prepare gets one."""
-    start = folder / ".spiceinit"
-    if not start.exists():
-        start.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
 
 
 def review(result):
