@@ -1,4 +1,5 @@
 .subckt termination pad vddq vss en_b code0 code1 code2 code3 code4 code5
+cw_pad pad vss 15f ; wire, est. (leg bus and strap to the pad)
 
 * ENABLE
 * The cell has no vdd port, so its gate logic runs from vddq (same value as vdd at every corner).
@@ -47,7 +48,8 @@ xsw5 mid5 gate5 vddq vddq sky130_fd_pr__pfet_01v8 w=131.2 l=0.15 nf=32 ad=19.02 
 
 * LEG RESISTORS
 * One unit resistor throughout (w=1.41, l=1.24, 564 ohm of which 221 ohm heads), in series or in parallel, so head
-* and body scale alike in every leg. The LSB leg is four units in series, the base leg nine in parallel.
+* and body scale alike in every leg. The LSB leg is four units in series, the base leg nine in parallel. m and
+* mult go together, so a mismatch run draws a parallel group as the average of its units.
 xr0a mid0 r0a vss sky130_fd_pr__res_high_po w=1.41 l=1.24
 xr0b r0a r0b vss sky130_fd_pr__res_high_po w=1.41 l=1.24
 xr0c r0b r0c vss sky130_fd_pr__res_high_po w=1.41 l=1.24
@@ -55,9 +57,9 @@ xr0d r0c pad vss sky130_fd_pr__res_high_po w=1.41 l=1.24
 xr1a mid1 r1a vss sky130_fd_pr__res_high_po w=1.41 l=1.24
 xr1b r1a pad vss sky130_fd_pr__res_high_po w=1.41 l=1.24
 xr2 mid2 pad vss sky130_fd_pr__res_high_po w=1.41 l=1.24
-xr3 mid3 pad vss sky130_fd_pr__res_high_po w=1.41 l=1.24 m=2
-xr4 mid4 pad vss sky130_fd_pr__res_high_po w=1.41 l=1.24 m=4
-xr5 mid5 pad vss sky130_fd_pr__res_high_po w=1.41 l=1.24 m=8
-xrbase mid_base pad vss sky130_fd_pr__res_high_po w=1.41 l=1.24 m=9
+xr3 mid3 pad vss sky130_fd_pr__res_high_po w=1.41 l=1.24 m=2 mult=2
+xr4 mid4 pad vss sky130_fd_pr__res_high_po w=1.41 l=1.24 m=4 mult=4
+xr5 mid5 pad vss sky130_fd_pr__res_high_po w=1.41 l=1.24 m=8 mult=8
+xrbase mid_base pad vss sky130_fd_pr__res_high_po w=1.41 l=1.24 m=9 mult=9
 
 .ends termination

@@ -1,4 +1,5 @@
-* termination_table: DC resistance of the termination over code, linearity and the off state
+* termination_table: DC resistance of the termination over code, linearity, the off state and the ZQ replica
+vd vdd 0 {vdd}
 vq vddq 0 {vddq}
 vpad pad 0 {0.75*vddq}
 ven en_src 0 0
@@ -20,6 +21,16 @@ xren en_src en_b 0 sky130_fd_pr__res_high_po w=0.69 l=2
 
 xterm pad vddq 0 en_b code0 code1 code2 code3 code4 code5 termination
 
+* REPLICA
+* The ZQ replica and a second termination both at 0.5 vddq, each on its own supply, for the tracking ratio.
+vqz vddq_zq 0 {vddq}
+vzq zq 0 {0.5*vddq}
+vclk clk 0 0
+xzq zq vddq_zq vdd 0 0 clk code0 code1 code2 code3 code4 code5 cmp zq_cal
+vqh vddq_half 0 {vddq}
+vhalf half 0 {0.5*vddq}
+xterm_half half vddq_half 0 en_b code0 code1 code2 code3 code4 code5 termination
+
 .control
 op
 let supply = v(vddq)
@@ -28,6 +39,7 @@ setplot new
 set table = $curplot
 let vq = {$first}.supply
 let ohm = vector(64)
+let tracking = vector(64)
 let best = 0
 let code = 0
 while code < 64
@@ -51,9 +63,11 @@ while code < 64
   alter vc5 dc = $&level
   op
   let x = (v(vddq) - v(pad))/i(vpad)
+  let y = (v(vddq_zq) - v(zq))/i(vzq) / (4*(v(vddq_half) - v(half))/i(vhalf)) - 1
   set point = $curplot
   setplot $table
   let ohm[code] = {$point}.x
+  let tracking[code] = 100*{$point}.y
   if abs(ohm[code] - 50) < abs(ohm[best] - 50)
     let best = code
   end
@@ -125,6 +139,10 @@ let ohm_code32 = ohm[32]
 let ohm_code63 = ohm[63]
 let ohm_nominal = ohm[best]
 let linearity = 100*(ohm_low/ohm_high - 1)
+let tracking_nominal = tracking[best]
+
+let tracking_min_signed = vecmin(tracking)
+let tracking_max_signed = vecmax(tracking)
 echo "termination_ohm_code0 = $&ohm_code0"
 echo "termination_ohm_code32 = $&ohm_code32"
 echo "termination_ohm_code63 = $&ohm_code63"
@@ -136,5 +154,8 @@ echo "termination_ohm_low_pad = $&ohm_low"
 echo "termination_ohm_high_pad = $&ohm_high"
 echo "termination_linearity_pct = $&linearity"
 echo "termination_off_ua = $&off_ua"
+echo "replica_tracking_nominal_pct = $&tracking_nominal"
+echo "replica_tracking_low_pct = $&tracking_min_signed"
+echo "replica_tracking_high_pct = $&tracking_max_signed"
 .endc
 .end

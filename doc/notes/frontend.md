@@ -18,7 +18,9 @@ l=1.24, 564 ohm of which 221 ohm are heads), four in series for the LSB leg and 
 base leg, and every switch has the same width per unit of leg conductance (4.1 um per LSB), so the legs keep
 their binary weights over process and temperature. The switch is about a quarter of its leg. The base leg is
 worth 36 LSB legs. A code bit high turns its leg on. The gates are NAND2s of the code bit and `en`, powered from
-the cell's vddq port because the cell has no vdd, and en_b high turns every leg off, the base leg too.
+the cell's vddq port because the cell has no vdd, and en_b high turns every leg off, the base leg too. A 15 fF
+estimated wire load stands for the leg bus and its strap to the pad. The code comes from ZQ calibration (see
+Termination and ZQ calibration, Design).
 
 A binary conductance DAC cannot hold a 2 % step over its whole range while it covers 38 to 72 ohm at every
 corner. Its relative step is G_lsb/G, largest at code 0, and covering the range across the corners (resistance
@@ -75,10 +77,10 @@ Schematic, all four corners. The benches are appended to signoff/lane.toml.
 | largest step (code 0), % | 2.78 | 2.78 | 2.78 | 2.78 | termination_table |
 | R(pad 0.49 vddq)/R(pad vddq) − 1, % | 4.6 | 4.2 | 6.6 | 4.9 | termination_table |
 | pad current with en_b high, uA | 0.003 | 0.26 | 0.00001 | 0.0002 | termination_table |
-| return loss, worst 10 to 800 MHz, dB | −25.5 | −25.6 | −24.7 | −25.5 | termination_rl |
-| the same, pad high (port at vddq), dB | −26.0 | −25.6 | −25.2 | −26.0 | termination_rl |
-| pad capacitance in all, pad low, fF | 383 | 389 | 418 | 357 | termination_rl |
-| termination alone, fF | 98 | 84 | 104 | 97 | termination_rl |
+| return loss, worst 10 to 800 MHz, dB | −25.2 | −25.3 | −24.5 | −25.2 | termination_rl |
+| the same, pad high (port at vddq), dB | −25.7 | −25.3 | −24.9 | −25.7 | termination_rl |
+| pad capacitance in all, pad low, fF | 398 | 404 | 433 | 372 | termination_rl |
+| termination alone, fF | 113 | 99 | 119 | 112 | termination_rl |
 | pad and ESD, fF | 164 | 181 | 170 | 150 | pad_esd_cap |
 | attenuation from `in`, DC | 0.3033 | 0.3042 | 0.3029 | 0.3026 | attenuator_ac |
 | attenuation from the pad, DC | 0.3003 | 0.3012 | 0.2998 | 0.2996 | attenuator_ac |
@@ -140,10 +142,12 @@ range, monotonicity, the 50 ohm code, the VREF span and the threshold steps.
 
 - ESD current capability (HBM, CDM) is not simulated; the kit has no ESD model for it. The clamp perimeters are
   estimates.
-- No mismatch run on the R-2R ladders or the termination legs.
+- No mismatch run on the R-2R ladders. The termination legs had theirs with the ZQ search (see Termination and
+  ZQ calibration, Mismatch).
 - Slicer kickback on refp and refn, and the wander of VREF in a transient with data, were not run; the lane will
   show both.
-- The termination's resistance against pad voltage is checked at two levels only (0.49 vddq and vddq).
+- termination_table checks the resistance against pad voltage at two levels only (0.49 vddq and vddq). Bench
+  termination checks 41 levels at the code that ZQ calibration finds.
 - The lane was not run. The channel_pad bench of the channel block was run once at tt_025C_1v80 into a folder of its own
   with the gate-shorted pmos clamp, and its transient completed (pad low 0.883 V, pad high 1.788 V).
 
