@@ -1,0 +1,264 @@
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# One thread for numpy: the machine is shared, and threaded BLAS under load ran many times slower.
+for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(name, "1")
+
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+# Appended, so that PYTHONPATH can name another copy of the model package.
+sys.path.append(str(ROOT))
+from model import lane_codes, lane_model  # noqa: E402
+from model.ngspice import standalone  # noqa: E402
+
+SEEDS = range(1, 33)
+MARKER = 0xF50C
+DEFAULT_CODES = {"coarse": 0, "fine_even": 0, "fine_odd": 0, "vref": 32}     # the register block's reset values
+SAMPLE_STEP_V = 1e-4
+WARM_BITS = 256
+WEIGHT_TAPS = 24
+WEIGHT_BITS = 3
+
+
+# CASE TEXT
+
+def rounded(value, digits=7):
+    """Plain JSON data with every float rounded."""
+    if isinstance(value, dict):
+        return {str(key): rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [rounded(item, digits) for item in value]
+    if isinstance(value, (bool, np.bool_)):
+        return bool(value)
+    if isinstance(value, (int, np.integer)):
+        return int(value)
+    if isinstance(value, (float, np.floating)):
+        return float(f"{float(value):.{digits}g}")
+    return value
+
+
+def text_of(case):
+    """Indented JSON with each list of numbers kept on one line."""
+    text = json.dumps(case, indent=1)
+    return re.sub(r"\[[-+0-9.eE,\s]*\]", lambda match: re.sub(r"\s+", " ", match[0]).replace("[ ", "[").replace(" ]", "]"), text)
+
+
+def revision():
+    """The commit, and whether the cells or the model had uncommitted changes when the case was written."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        changed = subprocess.run(["git", "status", "--porcelain", "cells", "model"], cwd=ROOT, capture_output=True,
+                                 text=True)
+    except OSError:
+        return "unknown"
+    text = head.stdout.strip() or "unknown"
+    return text + (" with uncommitted changes in cells/ or model/" if changed.stdout.strip() else "")
+
+
+# PLANT TABLES
+
+def periodic_samples(lane, period, codes):
+    """y at the slicer input for a pattern repeated for ever, over two periods from a sent index that is a multiple
+    of both: an odd period changes the clock that samples each bit from one period to the next."""
+    span = 2 * len(period)
+    repeats = 2 * int(np.ceil((WARM_BITS + span) / span))
+    y = lane.sample_phases(np.tile(period, repeats), codes)
+    return [int(round(value / SAMPLE_STEP_V)) for value in y[-span:]]
+
+
+def plant_tables(lane, blocks, strobe):
+    """The plant's tables. Samples are kept for the code sets that the bench passes through: the reset codes (read
+    check), both halves of the host's code writes, and the model's codes."""
+    patterns = {"ones": np.ones(1, dtype=np.int8), "marker": np.array([(MARKER >> bit) & 1 for bit in range(16)]),
+                "prbs7": lane_model.prbs(7, 127), "prbs15": lane_model.prbs(15, 32767)}
+    timing = ("coarse", "fine_even", "fine_odd")
+    chosen = {key: strobe[key] for key in (*timing, "vref")}
+    code_sets = [(DEFAULT_CODES, ("ones", "prbs7")),
+                 (dict(chosen, vref=DEFAULT_CODES["vref"]), ("ones",)),
+                 (dict(DEFAULT_CODES, vref=chosen["vref"]), ("ones",)),
+                 (chosen, tuple(patterns))]
+    samples = []
+    for codes, names in code_sets:
+        entry = dict(codes)
+        for name in names:
+            entry[name] = periodic_samples(lane, patterns[name], dict(codes, shift=strobe["shift"]))
+        samples.append(entry)
+    return {
+        "termination_ohm": blocks["frontend"]["termination_ohm"],
+        "h1_step_v": lane.h1_step_v,
+        "err_step_v": lane.dlev_step_v,
+        "tail_v": {pole: table for pole, table in lane.tail_table.items()},
+        "shift": strobe["shift"],
+        "marker": MARKER,
+        "sample_step_v": SAMPLE_STEP_V,
+        "samples": samples,
+    }
+
+
+# PLANTED TAIL
+
+def planted_lane(tail_codes, amp, pole, h0=0.30, h1=0.05):
+    """A lane with ideal pad steps whose slicer input is h0 d(n) + h1 d(n-1) plus the realised tail at (amp, pole),
+    built as the model's own tests build theirs, so that the adaptation has a known answer off the pole's rails."""
+    v_low, v_high = 0.88, 1.80
+    swing = v_high - v_low
+    dt, instant = lane_model.UI / 16, 1.5 * lane_model.UI
+    cursors = np.concatenate([[h0, h1], amp / lane_model.AMP_MAX * lane_model.extend_tail(tail_codes[pole], 80)])
+    cumulative = 2 * np.cumsum(cursors) / swing
+    t = np.arange(int((instant + (len(cursors) + 2) * lane_model.UI) / dt)) * dt
+    knots = instant + np.arange(-1, len(cursors)) * lane_model.UI
+    step = np.interp(t, knots, np.concatenate([[0.0], cumulative]), left=0.0)
+    vref = np.full(64, 0.3 * (v_low + v_high) / 2)
+    return lane_model.Lane({"dt": dt, "v": [swing, swing]}, {"dt": dt, "v": [-swing, -swing]}, v_low, v_high,
+                           {"dt": dt, "v": list(step)}, tail_codes, vref, 0.3, coarse_delay_s=[instant],
+                           strobe_ref_s=0.0)
+
+
+# POLE REGRESSOR OF THE RTL
+
+def pole_kernel(lane, pole):
+    """Weights W_m of sum W_m d(n-3-m): the realised tail filtered by itself normalised, which is the model's g."""
+    tail = lane.tail_table[pole]
+    return np.convolve(tail / tail[0], tail)
+
+
+def weights_package(lane, corner, case):
+    """The RTL package of the pole regressor: WEIGHT_TAPS weights of WEIGHT_BITS bits for each pole code."""
+    top = 2 ** WEIGHT_BITS - 1
+    rows, sums = [], []
+    for pole in range(16):
+        kernel = pole_kernel(lane, pole)[:WEIGHT_TAPS]
+        weights = np.round(kernel / kernel.max() * top).astype(int)
+        rows.append(weights)
+        sums.append(int(weights.sum()))
+    count_bits = int(np.ceil(np.log2(WEIGHT_TAPS + 1)))
+    sum_bits = int(np.ceil(np.log2(max(sums) + 1)))
+    lines = [
+        f"// Pole regressor weights, written by scripts/write_logic_case.py from the {corner} characterisation of",
+        f"// {case}. Regenerate them with it rather than editing here.",
+        "package dq_pole_weights_pkg;",
+        "",
+        f"    localparam int TAPS = {WEIGHT_TAPS};",
+        f"    localparam int WEIGHT_BITS = {WEIGHT_BITS};",
+        f"    localparam int TAP_COUNT_BITS = {count_bits};",
+        f"    localparam int SUM_BITS = {sum_bits};",
+        "",
+        "    // Bit q of every weight, one plane of TAPS bits for each q. Bit k of a plane belongs to",
+        "    // d(n-3-(TAPS-1-k)), so a plane lines up with the decisions in time order.",
+        "    function automatic logic [WEIGHT_BITS*TAPS-1:0] pole_planes(input logic [3:0] pole);",
+        "        case (pole)",
+    ]
+    width = WEIGHT_TAPS * WEIGHT_BITS
+    for pole, weights in enumerate(rows):
+        value = 0
+        for q in range(WEIGHT_BITS):
+            for m, weight in enumerate(weights):
+                if int(weight) >> q & 1:
+                    value |= 1 << (q * WEIGHT_TAPS + WEIGHT_TAPS - 1 - m)
+        text = " ".join(str(int(w)) for w in weights)
+        lines.append(f"            4'd{pole}: return {width}'h{value:0{(width + 3) // 4}x};  // {text}")
+    lines += [
+        "            default: return '0;",
+        "        endcase",
+        "    endfunction",
+        "",
+        "    function automatic logic [SUM_BITS-1:0] pole_weight_sum(input logic [3:0] pole);",
+        "        case (pole)",
+    ]
+    for pole, total in enumerate(sums):
+        lines.append(f"            4'd{pole}: return {sum_bits}'d{total};")
+    lines += [
+        "            default: return '0;",
+        "        endcase",
+        "    endfunction",
+        "",
+        "endpackage",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Writes a stated model of the logic bench from one corner's block characterisation: the "
+                    "plant's tables and the codes that the model calls for. The characterisation runs in plain "
+                    "ngspice through model.ngspice.standalone and takes several CPU minutes.")
+    parser.add_argument("--corner", default="tt_025C_1v80")
+    parser.add_argument("--data", help="characterisation saved by an earlier run (JSON)")
+    parser.add_argument("--out", default="tests/cases/logic_model_tt.json")
+    parser.add_argument("--weights", action="store_true", help="write rtl/dq_pole_weights_pkg.sv from this lane")
+    parser.add_argument("--model-from", help="where the model package on PYTHONPATH comes from, for the case's record")
+    parser.add_argument("--planted", help="AMP,POLE: a synthetic lane with this realised tail in place of the "
+                                          "characterised lane")
+    args = parser.parse_args()
+
+    folder = ROOT / "build/logic/characterise" / args.corner
+    # The tree of a saved characterisation is the one it ran on, kept beside it.
+    if args.data:
+        data = json.loads(Path(args.data).read_text())
+        kept = Path(args.data).with_suffix(".revision")
+        tree = kept.read_text().strip() if kept.exists() else "unknown"
+        source = f"characterisation saved by an earlier run in {args.data}"
+    else:
+        data = lane_codes.characterise(standalone(folder, args.corner))
+        folder.mkdir(parents=True, exist_ok=True)
+        tree = revision()
+        (folder / "characterisation.json").write_text(json.dumps(data))
+        (folder / "characterisation.revision").write_text(tree + "\n")
+        source = "characterisation run by this script"
+    model_package = Path(lane_model.__file__).resolve().parent
+    if model_package != ROOT / "model" and not args.model_from:
+        raise SystemExit(f"the model comes from {model_package}: say where with --model-from")
+    where = args.model_from or "model/ of this tree"
+
+    lane, blocks, _ = lane_codes.build(data)
+    if args.planted:
+        amp, pole = (int(value) for value in args.planted.split(","))
+        tail_codes = {int(code): taps for code, taps in data["blocks"]["sumnode"]["tail"]["codes"].items()}
+        lane = planted_lane(tail_codes, amp, pole)
+        source += f"; synthetic lane with the realised tail planted at amplitude {amp}, pole {pole}"
+    start = lane_codes.START
+    scan = lane_model.eye_scan(lane, lane_model.prbs(7, 127 * 8), {key: start[key] for key in ("amp", "pole", "h1")})
+    strobe = scan["codes"]
+    runs = []
+    for seed in SEEDS:
+        run = lane_model.adapt(lane, lane_model.prbs(15, lane_codes.ADAPT_UI, seed), strobe, start=start, seed=seed)
+        runs.append({"seed": seed, "final": run["final"], "done_ui": run["done_ui"], "acquired_ui": run["acquired_ui"],
+                     "tail_settle_ui": run["tail_settle_ui"], "errors": run["errors"]})
+
+    case = {
+        "generator": "scripts/write_logic_case.py",
+        "run": f"{args.corner}, schematic cells with estimated wire loads, characterised in plain ngspice through "
+               f"model.ngspice.standalone; tree {tree}; {source}; lane built and adapted by {where}",
+        "corner": args.corner,
+        "model": {
+            "termination": int(blocks["frontend"]["termination_code"]),
+            "strobe": strobe,
+            "start": start,
+            "adapt": runs,
+        },
+        "plant": plant_tables(lane, blocks, strobe),
+    }
+    out = ROOT / args.out
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text_of(rounded(case)) + "\n")
+    if args.weights and not args.planted:
+        (ROOT / "rtl/dq_pole_weights_pkg.sv").write_text(weights_package(lane, args.corner, args.out))
+
+    print(f"termination = {case['model']['termination']}")
+    for name, value in strobe.items():
+        print(f"{name} = {value}")
+    for run in runs:
+        print(f"seed {run['seed']}: " + ", ".join(f"{name} {value}" for name, value in run["final"].items())
+              + f", exit at {run['done_ui']} UI")
+
+
+if __name__ == "__main__":
+    main()

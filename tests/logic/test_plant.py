@@ -1,0 +1,175 @@
+import numpy as np
+import pytest
+
+from model.plant import (LANES, SLICERS, TERMINATION_ON_ERROR_V, BytePlant, position_fields, trim_expected)
+from tests.logic import run_logic
+
+QUIET = {"cal": 0, "term_en_b": 0, "cal_force": 0, "coarse": 0, "fine_even": 0, "fine_odd": 0, "vref": [32] * LANES,
+         "trim": [[32] * 5 for _ in range(LANES)], "h1": [0] * LANES, "err_code": [0] * LANES, "amp": [0] * LANES,
+         "pole": [0] * LANES}
+
+
+def case(level_v=0.1, ohm=None, taps=40):
+    """A stated model with a flat tail table, a constant slicer input and a termination falling from 80 to 30 ohm."""
+    ohm = list(np.linspace(80.0, 30.0, 64)) if ohm is None else ohm
+    sample = int(round(level_v / 1e-4))
+    return {"plant": {
+        "termination_ohm": ohm, "h1_step_v": 2.4e-3, "err_step_v": 4e-3,
+        "tail_v": {str(pole): [0.0] * taps for pole in range(16)}, "shift": 0, "marker": 0xF50C,
+        "sample_step_v": 1e-4,
+        "samples": [{"coarse": 0, "fine_even": 0, "fine_odd": 0, "vref": 32, "ones": [sample, sample]}]}}
+
+
+def ones_fraction(plant, codes, steps=64):
+    """Fraction of ones in each lane's even, odd and error words."""
+    counts = np.zeros((3, LANES))
+    for _ in range(steps + plant.latency + 1):
+        words = plant.step(codes)
+    for _ in range(steps):
+        words = plant.step(codes)
+        counts += [[bin(word).count("1") for word in group] for group in words]
+    return counts / (4 * steps)
+
+
+def with_codes(**changes):
+    codes = {key: (list(value) if isinstance(value, list) else value) for key, value in QUIET.items()}
+    codes["trim"] = [list(row) for row in QUIET["trim"]]
+    codes.update(changes)
+    return codes
+
+
+# ZQ COMPARATOR
+
+def test_zq_comparator_switches_where_the_replica_passes_the_resistor():
+    plant = BytePlant(case(), [0] * LANES)
+    ohm = np.linspace(80.0, 30.0, 64)
+    first = int(np.argmax(4 * ohm < 200.0))
+    assert plant.zq_cmp(first - 1) == 0 and plant.zq_cmp(first) == 1
+    assert 4 * ohm[first - 1] >= 200.0 > 4 * ohm[first]
+
+
+@pytest.mark.parametrize("zq_ohm, answer", [(100.0, 0), (400.0, 1)])
+def test_zq_out_of_range_resistor_gives_one_answer_at_every_code(zq_ohm, answer):
+    plant = BytePlant(case(), [0] * LANES, zq_ohm=zq_ohm)
+    assert {plant.zq_cmp(code) for code in range(64)} == {answer}
+
+
+def test_zq_code_outside_the_table_fails():
+    with pytest.raises(ValueError):
+        BytePlant(case(), [0] * LANES).zq_cmp(64)
+
+
+# SLICERS DURING OFFSET CALIBRATION
+
+def test_trim_cancels_a_planted_offset_of_either_sign():
+    assert trim_expected(30e-3) == pytest.approx(12.0)
+    assert trim_expected(-30e-3) == pytest.approx(52.0)
+
+
+def test_forced_slicer_follows_its_own_offset_and_trim():
+    offsets = [{"ep": 30e-3, "em": -30e-3, "op": -30e-3, "om": 30e-3} for _ in range(LANES)]
+    plant = BytePlant(case(), [0] * LANES, offsets, noise_v=1e-3)
+    trims = [[32] * 5 for _ in range(LANES)]
+    assert ones_fraction(plant, with_codes(cal=1, term_en_b=1, cal_force=1, trim=trims))[0].min() > 0.99
+    assert ones_fraction(plant, with_codes(cal=1, term_en_b=1, cal_force=2, trim=trims))[0].max() < 0.01
+    assert ones_fraction(plant, with_codes(cal=1, term_en_b=1, cal_force=4, trim=trims))[1].max() < 0.01
+    assert ones_fraction(plant, with_codes(cal=1, term_en_b=1, cal_force=8, trim=trims))[1].min() > 0.99
+
+    # A trim two steps past the cancelling code flips the decision, one at the cancelling code splits it.
+    low = [[10, 32, 32, 32, 32] for _ in range(LANES)]
+    high = [[14, 32, 32, 32, 32] for _ in range(LANES)]
+    middle = [[12, 32, 32, 32, 32] for _ in range(LANES)]
+    assert ones_fraction(plant, with_codes(cal=1, term_en_b=1, cal_force=1, trim=low))[0].max() < 0.05
+    assert ones_fraction(plant, with_codes(cal=1, term_en_b=1, cal_force=1, trim=high))[0].min() > 0.95
+    split = ones_fraction(plant, with_codes(cal=1, term_en_b=1, cal_force=1, trim=middle), steps=256)[0]
+    assert np.all((split > 0.3) & (split < 0.7))
+
+
+def test_termination_left_on_during_calibration_shifts_every_slicer():
+    plant = BytePlant(case(), [0] * LANES, noise_v=1e-3)
+    step = TERMINATION_ON_ERROR_V / 1.5e-3
+    cancel = [[int(round(32 - step))] + [32] * 4 for _ in range(LANES)]
+    off = ones_fraction(plant, with_codes(cal=1, term_en_b=1, cal_force=1, trim=cancel))[0]
+    on = ones_fraction(plant, with_codes(cal=1, term_en_b=0, cal_force=1, trim=cancel), steps=256)[0]
+    assert off.max() < 0.01 and np.all((on > 0.2) & (on < 0.8))
+
+
+def test_error_slicer_compares_with_its_code():
+    plant = BytePlant(case(level_v=0.1), [0] * LANES, noise_v=1e-3)
+    below = ones_fraction(plant, with_codes(err_code=[20] * LANES))[2]
+    above = ones_fraction(plant, with_codes(err_code=[30] * LANES))[2]
+    assert below.min() > 0.99 and above.max() < 0.01
+
+
+def test_plant_notes_a_misused_slice():
+    plant = BytePlant(case(), [0] * LANES)
+    plant.step(with_codes(term_en_b=1))
+    plant.step(with_codes(cal=1, term_en_b=1, cal_force=3))
+    assert len(plant.violations) == 2
+
+
+# START POSITIONS
+
+def test_every_start_position_is_a_different_bit_offset():
+    plant = BytePlant(case(), list(range(8)))
+    other = BytePlant(case(), list(range(8, 16)))
+    offsets = {int(base) % 16 for base in np.concatenate([plant.base, other.base])}
+    assert offsets == set(range(16))
+    assert list(plant.odd_first) == [0] * 8 and list(other.odd_first) == [1] * 8
+
+
+@pytest.mark.parametrize("position", [-1, 16])
+def test_start_position_outside_the_range_fails(position):
+    with pytest.raises(ValueError):
+        position_fields(position)
+
+
+# GARBLED MODELS
+
+def test_missing_samples_fail():
+    plant = BytePlant(case(), [0] * LANES)
+    plant.pattern = "prbs15"
+    with pytest.raises(ValueError):
+        plant.step(QUIET)
+
+
+def test_short_tail_table_fails():
+    with pytest.raises(ValueError):
+        BytePlant(case(taps=11), [0] * LANES)
+
+
+def test_unknown_slicer_fails():
+    with pytest.raises(ValueError):
+        BytePlant(case(), [0] * LANES, [{"eq": 1e-3}] + [{}] * (LANES - 1))
+    assert SLICERS == ("ep", "em", "op", "om", "err")
+
+
+# RESULTS OF THE BENCH
+
+def test_results_count_failed_skipped_and_missing_cases(tmp_path):
+    results = tmp_path / "results.xml"
+    results.write_text('<testsuites><testsuite><testcase name="a"/><testcase name="b"><failure/></testcase>'
+                       '<testcase name="c"><skipped/></testcase></testsuite></testsuites>')
+    passed = run_logic.read_results(results)
+    assert passed == {"a": True, "b": False, "c": False}
+    assert run_logic.count_failures(passed, ["a", "b", "c", "d"]) == 3
+    with pytest.raises(RuntimeError):
+        run_logic.count_failures(passed, ["a", "b"])
+
+
+def test_garbled_or_missing_results_fail(tmp_path):
+    garbled = tmp_path / "results.xml"
+    garbled.write_text("<testsuites><testcase name=")
+    with pytest.raises(RuntimeError):
+        run_logic.read_results(garbled)
+    with pytest.raises(RuntimeError):
+        run_logic.read_results(tmp_path / "none.xml")
+
+
+def test_reset_figures_need_both_lines():
+    assert run_logic.reset_figures("reset_checks = 88\nreset_unknown_outputs = 2\n") == \
+        {"reset_checks": 88, "reset_unknown_outputs": 2}
+    with pytest.raises(RuntimeError):
+        run_logic.reset_figures("reset_checks = 88\n")
+    with pytest.raises(RuntimeError):
+        run_logic.reset_figures("reset_checks = 0\nreset_unknown_outputs = 0\n")

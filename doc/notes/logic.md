@@ -1,0 +1,274 @@
+# Logic of a byte
+
+The byte logic (rtl/, top dq_byte) serves eight DQ slices and one strobe. It is synthesisable SystemVerilog for
+sky130_fd_sc_hd with two clocks. pclk (100 MHz) carries the APB register block, the sequencer and the ZQ and
+offset engines. clk_rd (200 MHz, from the strobe dividers) carries the gearboxes, the read checks, the trim
+measurements, the adaptation engine and the PRBS7 checkers. Every code that the logic sets is a static level
+into the slices.
+
+| Module | Clock | Contents |
+|---|---|---|
+| dq_byte | both | top, reset synchroniser for clk_rd, gating of the codes during calibration |
+| dq_apb_regs | pclk | register block |
+| dq_sequencer | pclk | phases, time-outs, flags, the request handshake to clk_rd |
+| dq_zq_cal | pclk | ZQ search and bracket check |
+| dq_offset_cal | pclk | trim searches, cal_force |
+| dq_prbs_gen | pclk | PRBS7 pattern for the host, 16 bits a cycle |
+| dq_rd_control | clk_rd | operations on the read clock, lane codes, word clock |
+| dq_gearbox | clk_rd | one a lane: 8 bits to an aligned 16-bit word, marker search |
+| dq_adapt, dq_vote | clk_rd | one adaptation engine shared by the lanes in turn, and its four votes |
+| dq_prbs_check | clk_rd | one a lane |
+| dq_pole_weights_pkg | | pole regressor weights, generated (see Adaptation) |
+
+## Ports
+
+Buses of the lanes are flat, lane l at the lowest bits first (rd_even[4l +: 4], rd_word[16l +: 16], trim[30l +:
+30] with ep, em, op, om and err at 6 bits each). Demultiplexer words carry q0 as their earliest bit, and
+rd_word carries its earliest bit at bit 0.
+
+| Port | Dir | Width | Clock | Function |
+|---|---|---|---|---|
+| pclk, presetn | in | 1 | | 100 MHz and the active-low reset, asynchronous assertion |
+| psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 8, 32 | pclk | APB, no wait states |
+| prdata, pready, pslverr | out | 32, 1, 1 | pclk | pready is always 1, pslverr always 0 |
+| clk_rd | in | 1 | | 200 MHz read clock |
+| rd_even, rd_odd, rd_err | in | 32 each | clk_rd | the even, odd and error demultiplexers of every lane |
+| word_clk | out | 1 | clk_rd | 100 MHz, rd_word changes as it falls |
+| rd_word | out | 128 | clk_rd | aligned words |
+| pattern_word | out | 16 | pclk | PRBS7 for the host, running while CTRL.pattern is set |
+| zq_cmp | in | 1 | async | zq_cal comparator, 1 when the replica is stronger than the resistor |
+| zq_code | out | 6 | pclk | code of the zq_cal replica |
+| zq_en_b | out | 1 | pclk | low while the ZQ search runs, which turns the replica on |
+| term_code, term_en_b | out | 6, 1 | pclk | DQ termination code (shared), termination off during offset calibration |
+| cal | out | 1 | pclk | attenuator shunt legs open and preamp inputs shorted |
+| cal_force | out | 4 | pclk | dfe_select forces, the same slicer in every lane |
+| coarse, fine_even, fine_odd | out | 4, 5, 5 | pclk | strobe codes (shared) |
+| vref | out | 48 | pclk | VREF of each lane |
+| trim | out | 240 | pclk | five trims of each lane |
+| h1, err_code, amp, pole | out | 48, 56, 48, 32 | clk_rd | DFE codes of each lane |
+| done, stopped | out | 1 each | pclk | sequence ended normally, or stopped by a flag |
+
+The termination code is shared because one ZQ search serves the byte, and the strobe legs take the same code.
+VREF is per lane, since every lane has its own ladder, and the trims and DFE codes are per lane. The error slicer
+gets one 7-bit code, dLev + 0.6 h1 rounded (dLev − 0.6 h1 for the pattern d(n−1) = 0 while acquiring), because an
+h1 code of 2.4 mV is 0.6 of a 4 mV error code. The logic computes it as dLev ± (77 h1 + 64) / 128, which equals
+the rounded value for every h1 code.
+
+## Registers
+
+Byte addresses on paddr. Fields not listed read as zero. CONFIG, START and MARKER ignore writes while the sequence
+runs. The lane registers at 0x44 and 0x48 (except the error slicer trim) and 0x4C come from the read clock and
+read as zero while a request to it is in flight.
+
+| Address | Name | Fields | Reset |
+|---|---|---|---|
+| 0x00 | CTRL | [0] start (write 1), [1] ready (write 1, cleared at every phase change), [2] pattern, [14:8] phase enables: zq, read, offset, codes, align, adapt, prbs | enables 0x7F |
+| 0x04 | STATUS | [3:0] phase, [4] waiting for ready, [5] busy, [6] done, [7] stopped, [10:8] lane in adaptation, [24:16] flags | |
+| 0x08 | TIMEOUT | 4 bits a phase in the order of the enables, time-out 2^(8 + field) pclk cycles | 4, 6, 6, 6, 4, 5, 4 |
+| 0x0C | CONFIG | [7:0] ZQ settle cycles, [11:8] settle words before a read-clock operation, [15:12] blank words after the error threshold changes, [19:16] log2 of the PRBS7 words checked | 16, 8, 6, 10 |
+| 0x10 | ZQ | [5:0] termination code found, [13:8] replica code, [23:16] search restarts | 32, 32, 0 |
+| 0x14 | STROBE | [3:0] coarse, [12:8] fine_even, [20:16] fine_odd | 0 |
+| 0x18, 0x1C | VREF | lanes 0 to 3 and 4 to 7, a byte each, [5:0] of each byte | 32 |
+| 0x20 | START | [6:0] dLev, [13:8] h1, [21:16] tail amplitude, [27:24] pole: codes the adaptation starts from | 64, 32, 32, 8 |
+| 0x24 | MARKER | [15:0] alignment marker, bit 0 earliest | 0xF50C |
+| 0x40 + 16 l | TRIM | [5:0] ep, [13:8] em, [21:16] op, [29:24] om | 32 |
+| 0x44 + 16 l | DFE | [5:0] h1, [14:8] dLev, [21:16] amplitude, [27:24] pole | 32, 64, 32, 8 |
+| 0x48 + 16 l | LINK | [5:0] error slicer trim, [14:8] error code, [19:16] slip, [20] order, [21] aligned | |
+| 0x4C + 16 l | PRBS | [15:0] PRBS7 bit errors, saturating | 0 |
+
+Flags in STATUS[24:16], from bit 16: ZQ time-out, read time-out, no strobe, DQ toggling, offset time-out, codes
+time-out, alignment time-out, adaptation time-out, PRBS time-out. They are cleared by the next start.
+
+## Sequence
+
+A write of CTRL.start runs the enabled phases in order. Phases that need the host wait with STATUS.waiting set
+until it writes CTRL.ready, and the wait counts against the phase's time-out. An expired time-out sets the phase's
+flag, drops any request to the read clock, aborts the ZQ and offset engines and stops the sequence.
+
+| Phase | The host | The logic | Ends | Default time-out |
+|---|---|---|---|---|
+| ZQ | nothing | 6-step successive approximation and bracket check, restarting on a failed bracket | code found | 4,096 cycles (41 µs) |
+| read | runs a continuous all-ones read, then ready | holds the tail amplitude at zero, checks that the read clock answers and that 64 words of every lane are all ones | every sample a one, or flag DQ toggling at once | 16,384 cycles, and no answer from the read clock gives flag no strobe |
+| offset | keeps the all-ones read | turns the termination off and cal on, holds h1, the error code and the tail amplitude at zero, trims ep, em, op, om and err in turn on every lane | every trim found | 16,384 cycles |
+| codes | writes STROBE and VREF, then ready | nothing | ready | 16,384 cycles |
+| align | runs marker reads, then ready | every lane's gearbox searches order and slip | every lane aligned | 4,096 cycles |
+| adapt | runs random data, then ready | lane 0 to 7 in turn from the START codes | exit rule of each lane | 8,192 cycles a lane (131,072 UI) |
+| PRBS | runs PRBS7 reads, then ready | PRBS7 check of 1,024 words a lane | words checked | 4,096 cycles |
+
+The adaptation time-out is counted a lane at a time. It lies above the latest exit of the stated model at tt
+(96,872 UI over 32 seeds) and that of the model's own sweep (84,648 UI).
+
+**ZQ.** The replica (code higher, more legs, lower resistance) sets cmp when it is stronger than the 200 Ω
+resistor. The replica is on (zq_en_b low) only while the search runs, and pclk can clock its comparator. From
+the MSB each bit is set and cleared again if cmp = 1, with zq_settle cycles before every comparison. The bracket then needs cmp = 0 at the code found and cmp = 1 one code above it. A code of 63 fails the
+bracket, as does any other miss, and the search restarts until the ZQ time-out. The termination takes the code
+only when the bracket holds.
+
+**Offset.** Each search is a 6-bit successive approximation on all eight lanes at once. A measurement counts
+the ones among 256 samples (64 words of the forced phase's demultiplexer, or the error demultiplexer) after
+settle words. More than 128 ones means that the trim pushes too far towards outp = 1, so the bit is cleared. The
+search ends at the highest code below the flip, so the code above is measured too and the one whose count lies
+nearer 128 is kept. The data slicers are forced through cal_force (ep, em, op, om), and the error slicer is
+trimmed at error code zero without a force.
+
+**Alignment.** The dividers may start in either phase, each lane's even and odd words may pair in either order,
+and the word clock adds its own phase, so the logic tries both interleaving orders and all 16 slips of a 32-bit
+window, one candidate a word. A candidate that holds the marker in four words running is kept. The marker
+0xF50C (bit 0 earliest) differs in at least four bits from every rotation of itself and from every rotation of
+its pair-swapped form, so no other order or slip can hold it in an error-free stream.
+
+**Adaptation.** The engine runs the rules of the model's adapt() (Bit-by-bit lane model, "Adaptation") on one lane
+at a time: acquisition of dLev and h1 on the patterns (1, +1) and (1, −1) with steps of 8 and 4 codes halving on
+each reversal, blocks of 16 doubling to 64, and the end of acquisition by the same test or at 16,384 UI. The tail
+step then keeps dLev tracking and moves the amplitude with e(n) d(n−2) and the pole with e(n) sign(g(n−1)), with
+blocks of 16 doubling to 512, a dead zone of 2√N, the pole frozen after two reversals at 512, and an exit when
+neither tail code has moved for 3 × 512 votes, after which every code holds. It differs from the model where
+hardware needs it:
+
+- The error threshold changes every 16 words (128 UI) while acquiring, and the first blank_words words after a
+  change are not voted on, because words sampled at the old threshold are still arriving. The model alternates
+  every 32 UI with no loss. The model's adapt() run with 128-UI chunks and 24 or 48 UI blanked at the
+  characterised lane gave a spread of codes like its own (24 seeds each).
+- g(n−1) is the tail estimate filtered by the realised tail of the current pole code, and only its sign is used.
+  The logic holds it as sum W_m d(n−3−m) over 24 taps with 3-bit weights per pole code, from the realised tail of
+  the tt_025C_1v80 characterisation (dq_pole_weights_pkg, written by scripts/write_logic_case.py --weights). We
+  ran the model's adapt() with its g replaced, on synthetic lanes with that realised tail (scaled to 40 mV of h2
+  at the longest pole) planted at (amplitude, pole) = (40, 5), (20, 11), (30, 14) and (45, 8), three seeds each:
+  these weights, weights from a nominal geometric tail and the model's exact g all ended within one code of the
+  planted codes. The weights come from one corner and serve every corner.
+- Votes go through a registered pipeline, so a code moves three cycles after its block's last vote.
+
+**PRBS7.** Each checker locks on a received word (its last seven bits), then compares 2^10 words with its own
+continuation of x^7 + x^6 + 1 and counts the differing bits.
+
+## Crossings
+
+| Signal | From, to | Kind | Held in |
+|---|---|---|---|
+| request | pclk to clk_rd | two-flop synchroniser, four-phase handshake | dq_rd_control |
+| acknowledge | clk_rd to pclk | two-flop synchroniser | dq_sequencer |
+| operation, argument | pclk to clk_rd | held from before request rises until acknowledge is seen | dq_sequencer |
+| settings and START codes | pclk to clk_rd | written only while the sequence is idle, read after request | dq_apb_regs |
+| results, DFE codes, link state, PRBS errors | clk_rd to pclk | change only between request and acknowledge, read as zero while a request is in flight | dq_apb_regs |
+| zq_cmp | zq_cal to pclk | two-flop synchroniser, read zq_settle cycles after a code change | dq_zq_cal |
+| presetn | to clk_rd | reset synchroniser, asynchronous assertion | dq_byte |
+| codes to the slices | both clocks | static levels that no flop here samples again, so cal may gate read-clock codes | dq_byte |
+
+## Bench
+
+The bench (tests/logic/) is cocotb 2.1 on Icarus Verilog 13 around tb_byte, with a Python plant
+(model/plant.py) stepped on every clk_rd cycle. The plant holds a stated model written by
+scripts/write_logic_case.py: slicer input samples of each pattern at the strobe and VREF codes, the realised tail
+table, the threshold steps and the termination table. It turns the logic's codes into what the slices return:
+
+- the ZQ comparator from the termination table (the replica at four times the termination's resistance),
+  answering two pclk cycles after a code or enable change, and 0 while the replica is off,
+- during offset calibration, slicer decisions from the planted offsets, the trim step of 1.5 mV, h1, the error
+  code, the tail with its codes, and 11 mV more when the termination is left on (the DR-2 case),
+- in mission, the speculative DFE with the realised tail at the logic's amplitude and pole, each slicer's offset
+  less its trim, and the error slicer at its code, with 1 mV rms noise,
+- dfe_select's forced and speculative selection, the start positions (divider phase, gearbox phase, which phase
+  leads each pair) and a latency of two words,
+- a list of misuses (termination off outside calibration, both branches of a phase forced), which must stay
+  empty.
+
+The host in the bench polls STATUS, sets the DRAM's pattern for each waiting phase (all ones, marker, PRBS15,
+PRBS7), writes the model's strobe and VREF codes and sets ready.
+
+Two stated models are used, both from one characterisation at tt_025C_1v80 (plain ngspice through
+model.ngspice.standalone, schematic cells with estimated wire loads, lane built and adapted by the model of commit
+a7f750a because the model in the tree was being changed):
+
+- tests/cases/logic_model_tt.json: the characterised lane. Over 32 seeds the model adapts to dLev 29 to 37, h1
+  11 to 24, amplitude 13 to 19 and pole 0, with the error code at 43 or 44. The pole ends on its lower rail, as
+  in the model bench.
+- tests/cases/logic_planted_tail.json: a synthetic lane (h0 300 mV, h1 50 mV) with the realised tail planted at
+  amplitude 30 and pole 10. Over 32 seeds the model adapts to amplitude 30, pole 9 or 10, h1 20 or 21 and dLev 74
+  to 76.
+
+A code is held to be reached when it lies within one code of the span of the model's 32 seeds. h1 and dLev
+spread over several codes in the model itself, because h1 is acquired against the mid-code tail and then held.
+
+### Results
+
+`python tests/logic/run_logic.py`, and the same through `signoff sim signoff/lane.toml logic --corner
+tt_025C_1v80`: 17 cases, 0 failures, 116 s of wall time for the whole bench on the shared machine. Bench `logic`
+prints them as logic.failures and logic.cases.
+
+| Case | What it checks | Result |
+|---|---|---|
+| full_sequence | every phase from reset, random start positions, offsets of ±20 mV on every slicer | done, no flag, no misuse, 339 µs simulated |
+| codes_termination | ZQ code within one of the model's (27) | 26 |
+| codes_trims | all 40 trims within one code of the planted offsets | met |
+| codes_dfe | h1, dLev, amplitude and pole of every lane in the model's span ±1, error code from dLev and h1 | h1 16 to 20, dLev 31 to 34, amplitude 16 to 18, pole 0, error code 43 or 44 |
+| adaptation_exit | no adaptation time-out (DR-6) | lanes exit 28 to 49 µs (45,000 to 78,000 UI) after their request, seen by the host's polls every 640 ns |
+| prbs_error_free | PRBS7 checked on every lane after adaptation (DR-6) | 0 errors in 16,384 bits a lane |
+| planted_tail | adaptation off the pole's rails, PRBS7 after it | amplitude 29 or 30, pole 9 or 10, h1 20 to 22, dLev 74 to 76, 0 PRBS7 errors |
+| zq_resistor_too_low | 100 Ω ZQ resistor | ZQ time-out flag alone, search restarted, no later phase |
+| zq_resistor_too_high | 400 Ω ZQ resistor | the same |
+| offset_planted_pair | DR-3: ±30 mV in the even pair of every lane, random state of the speculative loop | ep and em at 12 and 52 (exact codes 12.0 and 52.0), every other trim within one |
+| align_positions_0_to_7 | second review, case 2: one start position a lane | every lane aligned, four words equal to the marker, order 0 |
+| align_positions_8_to_15 | the other eight positions | the same, order 1 |
+| read_without_strobe | second review, case 3: ready given, no read clock | flag no strobe alone, offset never entered |
+| read_with_toggling_dq | second review, case 3: ready given, DQ carrying PRBS7 | flag DQ toggling alone, cal never asserted |
+| vote_acquisition_rules | dq_vote against the model's Vote, halving steps and blocks to 64, 12,000 votes | identical moves and final state |
+| vote_tail_rules | the same with steps of one, blocks to 512 and zero votes | identical |
+| reset test | tb_reset in plain Icarus: every output after reset, with and without clk_rd | 92 checks, 0 unknown |
+
+tests/logic/test_plant.py (18 pytest cases, 2 s) holds the plant and the result readers to known answers: the ZQ
+boundary, both out-of-range resistors, a forced slicer against its offset and trim (±30 mV, both signs), the
+termination error, the error slicer's code, all 16 start positions, and garbled or missing inputs.
+
+The cases were also run against deliberately broken copies of the RTL in build/ (not committed): a trim bit cleared on the wrong count, h1 left on during calibration, the termination left on during
+calibration, a gearbox that never tries the second order, a read check blind to single zeros and an amplitude vote
+of the wrong sign each made their case fail. A ZQ search that accepts code 63 still ended in the time-out,
+because the bracket's code + 1 wraps to 0.
+
+### Synthesis
+
+`make logic-synth` (Yosys 0.69, read_slang, synth -flatten, sky130_fd_sc_hd__tt_025C_1v80): no latch and no
+combinational loop, 19,002 cells, of which 2,496 are flops, 163,466 µm² of cell area. The read clock's side
+(dq_rd_control with its eight gearboxes and checkers and the adaptation engine) takes about 13,500 cells, the
+adaptation engine alone about 5,100, and the offset engine with the trim storage about 3,700.
+
+A timing estimate of each module alone on the unsized, unbuffered Yosys netlist with OpenSTA at
+sky130_fd_sc_hd__ss_100C_1v60 gives worst setup slacks of −3.9 ns (dq_vote), −8.4 ns (dq_adapt, from the load
+of its votes at high fanout), −2.5 ns (dq_gearbox) and −2.4 ns (dq_prbs_check) against 5 ns, and −13.1 ns for
+dq_offset_cal against 10 ns, most of it in unbuffered fanout. A plain 12-bit counter takes 3.8 ns in the same
+estimate. It is not a layout figure and the flow has not been run, so whether clk_rd closes at the slow corner
+is open.
+
+## Problems met
+
+- The sequencer took the ready bit left from the phase before, because the register block clears it a cycle
+  after the phase changes. Alignment then ran on the all-ones read and timed out. Ready is now ignored while its
+  clear is under way.
+- The lane registers were decoded from paddr[6:4], so lane l read lane l + 4. They are decoded from the offset to
+  0x40.
+- At its start codes the tail of a long run of ones (217 mV at amplitude 32, pole 8) outweighed the all-ones
+  level (232 mV) less h1, so the read check saw zeros and flagged DQ toggling. The tail amplitude is held at zero
+  during the read check as well as during offset calibration.
+- With three blank words, one word a chunk was still voted under the previous error threshold (the plant's
+  latency and the logic's input registers make four), and two lanes ended at h1 27, outside the model's span. The
+  default is six words, which leaves two words of margin for the slice's own latency.
+- Icarus 13 counts the ones of an expression wrongly ($countones(a ^ b) in a clocked or combinational block gave
+  the count of a alone, or an unrelated value). Every count now takes a signal of its own. Yosys is not affected.
+- The first vote module made a reversal's move with the old step rather than the halved one. The vote cases
+  against the model's Vote found it; the full sequence had passed with it.
+- The first offset search ended at the highest code below the flip, and one trim of 40 lay 1.04 codes from its
+  offset. The search now compares the two codes around the flip.
+- The first bench took 2.3 ms of wall time per read-clock cycle. Loops over weights and bit-by-bit numpy in the
+  plant were replaced by bit planes and per-bit vectors over the lanes, which gave about 0.75 ms.
+- The case file first held the raw characterisation and rebuilt the lane with model/lane_codes.py. The model's
+  characterisation data changed under way (a pad admittance table became required), so the case holds the
+  plant's samples and tables instead, and only the writer depends on the model.
+
+## Not done
+
+- The OpenROAD flow and its timing at slow and fast corners, and any change to the RTL it asks for.
+- A stated model at a corner other than tt_025C_1v80, and the lane bench's run of the RTL around each corner's
+  model (run_logic.py --model FILE --codes prints the codes found).
+- The adaptation's blank words against the real slice latency from error code to demultiplexer word, which has
+  not been simulated in transistors.
+- The interface timing between each lane's own 200 MHz demultiplexer clock and clk_rd: the bench samples the
+  words on clk_rd only.
