@@ -22,8 +22,8 @@ cw_sum_p sum_p vss 25f $ wire, est. five slicers in a row
 cw_sum_n sum_n vss 25f $ wire, est.
 
 * THRESHOLDS
-xthr_h1 vdd vss h0 h1 h2 h3 h4 h5 vss h1p h1n thr_dac step=2.4m
-xthr_err vdd vss x0 x1 x2 x3 x4 x5 x6 errp errn thr_dac step=4m
+xthr_h1 vdd vss h0 h1 h2 h3 h4 h5 vss h1p h1n sum_p sum_n thr_dac step=2.4m
+xthr_err vdd vss x0 x1 x2 x3 x4 x5 x6 errp errn sum_p sum_n thr_dac step=4m
 
 * SLICERS
 * Swapped references give the -h1 branch.

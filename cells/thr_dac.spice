@@ -1,15 +1,16 @@
-.subckt thr_dac vdd vss code0 code1 code2 code3 code4 code5 code6 refp refn step=4m
+.subckt thr_dac vdd vss code0 code1 code2 code3 code4 code5 code6 refp refn sense_p sense_n step=4m
 cw_refp refp vss 30f ; wire, est. (route to the slicers)
 cw_refn refn vss 30f ; wire, est. (route to the slicers)
 
 * SUMMING CONDUCTANCES
-* Each output is a 20 kohm Thevenin source. gain is the R-2R share of it, so that refp rises and refn falls by step/2
-* per code at vdd = 1.8 V, both from the same 0.25 vdd common mode at code 0.
+* Each output is a 20 kohm Thevenin source of three parts: the ladder (share gain), a fixed offset (share
+* offset, to vdd on refp and to vss on refn, so that refp - refn is zero at code 0) and the rest to cmb, which
+* the common-mode loop moves. refp - refn rises by step per code at vdd = 1.8 V.
 .param gain = {64*step/1.8}
+.param offset = {127/128*gain}
 .param rsum = {2e4/gain - 4e4}
-.param rtopn = {2e4/(0.25 - 127/128*gain)}
-.param rbotp = {2e4/(0.75 - gain)}
-.param rbotn = {2e4/(0.75 - gain/128)}
+.param rfix = {2e4/offset}
+.param rcm = {2e4/(1 - gain - offset)}
 
 * BIT DRIVERS
 * The first inverter drives the refn ladder with the inverted code, the second the refp ladder. Both are rail to rail
@@ -94,14 +95,35 @@ xrns6 n5 n6 vss sky130_fd_pr__res_high_po w=1.41 l=172.2
 xrnl6_a neg6 nl6 vss sky130_fd_pr__res_high_po w=1.41 l=172.2
 xrnl6_b nl6 n6 vss sky130_fd_pr__res_high_po w=1.41 l=172.2
 
-* OUTPUT DIVIDERS
+* OUTPUT NETWORK
 * Lengths from 230.7 ohm/um of body and 221 ohm of heads at w=1.41.
 xrsump p6 refp vss sky130_fd_pr__res_high_po w=1.41 l={(rsum - 221)/230.66 - 0.247} ; with the ladder's 40 kohm sets the step
-xrtopp vdd refp vss sky130_fd_pr__res_high_po w=1.41 l={(8e4 - 221)/230.66 - 0.247} ; 80 kohm, 0.25 vdd at code 0
-xrbotp refp vss vss sky130_fd_pr__res_high_po w=1.41 l={(rbotp - 221)/230.66 - 0.247} ; completes the 20 kohm source
-xrsumn n6 refn vss sky130_fd_pr__res_high_po w=1.41 l={(rsum - 221)/230.66 - 0.247} ; same step as refp
-xrtopn vdd refn vss sky130_fd_pr__res_high_po w=1.41 l={(rtopn - 221)/230.66 - 0.247} ; weaker than refp's, the ladder sits at full scale at code 0
-xrbotn refn vss vss sky130_fd_pr__res_high_po w=1.41 l={(rbotn - 221)/230.66 - 0.247} ; completes the 20 kohm source
+xrfixp vdd refp vss sky130_fd_pr__res_high_po w=1.41 l={(rfix - 221)/230.66 - 0.247} ; the refn ladder sits at full scale at code 0
+xrcmp cmb refp vss sky130_fd_pr__res_high_po w=1.41 l={(rcm - 221)/230.66 - 0.247}
+xrsumn n6 refn vss sky130_fd_pr__res_high_po w=1.41 l={(rsum - 221)/230.66 - 0.247}
+xrfixn refn vss vss sky130_fd_pr__res_high_po w=1.41 l={(rfix - 221)/230.66 - 0.247} ; equal to rfixp, so both outputs follow cmb alike
+xrcmn cmb refn vss sky130_fd_pr__res_high_po w=1.41 l={(rcm - 221)/230.66 - 0.247}
 xcrefp refp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF against slicer kickback, 40 ns with the source so a code settles inside a block
-xcrefn refn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF against slicer kickback, 40 ns with the source so a code settles inside a block
+xcrefn refn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* COMMON-MODE SENSE
+* Both pairs of sense resistors are equal, so the loop compares the two midpoints without a ratio error.
+xrsp sense_p cms vss sky130_fd_pr__res_xhigh_po w=0.35 l=175 ; 1 Mohm, negligible load on the summing node
+xrsn sense_n cms vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
+xrrp refp cmr vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
+xrrn refn cmr vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
+xccms cms vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; holds the midpoint against data-dependent ripple
+
+* COMMON-MODE LOOP
+* A slow amplifier pulls cmb down until the midpoint of refp and refn sits at the summing node's own
+* common mode, so the slicers' reference pairs run at the same overdrive as their input pairs.
+xmbias lbias lbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrbias lbias vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=160 ; about 1 uA
+xmltail ltail lbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmla lout cms ltail ltail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt for inputs at 0.4 to 0.5 V
+xmlb lmir cmr ltail ltail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmna lout lmir vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb lmir lmir vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsink cmb lout vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3 ; lvt, so lout sits low enough to keep xmla saturated
+xccomp lout cmb sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; Miller, 0.5 pF, the loop settles in about 1 us
 .ends thr_dac

@@ -1,5 +1,6 @@
 dfe_select_dr10: slicers, dfe_select and strobe_rx at the largest fine-code difference between the phases
 .param late=1
+.param dly=0
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -8,13 +9,13 @@ vgnd vss 0 0
 iib ibias vss 20u
 
 * STROBE
-* Attenuated POD levels, 0.49 to 1.0 VDDQ at the pad, through about 1 kohm.
-vt st vss pulse({0.147*vddq} {0.3*vddq} 2n 100p 100p 525p 1250p)
-vc sc vss pulse({0.3*vddq} {0.147*vddq} 2n 100p 100p 525p 1250p)
-xrt st dqs_t vss sky130_fd_pr__res_high_po w=0.69 l=1.38
-xrc sc dqs_c vss sky130_fd_pr__res_high_po w=0.69 l=1.38
-cw_dqs_t dqs_t vss 15f $ wire, est.
-cw_dqs_c dqs_c vss 15f $ wire, est.
+* POD levels, 0.49 to 1.0 VDDQ, from about 25 ohm into the attenuator cell that the lane puts on each leg.
+vt st vss pulse({0.49*vddq} {vddq} 2n 100p 100p 525p 1250p)
+vc sc vss pulse({vddq} {0.49*vddq} 2n 100p 100p 525p 1250p)
+xrt st pad_t vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=4
+xrc sc pad_c vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=4
+xatt_t pad_t dqs_t vdd vss vss attenuator
+xatt_c pad_c dqs_c vdd vss vss attenuator
 
 * FINE CODES
 * late=1 puts fine_odd at 31 and fine_even at 0, so clk180 trails its ideal place.
@@ -25,83 +26,87 @@ cw_clk0 clk0 vss 30f $ wire, est.
 cw_clk180 clk180 vss 25f $ wire, est.
 
 * SUMMING NODE
-* Cursor 30 mV and first post-cursor 48 mV, so only the branch that the previous bit picks is right.
+* Cursor 30 mV and first post-cursor 48 mV, so only the branch that the previous bit picks is right. The
+* data follow the strobe receiver's own latency: a first run finds a settled clk0 edge, and dly moves every
+* bit by the distance from that edge to the one the sources were laid against.
+vdly dly vss {dly}
 vdp dp_src vss pwl(0 0.4650
-+ 7226p 0.4650 7286p 0.4590
-+ 7851p 0.4590 7911p 0.4410
-+ 8476p 0.4410 8536p 0.4890
-+ 10351p 0.4890 10411p 0.4590
-+ 10976p 0.4590 11036p 0.4410
-+ 11601p 0.4410 11661p 0.4890
-+ 12226p 0.4890 12286p 0.4590
-+ 12851p 0.4590 12911p 0.4110
-+ 14101p 0.4110 14161p 0.4410
-+ 14726p 0.4410 14786p 0.4890
-+ 15351p 0.4890 15411p 0.4590
-+ 15976p 0.4590 16036p 0.4410
-+ 16601p 0.4410 16661p 0.4590
-+ 17226p 0.4590 17286p 0.4110
-+ 17851p 0.4110 17911p 0.4410
-+ 18476p 0.4410 18536p 0.4590
-+ 19101p 0.4590 19161p 0.4410
-+ 19726p 0.4410 19786p 0.4890
-+ 20976p 0.4890 21036p 0.4590
-+ 21601p 0.4590 21661p 0.4410
-+ 22226p 0.4410 22286p 0.4890
-+ 23476p 0.4890 23536p 0.4590
-+ 24101p 0.4590 24161p 0.4110
-+ 24726p 0.4110 24786p 0.4410
-+ 25351p 0.4410 25411p 0.4890
-+ 25976p 0.4890 26036p 0.4590
-+ 26601p 0.4590 26661p 0.4110
-+ 27226p 0.4110 27286p 0.4410
-+ 27851p 0.4410 27911p 0.4590
-+ 28476p 0.4590 28536p 0.4410
-+ 29101p 0.4410 29161p 0.4590
-+ 29726p 0.4590 29786p 0.4410
-+ 30351p 0.4410 30411p 0.4590
-+ 30976p 0.4590 31036p 0.4410
-+ 31601p 0.4410 31661p 0.4890
-+ 35351p 0.4890 35411p 0.4590
-+ 35976p 0.4590 36036p 0.4110)
++ {12372p+dly} 0.4650 {12432p+dly} 0.4590
++ {12998p+dly} 0.4590 {13058p+dly} 0.4410
++ {13622p+dly} 0.4410 {13682p+dly} 0.4890
++ {15497p+dly} 0.4890 {15557p+dly} 0.4590
++ {16122p+dly} 0.4590 {16182p+dly} 0.4410
++ {16748p+dly} 0.4410 {16807p+dly} 0.4890
++ {17372p+dly} 0.4890 {17432p+dly} 0.4590
++ {17998p+dly} 0.4590 {18057p+dly} 0.4110
++ {19247p+dly} 0.4110 {19307p+dly} 0.4410
++ {19872p+dly} 0.4410 {19932p+dly} 0.4890
++ {20498p+dly} 0.4890 {20557p+dly} 0.4590
++ {21122p+dly} 0.4590 {21182p+dly} 0.4410
++ {21747p+dly} 0.4410 {21807p+dly} 0.4590
++ {22372p+dly} 0.4590 {22432p+dly} 0.4110
++ {22997p+dly} 0.4110 {23057p+dly} 0.4410
++ {23622p+dly} 0.4410 {23682p+dly} 0.4590
++ {24248p+dly} 0.4590 {24307p+dly} 0.4410
++ {24872p+dly} 0.4410 {24932p+dly} 0.4890
++ {26122p+dly} 0.4890 {26182p+dly} 0.4590
++ {26748p+dly} 0.4590 {26807p+dly} 0.4410
++ {27372p+dly} 0.4410 {27432p+dly} 0.4890
++ {28622p+dly} 0.4890 {28682p+dly} 0.4590
++ {29247p+dly} 0.4590 {29307p+dly} 0.4110
++ {29872p+dly} 0.4110 {29932p+dly} 0.4410
++ {30498p+dly} 0.4410 {30558p+dly} 0.4890
++ {31122p+dly} 0.4890 {31182p+dly} 0.4590
++ {31748p+dly} 0.4590 {31808p+dly} 0.4110
++ {32372p+dly} 0.4110 {32433p+dly} 0.4410
++ {32998p+dly} 0.4410 {33058p+dly} 0.4590
++ {33622p+dly} 0.4590 {33683p+dly} 0.4410
++ {34247p+dly} 0.4410 {34308p+dly} 0.4590
++ {34872p+dly} 0.4590 {34932p+dly} 0.4410
++ {35498p+dly} 0.4410 {35558p+dly} 0.4590
++ {36122p+dly} 0.4590 {36182p+dly} 0.4410
++ {36748p+dly} 0.4410 {36808p+dly} 0.4890
++ {40497p+dly} 0.4890 {40558p+dly} 0.4590
++ {41122p+dly} 0.4590 {41182p+dly} 0.4110)
 vdn dn_src vss pwl(0 0.4350
-+ 7226p 0.4350 7286p 0.4410
-+ 7851p 0.4410 7911p 0.4590
-+ 8476p 0.4590 8536p 0.4110
-+ 10351p 0.4110 10411p 0.4410
-+ 10976p 0.4410 11036p 0.4590
-+ 11601p 0.4590 11661p 0.4110
-+ 12226p 0.4110 12286p 0.4410
-+ 12851p 0.4410 12911p 0.4890
-+ 14101p 0.4890 14161p 0.4590
-+ 14726p 0.4590 14786p 0.4110
-+ 15351p 0.4110 15411p 0.4410
-+ 15976p 0.4410 16036p 0.4590
-+ 16601p 0.4590 16661p 0.4410
-+ 17226p 0.4410 17286p 0.4890
-+ 17851p 0.4890 17911p 0.4590
-+ 18476p 0.4590 18536p 0.4410
-+ 19101p 0.4410 19161p 0.4590
-+ 19726p 0.4590 19786p 0.4110
-+ 20976p 0.4110 21036p 0.4410
-+ 21601p 0.4410 21661p 0.4590
-+ 22226p 0.4590 22286p 0.4110
-+ 23476p 0.4110 23536p 0.4410
-+ 24101p 0.4410 24161p 0.4890
-+ 24726p 0.4890 24786p 0.4590
-+ 25351p 0.4590 25411p 0.4110
-+ 25976p 0.4110 26036p 0.4410
-+ 26601p 0.4410 26661p 0.4890
-+ 27226p 0.4890 27286p 0.4590
-+ 27851p 0.4590 27911p 0.4410
-+ 28476p 0.4410 28536p 0.4590
-+ 29101p 0.4590 29161p 0.4410
-+ 29726p 0.4410 29786p 0.4590
-+ 30351p 0.4590 30411p 0.4410
-+ 30976p 0.4410 31036p 0.4590
-+ 31601p 0.4590 31661p 0.4110
-+ 35351p 0.4110 35411p 0.4410
-+ 35976p 0.4410 36036p 0.4890)
++ {12372p+dly} 0.4350 {12432p+dly} 0.4410
++ {12998p+dly} 0.4410 {13058p+dly} 0.4590
++ {13622p+dly} 0.4590 {13682p+dly} 0.4110
++ {15497p+dly} 0.4110 {15557p+dly} 0.4410
++ {16122p+dly} 0.4410 {16182p+dly} 0.4590
++ {16748p+dly} 0.4590 {16807p+dly} 0.4110
++ {17372p+dly} 0.4110 {17432p+dly} 0.4410
++ {17998p+dly} 0.4410 {18057p+dly} 0.4890
++ {19247p+dly} 0.4890 {19307p+dly} 0.4590
++ {19872p+dly} 0.4590 {19932p+dly} 0.4110
++ {20498p+dly} 0.4110 {20557p+dly} 0.4410
++ {21122p+dly} 0.4410 {21182p+dly} 0.4590
++ {21747p+dly} 0.4590 {21807p+dly} 0.4410
++ {22372p+dly} 0.4410 {22432p+dly} 0.4890
++ {22997p+dly} 0.4890 {23057p+dly} 0.4590
++ {23622p+dly} 0.4590 {23682p+dly} 0.4410
++ {24248p+dly} 0.4410 {24307p+dly} 0.4590
++ {24872p+dly} 0.4590 {24932p+dly} 0.4110
++ {26122p+dly} 0.4110 {26182p+dly} 0.4410
++ {26748p+dly} 0.4410 {26807p+dly} 0.4590
++ {27372p+dly} 0.4590 {27432p+dly} 0.4110
++ {28622p+dly} 0.4110 {28682p+dly} 0.4410
++ {29247p+dly} 0.4410 {29307p+dly} 0.4890
++ {29872p+dly} 0.4890 {29932p+dly} 0.4590
++ {30498p+dly} 0.4590 {30558p+dly} 0.4110
++ {31122p+dly} 0.4110 {31182p+dly} 0.4410
++ {31748p+dly} 0.4410 {31808p+dly} 0.4890
++ {32372p+dly} 0.4890 {32433p+dly} 0.4590
++ {32998p+dly} 0.4590 {33058p+dly} 0.4410
++ {33622p+dly} 0.4410 {33683p+dly} 0.4590
++ {34247p+dly} 0.4590 {34308p+dly} 0.4410
++ {34872p+dly} 0.4410 {34932p+dly} 0.4590
++ {35498p+dly} 0.4590 {35558p+dly} 0.4410
++ {36122p+dly} 0.4410 {36182p+dly} 0.4590
++ {36748p+dly} 0.4590 {36808p+dly} 0.4110
++ {40497p+dly} 0.4110 {40558p+dly} 0.4410
++ {41122p+dly} 0.4410 {41182p+dly} 0.4890)
+
 
 xrdp dp_src sum_p vss sky130_fd_pr__res_high_po w=1.41 l=1.41
 xrdn dn_src sum_n vss sky130_fd_pr__res_high_po w=1.41 l=1.41
@@ -137,11 +142,17 @@ cw_dm_odd d_odd vss 3f $ demux input, est.
 cw_dm_err err_r vss 3f $ demux input, est.
 xdiv clk0 clk180 clk400 clk200 vdd vss clkdiv
 
-.tran 5p 38n 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(clk0) v(clk180) v(ep) v(em) v(op) v(om) v(err) v(xsel.even_sel_n) v(xsel.odd_sel_n) v(d_even) v(d_odd) v(err_r) v(d_full) v(d_full_b)
-run
-wrdata dfe_select_dr10.txt v(vdd) v(clk0) v(clk180) v(ep) v(em) v(op) v(om) v(err) v(xsel.even_sel_n) v(xsel.odd_sel_n) v(d_even) v(d_odd) v(err_r) v(d_full) v(d_full_b)
+save v(clk0) v(vdd)
+tran 10p 14n
+let half = v(vdd)[0]/2
+meas tran edge when v(clk0)=half rise=1 td=11.3n
+let shift = edge - 12n
+alterparam dly = $&shift
+reset
+save v(vdd) v(dly) v(clk0) v(clk180) v(ep) v(em) v(op) v(om) v(err) v(xsel.even_sel) v(xsel.odd_sel) v(d_even) v(d_odd) v(err_r) v(d_full) v(d_full_b)
+tran 5p 45n 0 10p
+wrdata dfe_select_dr10.txt v(vdd) v(dly) v(clk0) v(clk180) v(ep) v(em) v(op) v(om) v(err) v(xsel.even_sel) v(xsel.odd_sel) v(d_even) v(d_odd) v(err_r) v(d_full) v(d_full_b)
 .endc

@@ -11,11 +11,16 @@ START = 2e-9            # first clk0 edge of the pulse source
 BITS = 80
 FORCED = 64             # cal_force0 and cal_force3 from this bit on
 FIRST = 6               # bits before this one only settle the loop
-SLICER = 300e-12        # slicer output valid after its sampling edge
+# The slicer outputs arrive at the slicer's own worst clock to output at 5 mV for the corner (slicer_timing),
+# chosen in the deck by the supply: 295 ps at 1.71 V (the slower of the two slow corners), 225 ps at 1.8 V and
+# 170 ps at 1.89 V.
+ARRIVAL = "{vdd < 1.75 ? 295p : (vdd < 1.85 ? 225p : 170p)}"
 LAG = 40e-12            # the clock chain is slower than the data chains by about this much
 EDGE = 40e-12
 OFFSETS = np.array([-10, 20, 45, 70, 100, 140, 200]) * 1e-12
 REPLICA_EDGE = 6        # clk0 falling edge the setup replicas meet
+FULL_FROM = 300e-12     # d_full carries a bit from this long after its sampling edge, for one UI
+LATE = 100e-12          # a selected node that moves this soon after its retime edge still counts for that bit
 
 
 # PATTERN
@@ -47,26 +52,26 @@ def pattern():
 
 
 # DECK SOURCES
-def pwl(name, node, times, levels):
+def pwl(name, node, times, levels, shift=""):
     points = [f"0 {{vdd*{levels[0]}}}"]
     for time, old, new in zip(times, levels[:-1], levels[1:]):
         if old != new:
-            points.append(f"{time * 1e12:.0f}p {{vdd*{old}}} {(time + EDGE) * 1e12:.0f}p {{vdd*{new}}}")
+            points.append(f"{{{time * 1e12:.0f}p{shift}}} {{vdd*{old}}} {{{(time + EDGE) * 1e12:.0f}p{shift}}} {{vdd*{new}}}")
     return f"{name} {node} vss pwl(" + "\n+ ".join(points) + ")"
 
 
 def deck_sources():
     data, plus, minus, error, decision = pattern()
     lines = ["* SLICER OUTPUTS", "* Each source is inverted twice, like the clocks, so its edges reach the select at "
-             f"{SLICER * 1e12:.0f} ps after the clock edge."]
+             "the arrival time after the clock edge.", f".param arrival = {ARRIVAL}"]
     for phase, (pname, mname) in enumerate([("ep", "em"), ("op", "om")]):
         index = np.arange(phase, BITS, 2)
-        times = START + index * UI + SLICER + LAG - EDGE / 2
+        times = START + index * UI + LAG - EDGE / 2
         for name, bits in [(pname, plus), (mname, minus)]:
-            lines.append(pwl(f"v{name}", f"{name}_src", times, np.r_[bits[index[0]], bits[index]]))
+            lines.append(pwl(f"v{name}", f"{name}_src", times, np.r_[bits[index[0]], bits[index]], "+arrival"))
     index = np.arange(0, BITS, 2)
-    times = START + index * UI + SLICER + LAG - EDGE / 2
-    lines.append(pwl("verr", "err_src", times, np.r_[error[0], error[index]]))
+    times = START + index * UI + LAG - EDGE / 2
+    lines.append(pwl("verr", "err_src", times, np.r_[error[0], error[index]], "+arrival"))
 
     lines += ["", "* SETUP REPLICAS"]
     fall = START + (2 * REPLICA_EDGE + 1) * UI
@@ -77,7 +82,9 @@ def deck_sources():
             lines.append(f"xd{node}a {node}_src {node}_i vdd_tb vss tb_drive")
             lines.append(f"xd{node}b {node}_i {node}_j vdd_tb vss tb_drive")
             lines.append(f"xt{node} {node}_j {node}_d vdd_tb vss vdd_tb vss dfe_select_tg")
-            lines.append(f"xf{node} {node}_d clk_rep {node}_q {node}_qn vdd_tb vss dfe_select_dffn")
+            lines.append(f"xf{node} {node}_d clk_rep {node}_q {node}_qn {node}_mb vdd_tb vss dfe_select_dffn")
+            lines.append(f"xl{node} {node}_mb {node}_ml vdd_tb vss dfe_select_inv2 $ the odd select's load on the even master")
+            lines.append(f"xk{node} {node}_mb {node}_mk vdd_tb vss dfe_select_inv")
             lines.append(f"cw_{node} {node}_q vss 5f $ wire, est.")
     return "\n".join(lines)
 
@@ -94,6 +101,40 @@ def crossings(time, wave, level, direction=0):
 
 def value(time, wave, at, level):
     return int(np.interp(at, time, wave) > level)
+
+
+def setup_time(offsets, delays):
+    """Data to clock offset at which the clock to output has grown by 10 % over its value at the largest offset,
+    interpolated between the replicas on either side; inf where even the largest offset is too short."""
+    order = np.argsort(offsets)
+    offsets, delays = np.asarray(offsets, float)[order], np.asarray(delays, float)[order]
+    limit = 1.1 * delays[-1]
+    good = delays <= limit
+    if good.all():
+        return offsets[0]
+    first = len(good) - np.argmin(good[::-1])
+    if first >= len(good):
+        return np.inf
+    low, high = first - 1, first
+    if not np.isfinite(delays[low]):
+        return offsets[high]
+    share = (limit - delays[high]) / (delays[low] - delays[high])
+    return offsets[high] - share * (offsets[high] - offsets[low])
+
+
+def transitions(edges, moves, decisions):
+    """d_full's delays from each bit's sampling edge, split by direction, and the count of windows with a
+    transition too many or too few. decisions holds the bit before the first edge, then one bit per edge;
+    bit k's window runs from FULL_FROM after its edge for one UI."""
+    rise, fall, glitches = [], [], 0
+    moves = np.asarray(moves)
+    for edge, old, new in zip(edges, decisions[:-1], decisions[1:]):
+        inside = moves[(moves > edge + FULL_FROM) & (moves < edge + FULL_FROM + UI)]
+        changed = int(new != old)
+        glitches += abs(len(inside) - changed)
+        if changed and len(inside):
+            (rise if new else fall).append(inside[0] - edge)
+    return rise, fall, glitches
 
 
 def judge(path):
@@ -124,29 +165,13 @@ def judge(path):
             out = crossings(time, waves[f"v({node}_q)"], half)
             out = out[out > clock - 50e-12]
             delays.append(out[0] - clock if len(out) else np.inf)
-        order = np.argsort(offsets)
-        offsets, delays = np.array(offsets)[order], np.array(delays)[order]
-        limit = 1.1 * delays[-1]
-        good = delays <= limit
-        first = len(good) - np.argmin(good[::-1]) if not good.all() else 0
-        if first == 0:
-            setups.append(offsets[0])
-        elif first >= len(good):
-            setups.append(np.inf)
-        else:
-            low, high = first - 1, first
-            if np.isfinite(delays[low]):
-                share = (limit - delays[high]) / (delays[low] - delays[high])
-                setups.append(offsets[high] - share * (offsets[high] - offsets[low]))
-            else:
-                setups.append(offsets[high])
+        setups.append(setup_time(offsets, delays))
     setup = max(setups)
 
     # selected decision and retime
     errors = 0
     valid, slack, arrival = [], [], []
-    full_delay, full_times = [], []
-    selected = {0: "v(xdut.even_sel_n)", 1: "v(xdut.odd_sel_n)"}
+    selected = {0: "v(xdut.even_sel)", 1: "v(xdut.odd_sel)"}
     retimed = {0: "v(d_even)", 1: "v(d_odd)"}
     branches = {0: ("v(ep)", "v(em)"), 1: ("v(op)", "v(om)")}
     for bit in range(FIRST, BITS - 2):
@@ -159,11 +184,11 @@ def judge(path):
             if len(moves):
                 arrival.append(moves[-1] - edge)
         moves = crossings(time, waves[selected[phase]], half)
-        moves = moves[(moves > edge) & (moves < edge + 2 * UI + 50e-12)]
+        moves = moves[(moves > edge) & (moves < fall + LATE)]
         if len(moves):
             valid.append(moves[-1] - edge)
             slack.append(fall - moves[-1] - setup)
-        if value(time, waves[selected[phase]], fall, half) != 1 - decision[bit]:
+        if value(time, waves[selected[phase]], fall, half) != decision[bit]:
             errors += 1
         sample = edge + 2 * UI + 150e-12
         if value(time, waves[retimed[phase]], sample, half) != decision[bit]:
@@ -171,30 +196,26 @@ def judge(path):
         if phase == 0 and value(time, waves["v(err_r)"], sample, half) != error[bit]:
             errors += 1
 
-    # full-rate stream: one transition where the decision changes, no glitch
+    # full-rate stream: one transition in each bit's window where the decision changes, and none elsewhere
     fulls = crossings(time, waves["v(d_full)"], half)
     complements = crossings(time, waves["v(d_full_b)"], half)
     begin = START + FIRST * UI + 2 * UI
     end = START + (BITS - 2) * UI
     fulls_in = fulls[(fulls > begin) & (fulls < end)]
-    for bit in range(FIRST, BITS - 2):
+    edges = [after(rises[bit % 2], START + bit * UI - 150e-12) for bit in range(FIRST, BITS - 2)]
+    full_rise, full_fall, glitches = transitions(edges, fulls, decision[FIRST - 1:BITS - 2])
+    full_delay = full_rise + full_fall
+
+    # Each bit is read where every bit's window overlaps its neighbour's least, between the latest
+    # transition into it and the earliest transition out of it.
+    middle = (np.max(full_delay) + UI + np.min(full_delay)) / 2
+    for bit in range(FIRST, BITS - 3):
         edge = after(rises[bit % 2], START + bit * UI - 150e-12)
-        moves = fulls[(fulls > edge + UI - 100e-12) & (fulls < edge + 2 * UI)]
-        if decision[bit] != decision[bit - 1] and len(moves):
-            full_delay.append(moves[0] - edge)
-    delay = np.median(full_delay)
-    expected = 0
-    for bit in range(FIRST, BITS - 2):
-        edge = after(rises[bit % 2], START + bit * UI - 150e-12)
-        sample = edge + delay + UI / 2
-        if begin < sample < end:
-            if value(time, waves["v(d_full)"], sample, half) != decision[bit]:
-                errors += 1
-            if value(time, waves["v(d_full_b)"], sample, half) != 1 - decision[bit]:
-                errors += 1
-        if begin < edge + delay < end and decision[bit] != decision[bit - 1]:
-            expected += 1
-    glitches = abs(len(fulls_in) - expected)
+        sample = edge + middle
+        if value(time, waves["v(d_full)"], sample, half) != decision[bit]:
+            errors += 1
+        if value(time, waves["v(d_full_b)"], sample, half) != 1 - decision[bit]:
+            errors += 1
     errors += glitches
     skew = [np.min(np.abs(complements - moment)) for moment in fulls_in]
 
@@ -205,6 +226,8 @@ def judge(path):
     print(f"setup_slack_ps = {np.min(slack) * 1e12:.1f}")
     print(f"d_full_delay_min_ps = {np.min(full_delay) * 1e12:.1f}")
     print(f"d_full_delay_max_ps = {np.max(full_delay) * 1e12:.1f}")
+    print(f"d_full_rise_ps = {np.max(full_rise) * 1e12:.1f}")
+    print(f"d_full_fall_ps = {np.max(full_fall) * 1e12:.1f}")
     print(f"d_full_skew_ps = {np.max(skew) * 1e12:.1f}")
     print(f"glitches = {glitches}")
     print(f"errors = {errors}")

@@ -43,8 +43,10 @@ cw_att_load att_out 0 30f ; wire, est. (preamp input)
 * LADDER AND THRESHOLDS
 xladder vddq 0 code0 code1 code2 code3 code4 code5 vref vref_ladder
 cw_vref_load vref 0 30f ; wire, est. (preamp input)
-xh1 vdd 0 code0 code1 code2 code3 code4 code5 0 h1p h1n thr_dac step=2.4m
-xerr vdd 0 code0 code1 code2 code3 code4 code5 code6 errp errn thr_dac step=4m
+* The references follow the summing node's common mode, which stands here at 0.45 V.
+vsum sum 0 0.45
+xh1 vdd 0 code0 code1 code2 code3 code4 code5 0 h1p h1n sum sum thr_dac step=2.4m
+xerr vdd 0 code0 code1 code2 code3 code4 code5 code6 errp errn sum sum thr_dac step=4m
 
 .control
 op

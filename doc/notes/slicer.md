@@ -2,233 +2,191 @@
 
 ## Design
 
-The slicer is a double-tail comparator with a pfet_01v8_lvt input stage, followed by an SR latch. The first
-stage is an integrator: a current-limited PMOS tail (clocked by the inverted clock) feeds a quad of four equal
-pfet_01v8_lvt devices into two integrator nodes that are held at vss while the clock is low. Side a collects
-inp and refn, side b collects inn and refp, so the side currents differ by gm·((inp − inn) − (refp − refn)) and
-the decision follows the input minus the threshold. The second stage is a StrongARM whose input pair is a pair
-of nfet_01v8_lvt devices driven by the integrator nodes. It needs no clocked tail: its outputs and internal
-nodes are held at vdd by PMOS resets on clk itself, and the side that integrates faster pulls its own output
-low. Equal skewed inverters take the two latch outputs to a NOR SR latch, and two inverters drive outp and
-outn. outp is 1 when (inp − inn) − (refp − refn) is above the trimmed threshold, and it holds through the reset
-phase until the next rising edge of clk. The one internal clock inverter (clk to clkb) drives the first tail
-and the integrator resets.
+The slicer is a double-tail comparator with a pfet_01v8_lvt input stage, followed by a set/reset output
+latch. The first stage is an integrator. A quad of four equal pfet_01v8_lvt devices feeds two integrator
+nodes that are held at vss while clk is low. Side a collects inp and refn, side b collects inn and refp, so
+the side currents differ by gm·((inp − inn) − (refp − refn)) and the decision follows the input minus the
+threshold. The quad's tail is a 200 fF MIM reservoir, refilled from vdd while clk is low and switched onto
+the tail node by a PMOS on clkb. The tail node therefore starts at full overdrive at the edge instead of
+recharging from the 0.75 V it sinks to during reset, and the current stops once the reservoir has sagged.
+A 3 µm nfet_01v8_lvt cross-coupled pair on the integrator nodes splits them as soon as they pass its
+threshold.
 
-The offset trim is a small pfet_01v8_lvt pair on the integrator nodes, sharing the tail. Its two gates are
-moved in opposite directions by two R-2R ladders of res_xhigh_po, one driven by the trim bits and one by their
-local complements, each shifted and scaled to 0.45 V ± 0.13 V. Because both gates move, the trim current is
-linear in the code, and nothing that switches sits on the integrator nodes. A higher code lowers the effective
-threshold (pushes the decision towards outp = 1); 100000 is the untrimmed code.
+The second stage is a StrongARM whose input pair is a pair of nfet_01v8_lvt devices driven by the integrator
+nodes. It needs no clocked tail: its outputs and internal nodes are held at vdd by PMOS resets, and the side
+that integrates faster pulls its own output low. Its cross-coupled NMOS are lvt as well, because its decision
+nodes meet near 0.9 V, where a regular device has little overdrive at ss_n40C_1v71. Equal skewed inverters
+take the two decision nodes to set signals. Each set signal pulls its own output down directly and, through
+a node that rests high, pulls the other output up, and a weak cross-coupled pair holds outp and outn until
+the next decision.
+
+The clk pin drives one inverter only (clkb, which starts the integrator and releases its resets). A second
+inverter makes clkd, which refills the reservoir and releases the latch and output resets about two gates
+after the edge, still before the integrator reaches the latch drivers. The pin carries about 9 fF.
+
+The reference gates see about 500 Ω (a res_high_po inside the cell), the source resistance of the inputs.
+Kickback from the integrator nodes then moves both pairs of the quad alike. With stiff references and
+500 Ω inputs the threshold gain was 1.13 and moved by 2 % between an input common mode of 0.40 and 0.50 V,
+even with the references at the input's own common mode (plain ngspice, tt_025C_1v80).
+
+The offset trim is a small pfet_01v8_lvt pair on the integrator nodes, sharing the tail. Two R-2R ladders of
+res_xhigh_po, one driven by the trim bits and one by their local complements, move its gates in opposite
+directions about 0.45 V, so the trim current is linear in the code and nothing that switches sits on the
+integrator nodes. The inverted ladder's end leg goes to vdd, worth one ladder LSB, which centres code 100000.
+A higher code lowers the effective threshold (pushes the decision towards outp = 1).
 
 | Port | Direction | Function |
 |---|---|---|
 | inp, inn | in | slicer input from the summing node, 0.40 to 0.50 V common mode |
-| refp, refn | in | threshold from thr_dac, 0.45 V common mode |
-| clk | in | evaluates on the rising edge (CMOS) |
-| outp, outn | out | decision and complement, held until the next rising edge |
+| refp, refn | in | threshold from thr_dac, centred on the summing node's common mode |
+| clk | in | evaluates on the rising edge (CMOS), about 9 fF |
+| outp, outn | out | decision and complement, held until the next decision |
 | vdd, vss | supply | |
-| trim0 .. trim5 | in | offset trim, offset binary, LSB first; higher code lowers the threshold |
+| trim0 .. trim5 | in | offset trim, offset binary, LSB first; higher code lowers the threshold, 100000 is centred |
 
 Sizes that matter:
 
-- Quad devices 6/0.35 µm (2.1 µm² each). The kit's pfet_01v8_lvt mismatch is 10.89 mV·µm per device, so the four
-  quad devices give about 15 mV (1 σ) of input offset; the trim pair and latch add a few mV.
-- First tail 3/0.15 µm. A stronger tail raises the quad's overdrive and lowers the integration gain.
-- Latch drivers 3/0.15 µm nfet_01v8_lvt, so the second stage acts from about 0.4 V on the integrator nodes,
-  while the quad is still saturated.
-- Integrator resets 1 µm. The quad ties the tail node to the integrator nodes during reset, so the resets
-  also discharge the tail.
+- Quad devices 6/0.35 µm (2.1 µm² each). The kit's pfet_01v8_lvt mismatch is 10.89 mV·µm per device, so
+  the four give about 15 mV (1 σ) of input offset. For the input pair alone it would be about 11 mV.
+- Reservoir 200 fF, tail switch 12 µm, refill PMOS 10 µm on clkd. A larger reservoir was slower at
+  ss_n40C_1v71 and drew more; a smaller one ran dry before the latch had decided.
+- Integrator resets 0.6 µm on clkb, latch drivers 4 µm, latch cross-coupled NMOS 2 µm and PMOS 0.6 µm.
+- Clock inverter NMOS 5 µm and PMOS 1.5 µm. A stronger one loads strobe_rx (see the failures).
 - Trim pair 1.2/0.35 µm, ladder R about 200 kΩ; the trim ladders draw about 20 µA from vdd statically.
-- Input capacitance is about 14 fF on each of inp and inn (2.1 µm² of gate in saturation plus overlap), so the
-  five slicers put about 70 fF on each preamp output. The clk pin carries about 9 fF.
+- Output stage: set NMOS 2 µm, up-node NMOS 2.5 µm, pull-up PMOS 6 µm, keeper 0.5/0.42 µm.
+
+## Thresholds
+
+thr_dac centres refp and refn on the summing node's common mode (R3-3). Its two outputs are Thevenin
+sources of 20 kΩ made of the ladder share, a fixed offset share (to vdd on refp, to vss on refn) and the rest
+to an internal node cmb. A 1 µA pfet_01v8_lvt amplifier compares the midpoint of refp and refn (two 1 MΩ
+res_xhigh_po) with the midpoint of sense_p and sense_n (two more), and an lvt NMOS sinks cmb until the two
+agree. A 0.5 pF Miller capacitor makes the loop settle in about 1 µs, and a code change moves no common
+mode, so the loop only follows the summing node's slow drift. The 2 pF decoupling and the 40 ns code
+settling are unchanged. In the lane sense_p and sense_n are sum_p and sum_n, so each DAC puts 1 MΩ on each
+summing node output.
+
+In a plain ngspice operating-point deck the references' midpoint sat within 1.6 mV of the sensed common mode
+at every corner, and it moved by at most 0.85 mV while the sensed common mode went from 0.40 to 0.50 V. A
+30 mV step of the sensed common mode settled without overshoot in about 1 µs (ss_125C_1v71).
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | |
+| code0 .. code6 | in | code, LSB first; the h1 instance ties code6 low |
+| refp, refn | out | refp − refn = code × step at vdd = 1.8 V |
+| sense_p, sense_n | in | the summing node outputs, whose common mode the references follow |
+| step (parameter) | | 2.4m for h1, 4m for the error slicer |
 
 ## Results
 
-All figures are schematic runs through `signoff sim signoff/lane.toml BENCH --corner C`, with 5 fF of
-dfe_select input on each output, inputs from 500 Ω kit resistors and the clock through two kit inverters.
+All figures are schematic runs through `signoff sim signoff/lane.toml BENCH --corner C`.
 
-| Figure | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | Bench |
+Bench slicer_timing feeds the inputs from 500 Ω kit resistors and each slicer's clock through two kit
+inverters, and loads each output with 8 fF for the dfe_select input. The clock to output figures take the
+second to fifth edges with ±5 mV at the input, and the sampling delay is found by nine halvings of the
+position of a −10 to +10 mV step.
+
+| Figure (bench slicer_timing) | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
-| clk to outp rising, 5 mV (ps) | 326 | 435 | 402 | slicer_timing |
-| clk to outp falling, 5 mV (ps) | 418 | 557 | 529 | slicer_timing |
-| clk to outn rising, 5 mV (ps) | 334 | 444 | 417 | slicer_timing |
-| sampling delay, clk pin to flip point, ±10 mV step (ps) | 91 | 132 | 117 | slicer_timing |
-| clk edge at the pin, 10 to 90 % (ps) | 44 | 56 | 52 | slicer_timing |
-| supply current at 800 MHz, toggling (µA) | 279 | 243 | 208 | slicer_timing |
+| clk to outp, worst edge, 5 mV (ps) | 220.2 | 292.4 | 276.0 | 168.3 |
+| clk to outp rising / falling (ps) | 220.2 / 214.3 | 292.4 / 289.1 | 276.0 / 264.4 | 168.3 / 162.2 |
+| clk to outn rising / falling (ps) | 220.7 / 213.8 | 293.2 / 288.2 | 276.5 / 263.9 | 168.7 / 161.8 |
+| sampling delay, clk pin to flip point (ps) | 59.3 | 76.5 | 77.3 | 43.7 |
+| clk edge at the pin, 10 to 90 % (ps) | 57.5 | 69.6 | 68.8 | 47.5 |
+| clk pin charge over vdd (fF) | 9.35 | 9.25 | 8.89 | 9.52 |
+| supply current at 800 MHz, toggling (µA) | 285.1 | 279.9 | 237.9 | 314.6 |
 
-model/blocks/slicer.py, run at tt_025C_1v80 through model.ngspice.standalone, returned a sampling delay of
-95.8 ps (5 ps sweep), clk to outp of 418 ps and a threshold gain of 1.090. It took 193 s of wall time on the
-shared machine, four runs each with the kit's 12 s library load.
+DR-1 (slicer part) is met: the worst clock to output at 5 mV is 292 ps at ss_125C_1v71 and 276 ps at
+ss_n40C_1v71 against 300 ps. The supply current is within 300 µA except at ff_n40C_1v89 (315 µA), and the
+five slicers draw about 1.43 mA at tt_025C_1v80 against the 1.5 mA of the budget.
 
-| Figure | tt_025C_1v80 | ss_n40C_1v71 | Bench |
-|---|---|---|---|
-| threshold gain, d(threshold)/d(refp − refn) | 1.089 | 1.057 | slicer_threshold |
-| largest deviation from a straight line, refp − refn from −0.55 to +0.55 V (mV) | 0.9 | 5.4 | slicer_threshold |
-| threshold at refp − refn = ±0.55 V (mV) | −599 / +598 | −577 / +576 | slicer_threshold |
-| threshold shift, input common mode 0.40 to 0.50 V, refp − refn = 0.3 V (mV) | 111 | 146 | slicer_threshold |
-| trim range, code 0 / code 63 against 100000 (mV) | +51.8 / −50.3 | +49.6 / −48.2 | slicer_threshold |
-| mean trim step / step around 100000 (mV) | 1.62 / 1.46 | 1.55 / 1.35 | slicer_threshold |
-| threshold at code 100000 and refp = refn (mV) | −0.9 | −0.9 | slicer_threshold |
+Bench slicer_threshold solves every thr_dac case at its operating point, with sense_p and sense_n at the
+common mode of that case, and then finds each slicer's threshold by nine halvings of a ±40 mV window with the
+references at those voltages. It covers codes 0, 16, 32, 48 and 63 of the h1 DAC and 0, 32, 64, 96 and 127
+of the error DAC at input common modes of 0.40, 0.45 and 0.50 V, and trim codes 0, 31, 32, 33 and 63. The
+step is the corner's own, the least-squares slope through zero at 0.45 V, and the worst error is the largest
+distance from code × step over both other common modes and all codes, in steps. The search deck took about
+10 minutes of wall time a corner on the shared machine, and slicer_timing about 70 CPU seconds.
 
-One reference pair reaches the whole ±0.55 V range: the threshold stays within 1 mV of a straight line of gain
-1.09 at tt, and within 5.4 mV of a line of gain 1.06 at ss_n40C_1v71. The bench feeds the inputs through
-500 Ω and the references from ideal sources, so kickback on the inputs is the likely reason for a gain above 1;
-the two were not separated. The gain depends on the input common mode
-against the references' 0.45 V, because the input and reference devices then run at different overdrive: with
-0.3 V of threshold it moves by 111 mV (tt) and 146 mV (ss_n40C_1v71) between an input common mode of 0.40
-and 0.50 V, about ±18 to ±24 % of gain.
-The adaptation absorbs a fixed gain, and the model takes threshold_gain at 0.45 V; thr_dac should centre its
-references on the preamp's actual output common mode (see Findings in other blocks).
+| Figure (bench slicer_threshold) | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| h1 step at the slicer input (mV) | 2.373 | 2.251 | 2.254 | 2.494 |
+| h1 threshold gain against refp − refn | 1.002 | 1.002 | 1.001 | 1.003 |
+| h1 worst error over codes and common modes (steps) | 0.074 | 0.101 | 0.088 | 0.053 |
+| error-DAC step at the slicer input (mV) | 3.937 | 3.734 | 3.743 | 4.139 |
+| error-DAC threshold gain | 1.001 | 1.000 | 1.000 | 1.001 |
+| error-DAC worst error (steps) | 0.112 | 0.168 | 0.156 | 0.108 |
+| threshold shift at code 127, common mode 0.40 to 0.50 V (mV) | 0.47 | 0.78 | 0.63 | 0.47 |
+| threshold at trim 100000, refp = refn (mV) | 0.08 | 0.08 | 0.08 | 0.08 |
+| trim code 0 / code 63 against 100000 (mV) | +53.2 / −51.8 | +51.6 / −50.4 | +49.1 / −47.8 | +53.2 / −51.8 |
+| mean trim step / step around 100000 (mV) | 1.67 / 1.50 | 1.62 / 1.50 | 1.54 / 1.42 | 1.67 / 1.50 |
 
-DR-1 (slicer part) is not met. Clock to outp at 5 mV is 529 ps at ss_n40C_1v71 and 557 ps at ss_125C_1v71
-(falling decision, the worse edge) against the 300 ps budget. The integrator reaches the latch drivers'
-threshold about 130 ps after the clock edge at the slow corners, and the latch needs about 80 ps to resolve
-5 mV. A decision for outp = 1 then passes the isolating inverter, one NOR pull-down and the output driver
-(402 ps at ss_n40C_1v71); a decision for outp = 0 also passes the NOR's series pull-up, which costs another
-125 ps. outn is the mirror image: its rising edge is the fast one.
+R3-3 is met at ss_n40C_1v71 and ff_n40C_1v89, and at the other two corners: every threshold lies within 0.17
+of a step of code × step at both common modes. The search resolves 0.08 mV, which is why the threshold at
+trim 100000 reads 0.08 mV at every corner. Before the change, with 0.3 V of refp − refn, the threshold moved
+by 146 mV over the same common-mode range at ss_n40C_1v71 (the first lane's slicer_threshold).
 
-For DR-8 the sampling delay (clock edge to the step position where the decision flips, ±10 mV step) is 91 ps
-at tt, 132 ps at ss_125C_1v71 and 117 ps at ss_n40C_1v71, and model/blocks/slicer.py measures it at the
-model's corner (a 40 ps sweep, then a 5 ps sweep around the flip).
+model/blocks/slicer.py characterises the model's slicer in three decks that share nothing: clock to outp
+(one slicer, three edges), the sampling delay (one slicer, nine halvings in one ngspice session) and the
+threshold gain (two slicers, nine halvings). characterise(sim, workers) runs them side by side when workers
+is above 1. It was run outside signoff with the kit's corner files as signoff includes them and every cell
+of cells/, one deck after another (workers = 1).
 
-The supply current is within the 300 µA budget at tt and the slow corners. A first run at ff_n40C_1v89 during
-design showed about 333 µA, above the budget; the bench was not run there.
+| Figure (model/blocks/slicer.py) | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| sampling_delay_s (ps) | 59.3 | 75.7 | 77.3 | 42.9 |
+| clk_to_q_s (ps) | 219.8 | 291.8 | 275.6 | 168.1 |
+| threshold_gain | 1.000 | 1.000 | 1.000 | 1.000 |
+| CPU time of the three decks (s) | 40 | 48 | 47 | 41 |
+
+The threshold gain search resolves 0.3 mV over 0.6 V, so it reads 1.000 wherever the gain lies within 0.001
+of one.
 
 ## Design failures
 
-- A single PMOS StrongARM with a switch tail ran the quad at about 0.7 V of overdrive. The integration gain
-  was near 1, the integrator nodes passed the quad's saturation limit (about 0.95 V) before the latch moved,
-  and the decision took about 600 ps at tt. The double-tail split lets a current-limited tail keep the quad at
-  a lower overdrive while the latch draws its own current.
-- Output pull-ups driven straight from the decision nodes kept the previous decision at ±5 mV at tt, where
-  the same cell with isolating inverters toggled. Those gates' drains sit at the held state, so their Miller
-  charge favours it. Equal inverters now isolate the decision nodes, and both rest low before every decision.
+- A single PMOS StrongARM with a switch tail ran the quad at about 0.7 V of overdrive and took about 600 ps
+  at tt. The double-tail split lets the quad run at a lower overdrive while the latch draws its own current.
+- Output pull-ups driven straight from the decision nodes kept the previous decision at ±5 mV at tt, because
+  their drains sit at the held state and their Miller charge favours it. Equal inverters isolate the
+  decision nodes.
 - A latch stage with a clocked NMOS tail and PMOS holders driven by the integrator nodes decided on the
-  common-mode race before the integrator moved. The latch is now a StrongARM driven by the integrator nodes,
-  with its resets on clk.
-- With 0.42 µm integrator resets the winning side was still at 0.3 V at the next edge at ss_125C_1v71, so the
-  slicer kept its previous decision at 5 mV. The resets are 1 µm.
-- Trim by switched current on the integrator nodes failed three times. A dummy leg on one side only left
-  about 0.5 fF of imbalance, which is about 10 mV. Legs that shared one source node per group joined the two
-  integrator nodes, and the fine and coarse groups charged at different rates (a floating trim node was pumped
-  to −0.65 V by the clock), which gave more than 60 mV at code 100000. An R-2R current divider from the tail
-  moved its own capacitance from side to side with the code (more than 100 mV at 100000 with res_high_po), and
-  with res_xhigh_po its DC solution converged to a false point (tail at −58 V). The unit for a 1.5 mV step is
-  about 0.2 % of a side's current, too small for a switched device. The trim pair with static gates has none
-  of these problems.
-- A trim pair with one gate on a fixed divider gave +39 / −61 mV at tt, because the pair's current is square
-  law in its gate voltage. Driving both gates in opposite directions made it linear.
+  common-mode race before the integrator moved. The latch is a StrongARM driven by the integrator nodes.
+- Trim by switched current on the integrator nodes failed three times (imbalance of a dummy leg, joined
+  integrator nodes, a pumped floating node, a false DC solution). The trim is a small pair with static gates,
+  both moved in opposite directions so it is linear.
+- Without the integrator's cross-coupled pair both integrator nodes rose to the tail, and the latch started
+  from about 1 mV for 5 mV in (plain ngspice, ss_125C_1v71). The pair is back, at 3 µm.
+- The latch regenerated slowly at ss_n40C_1v71 with regular devices, whose overdrive is about 0.2 V where
+  the decision nodes meet. lvt cross-coupled NMOS took 55 ps off there.
+- With the latch resets and a 7 µm clock inverter on clk, the pin carried 17 fF against the first lane's 9 fF.
+  In the DR-10 deck at ss_125C_1v71, with strobe legs then driven from 1 kΩ, clk0's edge was 282 ps (10 to
+  90 %) with that cell and 235 ps with the cell that moved the resets to clkd. The pin now carries 9 fF, and
+  with the strobe legs driven through the attenuator cell clk0's edge is 50 ps in the same deck.
+- The threshold gain was 1.13 with stiff references and 500 Ω inputs, and depended on the common mode even
+  with the references centred on it, because kickback moved only the inputs. The reference gates now see
+  500 Ω too.
+- A threshold bench that simulated the thirty DACs in every transient ran about 15 CPU minutes a corner
+  before it was stopped, mostly in the poly resistors' voltage-dependent models. The DACs are now solved once
+  at their operating point.
 
 ## Not done
 
-- Timing is not met at the slow corners (above). Paths to close it, not yet tried: a set/reset output stage
-  in which set_a pulls outp down directly would remove the NOR's series pull-up from the falling decision
-  (about 125 ps); the NOR latch and driver could give way to a differential pull-down latch with state
-  independent inputs (about 60 ps more); the first tail node could be kept charged through reset (about
-  40 ps of the 130 ps before the latch moves).
-- No mismatch run was made on this cell; the offset bench (slicer_offset) will be the first. From the kit's
-  coefficients the quad alone gives about 15 mV (1 σ), inside the ±48 mV trim range for 20 samples, but the
-  trim pair and latch add to it.
-- slicer_timing and slicer_threshold were not run at ff_n40C_1v89, and slicer_threshold not at
-  ss_125C_1v71, for lack of time (about 5 and 12 minutes a corner on the shared machine).
-- The tt and ss_n40C_1v71 threshold runs were made with a deck in which the first slicer's clock driver
-  output shared the clock source node, so the refp − refn = −0.55 V point was clocked by the ideal source.
-  The deck is corrected and was not rerun.
-- The bench clock reaches 52 to 56 ps (10 to 90 %) at the slow corners, a little slower than the 30 to 50 ps
-  asked, through the slicer's 9 fF clock pin.
-- No pytest was written for model/blocks/slicer.py; it was run once at tt (above).
+- No mismatch run was made on this cell. From the kit's coefficients the quad alone gives about 15 mV (1 σ),
+  inside the ±48 mV trim range for 20 samples, but the trim pair and latch add to it. The offset bench will
+  be the first.
+- The threshold gain in the lane depends on how far the summing node's source resistance departs from the
+  500 Ω of the reference gates; the lane was not run with this cell.
+- The trim reaches −47.8 mV at code 63 at ss_n40C_1v71, just short of −48 mV, while code 0 gives +49.1 mV.
 
 ## Findings in other blocks
 
-- dfe_select sees outp from a 2/1 µm inverter; 5 fF of its input was assumed.
-- strobe_rx: each slicer's clk pin is about 9 fF.
+- strobe_rx: each slicer's clk pin carries about 9 fF (8.9 to 9.5 fF over the corners, slicer_timing).
+- dfe_select sees outp through a pass gate of its select; 8 fF of its input was assumed in the benches.
 - The offset calibration in the logic should search with the convention that a higher trim code pushes the
-  decision towards outp = 1.
-- thr_dac: the slicer's threshold follows refp − refn with the gain in the table; the references draw no DC
-  current, and each reference gate takes about 14 fF with kickback at every edge. The threshold gain moves by
-  about 18 % for each 50 mV between the preamp's output common mode and the references' common mode, so the
-  references should be centred on a replica of the preamp's output common mode rather than a fixed 0.45 V.
-
-## Faster decision path
-
-A faster variant of the cell is kept as doc/attempts/slicer_faster_decision.spice, with the same subcircuit name, ports and
-trim. It has not replaced cells/slicer.spice. It shortens clock to output at 5 mV from 557 to 348 ps
-(ss_125C_1v71) and from 529 to 367 ps (ss_n40C_1v71), the worse of the four edges at each corner, and
-its supply current stays within 300 µA at every corner, ff_n40C_1v89 included. It does not reach the
-300 ps budget of DR-1.
-
-Changes against cells/slicer.spice:
-
-- Output latch. The NOR SR latch and its drivers are replaced by a set/reset latch on outp and outn. Each
-  set signal pulls its own output down through a 2 µm NMOS. It also pulls a small node (up) low, which
-  rests high through a PMOS on clk, and up drives a 4 µm PMOS on the other output. A weak cross-coupled
-  inverter pair (0.5/0.42 µm) holds the decision through reset. A falling output now follows its set
-  signal by one gate, a rising output by two lightly loaded gates, and neither edge waits for the held
-  state to flip, so the NOR's series pull-up is gone from both paths.
-- Integrator feedback pair removed. After each decision the cross-coupled NMOS pair held the losing node
-  low against the quad, so the whole tail current flowed until reset. Without it both nodes rise to the
-  tail and stop drawing, and the supply current at tt falls from 333 to 269 µA for about 15 ps more at
-  ss_n40C_1v71. A version in which a NOR of the set signals released the pair after the decision was no
-  faster and drew 22 µA more.
-- First tail 4.5 µm (was 3 µm). Tails of 6 and 8 µm were slower at ss_n40C_1v71, because the quad's
-  overdrive rises and the integrator gain falls.
-- Clock inverter NMOS 3 µm (was 1.5 µm), so clkb falls about 15 ps sooner.
-- Latch drivers 4 µm (was 3 µm), latch PMOS 0.6 µm (was 1 µm), to load the decision nodes less.
-
-The equal skewed inverters on the decision nodes, the quad, the resets and the trim are unchanged, so
-the input pins are unchanged. The clk pin gains about 3 fF (the wider clkb NMOS and the two 0.5 µm
-PMOS that reset the up nodes), to about 12 fF by estimate, which strobe_rx must drive.
-
-| Figure | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | Deck |
-|---|---|---|---|---|---|
-| clk to outp rising, 5 mV (ps) | 254 | 336 | 339 | 195 | fast_timing |
-| clk to outp falling, 5 mV (ps) | 246 | 330 | 341 | 185 | fast_timing |
-| clk to outn rising, 5 mV (ps) | 263 | 348 | 367 | 201 | fast_timing |
-| clk to outn falling, 5 mV (ps) | 237 | 318 | 313 | 179 | fast_timing |
-| supply current at 800 MHz, toggling (µA) | 269 | 270 | 215 | 281 | fast_timing |
-| held output, lowest high level over two equal decisions at 5 mV (V) | 1.70 | 1.62 | 1.63 | 1.79 | hold |
-| losing set signal, highest level (V) | 0.38 | 0.41 | 0.01 | 0.45 | hold |
-
-slicer_timing.sp, run at the two slow corners, gives the same clock to output figures to within 1 ps
-(worst edge 348 ps at ss_125C_1v71, 367 ps at ss_n40C_1v71). Its sampling delay is 87 ps (ss_125C_1v71)
-and 91 ps (ss_n40C_1v71), against 132 and 117 ps before, and the clock edge at the pin is 73 ps (10 to
-90 %) at both, against 56 and 52 ps, because the clk pin carries more gate.
-
-| Figure | tt_025C_1v80 | ss_n40C_1v71 | Deck |
-|---|---|---|---|
-| threshold gain, d(threshold)/d(refp − refn) | 1.132 | 1.078 | slicer_threshold |
-| largest deviation from a straight line, refp − refn from −0.55 to +0.55 V (mV) | 3.2 | 3.2 | slicer_threshold |
-| threshold at refp − refn = ±0.55 V (mV) | −626 / +625 | −591 / +590 | slicer_threshold |
-| threshold shift, input common mode 0.40 to 0.50 V, refp − refn = 0.3 V (mV) | 101 | 128 | slicer_threshold |
-| trim range, code 0 / code 63 against 100000 (mV) | +54.9 / −53.6 | +50.3 / −48.9 | slicer_threshold |
-| mean trim step / step around 100000 (mV) | 1.72 / 1.52 | 1.57 / 1.35 | slicer_threshold |
-| threshold at code 100000 and refp = refn (mV) | −0.9 | −0.9 | slicer_threshold |
-
-All figures are schematic. The decks (plain copies of the benches, not kept) included the kit through
-sky130.lib.spice (tt, ss or ff section), with .temp and the vdd and vddq params of each corner. The plain
-ss and ff sections use nominal resistors and capacitors, so only the transistors are at the corner.
-slicer_timing.sp and slicer_threshold.sp are the benches with those lines added and the print step
-raised to 5 ps, because ngspice also takes the print step as the largest time step. fast_timing.sp is the
-5 mV part of slicer_timing (the same clock driver, 500 Ω sources and 5 fF loads) with probes on the
-internal nodes, and hold.sp clocks two slicers whose input stays at +5 mV and −5 mV.
-
-A decision for outp = 0 is 10 to 30 ps slower than one for outp = 1 at the slow corners, on either
-clock edge. The untrimmed threshold of −0.9 mV makes the two 5 mV inputs 5.9 and 4.1 mV away from it,
-which accounts for most of the difference.
-
-At ss_125C_1v71 clkb falls 35 ps after clk, the integrator nodes reach 0.4 V at 109 ps, the decision
-nodes cross half supply at 196 ps and the set signals at about 260 ps. Three things hold the rest of
-the budget, and none of them was fixed:
-
-- For 5 mV at the input the integrator nodes differ by only about 6 mV when the latch starts, because
-  each side carries a reference device as well as an input device, so the latch resolves from a small
-  start (about 90 ps from 0.4 V on the integrator to half swing on the decision nodes).
-- The integrator nodes dip to about −0.16 V as the tail turns on and only start to rise 70 ps after
-  clk. Halving the resets changed the dip by 20 mV only, and its source was not found.
-- The skewed inverters need about 60 ps from the decision nodes to the set signals, because the losing
-  decision node also falls to about 0.9 V and the inverters must stay below their trip point there.
-
-Not run on the variant: signoff sim (the decks here carry their own models), the sampling instant at
-tt and ff_n40C_1v89, slicer_threshold at ss_125C_1v71 and ff_n40C_1v89, model/blocks/slicer.py, and
-any mismatch run. The dfe_select input is still the assumed 5 fF, now driven by the 4 µm pull-up
-and the 2 µm set NMOS.
+  decision towards outp = 1, with 100000 at zero.
+- thr_dac has two more ports (sense_p, sense_n), wired to sum_p and sum_n in cells/lane.spice and to a fixed
+  0.45 V in the front-end tables of model/blocks/frontend.py. Bench thr_dac_table and the thr_dac part of the
+  front-end note still show the old ports.
+- The model takes the threshold step from refp − refn. At the slicer input it is that step times a gain of
+  1.000 to 1.003 (slicer_threshold), with 500 Ω inputs.
