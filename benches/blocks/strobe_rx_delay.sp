@@ -1,65 +1,74 @@
-strobe_rx delay and duty cycle at four code sets, attenuated strobe legs through 1.5 kohm
+strobe_rx delay, duty cycle, clock edges and supply current at four code sets, through the lane's front end and into its clock loads
 
 * STIMULUS
-* Attenuated POD levels (0.147 to 0.3 VDDQ), 800 MHz, 80 ps edges, rising dqs_t crossings every 1.25 ns from t = 0
-vst st 0 pwl(0.0p {0.2235*vddq} 40.0p {0.3*vddq} 585.0p {0.3*vddq} 665.0p {0.147*vddq} 1210.0p {0.147*vddq} 1290.0p {0.3*vddq} 1835.0p {0.3*vddq} 1915.0p {0.147*vddq} 2460.0p {0.147*vddq} 2540.0p {0.3*vddq} 3085.0p {0.3*vddq} 3165.0p {0.147*vddq} 3710.0p {0.147*vddq} 3790.0p {0.3*vddq} 4335.0p {0.3*vddq} 4415.0p {0.147*vddq} 4960.0p {0.147*vddq} 5040.0p {0.3*vddq} 5585.0p {0.3*vddq} 5665.0p {0.147*vddq} 6210.0p {0.147*vddq} 6290.0p {0.3*vddq} 6835.0p {0.3*vddq} 6915.0p {0.147*vddq} 7460.0p {0.147*vddq} 7540.0p {0.3*vddq})
-vsc sc 0 pwl(0.0p {0.2235*vddq} 40.0p {0.147*vddq} 585.0p {0.147*vddq} 665.0p {0.3*vddq} 1210.0p {0.3*vddq} 1290.0p {0.147*vddq} 1835.0p {0.147*vddq} 1915.0p {0.3*vddq} 2460.0p {0.3*vddq} 2540.0p {0.147*vddq} 3085.0p {0.147*vddq} 3165.0p {0.3*vddq} 3710.0p {0.3*vddq} 3790.0p {0.147*vddq} 4335.0p {0.147*vddq} 4415.0p {0.3*vddq} 4960.0p {0.3*vddq} 5040.0p {0.147*vddq} 5585.0p {0.147*vddq} 5665.0p {0.3*vddq} 6210.0p {0.3*vddq} 6290.0p {0.147*vddq} 6835.0p {0.147*vddq} 6915.0p {0.3*vddq} 7460.0p {0.3*vddq} 7540.0p {0.147*vddq})
+* Both strobe pads at POD levels from 25 ohm (the channel against the termination), 80 ps edges,
+* dqs_t crossing dqs_c upwards at 40 ps + k x 1.25 ns.
+vst st 0 pulse({0.49*vddq} {vddq} 0 80p 80p 545p 1250p)
+vsc sc 0 pulse({vddq} {0.49*vddq} 0 80p 80p 545p 1250p)
+vload vload 0 {vdd}
+vloadq vloadq 0 {vddq}
 
-* COPY 0: COARSE 0, FINE_EVEN 0, FINE_ODD 0
+* ONE RECEIVER
+* The receiver alone sits on vdd and vddq, so their currents are its own, clock buffers and pin loads included.
+* clk0 drives dfe_select, clkdiv and three slicer clock pins, clk180 dfe_select and two pins; a pin is taken at
+* the 15 fF of the faster slicer.
+.subckt strobe_copy st sc vdd vddq vload vloadq c0 c1 c2 c3 e0 e1 e2 e3 e4 o0 o1 o2 o3 o4 k0 k180
+xrst st pt 0 sky130_fd_pr__res_high_po w=5.73 l=0.5 m=4
+xrsc sc pc 0 sky130_fd_pr__res_high_po w=5.73 l=0.5 m=4
+xpadt pt it vloadq 0 pad_esd
+xpadc pc ic vloadq 0 pad_esd
+xattt it t vload 0 0 attenuator
+xattc ic c vload 0 0 attenuator
+xbias vload 0 0 ib_pre ib_dac ib_pole ib bias
+xload_pre ib_pre ib_pre vload vload sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.3 pd=6.58 ps=9.87
+xload_dac ib_dac ib_dac vload vload sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.3 pd=6.58 ps=9.87
+xload_pole ib_pole ib_pole vload vload sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.3 pd=6.58 ps=9.87
+xrx t c c0 c1 c2 c3 e0 e1 e2 e3 e4 o0 o1 o2 o3 o4 k0 k180 vdd vddq 0 ib strobe_rx
+xsel vload 0 k0 k180 0 0 0 0 0 0 0 0 0 d_even d_odd d_full d_full_b err_r dfe_select
+xdiv k0 k180 clk400 clk200 vload 0 clkdiv
+cpin_k0 k0 0 45f
+cpin_k180 k180 0 30f
+cw_k0 k0 0 30f $ wire, est.
+cw_k180 k180 0 25f $ wire, est.
+.ends strobe_copy
+
+* CODE SETS
 vdd0 vdd0 0 {vdd}
 vddq0 vddq0 0 {vddq}
-xrt0 st t0 0 sky130_fd_pr__res_high_po w=0.69 l=2.07
-xrc0 sc c0 0 sky130_fd_pr__res_high_po w=0.69 l=2.07
-xdut0 t0 c0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 k0_0 k180_0 vdd0 vddq0 0 ib0 strobe_rx
-ib0 ib0 0 20u
-cw_k0_0 k0_0 0 50f
-cw_k180_0 k180_0 0 30f
-
-* COPY 1: COARSE 15, FINE_EVEN 0, FINE_ODD 0
+xcopy0 st sc vdd0 vddq0 vload vloadq 0 0 0 0 0 0 0 0 0 0 0 0 0 0 k0_0 k180_0 strobe_copy
 vdd1 vdd1 0 {vdd}
 vddq1 vddq1 0 {vddq}
-xrt1 st t1 0 sky130_fd_pr__res_high_po w=0.69 l=2.07
-xrc1 sc c1 0 sky130_fd_pr__res_high_po w=0.69 l=2.07
-xdut1 t1 c1 vdd1 vdd1 vdd1 vdd1 0 0 0 0 0 0 0 0 0 0 k0_1 k180_1 vdd1 vddq1 0 ib1 strobe_rx
-ib1 ib1 0 20u
-cw_k0_1 k0_1 0 50f
-cw_k180_1 k180_1 0 30f
-
-* COPY 2: COARSE 0, FINE_EVEN 31, FINE_ODD 31
+xcopy1 st sc vdd1 vddq1 vload vloadq vload vload vload vload 0 0 0 0 0 0 0 0 0 0 k0_1 k180_1 strobe_copy
 vdd2 vdd2 0 {vdd}
 vddq2 vddq2 0 {vddq}
-xrt2 st t2 0 sky130_fd_pr__res_high_po w=0.69 l=2.07
-xrc2 sc c2 0 sky130_fd_pr__res_high_po w=0.69 l=2.07
-xdut2 t2 c2 0 0 0 0 vdd2 vdd2 vdd2 vdd2 vdd2 vdd2 vdd2 vdd2 vdd2 vdd2 k0_2 k180_2 vdd2 vddq2 0 ib2 strobe_rx
-ib2 ib2 0 20u
-cw_k0_2 k0_2 0 50f
-cw_k180_2 k180_2 0 30f
-
-* COPY 3: COARSE 8, FINE_EVEN 16, FINE_ODD 16
+xcopy2 st sc vdd2 vddq2 vload vloadq 0 0 0 0 vload vload vload vload vload vload vload vload vload vload k0_2 k180_2 strobe_copy
 vdd3 vdd3 0 {vdd}
 vddq3 vddq3 0 {vddq}
-xrt3 st t3 0 sky130_fd_pr__res_high_po w=0.69 l=2.07
-xrc3 sc c3 0 sky130_fd_pr__res_high_po w=0.69 l=2.07
-xdut3 t3 c3 0 0 0 vdd3 0 0 0 0 vdd3 0 0 0 0 vdd3 k0_3 k180_3 vdd3 vddq3 0 ib3 strobe_rx
-ib3 ib3 0 20u
-cw_k0_3 k0_3 0 50f
-cw_k180_3 k180_3 0 30f
+xcopy3 st sc vdd3 vddq3 vload vloadq 0 0 0 vload 0 0 0 0 vload 0 0 0 0 vload k0_3 k180_3 strobe_copy
 
 .options itl1=1000
+.save v(vload) v(xcopy0.pt) v(xcopy0.pc) v(k0_0) v(k180_0) v(k0_1) v(k180_1) v(k0_2) v(k180_2) v(k0_3) v(k180_3)
++ v(xcopy0.xrx.tap0) v(xcopy1.xrx.tap4) v(xcopy1.xrx.tap8) v(xcopy1.xrx.tap12) v(xcopy1.xrx.tap15)
++ v(xcopy3.xrx.tap4) v(xcopy3.xrx.tap8) v(xcopy0.xrx.sel) v(xcopy1.xrx.sel) v(xcopy2.xrx.sel) v(xcopy3.xrx.sel)
++ v(xcopy1.xrx.tap0) v(xcopy2.xrx.tap0) v(xcopy3.xrx.tap0)
++ i(vdd0) i(vddq0) i(vdd1) i(vddq1) i(vdd2) i(vddq2) i(vdd3) i(vddq3)
 
 .control
-tran 10p 6.70n
-let half = mean(v(vdd0))/2
+* The pads cross at about 12.54 ns, after the input's self-bias has settled.
+tran 10p 17.6n 11n
+let half = mean(v(vload))/2
+let low = mean(v(vload))/10
+let high = mean(v(vload))*0.9
 let ui = 625e-12
 let period = 1250e-12
-
-* COPY 0
-meas tran tin when v(t0)=v(c0) rise=1 td=2.40n
+meas tran tin when v(xcopy0.pt)=v(xcopy0.pc) rise=1 td=12.45n
 let tend = tin + period
+
+* COARSE 0, FINE 0
 let from = tin
-meas tran tap0 when v(xdut0.tap0)=$&half rise=1 td=$&from
-let from = tap0
-meas tran tsel when v(xdut0.sel)=$&half rise=1 td=$&from
+meas tran t0 when v(xcopy0.xrx.tap0)=$&half rise=1 td=$&from
+let from = t0
+meas tran tsel when v(xcopy0.xrx.sel)=$&half rise=1 td=$&from
 let from = tsel
 meas tran tclk0 when v(k0_0)=$&half rise=1 td=$&from
 let from = tclk0
@@ -68,34 +77,48 @@ let from = tclk0 + ui/2
 meas tran tclk180 when v(k180_0)=$&half rise=1 td=$&from
 let from = tclk180
 meas tran tfall180 when v(k180_0)=$&half fall=1 td=$&from
-meas tran charge0 integ i(vdd0) from=$&tin to=$&tend
-meas tran chargeq0 integ i(vddq0) from=$&tin to=$&tend
-let clk0_delay_c0_f0 = (tclk0 - tin)*1e12
-let clk180_delay_c0_f0 = (tclk180 - tin)*1e12
-let duty0_c0_f0 = (tfall0 - tclk0)/period
-let duty180_c0_f0 = (tfall180 - tclk180)/period
-let supply_c0_f0 = -(charge0 + chargeq0)/period*1e3
-echo "clk0_delay_c0_f0_ps = $&clk0_delay_c0_f0"
-echo "clk180_delay_c0_f0_ps = $&clk180_delay_c0_f0"
-echo "duty0_c0_f0 = $&duty0_c0_f0"
-echo "duty180_c0_f0 = $&duty180_c0_f0"
-echo "supply_c0_f0_ma = $&supply_c0_f0"
+let from = tclk0 - 300p
+meas tran rise0 trig v(k0_0) val=$&low rise=1 td=$&from targ v(k0_0) val=$&high rise=1 td=$&from
+let from = tfall0 - 300p
+meas tran fall0 trig v(k0_0) val=$&high fall=1 td=$&from targ v(k0_0) val=$&low fall=1 td=$&from
+let from = tclk180 - 300p
+meas tran rise180 trig v(k180_0) val=$&low rise=1 td=$&from targ v(k180_0) val=$&high rise=1 td=$&from
+let from = tfall180 - 300p
+meas tran fall180 trig v(k180_0) val=$&high fall=1 td=$&from targ v(k180_0) val=$&low fall=1 td=$&from
+meas tran charge integ i(vdd0) from=$&tin to=$&tend
+meas tran chargeq integ i(vddq0) from=$&tin to=$&tend
+let delay = (tclk0 - tin)*1e12
+let skew = (tclk180 - tclk0 - ui)*1e12
+let duty0 = (tfall0 - tclk0)/period
+let duty180 = (tfall180 - tclk180)/period
+let supply = -(charge + chargeq)/period*1e3
+let edge_rise0 = rise0*1e12
+let edge_fall0 = fall0*1e12
+let edge_rise180 = rise180*1e12
+let edge_fall180 = fall180*1e12
+echo "clk0_delay_c0_f0_ps = $&delay"
+echo "clk180_skew_c0_f0_ps = $&skew"
+echo "duty0_c0_f0 = $&duty0"
+echo "duty180_c0_f0 = $&duty180"
+echo "supply_c0_f0_ma = $&supply"
+echo "clk0_rise_c0_f0_ps = $&edge_rise0"
+echo "clk0_fall_c0_f0_ps = $&edge_fall0"
+echo "clk180_rise_c0_f0_ps = $&edge_rise180"
+echo "clk180_fall_c0_f0_ps = $&edge_fall180"
 
-* COPY 1
-meas tran tin when v(t1)=v(c1) rise=1 td=2.40n
-let tend = tin + period
+* COARSE 15, FINE 0
 let from = tin
-meas tran tap0 when v(xdut1.tap0)=$&half rise=1 td=$&from
-let from = tap0
-meas tran tap4 when v(xdut1.tap4)=$&half rise=1 td=$&from
-let from = tap4
-meas tran tap8 when v(xdut1.tap8)=$&half rise=1 td=$&from
-let from = tap8
-meas tran tap12 when v(xdut1.tap12)=$&half rise=1 td=$&from
-let from = tap12
-meas tran tap15 when v(xdut1.tap15)=$&half rise=1 td=$&from
-let from = tap15
-meas tran tsel when v(xdut1.sel)=$&half rise=1 td=$&from
+meas tran t0 when v(xcopy1.xrx.tap0)=$&half rise=1 td=$&from
+let from = t0
+meas tran t4 when v(xcopy1.xrx.tap4)=$&half rise=1 td=$&from
+let from = t4
+meas tran t8 when v(xcopy1.xrx.tap8)=$&half rise=1 td=$&from
+let from = t8
+meas tran t12 when v(xcopy1.xrx.tap12)=$&half rise=1 td=$&from
+let from = t12
+meas tran t15 when v(xcopy1.xrx.tap15)=$&half rise=1 td=$&from
+let from = t15
+meas tran tsel when v(xcopy1.xrx.sel)=$&half rise=1 td=$&from
 let from = tsel
 meas tran tclk0 when v(k0_1)=$&half rise=1 td=$&from
 let from = tclk0
@@ -104,26 +127,24 @@ let from = tclk0 + ui/2
 meas tran tclk180 when v(k180_1)=$&half rise=1 td=$&from
 let from = tclk180
 meas tran tfall180 when v(k180_1)=$&half fall=1 td=$&from
-meas tran charge1 integ i(vdd1) from=$&tin to=$&tend
-meas tran chargeq1 integ i(vddq1) from=$&tin to=$&tend
-let clk0_delay_c15_f0 = (tclk0 - tin)*1e12
-let clk180_delay_c15_f0 = (tclk180 - tin)*1e12
-let duty0_c15_f0 = (tfall0 - tclk0)/period
-let duty180_c15_f0 = (tfall180 - tclk180)/period
-let supply_c15_f0 = -(charge1 + chargeq1)/period*1e3
-echo "clk0_delay_c15_f0_ps = $&clk0_delay_c15_f0"
-echo "clk180_delay_c15_f0_ps = $&clk180_delay_c15_f0"
-echo "duty0_c15_f0 = $&duty0_c15_f0"
-echo "duty180_c15_f0 = $&duty180_c15_f0"
-echo "supply_c15_f0_ma = $&supply_c15_f0"
+meas tran charge integ i(vdd1) from=$&tin to=$&tend
+meas tran chargeq integ i(vddq1) from=$&tin to=$&tend
+let delay = (tclk0 - tin)*1e12
+let skew = (tclk180 - tclk0 - ui)*1e12
+let duty0 = (tfall0 - tclk0)/period
+let duty180 = (tfall180 - tclk180)/period
+let supply = -(charge + chargeq)/period*1e3
+echo "clk0_delay_c15_f0_ps = $&delay"
+echo "clk180_skew_c15_f0_ps = $&skew"
+echo "duty0_c15_f0 = $&duty0"
+echo "duty180_c15_f0 = $&duty180"
+echo "supply_c15_f0_ma = $&supply"
 
-* COPY 2
-meas tran tin when v(t2)=v(c2) rise=1 td=2.40n
-let tend = tin + period
+* COARSE 0, FINE 31
 let from = tin
-meas tran tap0 when v(xdut2.tap0)=$&half rise=1 td=$&from
-let from = tap0
-meas tran tsel when v(xdut2.sel)=$&half rise=1 td=$&from
+meas tran t0 when v(xcopy2.xrx.tap0)=$&half rise=1 td=$&from
+let from = t0
+meas tran tsel when v(xcopy2.xrx.sel)=$&half rise=1 td=$&from
 let from = tsel
 meas tran tclk0 when v(k0_2)=$&half rise=1 td=$&from
 let from = tclk0
@@ -132,30 +153,36 @@ let from = tclk0 + ui/2
 meas tran tclk180 when v(k180_2)=$&half rise=1 td=$&from
 let from = tclk180
 meas tran tfall180 when v(k180_2)=$&half fall=1 td=$&from
-meas tran charge2 integ i(vdd2) from=$&tin to=$&tend
-meas tran chargeq2 integ i(vddq2) from=$&tin to=$&tend
-let clk0_delay_c0_f31 = (tclk0 - tin)*1e12
-let clk180_delay_c0_f31 = (tclk180 - tin)*1e12
-let duty0_c0_f31 = (tfall0 - tclk0)/period
-let duty180_c0_f31 = (tfall180 - tclk180)/period
-let supply_c0_f31 = -(charge2 + chargeq2)/period*1e3
-echo "clk0_delay_c0_f31_ps = $&clk0_delay_c0_f31"
-echo "clk180_delay_c0_f31_ps = $&clk180_delay_c0_f31"
-echo "duty0_c0_f31 = $&duty0_c0_f31"
-echo "duty180_c0_f31 = $&duty180_c0_f31"
-echo "supply_c0_f31_ma = $&supply_c0_f31"
+let from = tclk0 - 300p
+meas tran rise0 trig v(k0_2) val=$&low rise=1 td=$&from targ v(k0_2) val=$&high rise=1 td=$&from
+let from = tfall0 - 300p
+meas tran fall0 trig v(k0_2) val=$&high fall=1 td=$&from targ v(k0_2) val=$&low fall=1 td=$&from
+meas tran charge integ i(vdd2) from=$&tin to=$&tend
+meas tran chargeq integ i(vddq2) from=$&tin to=$&tend
+let delay = (tclk0 - tin)*1e12
+let skew = (tclk180 - tclk0 - ui)*1e12
+let duty0 = (tfall0 - tclk0)/period
+let duty180 = (tfall180 - tclk180)/period
+let supply = -(charge + chargeq)/period*1e3
+let edge_rise0 = rise0*1e12
+let edge_fall0 = fall0*1e12
+echo "clk0_delay_c0_f31_ps = $&delay"
+echo "clk180_skew_c0_f31_ps = $&skew"
+echo "duty0_c0_f31 = $&duty0"
+echo "duty180_c0_f31 = $&duty180"
+echo "supply_c0_f31_ma = $&supply"
+echo "clk0_rise_c0_f31_ps = $&edge_rise0"
+echo "clk0_fall_c0_f31_ps = $&edge_fall0"
 
-* COPY 3
-meas tran tin when v(t3)=v(c3) rise=1 td=2.40n
-let tend = tin + period
+* COARSE 8, FINE 16
 let from = tin
-meas tran tap0 when v(xdut3.tap0)=$&half rise=1 td=$&from
-let from = tap0
-meas tran tap4 when v(xdut3.tap4)=$&half rise=1 td=$&from
-let from = tap4
-meas tran tap8 when v(xdut3.tap8)=$&half rise=1 td=$&from
-let from = tap8
-meas tran tsel when v(xdut3.sel)=$&half rise=1 td=$&from
+meas tran t0 when v(xcopy3.xrx.tap0)=$&half rise=1 td=$&from
+let from = t0
+meas tran t4 when v(xcopy3.xrx.tap4)=$&half rise=1 td=$&from
+let from = t4
+meas tran t8 when v(xcopy3.xrx.tap8)=$&half rise=1 td=$&from
+let from = t8
+meas tran tsel when v(xcopy3.xrx.sel)=$&half rise=1 td=$&from
 let from = tsel
 meas tran tclk0 when v(k0_3)=$&half rise=1 td=$&from
 let from = tclk0
@@ -164,18 +191,17 @@ let from = tclk0 + ui/2
 meas tran tclk180 when v(k180_3)=$&half rise=1 td=$&from
 let from = tclk180
 meas tran tfall180 when v(k180_3)=$&half fall=1 td=$&from
-meas tran charge3 integ i(vdd3) from=$&tin to=$&tend
-meas tran chargeq3 integ i(vddq3) from=$&tin to=$&tend
-let clk0_delay_c8_f16 = (tclk0 - tin)*1e12
-let clk180_delay_c8_f16 = (tclk180 - tin)*1e12
-let duty0_c8_f16 = (tfall0 - tclk0)/period
-let duty180_c8_f16 = (tfall180 - tclk180)/period
-let supply_c8_f16 = -(charge3 + chargeq3)/period*1e3
-echo "clk0_delay_c8_f16_ps = $&clk0_delay_c8_f16"
-echo "clk180_delay_c8_f16_ps = $&clk180_delay_c8_f16"
-echo "duty0_c8_f16 = $&duty0_c8_f16"
-echo "duty180_c8_f16 = $&duty180_c8_f16"
-echo "supply_c8_f16_ma = $&supply_c8_f16"
-
+meas tran charge integ i(vdd3) from=$&tin to=$&tend
+meas tran chargeq integ i(vddq3) from=$&tin to=$&tend
+let delay = (tclk0 - tin)*1e12
+let skew = (tclk180 - tclk0 - ui)*1e12
+let duty0 = (tfall0 - tclk0)/period
+let duty180 = (tfall180 - tclk180)/period
+let supply = -(charge + chargeq)/period*1e3
+echo "clk0_delay_c8_f16_ps = $&delay"
+echo "clk180_skew_c8_f16_ps = $&skew"
+echo "duty0_c8_f16 = $&duty0"
+echo "duty180_c8_f16 = $&duty180"
+echo "supply_c8_f16_ma = $&supply"
 .endc
 .end

@@ -162,8 +162,9 @@ range, monotonicity, the 50 ohm code, the VREF span and the threshold steps.
   the compensation was set with; it lowers the 800 MHz response by about 0.3 dB. It can go.
 - The strobe legs use the same attenuator. Loaded by strobe_rx's input pair (about 45 fF) in place of the preamp,
   its 800 MHz response is 5.4 dB above DC (AC run, tt_025C_1v80). A cap_mim_m3_1 of about 230 fF
-  (w=l=10.6) from each attenuated strobe leg to vss restores the compensation, if the strobe receiver wants a
-  flat input.
+  (w=l=10.6) from each attenuated strobe leg to vss restores the compensation. strobe_rx now carries a 238 fF MIM
+  on each input for this, and the legs sit within 0.22 dB of DC at 800 MHz at every corner (schematic, bench
+  attenuator_ac).
 - model.ngspice.standalone writes no .spiceinit. Without signoff's `set ngbehavior=hsa` the termination reads
   about 1 % low, so tests/test_frontend.py writes one into its folder. standalone could write it.
 - benches/blocks/channel_pad.sp stops in its control block at `pad_swing_v / vq` (vq lives in another plot by

@@ -2,22 +2,24 @@
 
 ## Design
 
-The strobe receiver (cells/strobe_rx.spice) takes the two attenuated strobe legs (about 0.26 to 0.54 V at 1.8 V) into a pfet_01v8_lvt differential pair on vddq. Its tail is a 15:1 mirror of the 20 µA that the bias cell sinks from our diode, so the pair runs at 300 µA into 1.5 kΩ res_high_po loads to vss. We put the amplifier on vddq so that the switching current of the delay line on vdd does not move its bias. Only the output on the dqs_c side (ampt, high when dqs_t is high) is used. The other load keeps the pair balanced.
+The strobe receiver (cells/strobe_rx.spice) takes the two attenuated strobe legs into a pfet_01v8_lvt differential pair on vddq and turns the difference into the two half-rate clocks. Both legs use the lane's own attenuator, which is compensated for the preamp's gate (0.22 to 0.30 pF). The pair alone is a far smaller load, so a 238 fF MIM capacitor from each input to vss stands in for that gate. Being MIM like the attenuator's own capacitors, it keeps the compensation across the cap corners.
 
-The amplifier output reaches the CMOS domain through a 100 fF MIM coupling capacitor into an inverter that is biased at its own trip point by a 200 kΩ res_xhigh_po feedback resistor. The DC level of the amplifier output therefore does not shift the switching point, and the duty cycle follows the strobe crossing. A second inverter of the same size (same trip point) and two larger inverters drive tap 0 of the delay line.
+The amplifier is unchanged from the first lane. Its tail is a 15:1 mirror of the 20 µA that the bias cell sinks from its lvt diode, so the pair runs at 300 µA into 1.5 kΩ res_high_po loads to vss. The output on the dqs_c side (ampt, high when dqs_t is high) reaches the CMOS domain through a 100 fF coupling capacitor into an inverter biased at its own trip point by a 100 kΩ res_xhigh_po. A second inverter of the same size follows, and a full tap makes tap 0.
 
-The coarse delay is a chain of fifteen taps (two inverters each, plus a dummy tap that gives tap 15 the load of the others). Two 2-to-4 NOR predecoders (coarse0/1 and coarse2/3) and an AND2 per tap make a one-hot line for each tap, and a NAND2 on every tap takes the tap and its line. The NAND2 outputs are combined by NAND4, NOR2 and NAND2 into the mux output sel, so every code passes four gates, though not at the same input positions.
+The coarse delay is a chain of fifteen taps after tap 0, plus a dummy tap that gives tap 15 the load of the others. A tap is two equal inverters, and each inverter carries the same load (the next inverter and one select buffer or its dummy), so a rising and a falling edge take the same time through a tap and the duty cycle holds along the line.
 
-After sel the clock splits. clk0 takes two inverters, clk180 an always-on pass gate and one inverter, so both see two stage delays. Each phase then has its own fine trim and clock buffer. The trim is an inverter that drives a node loaded with binary-weighted switched capacitors (MIM top plate on the node, NMOS switch from the bottom plate to vss), followed by a second inverter. The buffer ends in an inverter with wn = 3 µm, wp = 7 µm for the 80 fF of slicer, select and divider clock pins.
+Every tap reaches the select output through the same path: its own buffer, a transmission gate onto one of four group nodes, a NAND2 group gate, a second transmission gate onto the mux node and two inverters. coarse0 and coarse1 choose one tap in every group of four, coarse2 and coarse3 choose the group. The group gates of the unselected groups hold their outputs high, so nothing toggles behind the off gates of the mux node. The eight select lines and their complements are buffered and each is held by an MOS gate capacitor, because the gates' channels coupled the unselected taps into the lines.
+
+After sel the clock splits. clk0 takes an always-on pass gate and an inverter, clk180 two inverters. Each phase then has its own fine trim and a three-stage clock buffer. The trim is two equal inverters, each loading its output with 1, 2, 4, 8 and 16 NMOS gate capacitors (1/0.4 µm). A code bit pulls the sources and drains of its capacitors low, so the channel forms while the clock node is high. Otherwise they sit at vdd and the gate sees only depletion and overlap. No node floats, and because a rising edge on the first node is a falling one on the second, most of the capacitors' rise-fall difference cancels.
 
 | Port | Direction | Notes |
 |---|---|---|
-| dqs_t, dqs_c | in | attenuated strobe legs, about 0.26 to 0.54 V |
+| dqs_t, dqs_c | in | attenuated strobe legs, about 0.26 to 0.54 V, each loaded with 238 fF of MIM |
 | coarse0..coarse3 | in | binary, 0 = shortest delay, CMOS levels |
 | fine_even0..fine_even4 | in | clk0 trim, binary, 0 = shortest |
 | fine_odd0..fine_odd4 | in | clk180 trim, binary, 0 = shortest |
 | clk0 | out | rises with dqs_t rising, delayed |
-| clk180 | out | inverse of clk0, separately trimmed |
+| clk180 | out | inverse of clk0, trimmed on its own |
 | vdd, vddq, vss | supply | amplifier and its bias on vddq, everything else on vdd |
 | ibias | in | sinks 20 µA from the internal lvt diode |
 
@@ -25,86 +27,112 @@ After sel the clock splits. clk0 takes two inverters, clk180 an always-on pass g
 
 | Device | Size | Reason |
 |---|---|---|
-| input pair | pfet_01v8_lvt 16/0.35, nf = 8 | switches fully at ±0.28 V; lvt for the 0.26 to 0.54 V gate level at ss_n40C_1v71 |
-| tail | pfet_01v8_lvt 60/1, 15 × the diode | 300 µA; pfet_01v8 needed 1.5 V of source-gate voltage at 20 µA in 2/1 |
-| loads | res_high_po 0.69/2.1, about 1.5 kΩ | output swing about 0.27 V at tt, pole well above 800 MHz |
-| coupling and bias | MIM 7 × 7, res_xhigh_po 0.35/33 | 100 fF against about 4 fF of gate, 200 kΩ keeps the high-pass corner far below 800 MHz |
-| tap inverters | 0.42/0.84 then 0.42/0.95, L = 0.15 | about 45 ps per tap at ff_n40C_1v89 and 64 ps at tt (too short, see below); the wider PMOS balances the select gate's load, so the duty cycle holds along the line |
-| trim driver | 2/6 | sets about 3 ps per code at ff and 8 ps at ss; the wide PMOS keeps the loaded falling edge with the rising one |
-| trim unit | MIM 1 × 1.55 (about 3.1 fF) with a 0.65 µm switch, binary up to 16 units | fine range at least 1.2 of the largest tap at ff, step under 10 ps at ss |
+| input load | MIM 10.75 × 10.75 (238 fF) on each leg | with the pair and wires it matches the preamp gate that the attenuator expects, flat within 0.22 dB at every corner |
+| input pair, tail, loads | lvt 16/0.35 (nf 8), lvt 60/1, res_high_po 0.69/2.1 | unchanged from the first lane |
+| self-bias | res_xhigh_po 0.35/16.5, 100 kΩ | settles in about 10 ns; at 200 kΩ the delay still moved by 8 ps and the clk180 skew by 16 ps after 15 ns (ss_n40C_1v71) |
+| tap inverters | 1.2/2.4, L = 0.15 | 56 ps a tap at ff_n40C_1v89 against the 52 ps needed |
+| tap dummy, select buffer | 0.84/1.68 | the same gate on both inverters of a tap |
+| transmission gates | 1/2 | |
+| group gate | NAND2, 2/2 stack, 2.5 PMOS | the NMOS width sets the group gate's rise-fall balance between ss_n40C_1v71 and ff_n40C_1v89 |
+| select line hold | NMOS or PMOS 3/2 on each line | line ripple from 70 to 30 mV peak to peak, and the falling-edge shift between the two halves of the coarse range from about 5 to 1.4 ps (ss_n40C_1v71) |
+| split pass gate | 2 n, 6 p | 3:1, so its rising edge through the PMOS is not the slow one |
+| trim drivers | 3.4/8, two per phase | about 3.3 ps a code at tt |
+| trim unit | NMOS 1/0.4, m = 1 to 16 on each node | fine range at least 1.35 of the largest tap at every corner, step at most 4.3 ps |
+| code line drivers | 0.42/0.84 up to 4/8 with the bit | a new code reaches its capacitors within about 50 ps |
+| clock buffers | 3.4/9, 8/22 (nf 2), 20/56 (nf 4) on clk0; 3.4/9, 6/16, 14/40 on clk180 | about 50 ps edges at the slow corners into 106 fF (clk0) and 71 fF (clk180) |
+
+The clock loads are three slicer clock pins at the 15 fF of the faster slicer, dfe_select (28 fF on clk0 and 16 fF on clk180, from the pins' charge over one edge at tt_025C_1v80) and clkdiv (3 fF on clk0), with the lane's wire estimates of 30 and 25 fF.
+
+## Characterisation
+
+model/blocks/strobe.py measures the model's tables with one receiver behind the lane's pad cells, attenuators and bias cell, its pads driven from 25 Ω at POD levels with 80 ps edges, and its clocks loaded with the pin loads above. Its delays run from the pad crossing of dqs_t and dqs_c, where the model's strobe reference lies.
+
+Two independent decks step the codes during one transient each, so each pays for one operating point and one settling. The first runs fine codes 0 to 7, then coarse codes 1 to 15 and coarse 15 with fine 31. The second runs fine codes 0 and 8 to 31, both phases at the same code. Each starts after 10 periods of strobe. A set that moves the coarse code (or the fine code by more than 16) is held 3 periods and read from 1.4 periods on, any other set 2 periods and read from 0.42 periods on. The code read is the first clk0 rise in that window, with the clk0 fall and clk180 rise after it. Edges are found in Python from the written waveforms, each deck's delays are unwrapped along its sets, and the first set's delay is taken along tap 0 and the select output.
+
+The tables agree with static runs that hold one code for the whole transient within 0.24 ps of delay and 0.3 ps of skew at ss_125C_1v71 (eight code sets, plain ngspice on the kit's corner files). The 2-period fine hold agrees with a 2.5-period hold within 0.04 ps at ss_n40C_1v71 and ff_n40C_1v89 (same runs).
 
 ## Results
 
-All figures are from the schematic. The ff_n40C_1v89 sweep was run through model/blocks/strobe.py with a header of the kit's ff corner files (res and cap low, -40 C, 1.89 V) outside signoff, and matches what bench strobe_rx_dr7 runs.
+All figures are from the schematic with estimated wire loads, run through `signoff sim signoff/lane.toml BENCH --corner CORNER`.
 
-| Figure | Value | Corner | Bench |
-|---|---|---|---|
-| dqs_t crossing to clk0 rising, coarse 0, fine 0 | 826 ps | tt_025C_1v80 | strobe_rx_delay |
-| same, coarse 15, fine 0 | 1837 ps | tt_025C_1v80 | strobe_rx_delay |
-| same, coarse 0, fine 31 | 959 ps | tt_025C_1v80 | strobe_rx_delay |
-| same, coarse 8, fine 16 | 1424 ps | tt_025C_1v80 | strobe_rx_delay |
-| clk180 rising minus (clk0 rising + 1 UI), all codes 0 | -28 ps | tt_025C_1v80 | strobe_rx_delay |
-| clk0 duty cycle, codes (0,0), (15,0), (0,31), (8,16) | 48.3, 48.9, 46.6, 47.3 % | tt_025C_1v80 | strobe_rx_delay |
-| clk180 duty cycle, same codes | 51.3, 50.7, 49.6, 50.5 % | tt_025C_1v80 | strobe_rx_delay |
-| supply current, vdd + vddq, at those codes | 1.01, 1.04, 1.29, 1.15 mA | tt_025C_1v80 | strobe_rx_delay |
-| coarse range, code 0 to 15 | 821 ps (1.31 UI) | ff_n40C_1v89 | strobe_rx_dr7 sweep |
-| coarse steps | 62 to 68 ps inside a group of four codes, -16, +52 and +10 ps at codes 3-4, 7-8, 11-12 | ff_n40C_1v89 | strobe_rx_dr7 sweep |
-| fine step, even and odd | 2.41 to 3.28 ps, monotonic | ff_n40C_1v89 | strobe_rx_dr7 sweep |
-| fine range, even and odd | 86.3 and 85.2 ps, 1.26 of the largest step (67.9 ps) | ff_n40C_1v89 | strobe_rx_dr7 sweep |
-| largest gap in the reachable delays | 3.3 ps, one fine step | ff_n40C_1v89 | strobe_rx_dr7 sweep |
-| clk0 duty cycle | 47.9 % at codes 0, 41.8 % worst over the sweep | ff_n40C_1v89 | strobe_rx_dr7 sweep |
-| clk180 skew | -34 ps at coarse 0, -96 ps at coarse 15 | ff_n40C_1v89 | strobe_rx_dr7 sweep |
-| coarse plus fine at (15, 31) against the sum of the tables | 0.16 ps | ff_n40C_1v89 | strobe_rx_dr7 sweep |
-| monotonic | 0 (coarse 3 to 4) | ff_n40C_1v89 | strobe_rx_dr7 sweep |
-| largest coarse step | 111.8 ps | ss_n40C_1v71 | strobe_rx_dr7 |
-| smallest coarse step | -12.3 ps (a group boundary) | ss_n40C_1v71 | strobe_rx_dr7 |
-| coarse range | 1378 ps | ss_n40C_1v71 | strobe_rx_dr7 |
-| fine step, even and odd | 3.39 to 8.22 ps and 3.25 to 7.88 ps, monotonic | ss_n40C_1v71 | strobe_rx_dr7 |
-| fine range, even and odd | 196.8 and 192.6 ps, 1.72 of the largest step | ss_n40C_1v71 | strobe_rx_dr7 |
-| largest gap in the reachable delays | 8.2 ps, one fine step | ss_n40C_1v71 | strobe_rx_dr7 |
-| clk0 duty error at codes 0 | 5.0 ps | ss_n40C_1v71 | strobe_rx_dr7 |
-| coarse plus fine at (15, 31) against the sum of the tables | 1.9 ps | ss_n40C_1v71 | strobe_rx_dr7 |
-| monotonic | 0 | ss_n40C_1v71 | strobe_rx_dr7 |
-| largest coarse step | 108.7 ps | ss_125C_1v71 | strobe_rx_dr7 |
-| smallest coarse step | -21.7 ps (a group boundary) | ss_125C_1v71 | strobe_rx_dr7 |
-| coarse range | 1358 ps | ss_125C_1v71 | strobe_rx_dr7 |
-| fine step, even and odd | 3.62 to 8.09 ps and 3.56 to 7.92 ps, monotonic | ss_125C_1v71 | strobe_rx_dr7 |
-| fine range, even and odd | 202.9 and 197.7 ps, 1.82 of the largest step | ss_125C_1v71 | strobe_rx_dr7 |
-| largest gap in the reachable delays | 8.1 ps, one fine step | ss_125C_1v71 | strobe_rx_dr7 |
-| clk0 duty error at codes 0 | 11.9 ps | ss_125C_1v71 | strobe_rx_dr7 |
-| coarse plus fine at (15, 31) against the sum of the tables | 7.9 ps | ss_125C_1v71 | strobe_rx_dr7 |
-| monotonic | 0 | ss_125C_1v71 | strobe_rx_dr7 |
+DR-7, bench strobe_rx_dr7 (the characterisation and its review):
 
-DR-7 therefore fails at all three corners on monotonicity of the coarse code. Fine step, fine range, gap and coverage pass at all three. The fine trim bridges every coarse step, so no delay is out of reach and the largest gap is one fine step, but the coarse code is not monotonic, and the taps inside a group are under 52 ps once the mux offset is taken out (see below).
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| coarse tap, smallest to largest | 69.9 to 70.9 ps | 90.2 to 92.0 ps | 87.0 to 88.2 ps | 55.8 to 57.3 ps |
+| coarse monotonic | yes | yes | yes | yes |
+| coarse range, code 0 to 15 | 1058 ps | 1372 ps | 1316 ps | 848 ps (1.36 UI) |
+| coarse range less 1 UI and the duty error | 433 ps | 736 ps | 671 ps | 216 ps |
+| largest fine step, both phases | 3.54 ps | 4.34 ps | 4.23 ps | 3.11 ps |
+| fine trim monotonic | yes | yes | yes | yes |
+| smaller fine range over the largest tap | 1.44 | 1.35 | 1.39 | 1.45 |
+| largest gap in the reachable delays | one fine step | one fine step | one fine step | one fine step |
+| coarse 15 and fine 31 against the sum of the tables | 0.65 ps | 0.48 ps | 0.26 ps | 0.39 ps |
+| clk180 skew at codes 0, and its spread over the coarse codes | -3.3, 2.2 ps | -18.9, 1.4 ps | -20.4, 6.2 ps | 9.4, 3.3 ps |
+| clk0 duty cycle over every code set | 48.6 to 50.2 % | 47.9 to 49.3 % | 46.6 to 48.8 % | 49.4 to 50.8 % |
+
+Delay, clock edges and current, bench strobe_rx_delay. Here the clocks drive the real dfe_select and clkdiv and 15 fF for each slicer pin.
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| pad crossing to clk0 rising, codes (0, 0) | 896 ps | 1178 ps | 1324 ps | 671 ps |
+| same, coarse 15 | 1955 ps | 2550 ps | 2641 ps | 1518 ps |
+| same, fine 31 | 998 ps | 1304 ps | 1446 ps | 754 ps |
+| same, coarse 8 and fine 16 | 1513 ps | 1974 ps | 2089 ps | 1165 ps |
+| clk180 skew, codes (0, 0) | -0.8 ps | -12.5 ps | -12.7 ps | 9.8 ps |
+| clk0 duty cycle, codes (0, 0) and fine 31 | 50.2, 48.8 % | 49.6, 48.4 % | 48.9, 47.2 % | 50.6, 49.4 % |
+| clk0 rise and fall at the pins, 10 to 90 % | 44, 39 ps | 54, 50 ps | 51, 41 ps | 36, 30 ps |
+| clk180 rise and fall at the pins | 44, 40 ps | 54, 51 ps | 51, 42 ps | 36, 32 ps |
+| vdd and vddq current over the four code sets | 2.48 to 2.76 mA | 2.37 to 2.64 mA | 2.25 to 2.50 mA | 2.62 to 2.94 mA |
+
+The current includes the clock loads and stays inside the receiver's 3.5 mA share. The highest figure is at fine 31, where the trims switch all their capacitors.
+
+Strobe leg of bench attenuator_ac (the lane's attenuator into strobe_rx, pad at low, middle and high level):
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| DC ratio | 0.303 | 0.304 | 0.303 | 0.303 |
+| largest distance from the DC ratio at 800 MHz | 0.09 dB | 0.12 dB | 0.22 dB | 0.07 dB |
+| largest peak up to 4 GHz | 0.09 dB | 0.12 dB | 0.22 dB | 0.03 dB |
+| input capacitance at 800 MHz | 99 fF | 111 fF | 111 fF | 87 fF |
+
+The tables are taken with capacitors for the pin loads. At ss_125C_1v71 their code-0 delay is 4 ps longer and their clk180 skew 6 ps more negative than strobe_rx_delay reads with the real loads (plain ngspice run of the characterisation against the signoff run of the bench), because dfe_select's pins are not linear.
+
+## Cost
+
+Each deck simulates 83 to 99 ns. bench strobe_rx_dr7 took 136 to 176 CPU seconds a corner and 121 to 146 s of wall time with its two decks side by side, measured while the machine ran at a load of 12 to 16 on its 8 cores. Under a load near 12 the first lane's 48-run sweep took 360 CPU seconds at ff_n40C_1v89, and the same decks took 127 to 172 s. The aim of about two CPU minutes a corner is therefore not shown on this machine.
 
 ## Design failures
 
-- The first bias diode was a pfet_01v8 2/1. It needed 1.52 V of source-gate voltage at 20 µA at tt, which left the bias cell's sink at 0.28 V. The diode and tail became pfet_01v8_lvt (4/1 and 60/1), and the ibias pin now sits at about 0.92 V.
-- The first taps used L = 0.5 µm to reach 52 ps. A tap then took 320 ps at tt, because pfet_01v8 at that length is far weaker than expected. The taps went back to L = 0.15 µm, and the select gate load was expected to bring them to about 55 ps at ff_n40C_1v89.
-- The first CMOS converter used L = 0.3 µm inverters behind an 8 µm pair. The pair did not switch fully, the first inverter swung only 0.33 to 1.24 V, and the two inverters took 480 ps at tt. A 16 µm pair and L = 0.15 µm inverters cut that to about 170 ps.
-- With minimum PMOS NAND4 and NAND2 in the mux, sel came out at 42 % duty cycle at tt and clk180 was 122 ps early. Wider PMOS in NAND4 (1.5 µm), NOR2 (3 µm) and NAND2 (2.4 µm) brought sel to 48 % and the skew to about −40 ps.
-- The duty cycle drifted by about 6 ps per tap (clk0 at 40 % at coarse 15, ss_n40C_1v71), because the second tap inverter drives a NAND3 as well as the next tap. A wider PMOS there (0.95 µm) holds 51 % at ss_n40C_1v71, but ff_n40C_1v89 still reaches 43.5 % at coarse 15. A first try with L = 0.18 µm in the first tap inverter overshot to 77 %.
-- The first trim (2 fF units on both inverter outputs, 1/2 drivers) gave 17 ps per code at tt. Moving the load to one node behind a 2/4 driver gave 1.9 ps per code and a 57 ps range at ff, below 1.2 × the 68 ps largest tap. The unit grew to 3.1 fF, which gives 3.2 ps per code and an 85 ps range at ff, and 8 ps per code at ss_n40C_1v71. The 2/4 driver also stretched clk0 to 61 % duty at fine code 31 at ss_n40C_1v71, so its PMOS became 6 µm.
-- The coarse code is not monotonic at any corner. The NAND4 that gathers four taps is slower for an input lower in its NMOS stack, because the stack's internal nodes hang on the output while the lower device is off. Codes 0 to 3 enter at positions a to d, so each code inside a group gains about 20 ps on top of the tap, and the next group starts 60 ps early. The true tap is therefore about 45 ps at ff, below the 52 ps target. Replacing the predecoded NAND3 select with a full one-hot decode and NAND2 gates did not change this (the tap load was not the cause). The fix is a mux whose paths are identical for every code, for example a buffered tap into a transmission gate on a shared node with the one-hot line and its complement, and then a longer tap (about 60 ps at ff) to restore the coarse range.
-- A deck of 47 copies side by side took more than 20 CPU minutes at ff before it was stopped, because every copy's edges set the time step of all of them. The sweep now runs one copy through 48 alterparam runs in one ngspice session, which takes about 3.5 to 4.5 CPU minutes at ff_n40C_1v89.
-- A deck of many copies needs gmin stepping for its operating point, because the chain behind the self-biased inverter has no defined DC state. `.options itl1=1000` lets the plain Newton solve succeed at ss; at ff_n40C_1v89 ngspice prints a singular-matrix warning on the way, which the characterisation accepts.
+- The coarse delay stepped back at codes 3 to 4 and 11 to 12 at every corner. The NAND4 that gathered four taps is slower for an input lower in its NMOS stack, so each code inside a group gained about 20 ps. The mux now gives every tap the same path of buffer, transmission gates and gates.
+- Tap inverters with unequal loads moved the duty cycle by about 6 ps a tap. Each tap now has two equal inverters with equal loads (a dummy select buffer on the middle node).
+- The fine trim's MIM units with floating bottom plates kept a memory of when a code was set. At ff_n40C_1v89 a code read 1.3 periods after a change was 7.8 ps off a static run, because a plate switched off at another clock phase settles to another bias only through leakage. The trim now loads the clock nodes with NMOS gate capacitors whose sources and drains are driven by the code.
+- A trim on one node behind one driver made that node's edge 470 ps long at fine 31 (ss_n40C_1v71) and moved clk0's duty cycle to 54 %, and its range spread 2.9 times from ff to ss with the MIM corner. Two equal trim stages with gate capacitors keep the duty cycle within 2.2 % over the fine codes, and the range spreads 1.5 times.
+- With 0.42 µm drivers on the trim's code lines, the top bit took 360 ps to reach its 32 capacitors, which corrupted the first stepped decks. The drivers now scale with the bit.
+- The transmission gates' channels rippled the select lines by ±35 mV in step with the unselected taps. A tap 8 positions later falls at about the selected falling edge (ss_n40C_1v71), so clk180's skew moved by 5 ps between coarse 7 and 8. Buffered select lines, each held by an MOS capacitor, cut it to 1.4 ps.
+- The hold capacitors slowed the select lines to about 500 ps at ss_n40C_1v71, and a code read 1.15 periods after a coarse change was 6 ps off. Coarse changes are now read from 1.4 periods on.
+- ngspice's `meas ... when ... td=` read a crossing 5.6 ps off when td fell inside the edge. The characterisation now finds every edge from the written waveforms.
+- The last clock inverter at 3/7 gave 285 ps edges at ss_125C_1v71 into the faster slicers' load. Three stages up to 20/56 give about 50 ps.
 
 ## Test
 
-tests/test_strobe.py runs the characterisation at tt_025C_1v80 through model.ngspice.standalone (176 s). Seven of its eight tests pass. test_coarse_taps_are_monotonic fails: the tt steps are 72 to 83 ps inside a group and -20 ps and +11 ps at codes 3-4 and 11-12. Coarse 0 reads 825.8 ps there, as in strobe_rx_delay.
+tests/test_strobe.py checks the edge finding, unwrapping and review on synthetic clocks with known delays, skews and duty cycles (both signs, a delay of more than one period, a missing clock and a stopped clock, the worst tap in either order), and runs the characterisation at tt_025C_1v80 through model.ngspice.standalone. The coarse monotonic test is an ordinary test now. All 20 tests pass, in about 3.5 minutes of wall time.
 
 ## Benches
 
-strobe_rx_delay is a plain deck with four receivers (each with its own supply sources) and prints the delays, duty cycles and supply current. strobe_rx_dr7 is a command bench (benches/blocks/strobe_rx_dr7.py) that runs the characterisation of model/blocks/strobe.py through signoff's header and netlist and prints the DR-7 figures in ps. It takes about 3.5 CPU minutes at the slow corners and 4.5 at ff_n40C_1v89.
+- strobe_rx_dr7: command bench (benches/blocks/strobe_rx_dr7.py) that runs the characterisation through signoff's header and netlist and prints the DR-7 figures in ps, the clk180 skew and its spread, the duty range and the decks' CPU seconds. It needs pad_esd, attenuator, bias and strobe_rx.
+- strobe_rx_delay: plain deck with four receivers at codes (0, 0), (15, 0), (0, 31) and (8, 16), each behind its own pad cells, attenuators and bias cell and loaded with the real dfe_select and clkdiv. It prints the delays, skews, duty cycles, clock edges and current. It takes 4 to 13 minutes of wall time a corner on a loaded machine.
+- attenuator_ac: the strobe leg next to the DQ leg, with a bias cell of its own. The DQ figures are those of the DQ-only deck.
 
 ## Not done
 
-- The gap figure assumes that coarse and fine delays add. At ss_125C_1v71 the measured (15, 31) delay is 7.9 ps off the sum, about one fine step, so the gap there should be confirmed with a full 512-code run.
-- characterise takes about 3.5 to 4.5 CPU minutes at one corner, above the 3 minute target.
-- strobe_rx_delay was run at tt_025C_1v80 only. Its stop time (6.7 ns) was sized for the slow corners but not run there.
-- No mismatch, supply noise or jitter run. The strobe legs were driven from ideal trapezoids through 1.5 kohm, not through the real pad, termination and attenuator.
-- The clk180 skew grows with the coarse code (-34 to -96 ps at ff), because the tap chain shifts the duty cycle. The odd fine trim can take it out, but it uses up to 1.1 of the fine range at ff.
+- No mismatch, supply noise or jitter run.
+- The clock pin loads of the tables are capacitors. They follow dfe_select's pins as measured at tt_025C_1v80 and must be updated when dfe_select changes.
+- strobe_rx_delay reads its edges at the first strobe period after 12.5 ns only.
+- The lane was not run with this receiver.
+- The characterisation's CPU time was only measured on the loaded machine (see Cost).
 
 ## Findings in other blocks
 
-- model.ngspice.standalone() writes no .spiceinit, so ngspice runs without hsa mode outside signoff. model/blocks/strobe.py writes one into its own folder when none is there.
+- The coarse delay table now starts at the pad crossing and includes the pad cell and attenuator, which the model's note on sampling instants leaves out of t_ref.
+- bench offset_path and others that build the lane need no new cell: the strobe legs keep the lane's attenuator.
