@@ -12,71 +12,89 @@ module dq_adapt (
 
     // TIME-ORDERED DECISIONS OF THE LANE, BIT 0 THE EARLIEST
     input  logic [7:0] stream,
-    input  logic [7:0] stream_err,
-    input  logic [7:0] stream_even,
+    input  logic [3:0] stream_err,      // error samples, taken with the even ones
+    input  logic       even_first,      // the even sample leads each pair
 
     output logic [6:0] dlev,
     output logic [5:0] h1,
     output logic [5:0] amp,
     output logic [3:0] pole,
-    output logic       negative,        // error threshold at dLev - h1 for the pattern d(n-1) = 0
+    output logic [6:0] err_code,        // dLev + 0.6 h1, or dLev - 0.6 h1 while negative
+    output logic [6:0] mission_err_code,    // dLev + 0.6 h1 of the codes above, or of the START codes when idle
+    output logic       active,          // the codes above belong to the lane, also for a while after start falls
     output logic       done
 );
 
+    import dq_pkg::*;
     import dq_pole_weights_pkg::*;
 
-    localparam int HISTORY = 96;
+    localparam int HISTORY = 32;
     localparam int WARM_WORDS = 13;
     localparam int ACQUIRE_CHUNK = 16;                 // words between pattern changes while acquiring
-    localparam int ACQUIRE_WORDS = 2048;               // 16,384 UI
+    localparam int ACQUIRE_CHUNKS = 128;               // 2,048 words, 16,384 UI
     localparam int QUIET_VOTES = 3 * 512;
-    localparam int PIPELINE = 3;
+    localparam int PIPELINE = 3;                       // registers from a word to the votes
+    localparam int GROUPS = 4;                         // groups of taps in the regressor's first count
+    localparam int GROUP_TAPS = TAPS / GROUPS;
 
     typedef enum logic [2:0] {IDLE, WARM, ACQUIRE, DRAIN, TAIL, DONE} state_t;
 
     state_t      state;
-    logic [7:0]  current, current_err;
-    logic        clk0_first;             // the clk0 sample leads each pair
+    logic [7:0]  current;
+    logic [3:0]  current_err;
+    logic        last_bit, last_err;
     logic [HISTORY-1:0] past;
     logic [HISTORY+7:0] bits;
-    logic [11:0] words;
     logic [3:0]  chunk_words;
+    logic [6:0]  chunks;
     logic [3:0]  blank;
-    logic [10:0] quiet;
-    logic        quiet_enough;
+    logic        negative;               // error threshold at dLev - h1 for the pattern d(n-1) = 0
     logic [1:0]  drain;
+    logic        load;                   // the engines take their START codes
 
-    assign bits = {current, past};
-    assign done = state == DONE;
+    assign bits   = {current, past};
+    assign done   = state == DONE;
+
+    // Votes still in the pipeline when start falls move the codes for up to eight cycles more, so the codes stay
+    // with the lane for sixteen.
+    logic [3:0] hold;
+
+    assign active = (state != IDLE && !load) || (hold != 0 && !start);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)              hold <= '0;
+        else if (state != IDLE)  hold <= 4'd15;
+        else if (hold != 0)      hold <= hold - 4'd1;
+    end
 
     // DECISION HISTORY
+    // The engine sees words in which the error samples sit at the even places. When the odd sample leads each
+    // pair, every bit is taken one place later, and the last bit of a word opens the next one.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            current      <= '0;
-            current_err  <= '0;
-            clk0_first   <= 1'b0;
-            past         <= '0;
+            current     <= '0;
+            current_err <= '0;
+            last_bit    <= 1'b0;
+            last_err    <= 1'b0;
+            past        <= '0;
         end else begin
-            current      <= stream;
-            current_err  <= stream_err;
-            clk0_first   <= stream_even[0];
-            past         <= {current, past[HISTORY-1:8]};
+            current     <= even_first ? stream : {stream[6:0], last_bit};
+            current_err <= even_first ? stream_err : {stream_err[2:0], last_err};
+            last_bit    <= stream[7];
+            last_err    <= stream_err[3];
+            past        <= {current, past[HISTORY-1:8]};
         end
     end
 
     // PATTERN SAMPLES OF THIS WORD
-    // The error slicer samples on clk0, so the four error samples sit at the clk0 places, in time order.
     logic [3:0] sample_valid, sample_error, sample_older, pattern_match;
-    logic [2:0] sample_place [4];
     logic       voting;
 
     always_comb begin
         for (int i = 0; i < 4; i++) begin
-            sample_place[i] = clk0_first ? 3'(2 * i) : 3'(2 * i + 1);
-            sample_error[i] = current_err[sample_place[i]];
-            sample_older[i] = bits[HISTORY - 2 + 32'(sample_place[i])];
-            pattern_match[i] = bits[HISTORY + 32'(sample_place[i])]
-                               && bits[HISTORY - 1 + 32'(sample_place[i])] == !negative;
+            sample_error[i]  = current_err[i];
+            sample_older[i]  = bits[HISTORY - 2 + 2*i];
+            pattern_match[i] = bits[HISTORY + 2*i] && bits[HISTORY - 1 + 2*i] == !negative;
         end
         voting       = (state == ACQUIRE || state == TAIL) && blank == 0;
         sample_valid = voting ? pattern_match : 4'b0;
@@ -84,54 +102,77 @@ module dq_adapt (
 
     // POLE REGRESSOR
     // g(n-1) is the tail estimate filtered by the realised tail of the current pole code. Its sign is that of
-    // sum W_m d(n-1-m), with d = +/-1, which is taken as 2 sum W_m b_m against sum W_m over the bits b_m, one
-    // bit plane of the weights at a time.
+    // sum W_m d(n-1-m), with d = +/-1, which is taken as 2 sum W_m b_m against sum W_m over the bits b_m, one bit
+    // plane of the weights at a time. Each plane's ones are counted in four groups of six taps, the groups are
+    // added, the planes are added with their weights, and the sum is compared, a register step each.
     logic [WEIGHT_BITS*TAPS-1:0] planes;
+    logic [SUM_BITS-1:0]         weight_total [4];
     logic [TAPS-1:0]             window [4];
-    logic [TAP_COUNT_BITS-1:0]   counts [4][WEIGHT_BITS];
-    logic [TAP_COUNT_BITS-1:0]   counts_reg [4][WEIGHT_BITS];
-    logic [SUM_BITS-1:0]         sums [4];
+    logic [2:0]                  group_ones [4][WEIGHT_BITS][GROUPS];
+    logic [4:0]                  plane_ones [4][WEIGHT_BITS];
+    logic [SUM_BITS-1:0]         weighted [4];
 
-    // The planes follow the pole code a cycle late, and their sum two cycles late to meet the counts made from
-    // them. The code moves at most once a block of votes.
-    logic [SUM_BITS-1:0] planes_total, counts_total;
-
+    // The planes follow the pole code a cycle late and their total is delayed to meet the sums made from them.
+    // The code moves at most once a block of votes.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            planes       <= '0;
-            planes_total <= '0;
-            counts_total <= '0;
+            planes <= '0;
+            for (int k = 0; k < 4; k++) weight_total[k] <= '0;
         end else begin
-            planes       <= pole_planes(pole);
-            planes_total <= pole_weight_sum(pole);
-            counts_total <= planes_total;
+            planes          <= pole_planes(pole);
+            weight_total[0] <= pole_weight_sum(pole);
+            for (int k = 1; k < 4; k++) weight_total[k] <= weight_total[k-1];
         end
     end
 
-    // The masked decisions get a signal of their own, because Icarus counts the ones of an expression wrongly.
-    logic [TAPS-1:0] masked [4][WEIGHT_BITS];
+    // The masked decisions and their counts get signals of their own, in a combinational block, because Icarus
+    // counts the ones of an expression wrongly, and in a clocked block those of an element of this array too.
+    logic [GROUP_TAPS-1:0] masked [4][WEIGHT_BITS][GROUPS];
+    logic [2:0]            group_count [4][WEIGHT_BITS][GROUPS];
 
-    always_comb begin
+    always_comb
         for (int i = 0; i < 4; i++) begin
-            window[i] = bits[HISTORY - 2 - TAPS + 32'(sample_place[i]) +: TAPS];
-            for (int q = 0; q < WEIGHT_BITS; q++) begin
-                masked[i][q] = window[i] & planes[q*TAPS +: TAPS];
-                counts[i][q] = TAP_COUNT_BITS'($countones(masked[i][q]));
+            window[i] = bits[HISTORY - 2 - TAPS + 2*i +: TAPS];
+            for (int q = 0; q < WEIGHT_BITS; q++)
+                for (int g = 0; g < GROUPS; g++) begin
+                    masked[i][q][g] = window[i][g*GROUP_TAPS +: GROUP_TAPS]
+                                      & planes[q*TAPS + g*GROUP_TAPS +: GROUP_TAPS];
+                    group_count[i][q][g] = 3'($countones(masked[i][q][g]));
+                end
+        end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int i = 0; i < 4; i++) begin
+                weighted[i] <= '0;
+                for (int q = 0; q < WEIGHT_BITS; q++) begin
+                    plane_ones[i][q] <= '0;
+                    for (int g = 0; g < GROUPS; g++) group_ones[i][q][g] <= '0;
+                end
+            end
+        end else begin
+            for (int i = 0; i < 4; i++) begin
+                for (int q = 0; q < WEIGHT_BITS; q++) begin
+                    for (int g = 0; g < GROUPS; g++) group_ones[i][q][g] <= group_count[i][q][g];
+                    plane_ones[i][q] <= 5'(group_ones[i][q][0]) + 5'(group_ones[i][q][1])
+                                        + 5'(group_ones[i][q][2]) + 5'(group_ones[i][q][3]);
+                end
+                weighted[i] <= SUM_BITS'(plane_ones[i][0]) + (SUM_BITS'(plane_ones[i][1]) << 1)
+                               + (SUM_BITS'(plane_ones[i][2]) << 2);
             end
         end
     end
 
-    always_comb begin
-        for (int i = 0; i < 4; i++) begin
-            sums[i] = '0;
-            for (int q = 0; q < WEIGHT_BITS; q++) sums[i] = sums[i] + (SUM_BITS'(counts_reg[i][q]) << q);
-        end
-    end
-
     // VOTE PIPELINE
+    // Two register steps to the votes, as the codes' own loop wants them short. The pole's votes wait two more
+    // for the regressor. Votes come only while acquiring or in the tail, so the shared engine takes every vote,
+    // h1's while acquiring and the amplitude's after.
     logic [3:0] stage_valid, stage_error, stage_older;
     logic       stage_acquire, stage_negative;
-    logic [3:0] vote_valid, vote_acquire, vote_tail, vote_error, vote_h1_up, vote_amp_up, vote_pole_up, vote_pole_zero;
+    logic [3:0] vote_valid, vote_error, vote_shared_up;
+    logic [3:0] pole_tail [2];
+    logic [3:0] pole_error [2];
+    logic [3:0] pole_valid, vote_pole_up, vote_pole_zero;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -141,45 +182,51 @@ module dq_adapt (
             stage_acquire  <= 1'b0;
             stage_negative <= 1'b0;
             vote_valid     <= '0;
-            vote_acquire   <= '0;
-            vote_tail      <= '0;
             vote_error     <= '0;
-            vote_h1_up     <= '0;
-            vote_amp_up    <= '0;
+            vote_shared_up <= '0;
+            pole_valid     <= '0;
             vote_pole_up   <= '0;
             vote_pole_zero <= '0;
-            for (int i = 0; i < 4; i++)
-                for (int q = 0; q < WEIGHT_BITS; q++) counts_reg[i][q] <= '0;
+            for (int k = 0; k < 2; k++) begin
+                pole_tail[k]  <= '0;
+                pole_error[k] <= '0;
+            end
         end else begin
             stage_valid    <= sample_valid;
             stage_error    <= sample_error;
             stage_older    <= sample_older;
             stage_acquire  <= state == ACQUIRE;
             stage_negative <= negative;
-            for (int i = 0; i < 4; i++)
-                for (int q = 0; q < WEIGHT_BITS; q++) counts_reg[i][q] <= counts[i][q];
 
             vote_valid     <= stage_valid;
-            vote_acquire   <= stage_acquire ? stage_valid : 4'b0;
-            vote_tail      <= stage_acquire ? 4'b0 : stage_valid;
             vote_error     <= stage_error;
-            vote_h1_up     <= stage_error ^ {4{stage_negative}};
-            vote_amp_up    <= ~(stage_error ^ stage_older);
+            vote_shared_up <= stage_acquire ? stage_error ^ {4{stage_negative}} : ~(stage_error ^ stage_older);
+
+            pole_tail[0]  <= stage_acquire ? 4'b0 : stage_valid;
+            pole_error[0] <= stage_error;
+            pole_tail[1]  <= pole_tail[0];
+            pole_error[1] <= pole_error[0];
+            pole_valid    <= pole_tail[1];
             for (int i = 0; i < 4; i++) begin
-                vote_pole_up[i]   <= stage_error[i] == ({sums[i], 1'b0} > {1'b0, counts_total});
-                vote_pole_zero[i] <= {sums[i], 1'b0} == {1'b0, counts_total} || amp == 0;
+                vote_pole_up[i]   <= pole_error[1][i] == ({weighted[i], 1'b0} > {1'b0, weight_total[3]});
+                vote_pole_zero[i] <= {weighted[i], 1'b0} == {1'b0, weight_total[3]} || amp == 0;
             end
         end
     end
 
     // VOTES
-    logic       load, load_tail;
+    // One engine serves h1 while acquiring and the tail amplitude after it, which it starts again from its START
+    // code. h1 keeps the code it had when the engine was loaded again, until the next lane. Loads and freezes
+    // come from registers, as each reaches every register of the three engines.
+    logic       load_tail, in_tail;             // in_tail: the shared engine holds the amplitude
     logic [1:0] dlev_still, h1_still, dlev_reversals, h1_reversals, pole_reversals;
     logic [3:0] dlev_step, h1_step, dlev_size;
+    logic [5:0] shared_code, h1_held;
     logic       amp_moved, pole_moved;
     logic       freeze_pole, freeze_all;
 
-    assign load = state == IDLE && start;
+    assign h1  = in_tail ? h1_held : shared_code;
+    assign amp = in_tail ? shared_code : start_amp;
 
     dq_vote #(.BITS(7), .TOP(7'd127)) dlev_vote (
         .clk, .rst_n, .load(load || load_tail), .load_code(load ? start_dlev : dlev),
@@ -190,85 +237,149 @@ module dq_adapt (
         .size(dlev_size), .frozen()
     );
 
-    dq_vote #(.BITS(6), .TOP(6'd63)) h1_vote (
-        .clk, .rst_n, .load, .load_code(start_h1), .load_size(4'd4), .load_longest(4'd6), .load_step(4'd4),
-        .load_halve(1'b1), .freeze(load_tail || freeze_all),
-        .valid(vote_acquire), .up(vote_h1_up), .zero(4'b0),
-        .code(h1), .moved(), .still(h1_still), .reversals(h1_reversals), .step(h1_step),
+    dq_vote #(.BITS(6), .TOP(6'd63)) shared_vote (
+        .clk, .rst_n, .load(load || load_tail), .load_code(load ? start_h1 : start_amp), .load_size(4'd4),
+        .load_longest(load ? 4'd6 : 4'd9), .load_step(load ? 4'd4 : 4'd1), .load_halve(load), .freeze(freeze_all),
+        .valid(vote_valid), .up(vote_shared_up), .zero(4'b0),
+        .code(shared_code), .moved(amp_moved), .still(h1_still), .reversals(h1_reversals), .step(h1_step),
         .size(), .frozen()
-    );
-
-    dq_vote #(.BITS(6), .TOP(6'd63)) amp_vote (
-        .clk, .rst_n, .load, .load_code(start_amp), .load_size(4'd4), .load_longest(4'd9), .load_step(4'd1),
-        .load_halve(1'b0), .freeze(freeze_all),
-        .valid(vote_tail), .up(vote_amp_up), .zero(4'b0),
-        .code(amp), .moved(amp_moved), .still(), .reversals(), .step(), .size(), .frozen()
     );
 
     dq_vote #(.BITS(4), .TOP(4'd15)) pole_vote (
         .clk, .rst_n, .load, .load_code(start_pole), .load_size(4'd4), .load_longest(4'd9), .load_step(4'd1),
         .load_halve(1'b0), .freeze(freeze_pole || freeze_all),
-        .valid(vote_tail), .up(vote_pole_up), .zero(vote_pole_zero),
+        .valid(pole_valid), .up(vote_pole_up), .zero(vote_pole_zero),
         .code(pole), .moved(pole_moved), .still(), .reversals(pole_reversals), .step(), .size(), .frozen()
     );
 
+    // ERROR THRESHOLD
+    // The codes in use, then 13 h1, then round(0.6 h1), then dLev with it added and taken off, each a register
+    // step. While idle the same steps serve the START codes, which are static then. The threshold is chosen by a
+    // copy of negative of its own, because negative itself reaches much of the engine.
+    logic [6:0] base_dlev;
+    logic [5:0] base_h1, scaled_h1, h1_offset;
+    logic [9:0] h1_times_13;
+    logic [6:0] err_up, err_down;
+    logic       err_negative;
+
+    assign err_code         = err_negative ? err_down : err_up;
+    assign mission_err_code = err_up;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            base_dlev   <= '0;
+            base_h1     <= '0;
+            scaled_h1   <= '0;
+            h1_times_13 <= '0;
+            h1_offset   <= '0;
+            err_up      <= '0;
+            err_down    <= '0;
+        end else begin
+            base_dlev   <= active ? dlev : start_dlev;
+            base_h1     <= active ? h1 : start_h1;
+            h1_times_13 <= 10'(base_h1) * 10'd13;
+            scaled_h1   <= base_h1;
+            h1_offset   <= h1_rounded(scaled_h1, h1_times_13);
+            err_up      <= error_code(base_dlev, h1_offset, 1'b0);
+            err_down    <= error_code(base_dlev, h1_offset, 1'b1);
+        end
+    end
+
     // PHASES
-    logic acquired;
+    logic       acquired;
+    logic [2:0] quiet_low;
+    logic [7:0] quiet_high;
+    logic       quiet_carry, quiet_enough;
+    logic [3:0] quiet_total;
+
+    logic       quiet_next;
 
     always_comb begin
         acquired = dlev_step == 4'd1 && h1_step == 4'd1
                    && (dlev_still >= 2'd2 || dlev_reversals >= 2'd2)
                    && (h1_still >= 2'd2 || h1_reversals >= 2'd2);
-        freeze_pole = state == TAIL && pole_reversals >= 2'd2;
-        freeze_all  = state == TAIL && quiet_enough;
+        quiet_total = {1'b0, quiet_low} + 4'($countones(vote_valid));
+        quiet_next  = !(amp_moved || pole_moved)
+                      && (quiet_high >= 8'(QUIET_VOTES / 8) || (quiet_high == 8'(QUIET_VOTES / 8 - 1) && quiet_carry));
     end
 
+    // freeze_all is high exactly while the tail has been quiet long enough, as if decoded from the state, but
+    // taken from the inputs of the registers it would be decoded from. freeze_pole follows the pole's second
+    // reversal a cycle late, which lets that reversal's move be made first.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= IDLE;
-            words       <= '0;
-            chunk_words <= '0;
-            blank       <= '0;
-            negative    <= 1'b0;
-            quiet       <= '0;
+            load        <= 1'b0;
+            freeze_all  <= 1'b0;
+            freeze_pole <= 1'b0;
+        end else begin
+            load        <= state == IDLE && start;
+            freeze_all  <= start && state == TAIL && !freeze_all && quiet_next;
+            freeze_pole <= state == TAIL && pole_reversals >= 2'd2;
+        end
+    end
+
+    // The quiet count runs like the vote counts, three low bits and a high part that takes their carry a cycle
+    // later. It reaches 3 x 512 votes when the high part with its pending carry reaches 192.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            chunk_words  <= '0;
+            chunks       <= '0;
+            blank        <= '0;
+            negative     <= 1'b0;
+            err_negative <= 1'b0;
+            quiet_low    <= '0;
+            quiet_high   <= '0;
+            quiet_carry  <= 1'b0;
             quiet_enough <= 1'b0;
-            drain       <= '0;
-            load_tail   <= 1'b0;
+            drain        <= '0;
+            load_tail    <= 1'b0;
+            in_tail      <= 1'b0;
+            h1_held      <= '0;
         end else begin
             load_tail <= 1'b0;
+            if (load) in_tail <= 1'b0;
+            if (load_tail) begin
+                in_tail <= 1'b1;
+                h1_held <= shared_code;
+            end
             if (!start) begin
                 state    <= IDLE;
-                negative <= 1'b0;
+                negative     <= 1'b0;
+                err_negative <= 1'b0;
             end else begin
                 case (state)
                     IDLE: begin
-                        state <= WARM;
-                        words <= '0;
+                        state       <= WARM;
+                        chunk_words <= '0;
                     end
 
                     WARM: begin
-                        words <= words + 12'd1;
-                        if (words == 12'(WARM_WORDS)) begin
+                        chunk_words <= chunk_words + 4'd1;
+                        if (chunk_words == 4'(WARM_WORDS)) begin
                             state       <= ACQUIRE;
-                            words       <= '0;
                             chunk_words <= '0;
+                            chunks      <= '0;
                             blank       <= '0;
-                            negative    <= 1'b0;
+                            negative     <= 1'b0;
+                            err_negative <= 1'b0;
                         end
                     end
 
                     // dLev and h1 with halving steps, the pattern changing every chunk.
                     ACQUIRE: begin
-                        words       <= words + 12'd1;
                         chunk_words <= chunk_words + 4'd1;
                         if (blank != 0) blank <= blank - 4'd1;
                         if (chunk_words == 4'(ACQUIRE_CHUNK - 1)) begin
-                            if (acquired || words >= 12'(ACQUIRE_WORDS - 1)) begin
+                            chunks <= chunks + 7'd1;
+                            if (acquired || chunks == 7'(ACQUIRE_CHUNKS - 1)) begin
                                 state    <= DRAIN;
                                 drain    <= 2'(PIPELINE - 1);
-                                negative <= 1'b0;
+                                negative     <= 1'b0;
+                                err_negative <= 1'b0;
                             end else begin
-                                negative <= !negative;
+                                negative     <= !negative;
+                                err_negative <= !negative;
                                 blank    <= blank_words;
                             end
                         end
@@ -279,19 +390,28 @@ module dq_adapt (
                         if (drain != 0) begin
                             drain <= drain - 2'd1;
                         end else begin
-                            state     <= TAIL;
-                            load_tail <= 1'b1;
-                            blank     <= blank_words;
-                            quiet     <= '0;
+                            state        <= TAIL;
+                            load_tail    <= 1'b1;
+                            blank        <= blank_words;
+                            quiet_low    <= '0;
+                            quiet_high   <= '0;
+                            quiet_carry  <= 1'b0;
                             quiet_enough <= 1'b0;
                         end
                     end
 
                     TAIL: begin
                         if (blank != 0) blank <= blank - 4'd1;
-                        if (amp_moved || pole_moved) quiet <= '0;
-                        else if (!quiet_enough)      quiet <= quiet + 11'($countones(vote_valid));
-                        quiet_enough <= !(amp_moved || pole_moved) && quiet >= 11'(QUIET_VOTES);
+                        if (amp_moved || pole_moved) begin
+                            quiet_low   <= '0;
+                            quiet_high  <= '0;
+                            quiet_carry <= 1'b0;
+                        end else if (!quiet_enough) begin
+                            quiet_low   <= quiet_total[2:0];
+                            quiet_carry <= quiet_total[3];
+                            quiet_high  <= quiet_high + 8'(quiet_carry);
+                        end
+                        quiet_enough <= quiet_next;
                         if (freeze_all) state <= DONE;
                     end
 

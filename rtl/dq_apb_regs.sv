@@ -83,7 +83,7 @@ module dq_apb_regs (
     logic write, read, busy;
 
     assign write   = psel && penable && pwrite;
-    assign read    = psel && !pwrite;
+    assign read    = psel && !penable && !pwrite;
     assign pready  = 1'b1;
     assign pslverr = 1'b0;
     assign busy    = phase != PHASE_IDLE && phase != PHASE_DONE && phase != PHASE_STOP;
@@ -148,49 +148,55 @@ module dq_apb_regs (
     end
 
     // READS
-    logic [2:0] index;
-    logic       stable;
+    // The data is taken at the end of the setup phase and held through the access phase, so prdata leaves a
+    // register and the read-clock results cross into this clock at that one edge.
+    logic [2:0]  index;
+    logic        stable;
+    logic [31:0] read_data;
 
     assign index  = 3'((paddr - LANE_BASE) >> 4);
     assign stable = !channel_busy;
 
     always_comb begin
-        prdata = '0;
-        if (read) begin
-            if (paddr >= LANE_BASE && paddr < LANE_BASE + 8'h80) begin
-                case (paddr[3:2])
-                    2'd0: prdata = {2'b0, trims[30*index + 18 +: 6], 2'b0, trims[30*index + 12 +: 6],
-                                    2'b0, trims[30*index + 6 +: 6], 2'b0, trims[30*index +: 6]};
-                    2'd1: if (stable) prdata = {4'b0, pole[4*index +: 4], 2'b0, amp[6*index +: 6],
-                                                1'b0, dlev[7*index +: 7], 2'b0, h1[6*index +: 6]};
-                    2'd2: begin
-                        prdata[5:0] = trims[30*index + 24 +: 6];
-                        if (stable) begin
-                            prdata[14:8]  = err_code[7*index +: 7];
-                            prdata[19:16] = slip[4*index +: 4];
-                            prdata[20]    = order[index];
-                            prdata[21]    = aligned[index];
-                        end
+        read_data = '0;
+        if (paddr >= LANE_BASE && paddr < LANE_BASE + 8'h80) begin
+            case (paddr[3:2])
+                2'd0: read_data = {2'b0, trims[30*index + 18 +: 6], 2'b0, trims[30*index + 12 +: 6],
+                                   2'b0, trims[30*index + 6 +: 6], 2'b0, trims[30*index +: 6]};
+                2'd1: if (stable) read_data = {4'b0, pole[4*index +: 4], 2'b0, amp[6*index +: 6],
+                                               1'b0, dlev[7*index +: 7], 2'b0, h1[6*index +: 6]};
+                2'd2: begin
+                    read_data[5:0] = trims[30*index + 24 +: 6];
+                    if (stable) begin
+                        read_data[14:8]  = err_code[7*index +: 7];
+                        read_data[19:16] = slip[4*index +: 4];
+                        read_data[20]    = order[index];
+                        read_data[21]    = aligned[index];
                     end
-                    default: if (stable) prdata[15:0] = prbs_errors[16*index +: 16];
-                endcase
-            end else begin
-                case (paddr)
-                    CTRL:    prdata = {17'b0, enable, 5'b0, pattern_enable, ready, 1'b0};
-                    STATUS:  prdata = {7'b0, flags, 5'b0, lane, phase == PHASE_STOP, phase == PHASE_DONE,
-                                       busy, waiting, phase};
-                    TIMEOUT: prdata = {4'b0, timeouts};
-                    CONFIG:  prdata = {12'b0, prbs_words_log2, blank_words, settle_words, zq_settle};
-                    ZQ:      prdata = {8'b0, zq_restarts, 2'b0, zq_code, 2'b0, term_code};
-                    STROBE:  prdata = {11'b0, fine_odd, 3'b0, fine_even, 4'b0, coarse};
-                    VREF_LO: prdata = {2'b0, vref[23:18], 2'b0, vref[17:12], 2'b0, vref[11:6], 2'b0, vref[5:0]};
-                    VREF_HI: prdata = {2'b0, vref[47:42], 2'b0, vref[41:36], 2'b0, vref[35:30], 2'b0, vref[29:24]};
-                    START:   prdata = {4'b0, start_pole, 2'b0, start_amp, 2'b0, start_h1, 1'b0, start_dlev};
-                    MARKER:  prdata = {16'b0, marker};
-                    default: prdata = '0;
-                endcase
-            end
+                end
+                default: if (stable) read_data[15:0] = prbs_errors[16*index +: 16];
+            endcase
+        end else begin
+            case (paddr)
+                CTRL:    read_data = {17'b0, enable, 5'b0, pattern_enable, ready, 1'b0};
+                STATUS:  read_data = {7'b0, flags, 5'b0, lane, phase == PHASE_STOP, phase == PHASE_DONE,
+                                      busy, waiting, phase};
+                TIMEOUT: read_data = {4'b0, timeouts};
+                CONFIG:  read_data = {12'b0, prbs_words_log2, blank_words, settle_words, zq_settle};
+                ZQ:      read_data = {8'b0, zq_restarts, 2'b0, zq_code, 2'b0, term_code};
+                STROBE:  read_data = {11'b0, fine_odd, 3'b0, fine_even, 4'b0, coarse};
+                VREF_LO: read_data = {2'b0, vref[23:18], 2'b0, vref[17:12], 2'b0, vref[11:6], 2'b0, vref[5:0]};
+                VREF_HI: read_data = {2'b0, vref[47:42], 2'b0, vref[41:36], 2'b0, vref[35:30], 2'b0, vref[29:24]};
+                START:   read_data = {4'b0, start_pole, 2'b0, start_amp, 2'b0, start_h1, 1'b0, start_dlev};
+                MARKER:  read_data = {16'b0, marker};
+                default: read_data = '0;
+            endcase
         end
+    end
+
+    always_ff @(posedge pclk or negedge presetn) begin
+        if (!presetn)  prdata <= '0;
+        else if (read) prdata <= read_data;
     end
 
 endmodule

@@ -52,14 +52,15 @@ module dq_byte (
     import dq_pkg::*;
 
     // CROSSINGS
-    // presetn -> clk_rd: reset synchroniser (dq_reset_sync), asserted at once.
+    // presetn -> pclk and clk_rd: a reset synchroniser (dq_reset_sync) for each clock, asserted at once.
     // pclk <-> clk_rd: the request handshake of dq_sequencer and dq_rd_control, whose comment blocks list it.
     // zq_cmp -> pclk: two-flop synchroniser in dq_zq_cal.
     // The codes to the slices are static levels that no flop of this block samples again, so cal may gate
     // read-clock codes without a synchroniser.
 
-    logic rd_rst_n;
+    logic rst_n, rd_rst_n;
 
+    dq_reset_sync bus_reset (.clk(pclk), .rst_in_n(presetn), .rst_n(rst_n));
     dq_reset_sync read_reset (.clk(clk_rd), .rst_in_n(presetn), .rst_n(rd_rst_n));
 
     // REGISTERS
@@ -84,7 +85,7 @@ module dq_byte (
     logic [127:0] prbs_errors;
 
     dq_apb_regs registers (
-        .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+        .pclk, .presetn(rst_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
         .start, .ready, .ready_clear, .enable, .pattern_enable, .timeouts, .zq_settle, .settle_words,
         .blank_words, .prbs_words_log2, .marker, .start_dlev, .start_h1, .start_amp, .start_pole,
         .coarse, .fine_even, .fine_odd, .vref,
@@ -102,7 +103,7 @@ module dq_byte (
     logic [71:0] ones;
 
     dq_sequencer sequencer (
-        .clk(pclk), .rst_n(presetn),
+        .clk(pclk), .rst_n,
         .start, .enable, .ready, .ready_clear, .timeouts,
         .zq_start, .zq_abort, .zq_done,
         .offset_start, .offset_abort, .offset_done, .offset_measure, .offset_select, .offset_measured,
@@ -111,17 +112,17 @@ module dq_byte (
     );
 
     dq_zq_cal zq (
-        .clk(pclk), .rst_n(presetn), .start(zq_start), .abort(zq_abort), .settle(zq_settle), .cmp(zq_cmp),
+        .clk(pclk), .rst_n, .start(zq_start), .abort(zq_abort), .settle(zq_settle), .cmp(zq_cmp),
         .zq_code, .term_code, .busy(zq_busy), .done(zq_done), .restarts(zq_restarts)
     );
 
     dq_offset_cal offset (
-        .clk(pclk), .rst_n(presetn), .start(offset_start), .abort(offset_abort),
+        .clk(pclk), .rst_n, .start(offset_start), .abort(offset_abort),
         .measure(offset_measure), .select(offset_select), .measured(offset_measured), .ones,
         .cal_force, .trims(trim), .busy(), .done(offset_done)
     );
 
-    dq_prbs_gen pattern (.clk(pclk), .rst_n(presetn), .enable(pattern_enable), .word(pattern_word));
+    dq_prbs_gen pattern (.clk(pclk), .rst_n, .enable(pattern_enable), .word(pattern_word));
 
     // READ CLOCK
     dq_rd_control read_side (

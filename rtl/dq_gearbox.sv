@@ -12,6 +12,7 @@ module dq_gearbox (
     input  logic        emit,           // this cycle closes a 16-bit word
     input  logic        search,         // level: search for the marker
     input  logic [15:0] marker,
+    input  logic [1:0]  measure_select, // 0 even, 1 odd, 2 error samples
 
     // ALIGNED WORD
     output logic [15:0] word,
@@ -20,75 +21,82 @@ module dq_gearbox (
     output logic        order,          // the odd sample comes first in each pair
     output logic [3:0]  slip,
 
-    // TIME-ORDERED STREAM FOR THE ADAPTATION, BIT 0 THE EARLIEST
-    output logic [7:0]  stream,
-    output logic [7:0]  stream_err,     // error samples at the places of their own bits
-    output logic [7:0]  stream_even     // places of the clk0 samples
+    // SAMPLES OF THE LAST CYCLE
+    output logic [7:0]  stream,         // in time order, bit 0 the earliest
+    output logic [3:0]  stream_err,     // error samples, taken with the even ones
+    output logic [3:0]  measured        // the samples that measure_select names
 );
 
     localparam int HITS = 4;
 
-    logic [3:0] even_in, odd_in, err_in;
-    logic [3:0] even_history [3];
-    logic [3:0] odd_history [3];
+    // The pairs are put in time order as they are registered, so the history holds them in the order in force
+    // then. After a change of order the window is stale for two words.
+    logic [7:0] pairs [4];              // 0 the latest
+    logic [3:0] err_in;
     logic [1:0] hits;
     logic       searching;
 
     // INPUT REGISTERS AND HISTORY
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            even_in <= '0;
-            odd_in  <= '0;
-            err_in  <= '0;
-            for (int k = 0; k < 3; k++) begin
-                even_history[k] <= '0;
-                odd_history[k]  <= '0;
-            end
+            err_in <= '0;
+            for (int k = 0; k < 4; k++) pairs[k] <= '0;
         end else begin
-            even_in <= even;
-            odd_in  <= odd;
-            err_in  <= err;
-            even_history[0] <= even_in;
-            odd_history[0]  <= odd_in;
-            for (int k = 1; k < 3; k++) begin
-                even_history[k] <= even_history[k-1];
-                odd_history[k]  <= odd_history[k-1];
+            err_in <= err;
+            for (int i = 0; i < 4; i++) begin
+                pairs[0][2*i]     <= order ? odd[i] : even[i];
+                pairs[0][2*i + 1] <= order ? even[i] : odd[i];
             end
+            for (int k = 1; k < 4; k++) pairs[k] <= pairs[k-1];
         end
     end
 
-    // PAIRS IN TIME ORDER
-    // Word k of the window is the interleave of the words k cycles old, with the sample that comes first in
-    // each pair at the lower bit.
-    logic [3:0] first [4];
-    logic [3:0] second [4];
-    logic [7:0] pairs [4];
+    // SAMPLES
+    // The selection is registered here, because the same select reaches every lane.
+    logic [3:0] first, second;
+    logic [1:0] selected;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) selected <= '0;
+        else        selected <= measure_select;
+    end
+
+    always_comb begin
+        for (int i = 0; i < 4; i++) begin
+            first[i]  = pairs[0][2*i];
+            second[i] = pairs[0][2*i + 1];
+        end
+        case (selected)
+            2'd0:    measured = order ? second : first;
+            2'd1:    measured = order ? first : second;
+            default: measured = err_in;
+        endcase
+    end
+
+    assign stream     = pairs[0];
+    assign stream_err = err_in;
+
+    // SLIP
+    // A shifter of four stages, each only as wide as the stages after it need.
     logic [31:0] window;
+    logic [23:0] by_eight;
+    logic [19:0] by_four;
+    logic [17:0] by_two;
     logic [15:0] candidate;
 
-    assign first[0]  = order ? odd_in : even_in;
-    assign second[0] = order ? even_in : odd_in;
-    for (genvar k = 1; k < 4; k++) begin : older
-        assign first[k]  = order ? odd_history[k-1] : even_history[k-1];
-        assign second[k] = order ? even_history[k-1] : odd_history[k-1];
-    end
-    for (genvar k = 0; k < 4; k++) begin : interleave
-        assign pairs[k] = {second[k][3], first[k][3], second[k][2], first[k][2],
-                           second[k][1], first[k][1], second[k][0], first[k][0]};
-    end
-
-    assign window      = {pairs[0], pairs[1], pairs[2], pairs[3]};
-    assign candidate   = window[{1'b0, slip} +: 16];
-    assign stream      = pairs[0];
-    assign stream_even = order ? 8'haa : 8'h55;
-    assign stream_err  = order ? {err_in[3], 1'b0, err_in[2], 1'b0, err_in[1], 1'b0, err_in[0], 1'b0}
-                               : {1'b0, err_in[3], 1'b0, err_in[2], 1'b0, err_in[1], 1'b0, err_in[0]};
+    assign window    = {pairs[0], pairs[1], pairs[2], pairs[3]};
+    assign by_eight  = slip[3] ? window[31:8] : window[23:0];
+    assign by_four   = slip[2] ? by_eight[23:4] : by_eight[19:0];
+    assign by_two    = slip[1] ? by_four[19:2] : by_four[17:0];
+    assign candidate = slip[0] ? by_two[16:1] : by_two[15:0];
 
     // MARKER SEARCH
-    // Every order and slip is tried in turn, one a word. The marker repeats every word, so a candidate holds
-    // it in HITS words running only at the right place. The comparison is registered at the word's end and
-    // acted on in the cycle after, before the next word ends.
-    logic match, compared;
+    // Every order and slip is tried in turn. The word register holds a candidate from the word's end, it is
+    // compared in the cycle after and acted on at the next word's end. That next word was taken with the old
+    // candidate, so after a change its comparison is passed over, and after a change of order the one after it
+    // too. The marker repeats every word, so a candidate holds it in HITS words running only at the right place.
+    logic       match, compared;
+    logic [1:0] passing;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -99,22 +107,27 @@ module dq_gearbox (
             searching <= 1'b0;
             match     <= 1'b0;
             compared  <= 1'b0;
+            passing   <= '0;
         end else begin
-            match    <= candidate == marker;
-            compared <= emit && searching;
+            match    <= word == marker;
+            compared <= word_valid && searching;
             if (!search) begin
                 hits      <= '0;
                 searching <= 1'b0;
+                passing   <= '0;
             end else if (!searching) begin
                 searching <= 1'b1;
                 aligned   <= 1'b0;
             end else if (compared) begin
-                if (match) begin
+                if (passing != 0) begin
+                    passing <= passing - 2'd1;
+                end else if (match) begin
                     hits    <= (hits == 2'(HITS - 1)) ? hits : hits + 2'd1;
                     aligned <= aligned || hits == 2'(HITS - 1);
                 end else begin
                     hits    <= '0;
                     aligned <= 1'b0;
+                    passing <= (slip == 4'd15) ? 2'd2 : 2'd1;
                     {order, slip} <= {order, slip} + 5'd1;
                 end
             end

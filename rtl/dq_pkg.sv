@@ -40,32 +40,32 @@ package dq_pkg;
         return bits[22:7];
     endfunction
 
-    // Error slicer code: dLev + p h1 on the 4 mV grid, with h1 on its 2.4 mV grid (0.6 code per h1 code).
-    // round(0.6 h1) is taken as (77 h1 + 64) / 128, which is exact for every h1 code.
-    function automatic logic [6:0] error_code(input logic [6:0] dlev, input logic [5:0] h1, input logic negative);
+    // round(0.6 h1) on the 4 mV grid of the error code, with h1 on its 2.4 mV grid, taken as (77 h1 + 64) / 128,
+    // which is exact for every h1 code. 77 h1 is 64 h1 + 13 h1, and 13 h1 comes in from a register step before.
+    function automatic logic [5:0] h1_rounded(input logic [5:0] h1, input logic [9:0] h1_times_13);
         logic [12:0] scaled;
-        logic [5:0] offset;
-        logic [7:0] sum;
-        scaled = 13'(h1) * 13'd77 + 13'd64;
-        offset = scaled[12:7];
-        if (negative) begin
-            sum = (dlev > 7'(offset)) ? 8'(dlev) - 8'(offset) : 8'd0;
-        end else begin
-            sum = 8'(dlev) + 8'(offset);
-        end
-        return (sum > 8'd127) ? 7'd127 : sum[6:0];
+        scaled = {1'b0, h1, 6'd0} + 13'(h1_times_13) + 13'd64;
+        return scaled[12:7];
     endfunction
 
-    // Smallest block sum that moves a code: |sum| > 2 sqrt(N) for a block of N = 2^size votes.
-    function automatic logic [6:0] dead_zone(input logic [3:0] size);
-        case (size)
-            4'd4:    return 7'd9;
-            4'd5:    return 7'd12;
-            4'd6:    return 7'd17;
-            4'd7:    return 7'd23;
-            4'd8:    return 7'd33;
-            default: return 7'd46;
-        endcase
+    // Error slicer code: dLev + round(0.6 h1), or dLev - round(0.6 h1) when negative, within 0 to 127. The sum is
+    // made in two halves with the upper one ready for either carry, to keep the carry chain short.
+    function automatic logic [6:0] error_code(input logic [6:0] dlev, input logic [5:0] offset, input logic negative);
+        logic [4:0] low;
+        logic [3:0] high, high_carried;
+        logic [7:0] sum;
+        if (negative) begin
+            low          = {1'b0, dlev[3:0]} - {1'b0, offset[3:0]};
+            high         = {1'b0, dlev[6:4]} - {2'b0, offset[5:4]};
+            high_carried = high - 4'd1;
+            sum          = {low[4] ? high_carried : high, low[3:0]};
+            return sum[7] ? 7'd0 : sum[6:0];
+        end
+        low          = {1'b0, dlev[3:0]} + {1'b0, offset[3:0]};
+        high         = {1'b0, dlev[6:4]} + {2'b0, offset[5:4]};
+        high_carried = high + 4'd1;
+        sum          = {low[4] ? high_carried : high, low[3:0]};
+        return sum[7] ? 7'd127 : sum[6:0];
     endfunction
 
 endpackage

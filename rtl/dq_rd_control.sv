@@ -6,7 +6,7 @@ module dq_rd_control (
     // REQUEST FROM THE SEQUENCER
     input  logic            request,            // asynchronous level
     input  logic [2:0]      operation,          // held while request is high
-    input  logic [2:0]      argument,           // lane of OP_ADAPT, demultiplexer of OP_MEASURE
+    input  logic [2:0]      argument,           // lane of OP_ADAPT and OP_PRBS, demultiplexer of OP_MEASURE
     output logic            acknowledge,
 
     // SETTINGS FROM THE REGISTER BLOCK, STATIC WHILE THE SEQUENCE RUNS
@@ -55,6 +55,7 @@ module dq_rd_control (
 
     localparam int MEASURE_WORDS = 64;
     localparam int CHECK_WORDS = 64;
+    localparam int FLUSH = 3;                   // cycles for the last counts to reach the results
 
     typedef enum logic [1:0] {IDLE, SETTLE, RUN, HOLD} state_t;
 
@@ -64,6 +65,7 @@ module dq_rd_control (
     logic [2:0]  lane_index;
     logic [3:0]  settle_count;
     logic [6:0]  word_count;
+    logic [1:0]  flush;
     logic        phase;
 
     dq_sync request_synchroniser (.clk(clk), .rst_n(rst_n), .d(request), .q(request_sync));
@@ -76,80 +78,164 @@ module dq_rd_control (
     end
     assign word_clk = phase;
 
-    // GEARBOXES AND PRBS CHECKERS
+    // GEARBOXES
     logic        searching, checking;
     logic [7:0]  stream [8];
-    logic [7:0]  stream_err [8];
-    logic [7:0]  stream_even [8];
+    logic [3:0]  stream_err [8];
+    logic [3:0]  measured [8];
     logic [7:0]  word_valid;
-    logic [7:0]  checked;
 
     for (genvar lane = 0; lane < 8; lane++) begin : lanes
         dq_gearbox gearbox (
             .clk, .rst_n,
             .even(rd_even[4*lane +: 4]), .odd(rd_odd[4*lane +: 4]), .err(rd_err[4*lane +: 4]),
-            .emit(phase), .search(searching), .marker,
+            .emit(phase), .search(searching), .marker, .measure_select(lane_index[1:0]),
             .word(rd_word[16*lane +: 16]), .word_valid(word_valid[lane]), .aligned(aligned[lane]),
             .order(order[lane]), .slip(slip[4*lane +: 4]),
-            .stream(stream[lane]), .stream_err(stream_err[lane]), .stream_even(stream_even[lane])
-        );
-
-        dq_prbs_check prbs_checker (
-            .clk, .rst_n, .start(checking), .words_log2(prbs_words_log2),
-            .word_valid(word_valid[lane]), .word(rd_word[16*lane +: 16]),
-            .done(checked[lane]), .errors(prbs_errors[16*lane +: 16])
+            .stream(stream[lane]), .stream_err(stream_err[lane]), .measured(measured[lane])
         );
     end
 
+    // PRBS CHECKER, ONE LANE AT A TIME
+    logic        checked;
+    logic [15:0] checker_errors;
+
+    dq_prbs_check prbs_checker (
+        .clk, .rst_n, .start(checking), .words_log2(prbs_words_log2),
+        .word_valid(word_valid[0]), .word_in(rd_word[16*lane_index +: 16]),
+        .done(checked), .errors(checker_errors)
+    );
+
     // ADAPTATION ENGINE, ONE LANE AT A TIME
-    logic       adapting, adapted;
-    logic [6:0] engine_dlev;
+    // The engine keeps its codes for a while after a lane ends, and engine_lane says whose they are, so the
+    // lane's registers take its last moves and its error code.
+    logic       adapting, adapted, engine_active;
+    logic [2:0] engine_lane;
+    logic [6:0] engine_dlev, engine_err_code, mission_err_code;
     logic [5:0] engine_h1, engine_amp;
     logic [3:0] engine_pole;
-    logic       engine_negative;
 
     dq_adapt engine (
         .clk, .rst_n, .start(adapting),
         .start_dlev, .start_h1, .start_amp, .start_pole, .blank_words,
-        .stream(stream[lane_index]), .stream_err(stream_err[lane_index]), .stream_even(stream_even[lane_index]),
-        .dlev(engine_dlev), .h1(engine_h1), .amp(engine_amp), .pole(engine_pole),
-        .negative(engine_negative), .done(adapted)
+        .stream(stream[lane_index]), .stream_err(stream_err[lane_index]), .even_first(!order[lane_index]),
+        .dlev(engine_dlev), .h1(engine_h1), .amp(engine_amp), .pole(engine_pole), .err_code(engine_err_code),
+        .mission_err_code, .active(engine_active), .done(adapted)
     );
 
     // SAMPLES OF THE MEASURED DEMULTIPLEXER
-    // Masked into a signal of their own, because Icarus counts the ones of an expression wrongly.
-    logic [7:0] measured [8];
+    // Each lane's count is split into three low bits and six high bits that take the carry a cycle later. A
+    // cycle brings four samples, so the low bits carry at most every other cycle. The counts are made in a
+    // combinational block, because Icarus counts the ones of some array elements wrongly in a clocked one.
+    logic [2:0] measured_ones [8];
+    logic       counting;
+    logic [2:0] ones_low [8];
+    logic [5:0] ones_high [8];
+    logic [7:0] ones_carry;
 
-    always_comb begin
+    logic [2:0] measured_count [8];
+
+    always_comb
         for (int lane = 0; lane < 8; lane++) begin
-            case (lane_index[1:0])
-                2'd0:    measured[lane] = stream[lane] & stream_even[lane];
-                2'd1:    measured[lane] = stream[lane] & ~stream_even[lane];
-                default: measured[lane] = stream_err[lane];
-            endcase
+            ones[9*lane +: 9]    = {ones_high[lane], ones_low[lane]};
+            measured_count[lane] = 3'($countones(measured[lane]));
+        end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            counting   <= 1'b0;
+            ones_carry <= '0;
+            for (int lane = 0; lane < 8; lane++) begin
+                measured_ones[lane] <= '0;
+                ones_low[lane]      <= '0;
+                ones_high[lane]     <= '0;
+            end
+        end else begin
+            counting <= state == RUN && op == OP_MEASURE && request_sync;
+            for (int lane = 0; lane < 8; lane++) begin
+                measured_ones[lane] <= measured_count[lane];
+                ones_high[lane]     <= ones_high[lane] + 6'(ones_carry[lane]);
+                ones_carry[lane]    <= 1'b0;
+                if (state == IDLE && request_sync && !acknowledge) begin
+                    ones_low[lane]  <= '0;
+                    ones_high[lane] <= '0;
+                end else if (counting) begin
+                    {ones_carry[lane], ones_low[lane]} <= 4'(ones_low[lane]) + 4'(measured_ones[lane]);
+                end
+            end
         end
     end
 
     // LANE CODES
-    logic [6:0] lane_dlev [8];
-    logic [5:0] lane_h1 [8];
-    logic [5:0] lane_amp [8];
-    logic [3:0] lane_pole [8];
+    logic [6:0]  lane_dlev [8];
+    logic [5:0]  lane_h1 [8];
+    logic [5:0]  lane_amp [8];
+    logic [3:0]  lane_pole [8];
+    logic [6:0]  lane_err_code [8];
+    logic [15:0] lane_errors [8];
+    logic        align_load;
+    logic [7:0]  engine_owns, errors_kept;
 
     always_comb begin
         for (int lane = 0; lane < 8; lane++) begin
-            if (adapting && lane_index == 3'(lane)) begin
-                dlev[7*lane +: 7]     = engine_dlev;
-                h1[6*lane +: 6]       = engine_h1;
-                amp[6*lane +: 6]      = engine_amp;
-                pole[4*lane +: 4]     = engine_pole;
-                err_code[7*lane +: 7] = error_code(engine_dlev, engine_h1, engine_negative);
-            end else begin
-                dlev[7*lane +: 7]     = lane_dlev[lane];
-                h1[6*lane +: 6]       = lane_h1[lane];
-                amp[6*lane +: 6]      = lane_amp[lane];
-                pole[4*lane +: 4]     = lane_pole[lane];
-                err_code[7*lane +: 7] = error_code(lane_dlev[lane], lane_h1[lane], 1'b0);
+            dlev[7*lane +: 7]        = lane_dlev[lane];
+            h1[6*lane +: 6]          = lane_h1[lane];
+            amp[6*lane +: 6]         = lane_amp[lane];
+            pole[4*lane +: 4]        = lane_pole[lane];
+            err_code[7*lane +: 7]    = engine_owns[lane] ? engine_err_code : lane_err_code[lane];
+            prbs_errors[16*lane +: 16] = lane_errors[lane];
+        end
+    end
+
+    // Alignment gives every lane the START codes, and the engine gives its lane its own. The START codes' error
+    // code comes from the engine, which is idle then. The write enables are registers, each reaching a lane's
+    // codes or all of them.
+    logic [6:0] source_dlev;
+    logic [5:0] source_h1, source_amp;
+    logic [3:0] source_pole;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            align_load  <= 1'b0;
+            engine_owns <= '0;
+            errors_kept <= '0;
+        end else begin
+            align_load <= state == IDLE && request_sync && !acknowledge && operation == OP_ALIGN;
+            for (int lane = 0; lane < 8; lane++) begin
+                engine_owns[lane] <= engine_active && engine_lane == 3'(lane);
+                errors_kept[lane] <= op == OP_PRBS && checking && (state == HOLD || !request_sync)
+                                     && lane_index == 3'(lane);
+            end
+        end
+    end
+
+    always_comb begin
+        source_dlev = align_load ? start_dlev : engine_dlev;
+        source_h1   = align_load ? start_h1 : engine_h1;
+        source_amp  = align_load ? start_amp : engine_amp;
+        source_pole = align_load ? start_pole : engine_pole;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int lane = 0; lane < 8; lane++) begin
+                lane_dlev[lane]     <= 7'd64;
+                lane_h1[lane]       <= 6'd32;
+                lane_amp[lane]      <= 6'd32;
+                lane_pole[lane]     <= 4'd8;
+                lane_err_code[lane] <= 7'd83;       // dLev 64 + round(0.6 x 32)
+                lane_errors[lane]   <= '0;
+            end
+        end else begin
+            for (int lane = 0; lane < 8; lane++) begin
+                if (align_load || engine_owns[lane]) begin
+                    lane_dlev[lane]     <= source_dlev;
+                    lane_h1[lane]       <= source_h1;
+                    lane_amp[lane]      <= source_amp;
+                    lane_pole[lane]     <= source_pole;
+                    lane_err_code[lane] <= mission_err_code;
+                end
+                if (errors_kept[lane]) lane_errors[lane] <= checker_errors;
             end
         end
     end
@@ -160,20 +246,15 @@ module dq_rd_control (
             state        <= IDLE;
             op           <= OP_ONES;
             lane_index   <= '0;
+            engine_lane  <= '0;
             settle_count <= '0;
             word_count   <= '0;
+            flush        <= '0;
             acknowledge  <= 1'b0;
             searching    <= 1'b0;
             checking     <= 1'b0;
             adapting     <= 1'b0;
-            all_ones    <= 1'b0;
-            ones         <= '0;
-            for (int lane = 0; lane < 8; lane++) begin
-                lane_dlev[lane] <= 7'd64;
-                lane_h1[lane]   <= 6'd32;
-                lane_amp[lane]  <= 6'd32;
-                lane_pole[lane] <= 4'd8;
-            end
+            all_ones     <= 1'b0;
         end else begin
             case (state)
                 IDLE: if (request_sync && !acknowledge) begin
@@ -182,16 +263,7 @@ module dq_rd_control (
                     lane_index   <= argument;
                     settle_count <= settle_words;
                     word_count   <= '0;
-                    all_ones    <= 1'b1;
-                    ones         <= '0;
-                    if (operation == OP_ALIGN) begin
-                        for (int lane = 0; lane < 8; lane++) begin
-                            lane_dlev[lane] <= start_dlev;
-                            lane_h1[lane]   <= start_h1;
-                            lane_amp[lane]  <= start_amp;
-                            lane_pole[lane] <= start_pole;
-                        end
-                    end
+                    all_ones     <= 1'b1;
                 end
 
                 // Words that the slices sampled before the request are passed over.
@@ -205,6 +277,7 @@ module dq_rd_control (
                         searching <= op == OP_ALIGN;
                         checking  <= op == OP_PRBS;
                         adapting  <= op == OP_ADAPT;
+                        if (op == OP_ADAPT) engine_lane <= lane_index;
                     end
                 end
 
@@ -220,31 +293,24 @@ module dq_rd_control (
                                 if (word_count == 7'(CHECK_WORDS - 1)) state <= HOLD;
                             end
                             OP_MEASURE: begin
-                                for (int lane = 0; lane < 8; lane++)
-                                    ones[9*lane +: 9] <= ones[9*lane +: 9] + 9'($countones(measured[lane]));
                                 word_count <= word_count + 7'd1;
                                 if (word_count == 7'(MEASURE_WORDS - 1)) state <= HOLD;
                             end
                             OP_ALIGN:  if (&aligned) state <= HOLD;
                             OP_ADAPT:  if (adapted) state <= HOLD;
-                            OP_PRBS:   if (&checked) state <= HOLD;
+                            OP_PRBS:   if (checked) state <= HOLD;
                             default:   state <= HOLD;
                         endcase
                     end
-                    // The engine's codes stay with the lane, also when the sequencer gives up on it.
-                    if (adapting && (adapted || !request_sync)) begin
-                        lane_dlev[lane_index] <= engine_dlev;
-                        lane_h1[lane_index]   <= engine_h1;
-                        lane_amp[lane_index]  <= engine_amp;
-                        lane_pole[lane_index] <= engine_pole;
-                    end
+                    flush <= 2'(FLUSH);
                 end
 
                 HOLD: begin
-                    searching   <= 1'b0;
-                    checking    <= 1'b0;
-                    adapting    <= 1'b0;
-                    acknowledge <= request_sync;
+                    searching <= 1'b0;
+                    checking  <= 1'b0;
+                    adapting  <= 1'b0;
+                    if (flush != 0) flush <= flush - 2'd1;
+                    acknowledge <= request_sync && flush == 0;
                     if (!request_sync) state <= IDLE;
                 end
 

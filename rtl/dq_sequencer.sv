@@ -49,7 +49,7 @@ module dq_sequencer (
     logic [1:0]  step;
     logic [23:0] timer;
     logic [3:0]  exponent;
-    logic        expired;
+    logic        reached, expired;           // expired: reached in the cycle before, in the same phase
     logic        measure_pending;
     logic        channel_done;
     logic        ready_ok;
@@ -61,12 +61,25 @@ module dq_sequencer (
     assign ready_ok     = ready && !ready_clear;
     assign channel_busy = request || acknowledge_sync;
     assign channel_done = request && acknowledge_sync;
-    assign cal          = phase == PHASE_OFFSET;
-    assign tail_hold    = phase == PHASE_READ || phase == PHASE_OFFSET;
     assign waiting      = step == 2'd0 && (phase == PHASE_READ || phase == PHASE_CODES || phase == PHASE_ALIGN
                                            || phase == PHASE_ADAPT || phase == PHASE_PRBS);
 
+    // CODES HELD FOR CALIBRATION
+    // Registers, because each holds many codes on the read clock's side. They follow the phase a cycle late,
+    // which the handshake to the read clock covers many times over.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cal       <= 1'b0;
+            tail_hold <= 1'b0;
+        end else begin
+            cal       <= phase == PHASE_OFFSET;
+            tail_hold <= phase == PHASE_READ || phase == PHASE_OFFSET;
+        end
+    end
+
     // TIME-OUT
+    // The timer is compared with the phase's limit in one cycle and acted on in the next, so a time-out comes one
+    // cycle after its count. A phase that starts clears the comparison along with the timer.
     always_comb begin
         case (phase)
             PHASE_ZQ:     exponent = timeouts[3:0];
@@ -77,7 +90,7 @@ module dq_sequencer (
             PHASE_ADAPT:  exponent = timeouts[23:20];
             default:      exponent = timeouts[27:24];
         endcase
-        expired = (timer >> (5'd8 + 5'(exponent))) != 24'd0;
+        reached = |(timer & ~((24'd1 << (5'd8 + 5'(exponent))) - 24'd1));
     end
 
     // The first enabled phase after the given one, or PHASE_DONE.
@@ -94,6 +107,7 @@ module dq_sequencer (
             phase           <= PHASE_IDLE;
             step            <= '0;
             timer           <= '0;
+            expired         <= 1'b0;
             lane            <= '0;
             flags           <= '0;
             ready_clear     <= 1'b0;
@@ -114,6 +128,7 @@ module dq_sequencer (
             offset_abort    <= 1'b0;
             offset_measured <= 1'b0;
             timer           <= timer + 24'd1;
+            expired         <= reached;
             if (channel_done) request <= 1'b0;
 
             if (phase == PHASE_IDLE || phase == PHASE_DONE || phase == PHASE_STOP) begin
@@ -122,6 +137,7 @@ module dq_sequencer (
                     phase       <= following(PHASE_IDLE, enable);
                     step        <= '0;
                     timer       <= '0;
+                    expired     <= 1'b0;
                     ready_clear <= 1'b1;
                 end
 
@@ -152,6 +168,7 @@ module dq_sequencer (
                             phase       <= following(phase, enable);
                             step        <= '0;
                             timer       <= '0;
+                            expired     <= 1'b0;
                             ready_clear <= 1'b1;
                         end
                     end
@@ -170,6 +187,7 @@ module dq_sequencer (
                                 phase       <= following(phase, enable);
                                 step        <= '0;
                                 timer       <= '0;
+                                expired     <= 1'b0;
                                 ready_clear <= 1'b1;
                             end else begin
                                 flags[FLAG_DQ_TOGGLING] <= 1'b1;
@@ -186,6 +204,7 @@ module dq_sequencer (
                             phase       <= following(phase, enable);
                             step        <= '0;
                             timer       <= '0;
+                            expired     <= 1'b0;
                             ready_clear <= 1'b1;
                         end else begin
                             if (offset_measure) begin
@@ -206,11 +225,13 @@ module dq_sequencer (
                             phase       <= following(phase, enable);
                             step        <= '0;
                             timer       <= '0;
+                            expired     <= 1'b0;
                             ready_clear <= 1'b1;
                         end
                     end
 
-                    // Alignment, adaptation (a lane at a time, each with the full time-out) and PRBS check.
+                    // Alignment of every lane at once, then adaptation and the PRBS check a lane at a time, each
+                    // lane with the full time-out.
                     default: begin
                         if (step == 2'd0 && ready_ok) begin
                             step <= 2'd1;
@@ -221,14 +242,16 @@ module dq_sequencer (
                             argument  <= lane;
                             step      <= 2'd2;
                         end else if (step == 2'd2 && channel_done) begin
-                            if (phase == PHASE_ADAPT && lane != 3'd7) begin
+                            if ((phase == PHASE_ADAPT || phase == PHASE_PRBS) && lane != 3'd7) begin
                                 lane  <= lane + 3'd1;
                                 step  <= 2'd1;
-                                timer <= '0;
+                                timer   <= '0;
+                                expired <= 1'b0;
                             end else begin
                                 phase       <= following(phase, enable);
                                 step        <= '0;
                                 timer       <= '0;
+                                expired     <= 1'b0;
                                 ready_clear <= 1'b1;
                             end
                         end

@@ -29,104 +29,181 @@ module dq_vote #(
     output logic            frozen
 );
 
-    import dq_pkg::*;
+    // A block's sum of N votes is kept as the tally C = 2 ups + zeros, so that the sum is C - N and the dead zone
+    // becomes two bounds on C for each block size. The count of votes and the tally are each split into three low
+    // bits and a high part, and the carry out of the low bits reaches the high part a cycle later, so no long carry
+    // chain runs in one cycle. Blocks are whole multiples of eight votes, so a block ends in the word whose votes
+    // wrap the low count while the high count stands at the block's last eighth. A word brings at most four votes,
+    // so the low count never wraps while its carry is pending.
+    //
+    // A word's votes are registered on arrival. After its last vote a block goes through three registered steps:
+    // the dead-zone test, the decision (step, block size, reversals) and the code. A block holds at least 16
+    // votes, so the next block can't end before the decision has set its size, and the code has moved before the
+    // next decision.
 
-    // The update runs in registered steps: running sums and the block's end, the block sum, the dead-zone test,
-    // then the code. A block holds at least 16 votes and a word at most 4, so one block's steps are done before
-    // the next block can end. Counts and sums run on without reset and are compared modulo their width.
+    logic [3:0] longest;
+    logic       halve;
 
-    logic [3:0]         longest;
-    logic               halve;
-    logic [9:0]         to_go;          // votes still to come in the block under way
-    logic signed [11:0] sum_all, start_sum, closing_sum;
-    logic [2:0]         leftover;
-    logic               grow;
-    logic signed [1:0]  direction;
-    logic               crossed, ended, decided, beyond_up, beyond_down;
-    logic signed [10:0] block_sum;
+    // COUNT AND TALLY OF THE BLOCK UNDER WAY
+    logic [2:0] count_low;
+    logic [5:0] count_high;
+    logic       count_carry;
+    logic [2:0] tally_low;
+    logic [7:0] tally_high;
+    logic       tally_carry;
 
-    // PREFIX COUNTS AND SUMS OF THIS WORD
-    logic [2:0]        prefix_count [4];
-    logic signed [3:0] prefix_sum [4];
-    logic [3:0]        boundary;
+    // PREFIX COUNTS AND TALLIES OF THIS WORD
+    // Registered as the word comes in, with the votes that would complete the low count of eight (need, one-hot
+    // for one to four) kept beside the count.
+    logic [3:0] word_valid;
+    logic [2:0] prefix_count [4];
+    logic [3:0] prefix_tally [4];
+    logic [3:0] need;
 
-    always_comb begin
-        logic [2:0]        counted;
-        logic signed [3:0] summed;
-        counted = '0;
-        summed  = '0;
-        for (int i = 0; i < 4; i++) begin
-            if (valid[i]) begin
-                counted = counted + 3'd1;
-                if (!zero[i]) summed = up[i] ? summed + 4'sd1 : summed - 4'sd1;
+    // Votes that come while the engine is frozen are not counted. The engine is loaded only while no votes come.
+    logic [3:0] accepted;
+    logic       halted;
+
+    assign halted   = freeze || frozen;
+    assign accepted = halted ? 4'b0 : valid;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        logic [2:0] counted;
+        logic [3:0] tallied;
+        if (!rst_n) begin
+            word_valid <= '0;
+            for (int i = 0; i < 4; i++) begin
+                prefix_count[i] <= '0;
+                prefix_tally[i] <= '0;
             end
-            prefix_count[i] = counted;
-            prefix_sum[i]   = summed;
-            boundary[i]     = valid[i] && to_go[9:3] == 7'd0 && counted == to_go[2:0];
+        end else begin
+            counted = '0;
+            tallied = '0;
+            for (int i = 0; i < 4; i++) begin
+                if (accepted[i]) begin
+                    counted = counted + 3'd1;
+                    if (zero[i])    tallied = tallied + 4'd1;
+                    else if (up[i]) tallied = tallied + 4'd2;
+                end
+                prefix_count[i] <= counted;
+                prefix_tally[i] <= tallied;
+            end
+            word_valid <= accepted;
         end
     end
 
-    // RAISED AND LOWERED CODE
-    // Registered ahead of use, with the step and with the halved step that a reversal brings: the code and step
-    // change at most once a block, and a block takes several words.
-    logic [BITS-1:0] code_up, code_down, code_up_half, code_down_half;
-
-    function automatic logic [BITS-1:0] moved_code(input logic [BITS-1:0] from, input logic [3:0] by,
-                                                   input logic raise);
-        logic [BITS:0] result;
-        result = raise ? {1'b0, from} + (BITS+1)'(by) : {1'b0, from} - (BITS+1)'(by);
-        if (raise) return (result > (BITS+1)'(TOP)) ? TOP : result[BITS-1:0];
-        return result[BITS] ? '0 : result[BITS-1:0];
+    // One-hot: bit k - 1 is set when k more votes complete the low count.
+    function automatic logic [3:0] needed(input logic [2:0] low);
+        return low[2] ? 4'b1000 >> low[1:0] : 4'b0000;
     endfunction
 
+    // END OF THE BLOCK
+    // The last eighth follows the block size a cycle late. The size changes at a decision, and the block under
+    // way can end no sooner than two cycles after.
+    logic [5:0] last_high;              // the high count in a block's last eighth
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            code_up        <= '0;
-            code_down      <= '0;
-            code_up_half   <= '0;
-            code_down_half <= '0;
-        end else begin
-            code_up        <= moved_code(code, step, 1'b1);
-            code_down      <= moved_code(code, step, 1'b0);
-            code_up_half   <= moved_code(code, step >> 1, 1'b1);
-            code_down_half <= moved_code(code, step >> 1, 1'b0);
+        if (!rst_n) last_high <= '0;
+        else        last_high <= 6'((7'd1 << (size - 4'd3)) - 7'd1);
+    end
+
+    logic [3:0] total;
+    logic       last_eighth, boundary;
+    logic [3:0] closing;
+    logic [4:0] low_total, closing_low;
+    logic [3:0] opening_tally;
+
+    always_comb begin
+        total       = {1'b0, count_low} + {1'b0, prefix_count[3]};
+        last_eighth = count_high == last_high;
+        for (int i = 0; i < 4; i++) closing[i] = word_valid[i] && need[prefix_count[i][1:0] - 2'd1];
+        boundary      = |closing && last_eighth;
+        low_total     = 5'(tally_low) + 5'(prefix_tally[3]);
+        closing_low   = 5'(tally_low);
+        opening_tally = '0;
+        for (int i = 0; i < 4; i++) begin
+            if (closing[i]) begin
+                closing_low   = 5'(tally_low) + 5'(prefix_tally[i]);
+                opening_tally = prefix_tally[3] - prefix_tally[i];
+            end
         end
     end
 
-    // The move of a reversal is made with the halved step.
-    logic            halving;
-    logic [BITS-1:0] target;
+    // DEAD ZONE
+    // The closing tally is 8 (high + adjust) + low, the adjust (0 to 2) holding the carries not yet taken. It is
+    // beyond the zone upwards when it reaches N + zone, downwards when it is at most N - zone. Each size's bounds
+    // are constants, so the adjust is taken off them rather than added to the tally, and each test is a compare
+    // with a constant.
+    logic              ended, decided;
+    logic [7:0]        close_high;
+    logic [1:0]        close_adjust;
+    logic [2:0]        close_low;
+    logic              beyond_up, beyond_down, reach_up, reach_down;
+
+    function automatic logic [1:0] reaches(input logic [10:0] tally, input logic [1:0] adjust,
+                                           input int up_bound, input int down_bound);
+        logic signed [11:0] value;
+        value = $signed({1'b0, tally});
+        case (adjust)
+            2'd0:    return {value >= 12'(up_bound), value <= 12'(down_bound)};
+            2'd1:    return {value >= 12'(up_bound - 8), value <= 12'(down_bound - 8)};
+            default: return {value >= 12'(up_bound - 16), value <= 12'(down_bound - 16)};
+        endcase
+    endfunction
 
     always_comb begin
-        halving = halve && step > 4'd1 && direction != 2'sd0 && beyond_up != (direction > 0);
-        if (beyond_up) target = halving ? code_up_half : code_up;
-        else           target = halving ? code_down_half : code_down;
+        case (size)
+            4'd4:    {reach_up, reach_down} = reaches({close_high, close_low}, close_adjust, 25, 7);
+            4'd5:    {reach_up, reach_down} = reaches({close_high, close_low}, close_adjust, 44, 20);
+            4'd6:    {reach_up, reach_down} = reaches({close_high, close_low}, close_adjust, 81, 47);
+            4'd7:    {reach_up, reach_down} = reaches({close_high, close_low}, close_adjust, 151, 105);
+            4'd8:    {reach_up, reach_down} = reaches({close_high, close_low}, close_adjust, 289, 223);
+            default: {reach_up, reach_down} = reaches({close_high, close_low}, close_adjust, 558, 466);
+        endcase
     end
+
+    // CODE MOVE
+    logic            move_up, move_down;
+    logic [3:0]      move_by;
+    logic [BITS:0]   raised, lowered;
+
+    assign raised  = {1'b0, code} + (BITS+1)'(move_by);
+    assign lowered = {1'b0, code} - (BITS+1)'(move_by);
+
+    logic signed [1:0] direction;
+    logic              reverse;
+
+    assign reverse = direction != 2'sd0 && beyond_up != (direction > 0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            code        <= '0;
-            moved       <= 1'b0;
-            still       <= '0;
-            reversals   <= '0;
-            step        <= 4'd1;
-            size        <= 4'd4;
-            longest     <= 4'd9;
-            halve       <= 1'b0;
-            to_go       <= 10'd16;
-            leftover    <= '0;
-            grow        <= 1'b0;
-            sum_all     <= '0;
-            start_sum   <= '0;
-            closing_sum <= '0;
-            direction   <= '0;
-            frozen      <= 1'b0;
-            crossed     <= 1'b0;
-            ended       <= 1'b0;
-            decided     <= 1'b0;
-            beyond_up   <= 1'b0;
-            beyond_down <= 1'b0;
-            block_sum   <= '0;
+            code         <= '0;
+            moved        <= 1'b0;
+            still        <= '0;
+            reversals    <= '0;
+            step         <= 4'd1;
+            size         <= 4'd4;
+            longest      <= 4'd9;
+            halve        <= 1'b0;
+            frozen       <= 1'b0;
+            count_low    <= '0;
+            need         <= '0;
+            count_high   <= '0;
+            count_carry  <= 1'b0;
+            tally_low    <= '0;
+            tally_high   <= '0;
+            tally_carry  <= 1'b0;
+            ended        <= 1'b0;
+            decided      <= 1'b0;
+            close_high   <= '0;
+            close_adjust <= '0;
+            close_low    <= '0;
+            beyond_up    <= 1'b0;
+            beyond_down  <= 1'b0;
+            direction    <= '0;
+            move_up      <= 1'b0;
+            move_down    <= 1'b0;
+            move_by      <= '0;
         end else if (load) begin
             code        <= load_code;
             moved       <= 1'b0;
@@ -136,72 +213,78 @@ module dq_vote #(
             size        <= load_size;
             longest     <= load_longest;
             halve       <= load_halve;
-            to_go       <= 10'd1 << load_size;
-            grow        <= 1'b0;
-            sum_all     <= '0;
-            start_sum   <= '0;
-            direction   <= '0;
             frozen      <= 1'b0;
-            crossed     <= 1'b0;
+            count_low   <= '0;
+            need        <= '0;
+            count_high  <= '0;
+            count_carry <= 1'b0;
+            tally_low   <= '0;
+            tally_high  <= '0;
+            tally_carry <= 1'b0;
             ended       <= 1'b0;
             decided     <= 1'b0;
-        end else if (freeze || frozen) begin
-            frozen  <= 1'b1;
-            moved   <= 1'b0;
-            crossed <= 1'b0;
-            ended   <= 1'b0;
-            decided <= 1'b0;
+            direction   <= '0;
+            move_up     <= 1'b0;
+            move_down   <= 1'b0;
         end else begin
-            // RUNNING SUM AND THE BLOCK'S LAST VOTE
-            // The votes after the last one open the next block, whose length is set a cycle later with the size
-            // in force then. A block that doubles after a reversal lengthens the block already under way.
-            sum_all <= sum_all + 12'(prefix_sum[3]);
-            crossed <= |boundary;
-            if (|boundary) to_go <= 10'd0;
-            else           to_go <= to_go - 10'(prefix_count[3]) + (grow ? 10'd1 << (size - 4'd1) : 10'd0);
-            for (int i = 0; i < 4; i++) begin
-                if (boundary[i]) begin
-                    closing_sum <= sum_all + 12'(prefix_sum[i]);
-                    leftover    <= prefix_count[3] - prefix_count[i];
-                end
-            end
+            // A frozen engine takes no votes and lets no decision through, so its codes hold.
+            if (freeze) frozen <= 1'b1;
 
-            // BLOCK SUM
-            ended <= crossed;
-            if (crossed) begin
-                block_sum <= 11'(closing_sum - start_sum);
-                start_sum <= closing_sum;
-                to_go     <= (10'd1 << size) - 10'(leftover) - 10'(prefix_count[3]);
+            // COUNT AND TALLY
+            count_low <= total[2:0];
+            need      <= needed(total[2:0]);
+            ended     <= boundary && !halted;
+            if (boundary) begin
+                count_high   <= '0;
+                count_carry  <= 1'b0;
+                tally_low    <= opening_tally[2:0];
+                tally_high   <= '0;
+                tally_carry  <= 1'b0;
+                close_high   <= tally_high;
+                close_adjust <= 2'(tally_carry) + 2'(closing_low[3]);
+                close_low    <= closing_low[2:0];
+            end else begin
+                count_high  <= count_high + 6'(count_carry);
+                count_carry <= total[3];
+                tally_low   <= low_total[2:0];
+                tally_high  <= tally_high + 8'(tally_carry);
+                tally_carry <= low_total[3];
             end
 
             // DEAD ZONE
-            decided     <= ended;
-            beyond_up   <= block_sum >= $signed({4'b0, dead_zone(size)});
-            beyond_down <= block_sum <= -$signed({4'b0, dead_zone(size)});
+            decided     <= ended && !halted;
+            beyond_up   <= reach_up;
+            beyond_down <= reach_down;
 
-            // CODE
-            moved <= 1'b0;
-            grow  <= 1'b0;
-            if (decided) begin
+            // DECISION
+            // A reversal halves the step while it can, else doubles the block up to the longest, else counts.
+            // Its move is made with the halved step.
+            move_up   <= 1'b0;
+            move_down <= 1'b0;
+            if (decided && !halted) begin
                 if (!beyond_up && !beyond_down) begin
                     if (still != 2'd3) still <= still + 2'd1;
                 end else begin
-                    if (direction != 2'sd0 && beyond_up != (direction > 0)) begin
-                        if (halve && step > 4'd1) begin
-                            step <= step >> 1;
-                        end else if (size >= longest) begin
-                            reversals <= (reversals == 2'd3) ? 2'd3 : reversals + 2'd1;
-                        end else begin
-                            size <= size + 4'd1;
-                            grow <= 1'b1;
-                        end
+                    move_up   <= beyond_up;
+                    move_down <= beyond_down;
+                    move_by   <= (reverse && halve && step > 4'd1) ? step >> 1 : step;
+                    if (reverse) begin
+                        if (halve && step > 4'd1)  step <= step >> 1;
+                        else if (size >= longest) reversals <= (reversals == 2'd3) ? 2'd3 : reversals + 2'd1;
+                        else                      size <= size + 4'd1;
                     end
                     direction <= beyond_up ? 2'sd1 : -2'sd1;
-                    code      <= target;
-                    moved     <= target != code;
-                    if (target != code)     still <= '0;
-                    else if (still != 2'd3) still <= still + 2'd1;
                 end
+            end
+
+            // CODE
+            moved <= 1'b0;
+            if ((move_up || move_down) && !halted) begin
+                if (move_up) code <= (raised > (BITS+1)'(TOP)) ? TOP : raised[BITS-1:0];
+                else         code <= lowered[BITS] ? '0 : lowered[BITS-1:0];
+                moved <= move_up ? code != TOP : code != '0;
+                if (move_up ? code != TOP : code != '0) still <= '0;
+                else if (still != 2'd3)                 still <= still + 2'd1;
             end
         end
     end

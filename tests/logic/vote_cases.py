@@ -10,16 +10,16 @@ ACQUIRE = (64, 16, 64, 8, True)
 TAIL = (32, 16, 512, 1, False)
 
 
-def vote_stream(seed, count=12000):
+def vote_stream(seed, count=12000, full=False):
     """Votes of +1, -1 and 0 whose bias changes sign from segment to segment, so that codes reverse, steps halve
-    and blocks double. Each item is one word's votes (up to four)."""
+    and blocks double. Each item is one word's votes (up to four, or always four when full)."""
     rng = np.random.default_rng(seed)
     words, bias, left = [], 0.0, 0
     while sum(len(word) for word in words) < count:
         if left == 0:
             bias, left = rng.choice([-0.6, -0.25, -0.08, 0.0, 0.08, 0.25, 0.6]), int(rng.integers(40, 600))
         word = []
-        for _ in range(int(rng.integers(0, 5))):
+        for _ in range(4 if full else int(rng.integers(0, 5))):
             roll = rng.random()
             word.append(0 if roll < 0.05 else (1 if rng.random() < 0.5 + bias / 2 else -1))
         words.append(word)
@@ -27,7 +27,7 @@ def vote_stream(seed, count=12000):
     return words
 
 
-async def run(dut, settings, seed, zero_votes):
+async def run(dut, settings, seed, zero_votes, full=False):
     code, block, longest, step, halve = settings
     cocotb.start_soon(Clock(dut.clk, 5, "ns").start())
     dut.rst_n.value = 0
@@ -44,7 +44,7 @@ async def run(dut, settings, seed, zero_votes):
 
     model = Vote(code, 127, block=block, longest=longest, step=step, halve=halve)
     expected, found = [code], [code]
-    for word in vote_stream(seed):
+    for word in vote_stream(seed, full=full):
         if not zero_votes:
             word = [vote if vote else 1 for vote in word]
         for vote in word:
@@ -83,3 +83,10 @@ async def vote_acquisition_rules(dut):
 async def vote_tail_rules(dut):
     """Steps of one and blocks of 16 doubling to 512, with votes of zero as the pole gets them."""
     await run(dut, TAIL, 5, zero_votes=True)
+
+
+@cocotb.test()
+async def vote_full_words(dut):
+    """Four votes in every word, so that a block can end in the fourth word after the last one: the decision must
+    have set the block size by then."""
+    await run(dut, ACQUIRE, 7, zero_votes=False, full=True)

@@ -8,16 +8,16 @@ into the slices.
 
 | Module | Clock | Contents |
 |---|---|---|
-| dq_byte | both | top, reset synchroniser for clk_rd, gating of the codes during calibration |
+| dq_byte | both | top, a reset synchroniser for each clock, gating of the codes during calibration |
 | dq_apb_regs | pclk | register block |
 | dq_sequencer | pclk | phases, time-outs, flags, the request handshake to clk_rd |
 | dq_zq_cal | pclk | ZQ search and bracket check |
 | dq_offset_cal | pclk | trim searches, cal_force |
 | dq_prbs_gen | pclk | PRBS7 pattern for the host, 16 bits a cycle |
-| dq_rd_control | clk_rd | operations on the read clock, lane codes, word clock |
+| dq_rd_control | clk_rd | operations on the read clock, lane codes, word clock, trim measurements |
 | dq_gearbox | clk_rd | one a lane: 8 bits to an aligned 16-bit word, marker search |
-| dq_adapt, dq_vote | clk_rd | one adaptation engine shared by the lanes in turn, and its four votes |
-| dq_prbs_check | clk_rd | one a lane |
+| dq_adapt, dq_vote | clk_rd | one adaptation engine shared by the lanes in turn, with three vote engines |
+| dq_prbs_check | clk_rd | one checker shared by the lanes in turn |
 | dq_pole_weights_pkg | | pole regressor weights, generated (see Adaptation) |
 
 ## Ports
@@ -58,13 +58,14 @@ the rounded value for every h1 code.
 
 Byte addresses on paddr. Fields not listed read as zero. CONFIG, START and MARKER ignore writes while the sequence
 runs. The lane registers at 0x44 and 0x48 (except the error slicer trim) and 0x4C come from the read clock and
-read as zero while a request to it is in flight.
+read as zero while a request to it is in flight. prdata is a register loaded at the end of the setup phase, so a
+read returns the state of that edge.
 
 | Address | Name | Fields | Reset |
 |---|---|---|---|
 | 0x00 | CTRL | [0] start (write 1), [1] ready (write 1, cleared at every phase change), [2] pattern, [14:8] phase enables: zq, read, offset, codes, align, adapt, prbs | enables 0x7F |
-| 0x04 | STATUS | [3:0] phase, [4] waiting for ready, [5] busy, [6] done, [7] stopped, [10:8] lane in adaptation, [24:16] flags | |
-| 0x08 | TIMEOUT | 4 bits a phase in the order of the enables, time-out 2^(8 + field) pclk cycles | 4, 6, 6, 6, 4, 5, 4 |
+| 0x04 | STATUS | [3:0] phase, [4] waiting for ready, [5] busy, [6] done, [7] stopped, [10:8] lane in adaptation or PRBS check, [24:16] flags | |
+| 0x08 | TIMEOUT | 4 bits a phase in the order of the enables, time-out 2^(8 + field) + 1 pclk cycles | 4, 6, 6, 6, 4, 5, 4 |
 | 0x0C | CONFIG | [7:0] ZQ settle cycles, [11:8] settle words before a read-clock operation, [15:12] blank words after the error threshold changes, [19:16] log2 of the PRBS7 words checked | 16, 8, 6, 10 |
 | 0x10 | ZQ | [5:0] termination code found, [13:8] replica code, [23:16] search restarts | 32, 32, 0 |
 | 0x14 | STROBE | [3:0] coarse, [12:8] fine_even, [20:16] fine_odd | 0 |
@@ -93,10 +94,11 @@ flag, drops any request to the read clock, aborts the ZQ and offset engines and 
 | codes | writes STROBE and VREF, then ready | nothing | ready | 16,384 cycles |
 | align | runs marker reads, then ready | every lane's gearbox searches order and slip | every lane aligned | 4,096 cycles |
 | adapt | runs random data, then ready | lane 0 to 7 in turn from the START codes | exit rule of each lane | 8,192 cycles a lane (131,072 UI) |
-| PRBS | runs PRBS7 reads, then ready | PRBS7 check of 1,024 words a lane | words checked | 4,096 cycles |
+| PRBS | runs PRBS7 reads, then ready | lane 0 to 7 in turn, PRBS7 check of 1,024 words | words checked | 4,096 cycles a lane |
 
-The adaptation time-out is counted a lane at a time. It lies above the latest exit of the stated model at tt
-(96,872 UI over 32 seeds) and that of the model's own sweep (84,648 UI).
+The adaptation and PRBS time-outs are counted a lane at a time. The adaptation time-out lies above the latest exit
+of the stated model at tt (96,872 UI over 32 seeds) and that of the model's own sweep (84,648 UI). A time-out
+acts one cycle after its count, because the timer is compared in one cycle and acted on in the next.
 
 **ZQ.** The replica (code higher, more legs, lower resistance) sets cmp when it is stronger than the 200 Ω
 resistor. The replica is on (zq_en_b low) only while the search runs, and pclk can clock its comparator. From
@@ -109,11 +111,14 @@ the ones among 256 samples (64 words of the forced phase's demultiplexer, or the
 settle words. More than 128 ones means that the trim pushes too far towards outp = 1, so the bit is cleared. The
 search ends at the highest code below the flip, so the code above is measured too and the one whose count lies
 nearer 128 is kept. The data slicers are forced through cal_force (ep, em, op, om), and the error slicer is
-trimmed at error code zero without a force.
+trimmed at error code zero without a force. After each measurement one datapath visits the eight lanes in turn,
+a lane a pclk cycle, and writes each lane's next code into its working register and the slicer's trim.
 
 **Alignment.** The dividers may start in either phase, each lane's even and odd words may pair in either order,
 and the word clock adds its own phase, so the logic tries both interleaving orders and all 16 slips of a 32-bit
-window, one candidate a word. A candidate that holds the marker in four words running is kept. The marker
+window. Each candidate is compared on the registered word, and after a change of candidate the next word (two
+words after a change of order) is passed over, because it was taken with the old one. A candidate that holds the
+marker in four words running is kept. The marker
 0xF50C (bit 0 earliest) differs in at least four bits from every rotation of itself and from every rotation of
 its pair-swapped form, so no other order or slip can hold it in an error-free stream.
 
@@ -136,10 +141,20 @@ hardware needs it:
   at the longest pole) planted at (amplitude, pole) = (40, 5), (20, 11), (30, 14) and (45, 8), three seeds each:
   these weights, weights from a nominal geometric tail and the model's exact g all ended within one code of the
   planted codes. The weights come from one corner and serve every corner.
-- Votes go through a registered pipeline, so a code moves three cycles after its block's last vote.
+- Votes reach the vote engines two cycles after their word, and the pole's votes four cycles after, behind the
+  regressor's pipeline. An engine registers a word's votes as they come and then takes three register steps (dead
+  zone, decision, code), so a code moves five cycles after the word that closed its block, one cycle later than
+  in the first logic. The error code follows dLev two cycles late and h1 four cycles late (the first logic made it
+  in the same cycle), and the codes reach the slices a cycle after the engine's. The threshold still changes in
+  the cycle the pattern does, so the blank words keep their margin.
+- A block's sum is kept as the tally 2 ups + zeros, against bounds N ± dead zone, and the counts take their carries
+  a cycle late, so no long carry chain runs in one cycle. tests/logic/vote_cases.py holds the engine to the
+  model's Vote move for move, also with four votes in every word.
+- One vote engine serves h1 while acquiring and the tail amplitude after it, because the two never adapt at once.
 
-**PRBS7.** Each checker locks on a received word (its last seven bits), then compares 2^10 words with its own
-continuation of x^7 + x^6 + 1 and counts the differing bits.
+**PRBS7.** One checker serves the lanes in turn. It locks on a received word (its last seven bits), then compares
+2^10 words with its own continuation of x^7 + x^6 + 1 and counts the differing bits, saturating at 65,535. The
+count is kept in the lane's PRBS register.
 
 ## Crossings
 
@@ -149,10 +164,16 @@ continuation of x^7 + x^6 + 1 and counts the differing bits.
 | acknowledge | clk_rd to pclk | two-flop synchroniser | dq_sequencer |
 | operation, argument | pclk to clk_rd | held from before request rises until acknowledge is seen | dq_sequencer |
 | settings and START codes | pclk to clk_rd | written only while the sequence is idle, read after request | dq_apb_regs |
-| results, DFE codes, link state, PRBS errors | clk_rd to pclk | change only between request and acknowledge, read as zero while a request is in flight | dq_apb_regs |
+| results, DFE codes, link state, PRBS errors | clk_rd to pclk | change only between request and acknowledge, read as zero while a request is in flight, taken into prdata at one edge | dq_apb_regs |
 | zq_cmp | zq_cal to pclk | two-flop synchroniser, read zq_settle cycles after a code change | dq_zq_cal |
-| presetn | to clk_rd | reset synchroniser, asynchronous assertion | dq_byte |
+| presetn | to pclk and to clk_rd | a reset synchroniser for each, asynchronous assertion | dq_byte |
 | codes to the slices | both clocks | static levels that no flop here samples again, so cal may gate read-clock codes | dq_byte |
+
+The constraints (rtl/dq_byte.sdc) bound every path between the clocks by the receiving clock's period (5 ns into
+clk_rd, 10 ns into pclk) with set_max_delay -ignore_clock_latency and leave hold unchecked there, and bound presetn
+and zq_cmp, which meet only synchronisers, by 5 ns. Ports take 20 % of their clock's period outside the block, a
+buf_4 driver and 10 fF. Clock uncertainty is 0.2 ns for setup and 0.05 ns for hold, and derates are 5 % early and
+late.
 
 ## Bench
 
@@ -191,19 +212,20 @@ spread over several codes in the model itself, because h1 is acquired against th
 
 ### Results
 
-`python tests/logic/run_logic.py`, and the same through `signoff sim signoff/lane.toml logic --corner
-tt_025C_1v80`: 17 cases, 0 failures, 116 s of wall time for the whole bench on the shared machine. Bench `logic`
-prints them as logic.failures and logic.cases.
+`signoff sim signoff/lane.toml logic --corner tt_025C_1v80` (RTL, Icarus 13 and cocotb 2.1 around the stated model
+of tests/cases/logic_model_tt.json): 18 cases, 0 failures, 4 minutes of wall time on the shared machine (the first
+logic's bench took about 3.5 minutes on the same day). The PRBS phase now checks the lanes in turn, which adds
+74 µs to each full sequence. Bench `logic` prints the cases as logic.failures and logic.cases.
 
 | Case | What it checks | Result |
 |---|---|---|
-| full_sequence | every phase from reset, random start positions, offsets of ±20 mV on every slicer | done, no flag, no misuse, 339 µs simulated |
+| full_sequence | every phase from reset, random start positions, offsets of ±20 mV on every slicer | done, no flag, no misuse, 499 µs simulated |
 | codes_termination | ZQ code within one of the model's (27) | 26 |
 | codes_trims | all 40 trims within one code of the planted offsets | met |
-| codes_dfe | h1, dLev, amplitude and pole of every lane in the model's span ±1, error code from dLev and h1 | h1 16 to 20, dLev 31 to 34, amplitude 16 to 18, pole 0, error code 43 or 44 |
-| adaptation_exit | no adaptation time-out (DR-6) | lanes exit 28 to 49 µs (45,000 to 78,000 UI) after their request, seen by the host's polls every 640 ns |
+| codes_dfe | h1, dLev, amplitude and pole of every lane in the model's span ±1, error code from dLev and h1 | h1 11 to 21, dLev 31 to 37, amplitude 14 to 17, pole 0, error code 43 or 44 |
+| adaptation_exit | no adaptation time-out (DR-6) | lanes exit 42 to 63 µs (68,000 to 101,000 UI) after their request, seen by the host's polls every 640 ns |
 | prbs_error_free | PRBS7 checked on every lane after adaptation (DR-6) | 0 errors in 16,384 bits a lane |
-| planted_tail | adaptation off the pole's rails, PRBS7 after it | amplitude 29 or 30, pole 9 or 10, h1 20 to 22, dLev 74 to 76, 0 PRBS7 errors |
+| planted_tail | adaptation off the pole's rails, PRBS7 after it | amplitude 30, pole 9 or 10, h1 19 to 21, dLev 74 to 77, 0 PRBS7 errors |
 | zq_resistor_too_low | 100 Ω ZQ resistor | ZQ time-out flag alone, search restarted, no later phase |
 | zq_resistor_too_high | 400 Ω ZQ resistor | the same |
 | offset_planted_pair | DR-3: ±30 mV in the even pair of every lane, random state of the speculative loop | ep and em at 12 and 52 (exact codes 12.0 and 52.0), every other trim within one |
@@ -213,30 +235,109 @@ prints them as logic.failures and logic.cases.
 | read_with_toggling_dq | second review, case 3: ready given, DQ carrying PRBS7 | flag DQ toggling alone, cal never asserted |
 | vote_acquisition_rules | dq_vote against the model's Vote, halving steps and blocks to 64, 12,000 votes | identical moves and final state |
 | vote_tail_rules | the same with steps of one, blocks to 512 and zero votes | identical |
+| vote_full_words | the acquisition rules with four votes in every word | identical |
 | reset test | tb_reset in plain Icarus: every output after reset, with and without clk_rd | 92 checks, 0 unknown |
 
-tests/logic/test_plant.py (18 pytest cases, 2 s) holds the plant and the result readers to known answers: the ZQ
-boundary, both out-of-range resistors, a forced slicer against its offset and trim (±30 mV, both signs), the
-termination error, the error slicer's code, all 16 start positions, and garbled or missing inputs.
+The codes differ from those of the first logic (h1 16 to 20, dLev 31 to 34 in the same case) because every
+pipeline change moves the plant's noise to other samples. To see whether the spread is the logic's or chance, we
+ran the full sequence alone (`run_logic.py --codes`) on copies in build/ with other noise seeds of the plant:
 
-The cases were also run against deliberately broken copies of the RTL in build/ (not committed): a trim bit cleared on the wrong count, h1 left on during calibration, the termination left on during
-calibration, a gearbox that never tries the second order, a read check blind to single zeros and an amplitude vote
-of the wrong sign each made their case fail. A ZQ search that accepts code 63 still ended in the time-out,
-because the bracket's code + 1 wraps to 0.
+| Logic | Seeds | Lanes | h1 | dLev | Amplitude | Pole | Lanes outside the model's span ±1 |
+|---|---|---|---|---|---|---|---|
+| first (commit 72c5e29) | 12 to 17 | 48 | 11 to 21, mean 16.6, sd 2.8 | 31 to 37 | 14 to 18 | 0 | 0 |
+| present | 12 to 14 | 24 | 9 to 21, mean 16.2, sd 3.3 | 31 to 39 | 14 to 18 | 0 | 1 (seed 13, lane 3: h1 9, dLev 39) |
 
-### Synthesis
+The model itself spreads h1 over 11 to 24 and dLev over 29 to 37 in 32 seeds, along the line dLev + 0.6 h1 ≈ 44,
+because h1 is acquired against the mid-code tail. The present logic's spread is a little wider, and with seed 13
+one lane lies one code outside the span. Twenty-four lanes are too few to tell whether the extra cycles in the
+loops (below) widen it. Its lanes took 24 to 63 µs to exit (at most 101,376 UI, seen by the host's polls), the
+first logic's 26 to 57 µs (at most 91,872 UI), against the time-out of 131,072 UI.
 
-`make logic-synth` (Yosys 0.69, read_slang, synth -flatten, sky130_fd_sc_hd__tt_025C_1v80): no latch and no
-combinational loop, 19,002 cells, of which 2,496 are flops, 163,466 µm² of cell area. The read clock's side
-(dq_rd_control with its eight gearboxes and checkers and the adaptation engine) takes about 13,500 cells, the
-adaptation engine alone about 5,100, and the offset engine with the trim storage about 3,700.
+tests/logic/test_plant.py (18 pytest cases) holds the plant and the result readers to known answers, and
+tests/logic/test_sta_report.py (7 cases) holds the reader of the timing report to a known answer, distinct values
+for every figure, and a missing, garbled or empty report, each of which fails.
 
-A timing estimate of each module alone on the unsized, unbuffered Yosys netlist with OpenSTA at
-sky130_fd_sc_hd__ss_100C_1v60 gives worst setup slacks of −3.9 ns (dq_vote), −8.4 ns (dq_adapt, from the load
-of its votes at high fanout), −2.5 ns (dq_gearbox) and −2.4 ns (dq_prbs_check) against 5 ns, and −13.1 ns for
-dq_offset_cal against 10 ns, most of it in unbuffered fanout. A plain 12-bit counter takes 3.8 ns in the same
-estimate. It is not a layout figure and the flow has not been run, so whether clk_rd closes at the slow corner
-is open.
+The cases were also run against deliberately broken copies of the RTL in build/ (not committed): a trim bit cleared
+on the wrong count, h1 left on during calibration, the termination left on during calibration, a gearbox that never
+tries the second order, a read check blind to single zeros and an amplitude vote of the wrong sign each made their
+case fail. A ZQ search that accepts code 63 still ended in the time-out, because the bracket's code + 1 wraps to 0.
+The first vote engine fails vote_full_words: its moves part from the model's.
+
+### Planted fault
+
+tests/faults/logic_zq_polarity.patch is a deliberate test bug, a [[fault]] of signoff/lane.toml with fails =
+"spec:logic_bench": the ZQ search reads the comparator with the wrong polarity, so it keeps a bit when the replica
+is the stronger. The search ends away from the resistor's code, the bracket check fails on every pass and the
+sequence stops at the ZQ time-out. The patch applies with `patch -p1 --dry-run` to the tree and to commit 72c5e29,
+and on a patched copy in build/ the bench gave logic.failures = 6 (full_sequence, codes_termination, codes_trims,
+codes_dfe, adaptation_exit, prbs_error_free).
+
+### Size
+
+| Synthesis | First logic (commit 72c5e29) | Present |
+|---|---|---|
+| `make logic-synth`, without the platform's lpflow cells | 19,547 cells | 12,880 cells, 2,631 flops, 129,842 µm² |
+| `make logic-synth` as first written (lpflow cells allowed) | 19,002 cells, 2,496 flops | |
+| the stock flow's own synthesis (ORFS `make synth`, sky130hd, run once in build/) | 18,625 cells | 11,654 cells |
+
+| Module (hierarchy kept, otherwise as `make logic-synth`) | First | Present |
+|---|---|---|
+| dq_adapt with its vote engines | 5,460 | 4,287 |
+| dq_offset_cal | 3,760 | 1,497 |
+| dq_prbs_check (eight, then one) | 2,880 | 441 |
+| dq_rd_control | 2,814 | 1,843 |
+| dq_gearbox (eight) | 2,157 | 1,897 |
+| dq_apb_regs | 1,234 | 1,267 |
+| the rest | 845 | 850 |
+
+What brought the count down:
+
+- the trim search writes by slicer from a working code per lane, and one datapath visits the lanes after each
+  measurement, in place of a decoded bit index into all 240 trim bits,
+- one PRBS7 checker visits the lanes in turn, with each lane's count kept in its PRBS register,
+- one vote engine serves h1 and then the tail amplitude, and the block sums became tallies with split counters,
+- each lane's error code is a register filled from one shared calculation, in place of nine,
+- the gearbox orders its pairs as it registers them, and its slip is a shifter of narrowing stages,
+- the trim measurement counts the four samples of its slicer, not eight masked bits.
+
+The aim of about 8,000 cells was not reached. The regressor of the pole vote (four 24-tap sums of 3-bit weights a
+cycle, about 1,700 cells with its pipeline), the 240 trim and 240 DFE code registers with their write enables, the
+eight gearboxes and the register block's lane readout are most of what is left, and none of them can go without
+losing a function or a register.
+
+### Timing
+
+`make logic-synth logic-sta` (tests/logic/sta_report.py running rtl/sta.tcl in OpenROAD): the synthesised netlist is
+placed globally at 40 % utilisation, wires are estimated from the placement with the platform's layer RC,
+repair_design buffers the wide fans, and then repair_timing sizes and buffers for setup with 1 ns of margin asked
+for, as the stock flow does after placement. Both stages are reported, with every setup, recovery, hold and removal
+check ending at a clock's registers or outputs, under rtl/dq_byte.sdc. It is a pre-layout estimate from the
+synthesised netlist, with ideal clocks, and no layout figure.
+
+| Stage | Corner | clk_rd setup | clk_rd hold | pclk setup | pclk hold |
+|---|---|---|---|---|---|
+| placed, wide fans buffered | ss_100C_1v60 | −1.788 ns | 0.280 ns | 0.626 ns | 0.342 ns |
+| placed, wide fans buffered | ff_n40C_1v95 | 2.545 ns | 0.099 ns | 4.876 ns | 0.126 ns |
+| after repair_timing | ss_100C_1v60 | −0.097 ns | 0.224 ns | 0.626 ns | 0.342 ns |
+| after repair_timing | ff_n40C_1v95 | 2.545 ns | 0.064 ns | 4.876 ns | 0.126 ns |
+
+The first logic gave −8.967 ns (clk_rd) and −11.734 ns (pclk, a read-clock result through the register block's
+read multiplexer to prdata) at ss_100C_1v60, placed and before repair_timing, under the first version of the
+constraints (5 ns on every crossing, presetn timed as a pclk input), with a removal miss of −0.234 ns on presetn.
+
+The aim of +1 ns of setup slack was not reached for clk_rd: after repair_timing its worst path is −0.097 ns, and
+about 480 endpoints lie below +0.5 ns. In sky130_fd_sc_hd at ss_100C_1v60 a maj3 stage takes about 0.9 ns and a
+flop's clock to output 0.8 to 1.2 ns, so a clk_rd stage holds six to eight gates. What limits it now:
+
+- the pole regressor's stages (six-tap counts, their sum, the weighted sum), at −0.10 to +0.07 ns,
+- the recovery checks of the read-clock reset, whose net reaches about 1,900 flops, at about +0.08 ns,
+- the vote engines' first step (a word's tally into the block's) and their code step, at +0.06 to +0.3 ns,
+- the lane selection into the adaptation engine, at about +0.01 ns.
+
+Hold is met at both corners with ideal clocks. The stock flow's synthesis maps adders to the kit's full adders.
+With that mapping added to our synthesis, an earlier version of the present logic gave −1.83 ns for clk_rd after
+repair_timing against −0.41 ns without it (build/, once, with repair_timing asked for no margin then), so the flow
+may need that mapping left out (ADDER_MAP_FILE) to close.
 
 ## Problems met
 
@@ -262,10 +363,35 @@ is open.
 - The case file first held the raw characterisation and rebuilt the lane with model/lane_codes.py. The model's
   characterisation data changed under way (a pad admittance table became required), so the case holds the
   plant's samples and tables instead, and only the writer depends on the model.
+- The first logic timed at −9.0 ns on clk_rd at ss_100C_1v60 (quick placement, before repair_timing). A maj3 stage
+  takes about 0.9 ns there, and the block sums, the regressor counts, the PRBS error count, the error code and the
+  trim measurement each ran a ripple carry of 8 to 12 bits in one cycle. Counts now take their carries a cycle
+  late, the regressor and the error code have register steps of their own, and the register block reads the
+  read-clock results into a registered prdata.
+- The first vote engine took a block's growth into the block under way a cycle too late when a block ended in the
+  fourth word after the last one, which only four votes in every word can do. The new case vote_full_words found
+  it; the engine now sets the block size in its decision step, two cycles before that word can close a block.
+- The pole stayed between 3 and 7 on lane 7 in three of four full sequences after the regressor's counts moved
+  into a clocked block. Icarus 13 counts the ones of an element of a multidimensional array wrongly there too,
+  which the hardware does not. Every count is now made in a combinational block into a signal of its own.
+- After a lane's adaptation the engine's h1 and amplitude outputs took each other's codes while it still held
+  them for the lane's registers, because one vote engine serves both, and every lane kept amplitude 32. A register
+  now says which of the two the engine holds, set when the tail starts and cleared at the next load.
+- The offset engine walks the lanes after the sequencer has seen the acknowledge, and the trim measurement first
+  cleared its counts whenever the read clock's side was idle, so every trim ran to 63. The counts are cleared
+  when a request starts.
+- The first constraints timed presetn into the flops' reset pins as a pclk input, with a removal miss of
+  −0.234 ns at ss_100C_1v60. Each clock now has its own reset synchroniser, and presetn meets only their reset
+  pins, bounded as an asynchronous input.
 
 ## Not done
 
-- The OpenROAD flow and its timing at slow and fast corners, and any change to the RTL it asks for.
+- The OpenROAD flow and its timing at slow and fast corners, and any change to the RTL it asks for. The timing
+  above is a pre-layout estimate, short of the aim of +1 ns on clk_rd.
+- The aim of about 8,000 cells: the present logic has 12,880 (11,654 in the stock flow's synthesis).
+- Whether the added cycles in the adaptation loops widen the spread of h1 and dLev or lengthen the exit: 24 lanes
+  of the present logic against 48 of the first, above, are too few to say.
+- The bench's time of under two minutes that the review asked for: it takes about 4 minutes on the shared machine.
 - A stated model at a corner other than tt_025C_1v80, and the lane bench's run of the RTL around each corner's
   model (run_logic.py --model FILE --codes prints the codes found).
 - The adaptation's blank words against the real slice latency from error code to demultiplexer word, which has
