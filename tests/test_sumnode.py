@@ -1,10 +1,15 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model.blocks import sumnode
 
+ROOT = Path(__file__).resolve().parent.parent
 
-def waves_for(taps, code=3):
+
+def waves_for(taps):
     """Copy a flat at 0.45 V, copy b lowered by 2*h_k over the bit k after the flipped bit."""
     time = np.arange(0, sumnode.edge(sumnode.FLIP_BIT + 14), 5e-12)
     step = np.zeros_like(time)
@@ -12,37 +17,148 @@ def waves_for(taps, code=3):
         centre = sumnode.edge(sumnode.FLIP_BIT + k)
         step[np.abs(time - centre) < sumnode.UI / 2] = 2 * h
     flat = np.full_like(time, 0.45)
-    return {"time": time, f"v(opa{code})": flat, f"v(ona{code})": flat,
-            f"v(opb{code})": flat - step / 2, f"v(onb{code})": flat + step / 2}
+    return {"time": time, "v(opa)": flat, "v(ona)": flat, "v(opb)": flat - step / 2, "v(onb)": flat + step / 2}
 
+
+# TAP READING
 
 def test_known_taps():
     taps = [0.040 * 0.8 ** k for k in range(11)]
-    assert sumnode.tail_samples(waves_for(taps), 3) == pytest.approx(taps, abs=1e-9)
+    assert sumnode.tail_samples(waves_for(taps)) == pytest.approx(taps, abs=1e-9)
 
 
 def test_sign_follows_the_decision():
-    taps = [0.02] * 11
-    waves = waves_for(taps)
-    waves["v(opb3)"], waves["v(onb3)"] = waves["v(onb3)"], waves["v(opb3)"]
-    assert sumnode.tail_samples(waves, 3) == pytest.approx([-0.02] * 11, abs=1e-9)
+    waves = waves_for([0.02] * 11)
+    waves["v(opb)"], waves["v(onb)"] = waves["v(onb)"], waves["v(opb)"]
+    assert sumnode.tail_samples(waves) == pytest.approx([-0.02] * 11, abs=1e-9)
 
 
 def test_unequal_taps_keep_their_order():
     taps = [0.01 * (k + 1) for k in range(11)]
-    assert sumnode.tail_samples(waves_for(taps), 3) == pytest.approx(taps, abs=1e-9)
-    assert sumnode.tail_samples(waves_for(taps[::-1]), 3) == pytest.approx(taps[::-1], abs=1e-9)
+    assert sumnode.tail_samples(waves_for(taps)) == pytest.approx(taps, abs=1e-9)
+    assert sumnode.tail_samples(waves_for(taps[::-1])) == pytest.approx(taps[::-1], abs=1e-9)
 
 
 def test_missing_wave_fails():
     waves = waves_for([0.01] * 11)
-    del waves["v(onb3)"]
+    del waves["v(onb)"]
     with pytest.raises(KeyError):
-        sumnode.tail_samples(waves, 3)
+        sumnode.tail_samples(waves)
 
 
-def test_edges_are_one_ui_apart():
-    assert sumnode.edge(5) - sumnode.edge(4) == pytest.approx(625e-12)
-    body, stop = sumnode.tail_body(pole_codes=[0])
+# DECISION TIMING
+
+def transitions(line):
+    """(time, level) pairs of a PWL source line, evaluated for dac_cross_ps."""
+    def value(text, cross_ps):
+        text = text.strip("{}").replace("dac_cross_ps", str(cross_ps))
+        return eval(text.replace("{vdd}", "1"), {"vdd": 1.0})
+    points = re.search(r"pwl\((.*)\)", line)[1].split()
+    return lambda cross_ps: [(value(points[i], cross_ps), value(points[i + 1], cross_ps))
+                             for i in range(0, len(points), 2)]
+
+
+def test_decisions_cross_at_the_parameter_after_their_edge():
+    line = next(text for text in sumnode.decision_sources("a") if text.startswith("vsrc_pa"))
+    points = transitions(line)(600)
+    centres = [(points[i][0] + points[i + 1][0]) / 2 for i in range(1, len(points), 2)]
+    expected = [sumnode.edge(k) + 600e-12 - sumnode.SOURCE_LAG for k in range(1, len(centres) + 1)]
+    assert centres == pytest.approx(expected, abs=1e-15)
+    later = transitions(line)(700)
+    assert later[1][0] - points[1][0] == pytest.approx(100e-12, abs=1e-15)
+
+
+def test_decision_pair_is_complementary_and_flipped_copy_differs_at_one_bit():
+    patterns = sumnode.patterns()
+    assert [a != b for a, b in zip(patterns["a"], patterns["b"])].count(True) == 1
+    assert patterns["b"][sumnode.FLIP_BIT] == 1 and patterns["a"][sumnode.FLIP_BIT] == 0
+    p, n = (text for text in sumnode.decision_sources("b"))
+    high = [level for _, level in transitions(p)(450)]
+    low = [level for _, level in transitions(n)(450)]
+    assert [a + b for a, b in zip(high, low)] == [1] * len(high)
+
+
+def test_tail_deck_holds_its_code_and_runs_past_the_last_tap():
+    deck = sumnode.tail_deck(5, 600e-12)
+    assert re.search(r"^xsuma .* hi vss hi vss ib_prea", deck, re.M)
+    assert "xsumb" in deck and "xsumc" not in deck
+    stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.M)[1])
     assert stop > sumnode.edge(sumnode.FLIP_BIT + 12)
-    assert "xsuma0" in body and "xsumb0" in body
+
+
+# CHARACTERISATION
+
+class FakeSimulator:
+    """Returns taps of 1 mV x (code + 1) x 0.9^k for each code's deck."""
+
+    def __init__(self, static=None, corner="ss_125C_1v71"):
+        self.static = {"preamp_gain": 1.6, "tail_offset_v": 1e-4} if static is None else static
+        self.corner = corner
+        self.names = []
+        self.bodies = []
+
+    def run_many(self, decks):
+        self.names = [deck["name"] for deck in decks]
+        self.bodies = [deck["body"] for deck in decks]
+        found = []
+        for deck in decks:
+            if deck["name"] == "sumnode_static":
+                found.append((self.static, {}))
+            else:
+                code = int(deck["name"].rsplit("_", 1)[1])
+                found.append(({}, waves_for([1e-3 * (code + 1) * 0.9 ** k for k in range(11)])))
+        return found
+
+
+def test_characterise_keeps_each_code_with_its_own_deck():
+    sim = FakeSimulator()
+    data = sumnode.characterise(sim)
+    assert len(sim.names) == 17 and len(set(sim.names)) == 17
+    for code in (0, 7, 15):
+        assert data["tail"]["codes"][code][0] == pytest.approx(1e-3 * (code + 1), abs=1e-9)
+    assert data["tail_per_amp_code"][15] == pytest.approx(16e-3 / 63, rel=1e-6)
+    assert data["preamp_gain"] == 1.6
+
+
+def test_characterise_takes_the_latest_crossing_of_its_corner():
+    for corner, crossing in (("ss_125C_1v71", "731.0"), ("ff_n40C_1v89", "427.0"), ("tt_025C_1v80", "559.0")):
+        sim = FakeSimulator(corner=corner)
+        sumnode.characterise(sim)
+        assert all(f".param dac_cross_ps = {crossing}\n" in body for body in sim.bodies[1:])
+    sim = FakeSimulator()
+    sumnode.characterise(sim, dac_cross=600e-12)
+    assert ".param dac_cross_ps = 600.0\n" in sim.bodies[1]
+
+
+def test_latest_cross_by_supply():
+    assert sumnode.latest_cross("ss_n40C_1v71") == pytest.approx(731e-12)
+    assert sumnode.latest_cross("tt_025C_1v80") == pytest.approx(559e-12)
+    assert sumnode.latest_cross("ff_125C_1v89_rchigh") == pytest.approx(427e-12)
+    with pytest.raises((KeyError, TypeError)):
+        sumnode.latest_cross("tt_025C_2v50")
+    with pytest.raises((KeyError, TypeError)):
+        sumnode.latest_cross("nokit_typical")
+
+
+def test_bench_crossing_follows_the_supply():
+    found = re.search(r"^\.param dac_cross_ps = \{vdd < (\S+) \? (\d+) : \(vdd < (\S+) \? (\d+) : (\d+)\)\}$",
+                      sumnode.bench_text(), re.M)
+    first, low, second, middle, high = (float(value) for value in found.groups())
+
+    def crossing(vdd):
+        return low if vdd < first else middle if vdd < second else high
+
+    for vdd in (1.71, 1.8, 1.89):
+        corner = {1.71: "ss_125C_1v71", 1.8: "tt_025C_1v80", 1.89: "ff_n40C_1v89"}[vdd]
+        assert crossing(vdd) * 1e-12 == pytest.approx(sumnode.latest_cross(corner))
+
+
+def test_characterise_without_a_static_figure_fails():
+    with pytest.raises(KeyError):
+        sumnode.characterise(FakeSimulator(static={"preamp_gain": 1.6}))
+
+
+# BENCH
+
+def test_committed_bench_is_the_generated_one():
+    assert (ROOT / sumnode.BENCH).read_text() == sumnode.bench_text()

@@ -116,7 +116,7 @@ let gmtail_vsd_high = $gmtail_vsd_high_s
 * FIGURES
 let gain = (out_high - out_low) / (in_high - in_low)
 * The typical gain is this bench's figure at tt_025C_1v80.
-let gain_typical = 1.587
+let gain_typical = 1.602
 let gain_deviation_pct = abs(gain / gain_typical - 1) * 100
 let preamp_sat_margin = min(min(min(min(min(min(min(m_pair_p_high, m_pair_p_low), m_pair_n_high), m_pair_n_low), m_tail_p_high), m_tail_p_low), m_tail_n_high), m_tail_n_low)
 let gm_sat_margin = min(min(min(min(min(min(min(m_gm_p_high, m_gm_p_low), m_gm_n_high), m_gm_n_low), m_gmtail_p_high), m_gmtail_p_low), m_gmtail_n_high), m_gmtail_n_low)

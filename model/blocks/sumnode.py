@@ -1,20 +1,27 @@
 """Characterisation of the summing node (preamp, tail DAC and pole network) for the bit-by-bit model."""
 
+import re
+
 import numpy as np
 
 UI = 625e-12
 FIRST_EDGE = 0.5e-9          # sampling edge of bit 0
-DAC_DELAY = 700e-12          # dp/dn cross this long after the sampling edge of their bit
-FLIP_BIT = 2                 # the bit that differs between the two copies
+FLIP_BIT = 2                 # the bit that differs between copies a and b
 TAPS = range(2, 13)
 POLE_CODES = range(16)
-# The tail is simulated at every third pole code and interpolated between them: tau is geometric in the code,
-# so each tap moves smoothly with it, and 12 copies of the summing node run in a third of the time of 32.
-SIMULATED_CODES = (0, 3, 6, 9, 12, 15)
 FULL_AMP = 63
 
-# The inverter pair that drives dp and dn is slower than the source edge by about this much.
-DRIVER_LEAD = 135e-12
+# Latest d_full transition after the sampling edge of its bit, by supply (bench dfe_select_timing, worst
+# 5 mV decision): 731 ps at ss_125C_1v71, 722 ps at ss_n40C_1v71, 559 ps at tt_025C_1v80, 427 ps at
+# ff_n40C_1v89. Both slow corners take 731 ps. The latest transition leaves h2 the least time.
+LATEST_CROSS_PS = {"1v71": 731, "1v80": 559, "1v89": 427}
+CROSS_EXPRESSION = "{vdd < 1.75 ? 731 : (vdd < 1.85 ? 559 : 427)}"
+
+# The source ramp is centred this long before the crossing that it is meant to give, because the source
+# resistor and the DAC input delay it (measured at tt_025C_1v80, within 4 ps at the other corners).
+SOURCE_LAG = 30e-12
+SOURCE_RAMP = 40e-12
+STEP = 10e-12
 
 ENVIRONMENT = """\
 * SUPPLIES
@@ -32,17 +39,6 @@ xrvref2 vrefatt vss vss sky130_fd_pr__res_high_po w=0.69 l=2.6
 xcvref vrefatt vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 vvref vrefsrc 0 {0.745*vddq}
 cw_inn vrefatt vss 30f ; wire, est.
-
-* SLICER REFERENCE
-xrref_top vdd ref vss sky130_fd_pr__res_high_po w=0.69 l=45
-xrref_bot ref vss vss sky130_fd_pr__res_high_po w=0.69 l=15
-xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* DRIVERS
-.subckt bench_inv a y vdd vss wp=1.68 wn=0.84
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends bench_inv
 """
 
 
@@ -51,95 +47,107 @@ def edge(bit):
     return FIRST_EDGE + bit * UI
 
 
-def _pwl(bits, start, slew=40e-12):
-    """PWL text of a CMOS level stream whose bit k spans start + k*UI."""
+def patterns():
+    """Decision streams of the copies: a alternates, b is a with FLIP_BIT set to 1, c holds ones from
+    FLIP_BIT on for the headroom."""
+    count = FLIP_BIT + max(TAPS) + 2
+    base = [k % 2 for k in range(count)]
+    flipped = list(base)
+    flipped[FLIP_BIT] = 1
+    run = base[:FLIP_BIT] + [1] * (count - FLIP_BIT)
+    return {"a": base, "b": flipped, "c": run}
+
+
+def _pwl(bits):
+    """PWL of a CMOS level stream whose transitions reach the DAC pins at dac_cross after each bit's edge.
+    Times are expressions of the deck parameter dac_cross_ps, so a bench can move them with alterparam."""
     level = ["0", "{vdd}"]
     points = [f"0 {level[bits[0]]}"]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
-            t = start + k * UI
-            points.append(f"{t - slew / 2:.4e} {level[bits[k - 1]]} {t + slew / 2:.4e} {level[bits[k]]}")
+            centre = edge(k) - SOURCE_LAG
+            first, second = centre - SOURCE_RAMP / 2, centre + SOURCE_RAMP / 2
+            points.append(f"{{dac_cross_ps*1e-12+{first:.4e}}} {level[bits[k - 1]]} "
+                          f"{{dac_cross_ps*1e-12+{second:.4e}}} {level[bits[k]]}")
     return "pwl(" + " ".join(points) + ")"
 
 
-def decision_source(pattern, bits):
-    """Complementary PWL sources of one decision pattern, shared by the copies that follow it."""
-    start = edge(0) + DAC_DELAY - DRIVER_LEAD
-    return [f"vsrc_p{pattern} srcp{pattern} 0 {_pwl(bits, start)}",
-            f"vsrc_n{pattern} srcn{pattern} 0 {_pwl([1 - b for b in bits], start)}"]
-
-
-def decision_driver(pattern, tag):
-    """dp/dn of one copy: 1 kohm from the pattern's sources, then two kit inverters on each side."""
+def decision_sources(copies):
     lines = []
-    for side in ("p", "n"):
-        lines += [f"xrdrv_{side}{tag} src{side}{pattern} in{side}{tag} vss sky130_fd_pr__res_high_po w=0.69 l=1.4",
-                  f"xia_{side}{tag} in{side}{tag} mid{side}{tag} vdd vss bench_inv",
-                  f"xib_{side}{tag} mid{side}{tag} d{side}{tag} vdd vss bench_inv wp=3.36 wn=1.68",
-                  f"cw_d{side}{tag} d{side}{tag} vss 20f ; wire, est."]
+    for copy in copies:
+        bits = patterns()[copy]
+        lines += [f"vsrc_p{copy} srcp{copy} 0 {_pwl(bits)}",
+                  f"vsrc_n{copy} srcn{copy} 0 {_pwl([1 - b for b in bits])}"]
     return lines
 
 
-def _code(value, width):
-    return " ".join("hi" if value >> bit & 1 else "vss" for bit in range(width))
+def _code(value, width, high="hi"):
+    return " ".join(high if value >> bit & 1 else "vss" for bit in range(width))
 
 
-def slicer_load(tag, slicers):
-    """Five slicers with their clocks held low, or their estimated input capacitance."""
-    if not slicers:
-        return [f"cw_op{tag} op{tag} vss 75f ; wire, est. with five slicer inputs",
-                f"cw_on{tag} on{tag} vss 75f ; wire, est. with five slicer inputs"]
-    lines = [f"xs{tag}_{k} op{tag} on{tag} ref ref vss s{tag}_{k}p s{tag}_{k}n vdd vss vss vss vss vss vss hi slicer"
-             for k in range(5)]
-    return lines + [f"cw_op{tag} op{tag} vss 25f ; wire, est.", f"cw_on{tag} on{tag} vss 25f ; wire, est."]
+def copy_lines(copy, pole_nodes):
+    """One summing node with its own bias, its decision pair through about 500 ohm (the output stage of
+    dfe_select) and the estimated input capacitance of five slicers."""
+    amp = " ".join(f"amp{copy}" for _ in range(6))
+    return [
+        f"xrdp{copy} srcp{copy} dp{copy} vss sky130_fd_pr__res_high_po w=1.41 l=1.4",
+        f"xrdn{copy} srcn{copy} dn{copy} vss sky130_fd_pr__res_high_po w=1.41 l=1.4",
+        f"cw_dp{copy} dp{copy} vss 30f ; wire, est. d_full route and dfe_select output",
+        f"cw_dn{copy} dn{copy} vss 30f ; wire, est.",
+        f"xramp{copy} amp_src amp{copy} vss sky130_fd_pr__res_high_po w=0.69 l=1.4",
+        f"xbias{copy} vdd vss vss ib_pre{copy} ib_dac{copy} ib_pole{copy} ib_strobe bias",
+        f"xsum{copy} vrefatt vrefatt op{copy} on{copy} dp{copy} dn{copy} vdd vss vss {amp} {pole_nodes} "
+        f"ib_pre{copy} ib_dac{copy} ib_pole{copy} sumnode",
+        f"cw_op{copy} op{copy} vss 75f ; wire, est. with five slicer inputs",
+        f"cw_on{copy} on{copy} vss 75f ; wire, est. with five slicer inputs",
+    ]
 
 
-def tail_body(pole_codes=POLE_CODES, amp=FULL_AMP, slicers=False, stop=None):
-    """Two copies for every pole code, with alternating decisions; copy b has bit FLIP_BIT set to 1.
-    The DAC is enabled after the operating point, so the pole starts balanced."""
-    count = FLIP_BIT + max(TAPS) + 3
-    base = [k % 2 for k in range(count)]
-    flipped = list(base)
-    flipped[FLIP_BIT] = 1
-    start = edge(0) + DAC_DELAY - DRIVER_LEAD
-    lines = [ENVIRONMENT, "* AMPLITUDE", "* Enabled with the first decision, so the pole starts from the balanced operating point.",
-             f"vamp amp_src 0 pwl(0 0 {start:.4e} 0 {start + 40e-12:.4e} {{vdd}})"]
-    amp_bits = " ".join("amp" if amp >> bit & 1 else "vss" for bit in range(6))
-    lines += ["", "* DECISIONS"] + decision_source("a", base) + decision_source("b", flipped)
-    for code in pole_codes:
-        lines += ["", f"* POLE CODE {code}"]
-        for copy in ("a", "b"):
-            tag = f"{copy}{code}"
-            lines += decision_driver(copy, tag)
-            lines.append(f"xramp{tag} amp_src amp{tag} vss sky130_fd_pr__res_high_po w=0.69 l=1.4")
-            lines.append(f"xbias{tag} vdd vss vss ib_pre{tag} ib_dac{tag} ib_pole{tag} ib_strobe bias")
-            lines.append(f"xsum{tag} vrefatt vrefatt op{tag} on{tag} dp{tag} dn{tag} vdd vss vss {amp_bits.replace('amp', 'amp' + tag)} "
-                         f"{_code(code, 4)} ib_pre{tag} ib_dac{tag} ib_pole{tag} sumnode")
-            lines += slicer_load(tag, slicers)
-    stop = stop or edge(FLIP_BIT + max(TAPS)) + 100e-12
-    lines += ["", ".options klu", f".tran 20p {stop:.4e}"]
-    return "\n".join(lines), stop
+def stop_time():
+    return edge(FLIP_BIT + max(TAPS)) + 100e-12
 
 
-def tail_samples(waves, code):
-    """h2..h12 of one pole code: half the difference of the two copies at the sampling edges, positive when a
-    decision of 1 lowers outp - outn."""
+def latest_cross(corner):
+    """The decision path's latest d_full transition in seconds at a corner, from the supply in its name."""
+    return LATEST_CROSS_PS[re.search(r"_(\dv\d\d)(_|$)", corner)[1]] * 1e-12
+
+
+def tail_circuit(pole_nodes, copies=("a", "b"), cross_ps="450.0"):
+    """The copies at one pole code (pole_nodes: four nodes, LSB first), the DAC enabled at full code with the
+    first decision so that the pole starts from its balanced operating point. cross_ps is the text of the
+    dac_cross_ps parameter."""
+    start = edge(0) - SOURCE_LAG
+    lines = [ENVIRONMENT, f".param dac_cross_ps = {cross_ps}", "",
+             "* AMPLITUDE", "* Enabled with the first decision, so the pole starts from the balanced operating point.",
+             f"vamp amp_src 0 pwl(0 0 {{dac_cross_ps*1e-12+{start - SOURCE_RAMP:.4e}}} 0 "
+             f"{{dac_cross_ps*1e-12+{start:.4e}}} {{vdd}})", "",
+             "* DECISIONS", *decision_sources(copies)]
+    for copy in copies:
+        lines += ["", f"* COPY {copy.upper()}", *copy_lines(copy, pole_nodes)]
+    return "\n".join(lines)
+
+
+def tail_deck(code, dac_cross):
+    """A deck of its own for one pole code, so the codes can run side by side."""
+    body = tail_circuit(_code(code, 4), cross_ps=f"{dac_cross * 1e12:.1f}")
+    return body + "\n".join(["", ".options klu", f".tran {STEP:.0e} {stop_time():.4e}",
+                             ".control", "run", "$WRDATA", ".endc", ""])
+
+
+TAIL_VECTORS = ["v(opa)", "v(ona)", "v(opb)", "v(onb)"]
+
+
+def tail_samples(waves, copies=("a", "b")):
+    """h2..h12: half the difference of the two copies at the sampling edges, positive when a decision of 1
+    lowers outp - outn."""
+    first, second = copies
     time = waves["time"]
-    a = waves[f"v(opa{code})"] - waves[f"v(ona{code})"]
-    b = waves[f"v(opb{code})"] - waves[f"v(onb{code})"]
+    a = waves[f"v(op{first})"] - waves[f"v(on{first})"]
+    b = waves[f"v(op{second})"] - waves[f"v(on{second})"]
     return [float(np.interp(edge(FLIP_BIT + k), time, (a - b) / 2)) for k in TAPS]
 
 
-def characterise(sim):
-    """Returns the summing node's figures for the model at the simulator's corner:
-    preamp_gain: DC (outp-outn)/(inp-inn) at the VREF level, DAC idle;
-    tail: {"dt": UI, "codes": {pole code: [h2..h12] in volts at the slicer input}}, from a single full-scale
-          (amp 63) decision of 1 on an alternating background (tail_body, the deck of bench sumnode_dr5), sampled at
-          the sampling edges n+2 .. n+12 with dp/dn crossing 700 ps after edge n; a positive h_k means that a
-          decision of 1 lowers outp-outn by h_k k bits later (and a 0 raises it by h_k);
-    tail_per_amp_code: h2 / 63 at each pole code (the DAC is binary and linear to within its mirror matching);
-    tail_offset_v: outp-outn with amp 0 and both inputs at VREF."""
-    static = ENVIRONMENT + """
+STATIC = ENVIRONMENT + """
 xbias vdd vss vss ib_pre ib_dac ib_pole ib_strobe bias
 vdp dp 0 0
 vdn dn 0 {vdd}
@@ -157,16 +165,189 @@ let gain = (out[2] - out[0]) / 0.02
 echo "preamp_gain = $&gain"
 .endc
 """
-    values, _ = sim.run("sumnode_static", static)
-    body, _ = tail_body(SIMULATED_CODES)
-    vectors = [f"v({side}{copy}{code})" for code in SIMULATED_CODES for copy in "ab" for side in ("op", "on")]
-    _, waves = sim.run("sumnode_tail", body + "\n.control\nrun\n$WRDATA\n.endc\n", vectors=vectors)
-    simulated = np.array([tail_samples(waves, code) for code in SIMULATED_CODES])
-    codes = {code: [float(np.interp(code, SIMULATED_CODES, simulated[:, tap])) for tap in range(len(TAPS))]
-             for code in POLE_CODES}
+
+
+def characterise(sim, dac_cross=None):
+    """Returns the summing node's figures for the model at the simulator's corner:
+    preamp_gain: DC (outp-outn)/(inp-inn) at the VREF level, DAC idle;
+    tail: {"dt": UI, "codes": {pole code: [h2..h12] in volts at the slicer input}}, from a single full-scale
+          (amp 63) decision of 1 on an alternating background, sampled at the sampling edges n+2 .. n+12 with
+          d_full crossing dac_cross after edge n (by default the decision path's latest transition at the
+          simulator's corner); a positive h_k means that a decision of 1 lowers outp-outn
+          by h_k k bits later (and a 0 raises it by h_k);
+    tail_per_amp_code: h2 / 63 at each pole code (the DAC is binary and linear to within its mirror matching);
+    tail_offset_v: outp-outn with amp 0 and both inputs at VREF.
+    Every pole code is a deck of its own, and the decks run side by side on the simulator's slots."""
+    if dac_cross is None:
+        dac_cross = latest_cross(sim.corner)
+    decks = [{"name": "sumnode_static", "body": STATIC}]
+    decks += [{"name": f"sumnode_tail_{code}", "body": tail_deck(code, dac_cross), "vectors": TAIL_VECTORS}
+              for code in POLE_CODES]
+    found = sim.run_many(decks)
+    values = found[0][0]
+    codes = {code: tail_samples(waves) for code, (_, waves) in zip(POLE_CODES, found[1:])}
     return {
         "preamp_gain": values["preamp_gain"],
         "tail": {"dt": UI, "codes": codes},
         "tail_per_amp_code": [codes[code][0] / FULL_AMP for code in POLE_CODES],
         "tail_offset_v": values["tail_offset_v"],
     }
+
+
+# BENCH SUMNODE_DR5
+
+CROSSINGS_PS = (450, 500, 550, 600, 650, 700, 750)
+BENCH = "benches/blocks/sumnode_dr5.sp"
+
+
+def _bench_control():
+    first = edge(FLIP_BIT)
+    lines = [
+        ".control",
+        "save v(vdd) v(opa) v(ona) v(opb) v(onb) v(dpa) v(xsumc.polep) v(xsumc.polen) v(xsumc.xtaildac.src5a) "
+        "v(xsumc.xtaildac.src5b)",
+        "let h3_over_h2_max = 0",
+        "let h2_minus_h3_min = 1000",
+        "let cross_h2_h3 = 0",
+        "let cross_range = 0",
+        "let previous_x = 0",
+        "let previous_d = 0",
+        "let previous_r = 0",
+        "let code = 0",
+        "",
+        "* Values from the operating point are carried as strings, because its plot is not seen from later runs.",
+        "op",
+        "let half = v(vdd) / 2",
+        "let vdsat = @m.xsumc.xtaildac.xmsrc5a.msky130_fd_pr__pfet_01v8[vdsat]",
+        "set half_v = \"$&half\"",
+        "set vdsat_v = \"$&vdsat\"",
+        "",
+        "* EVERY POLE CODE",
+        "while code < 16",
+        "  let b0 = floor(code / 1) - 2 * floor(code / 2)",
+        "  let b1 = floor(code / 2) - 2 * floor(code / 4)",
+        "  let b2 = floor(code / 4) - 2 * floor(code / 8)",
+        "  let b3 = floor(code / 8) - 2 * floor(code / 16)",
+        "  alterparam pb0 = $&b0",
+        "  alterparam pb1 = $&b1",
+        "  alterparam pb2 = $&b2",
+        "  alterparam pb3 = $&b3",
+        "  reset",
+        "  run",
+        "  let tail = ((v(opa) - v(ona)) - (v(opb) - v(onb))) * 500",
+        "  let k = 2",
+        "  while k <= 12",
+        f"    let t_k = {first:.4e} + k * {UI:.4e}",
+        "    meas tran h_k find tail at=$&t_k",
+        "    echo \"h{$&k}_code{$&code} = $&h_k\"",
+        "    if k = 2",
+        "      let h2 = h_k",
+        "    end",
+        "    if k = 3",
+        "      let h3 = h_k",
+        "    end",
+        "    let k = k + 1",
+        "  end",
+        "  let ratio = h3 / h2",
+        "  if ratio > h3_over_h2_max",
+        "    let h3_over_h2_max = ratio",
+        "  end",
+        "  if h2 - h3 < h2_minus_h3_min",
+        "    let h2_minus_h3_min = h2 - h3",
+        "  end",
+        "  let code = code + 1",
+        "end",
+        "",
+        "* LONGEST POLE AND HEADROOM",
+        "* The last run is code 15, and copy c holds ones from the flipped bit on. Its figures are printed here,",
+        "* because the plot of this run is not seen from the sweep's runs.",
+        "let h2_longest_mv = h2",
+        "meas tran dp_cross when v(dpa)=$half_v rise=1",
+        f"let dac_cross_measured_ps = (dp_cross - {edge(1):.4e}) * 1e12",
+        "let vsd_a = v(vdd) - v(xsumc.xtaildac.src5a)",
+        "let vsd_b = v(vdd) - v(xsumc.xtaildac.src5b)",
+        "meas tran vsd_a_min min vsd_a",
+        "meas tran vsd_b_min min vsd_b",
+        "meas tran pole_max_v max v(xsumc.polep)",
+        "let dac_source_vsd_min = min(vsd_a_min, vsd_b_min)",
+        "let dac_source_margin = dac_source_vsd_min - $vdsat_v",
+        "echo \"h2_longest_mv = $&h2_longest_mv\"",
+        "echo \"dac_cross_measured_ps = $&dac_cross_measured_ps\"",
+        "echo \"dac_source_vsd_min_v = $&dac_source_vsd_min\"",
+        "echo \"dac_source_margin_v = $&dac_source_margin\"",
+        "echo \"pole_max_v = $&pole_max_v\"",
+        "",
+        "* D_FULL CROSSING SWEEP AT THE LONGEST POLE",
+    ]
+    lines += [f"foreach crossing {' '.join(str(x) for x in CROSSINGS_PS)}",
+              "  alterparam dac_cross_ps = $crossing",
+              "  reset",
+              "  run",
+              "  let tail = ((v(opa) - v(ona)) - (v(opb) - v(onb))) * 500",
+              f"  meas tran h2_x find tail at={edge(FLIP_BIT + 2):.4e}",
+              f"  meas tran h3_x find tail at={edge(FLIP_BIT + 3):.4e}",
+              "  let x = $crossing",
+              "  echo \"h2_cross{$crossing}_mv = $&h2_x\"",
+              "  echo \"h3_cross{$crossing}_mv = $&h3_x\"",
+              "  let d = h2_x - h3_x",
+              "  let r = h2_x - 40",
+              # latest crossing where each figure stays at or above zero, by linear interpolation
+              "  if d >= 0",
+              "    let cross_h2_h3 = x",
+              "  end",
+              "  if d < 0 & previous_d >= 0 & previous_x > 0",
+              "    let cross_h2_h3 = previous_x + (x - previous_x) * previous_d / (previous_d - d)",
+              "  end",
+              "  if r >= 0",
+              "    let cross_range = x",
+              "  end",
+              "  if r < 0 & previous_r >= 0 & previous_x > 0",
+              "    let cross_range = previous_x + (x - previous_x) * previous_r / (previous_r - r)",
+              "  end",
+              "  let previous_x = x",
+              "  let previous_d = d",
+              "  let previous_r = r",
+              "end",
+              "",
+              "echo \"h3_over_h2_max = $&h3_over_h2_max\"",
+              "echo \"h2_minus_h3_min_mv = $&h2_minus_h3_min\"",
+              "echo \"cross_limit_h2_h3_ps = $&cross_h2_h3\"",
+              "echo \"cross_limit_range_ps = $&cross_range\"",
+              ".endc"]
+    return lines
+
+
+def bench_text():
+    """Bench sumnode_dr5: the characterisation's two copies and a headroom copy, every pole code in turn."""
+    header = [
+        "sumnode_dr5: DAC and pole response at the sampling edges, every pole code, full amplitude",
+        "",
+        "* The summing node wires the three listed leaves, so it is included here.",
+        '.include "cells/sumnode.spice"',
+        "",
+        "* Written by python -m model.blocks.sumnode, which builds the model's tail decks from the same copies.",
+        "* A decision of 1 at bit 2 on an alternating background (copy b) against the background alone (copy a):",
+        "* h_k is half the difference at the sampling edge of bit 2+k in mV, positive when the 1 lowers outp - outn.",
+        "* Copy c holds ones from bit 2 on for the DAC headroom at the longest pole. dac_cross_ps is the d_full",
+        "* crossing at the DAC pins after the sampling edge. The pole codes run at the decision path's latest",
+        "* transition for the supply (731 ps at 1.71 V, 559 ps at 1.8 V, 427 ps at 1.89 V). The last runs sweep it",
+        "* at the longest pole and give the latest crossing at which h2 stays at least h3, and at least 40 mV.",
+        "",
+        ".param pb0 = 0",
+        ".param pb1 = 0",
+        ".param pb2 = 0",
+        ".param pb3 = 0",
+        "vpc0 pc0 0 {vdd*pb0}",
+        "vpc1 pc1 0 {vdd*pb1}",
+        "vpc2 pc2 0 {vdd*pb2}",
+        "vpc3 pc3 0 {vdd*pb3}",
+        "",
+    ]
+    body = tail_circuit("pc0 pc1 pc2 pc3", copies=("a", "b", "c"), cross_ps=CROSS_EXPRESSION)
+    run = ["", ".options klu", f".tran {STEP:.0e} {stop_time():.4e}", ""]
+    return "\n".join(header + [body] + run + _bench_control()) + "\n"
+
+
+if __name__ == "__main__":
+    from pathlib import Path
+    Path(__file__).resolve().parents[2].joinpath(BENCH).write_text(bench_text())
