@@ -240,13 +240,25 @@ def abcd(channel, frequency, end_caps=True):
     """Near (DRAM) to far (receiver): pad, board stripline, via with its stub, package trace, pad."""
     omega = 2 * math.pi * np.asarray(frequency, dtype=float) + 0j
     board, package, via = channel.lines()
-    pad = abcd_shunt(1j * omega * channel.pad_capacitance)
     chain = [abcd_line(board.series(omega), board.shunt(omega), channel.board_length),
              abcd_shunt(open_stub_admittance(via.series(omega), via.shunt(omega), channel.stub_length)),
              abcd_line(package.series(omega), package.shunt(omega), channel.package_length)]
     if end_caps:
+        pad = abcd_shunt(1j * omega * channel.pad_capacitance)
         chain = [pad, *chain, pad]
     return cascade(*chain)
+
+
+def loaded_line(channel, frequency, load, ladder=False):
+    """Input impedance at the near end of the bare line (no end capacitances) with load(frequency) at the far end,
+    and the transimpedance from a current into the near end to the far-end voltage; from the distributed model,
+    or with ladder from the SPICE network that the transistor benches run."""
+    frequency = np.asarray(frequency, dtype=float)
+    matrix = ladder_abcd(channel, frequency, end_caps=False) if ladder else abcd(channel, frequency, end_caps=False)
+    a, b, c, d = matrix[..., 0, 0], matrix[..., 0, 1], matrix[..., 1, 0], matrix[..., 1, 1]
+    z_load = load(frequency)
+    z_in = (a * z_load + b) / (c * z_load + d)
+    return z_in, z_in * z_load / (a * z_load + b)
 
 
 def s_parameters(matrix, impedance):

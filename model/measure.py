@@ -103,6 +103,8 @@ def eye(time, y, ui, t_first, bits, previous, h1, step):
     the height is min over ones of (y - threshold) less max over zeros of (y - threshold). Returns a dict:
         height_v          largest height over phase
         centre_s          phase of that height, from t_first (middle of a flat top)
+        middle_s          middle of the span where the height is at least half the largest, contiguous
+                          around it and wrapping; it stays put on an eye whose top is nearly flat
         width_ui          span of phases with height > 0, contiguous around the centre and wrapping across
                           the UI boundary, as a fraction of the UI; zero crossings are interpolated
         phase_s           the phases scanned
@@ -144,6 +146,10 @@ def eye(time, y, ui, t_first, bits, previous, h1, step):
     middle = (first + last) / 2
     centre = step * (middle % count)
 
+    # middle of the span at half the best height, contiguous around the best
+    first, last = _run(heights >= heights[best] / 2, best) if heights[best] > 0 else (best, best)
+    middle_s = step * (((first + last) / 2) % count)
+
     # width, contiguous around the centre
     if heights[best] <= 0:
         width = 0.0
@@ -162,6 +168,7 @@ def eye(time, y, ui, t_first, bits, previous, h1, step):
         "height_v": float(heights[best]),
         "width_ui": float(width),
         "centre_s": float(centre),
+        "middle_s": float(middle_s),
         "phase_s": phases,
         "height_by_phase_v": heights,
         "bits": int(bits.size),
@@ -304,3 +311,88 @@ def error_pairing(errors, bits, previous, y_at_samples, threshold):
         "by_pattern": by_pattern,
         "shifted": shifted,
     }
+
+
+# SAMPLING INSTANTS
+
+def rising_edges(time, clock, level):
+    """Times at which the clock rises through level, interpolated linearly. Raises when there are fewer than
+    two."""
+    time = _time("time", time)
+    clock = _vector("clock", clock, time.size)
+    level = _scalar("level", level)
+    index = np.flatnonzero((clock[:-1] < level) & (clock[1:] >= level))
+    if index.size < 2:
+        raise ValueError(f"the clock crosses {level} V rising {index.size} times, too few to sample with")
+    return time[index] + (level - clock[index]) / (clock[index + 1] - clock[index]) * (time[index + 1] - time[index])
+
+
+def nearest_edges(edges, expected, period):
+    """The clock edge nearest each expected time. Raises when any edge lies half a period or more away, which
+    means a missing clock edge or a wrong expectation."""
+    edges = _time("edges", edges)
+    expected = _vector("expected", expected)
+    period = _scalar("period", period, positive=True)
+    index = np.clip(np.searchsorted(edges, expected), 1, edges.size - 1)
+    before, after = edges[index - 1], edges[index]
+    nearest = np.where(expected - before <= after - expected, before, after)
+    miss = np.abs(nearest - expected)
+    if miss.max() >= period / 2:
+        worst = int(np.argmax(miss))
+        raise ValueError(f"no clock edge within half a period of {expected[worst]:.4g} s "
+                         f"(nearest {miss[worst] * 1e12:.0f} ps away)")
+    return nearest
+
+
+def sampled_eye(time, y, instants, bits, thresholds):
+    """Eye of y(time) sampled once per bit at the given instants, against each bit's threshold.
+
+    Returns a dict: upper_v (lowest one above its threshold), lower_v (highest zero below its threshold, as a
+    positive margin), height_v = upper_v + lower_v, offset_v = (upper_v - lower_v) / 2, which is positive when
+    the data's vertical centre sits above the thresholds' centre, and bits."""
+    time = _time("time", time)
+    y = _vector("y", y, time.size)
+    bits = _bits("bits", bits)
+    instants = _vector("instants", instants, bits.size)
+    if np.ndim(thresholds) == 0:
+        thresholds = np.full(bits.size, _scalar("thresholds", thresholds))
+    else:
+        thresholds = _vector("thresholds", thresholds, bits.size)
+    if bits.all() or not bits.any():
+        raise ValueError("bits must hold both ones and zeros")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise ValueError("sampling instants lie outside the waveform")
+    margin = np.interp(instants, time, y) - thresholds
+    upper = float(margin[bits == 1].min())
+    lower = float(-margin[bits == 0].max())
+    return {"upper_v": upper, "lower_v": lower, "height_v": upper + lower, "offset_v": (upper - lower) / 2,
+            "bits": int(bits.size)}
+
+
+def stream_delay(time, wave, level, instants, bits, span, step):
+    """Delay of a logic stream against the bits it carries: wave is above level while the bit whose instant
+    came last, delayed by D, is 1. D is searched from 0 to span in steps of step, and the delay whose stream
+    agrees with the wave over the longest time wins. Returns (delay_s, agreement), agreement the fraction of
+    the compared time that matched. The compared time runs from the first instant plus span to the last."""
+    time = _time("time", time)
+    wave = _vector("wave", wave, time.size)
+    level = _scalar("level", level)
+    bits = _bits("bits", bits)
+    instants = _time("instants", instants) if bits.size > 1 else _vector("instants", instants)
+    if instants.size != bits.size:
+        raise ValueError(f"instants has {instants.size} values, expected {bits.size}")
+    span = _scalar("span", span, positive=True)
+    step = _scalar("step", step, positive=True)
+    window = (time >= instants[0] + span) & (time <= instants[-1])
+    if window.sum() < 2:
+        raise ValueError("the waveform does not cover the bits' instants")
+    t = time[window]
+    weight = np.diff(np.concatenate([t, t[-1:]]))
+    high = wave[window] > level
+    best = (0.0, -1.0)
+    for delay in np.arange(0.0, span, step):
+        index = np.searchsorted(instants + delay, t, side="right") - 1
+        agree = float(np.sum(weight * ((bits[np.clip(index, 0, None)] == 1) == high)) / np.sum(weight))
+        if agree > best[1]:
+            best = (float(delay), agree)
+    return best

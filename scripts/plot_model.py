@@ -36,7 +36,7 @@ def main():
 
     lane, _, _ = lane_codes.build(data)
     bits = lane_model.prbs(7, 127 * 8)
-    strobe = lane_model.eye_scan(lane, bits, {key: lane_codes.START[key] for key in ("amp", "pole", "h1")})["codes"]
+    strobe = lane_codes.operating_codes(lane, bits)
     run = lane_model.adapt(lane, lane_model.prbs(15, lane_codes.ADAPT_UI, 1), strobe, start=lane_codes.START, seed=1)
     trace = run["trajectory"]
 
@@ -51,8 +51,7 @@ def main():
     figure.tight_layout()
     figure.savefig(args.training)
 
-    second = lane_model.eye_scan(lane, bits, {key: run["final"][key] for key in ("amp", "pole", "h1")})
-    codes = dict(second["codes"], **{key: run["final"][key] for key in ("amp", "pole", "h1")})
+    codes = dict(strobe, **run["final"])
     margin = lane_model.timing_margin(lane, bits, codes)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=110)
     for phase in ("even", "odd"):

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 from scipy import special
 
+from model import lane_codes
 from model import lane_model as model
 from model.lane_model import UI
 
@@ -39,7 +40,9 @@ def settling_table():
 
 
 def lane_from_cursors(cursors, instant=1.5 * UI, dt=UI / 16, table=None, **options):
-    """A lane with ideal pad steps whose slicer input is y(n) = sum_j cursors[j] d(n-j) at the instant."""
+    """A lane with ideal pad steps whose slicer input is y(n) = sum_j cursors[j] d(n-j) at the instant. It is
+    linear between sampling instants, so strobe jitter would read as the slope's noise, and its adaptation
+    runs without jitter."""
     cumulative = 2 * np.cumsum(cursors) / SWING
     t = np.arange(int((instant + (len(cursors) + 2) * UI) / dt)) * dt
     knots = instant + np.arange(-1, len(cursors)) * UI
@@ -110,17 +113,21 @@ def test_speculative_first_tap_removes_errors():
 def test_adaptation_finds_planted_tail(amp, pole, seed, run, after_exit):
     lane = lane_from_cursors(tail_channel(0.30, 0.05, amp, pole))
     bits = model.prbs(15, run, seed=seed * 97 + 5)
-    result = model.adapt(lane, bits, MID_STROBE, seed=seed, total_ui=run, after_exit=after_exit)
+    result = model.adapt(lane, bits, MID_STROBE, seed=seed, total_ui=run, after_exit=after_exit, jitter_s=0.0)
     final = result["final"]
     assert abs(final["amp"] - amp) <= 1 and abs(final["pole"] - pole) <= 1
     assert result["tail_settle_ui"] < 65536
     assert result["done_ui"] is not None and result["done_ui"] < 65536
-    assert final["dlev"] in (74, 75, 76) and final["h1"] in (20, 21, 22)
+    # h0 + h1 = 350 mV is 87.5 error codes, set by the logic as dLev plus 0.6 of the h1 code. One error code is
+    # 1.7 h1 codes, so the error slicer resolves the planted 50 mV (20.8 codes) to within two h1 codes.
+    assert 86 <= model.error_code(final["dlev"], final["h1"]) <= 89 and 19 <= final["h1"] <= 22
     assert result["errors"] == 0
+    # A pole one code off the planted one moves the best amplitude by about a code, so the late codes are held
+    # to the run's own final ones, as the DR-6 run judges them.
     trajectory = result["trajectory"]
     late = np.array(trajectory["ui"]) >= 65536
-    assert np.all(np.abs(np.array(trajectory["amp"])[late] - amp) <= 1)
-    assert np.all(np.abs(np.array(trajectory["pole"])[late] - pole) <= 1)
+    assert np.all(np.abs(np.array(trajectory["amp"])[late] - final["amp"]) <= 1)
+    assert np.all(np.abs(np.array(trajectory["pole"])[late] - final["pole"]) <= 1)
 
 
 @pytest.mark.parametrize("seed", range(8))
@@ -129,7 +136,7 @@ def test_adaptation_with_settling_table_over_seeds(seed):
     lane = lane_from_cursors(tail_channel(0.30, 0.05, 45, 8, table=table), table=table)
     bits = model.prbs(15, 2 * 65536, seed=seed * 31 + 7)
     start = {"amp": 32, "pole": 8} if seed % 2 else {"amp": 31, "pole": 7}
-    result = model.adapt(lane, bits, MID_STROBE, start=start, seed=seed, total_ui=2 * 65536)
+    result = model.adapt(lane, bits, MID_STROBE, start=start, seed=seed, total_ui=2 * 65536, jitter_s=0.0)
     assert abs(result["final"]["amp"] - 45) <= 1 and abs(result["final"]["pole"] - 8) <= 1
     assert result["tail_settle_ui"] < 65536
 
@@ -137,7 +144,7 @@ def test_adaptation_with_settling_table_over_seeds(seed):
 def test_adaptation_without_tail_leaves_amplitude_near_zero():
     lane = lane_from_cursors([0.30, 0.05])
     bits = model.prbs(15, 65536, seed=11)
-    result = model.adapt(lane, bits, MID_STROBE, seed=5, total_ui=65536)
+    result = model.adapt(lane, bits, MID_STROBE, seed=5, total_ui=65536, jitter_s=0.0)
     assert result["final"]["amp"] <= 1
     assert result["tail_settle_ui"] < 65536
 
@@ -151,12 +158,14 @@ def test_lane_from_characterisation_dicts():
     sumnode = {"preamp_gain": 1.7, "tail": {"dt": UI, "codes": tail_table()}, "tail_offset_v": 0.002}
     strobe = {"coarse_delay_s": list(300e-12 + 60e-12 * np.arange(16)), "fine_even_s": list(4e-12 * np.arange(32)),
               "fine_odd_s": list(4e-12 * np.arange(32)), "clk180_skew_s": 5e-12}
-    lane = model.Lane.from_blocks(pad, {"dt": dt, "v": [0.5] * 8}, frontend, sumnode, {"sampling_delay_s": 40e-12},
-                                  strobe)
+    slicer = {"sampling_delay_s": 40e-12, "threshold_gain": 1.1}
+    lane = model.Lane.from_blocks(pad, {"dt": dt, "v": [0.5] * 8}, frontend, sumnode, slicer, strobe, offset_v=0.003)
     assert lane.instant("odd", 2, 3) == pytest.approx(420e-12 + 12e-12 + 40e-12 + 5e-12)
     y = lane.sample([1, 1, 1, 0, 0], 100e-12, 10)
-    assert y[1] == pytest.approx(0.5 * (V_HIGH - lane.vref_pad(10)) + 0.002)
-    assert y[4] == pytest.approx(0.5 * (V_LOW - lane.vref_pad(10)) + 0.002)
+    # The front end's measured offset already holds the summing node's, which is not added again.
+    assert y[1] == pytest.approx(0.5 * (V_HIGH - lane.vref_pad(10)) + 0.003)
+    assert y[4] == pytest.approx(0.5 * (V_LOW - lane.vref_pad(10)) + 0.003)
+    assert lane.h1(10) == pytest.approx(1.1 * 24e-3)
 
 
 # EYE
@@ -243,3 +252,170 @@ def test_chunked_decisions_match_the_plain_dfe():
         reference[here] = 1.0 if y_eq - lane.h1(50) * reference[here - 1] > 0 else -1.0
     assert np.sum(reference[taps + 2:] != sent) > 10
     assert np.array_equal(d, reference)
+
+
+# LOGIC'S ARITHMETIC
+
+def test_error_code_rounds_h1_onto_the_error_grid():
+    assert model.error_code(40, 20) == 52
+    assert model.error_code(40, 21) == 53          # 12.6 rounds up
+    assert model.error_code(40, 21, pattern=-1) == 27
+    assert model.error_code(5, 21, pattern=-1) == 0
+    assert model.error_code(120, 63) == model.DLEV_MAX
+
+
+def test_dead_zone_is_the_logics_table():
+    assert [model.dead_zone_votes(2 ** size) for size in range(4, 10)] == [9, 12, 17, 23, 33, 46]
+
+
+def test_pole_weights_of_a_geometric_tail():
+    # for t_k = h p^k the filtered tail is h (m + 1) p^m, largest at m = 1 for p = 0.6
+    weights = model.pole_weights(0.02 * 0.6 ** np.arange(40))
+    kernel = (np.arange(24) + 1) * 0.6 ** np.arange(24)
+    assert list(weights) == list(np.round(7 * kernel / kernel.max()).astype(int))
+    assert weights[1] == 7 and weights[0] == 6
+    assert model.pole_weights(np.zeros(11)).sum() == 0
+
+
+def test_repeat_period_and_rotation():
+    bits = model.prbs(7, 127 * 3, seed=5)
+    assert model.repeat_period(bits) == 127
+    assert model.repeat_period(bits[:200]) is None
+    assert model.repeat_period(np.random.default_rng(1).integers(0, 2, 600)) is None
+    key, turn = model._canonical(bits[:127])
+    rolled_key, rolled_turn = model._canonical(np.roll(bits[:127], 40))
+    assert key == rolled_key and (rolled_turn - turn) % 127 == 40
+
+
+# SWITCHED-LINE PATH
+
+class SuperposedPad:
+    """A pad model that superposes a lane's own edges, so the dense path has the edge path's answer."""
+
+    def __init__(self, lane):
+        self.lane = lane
+
+    def waveform(self, bits, idle=None, periodic=False, step=UI / 128):
+        bits = np.asarray(bits)
+        if periodic:
+            repeated = np.tile(bits, 4)
+            t, v = self.lane.pad_waveform(repeated, step, idle=repeated[0])
+            grid = np.arange(len(bits) * 128) * step
+            return grid, np.interp(grid + 3 * len(bits) * UI, t, v)
+        t, v = self.lane.pad_waveform(bits, step, idle)
+        return t - UI / 2, np.interp(t - UI / 2, t, v, left=v[0])
+
+
+def test_dense_path_matches_superposed_edges():
+    dt = UI / 128
+    t = np.arange(0, 12 * UI, dt)
+    rise = SWING * (1 - np.exp(-t / 150e-12))
+    fall = -SWING * (1 - np.exp(-t / 200e-12))
+    step = 0.5 * (1 - np.exp(-np.arange(0, 8 * UI, dt) / 120e-12))
+    edges = ({"dt": dt, "v": list(rise)}, {"dt": dt, "v": list(fall)}, V_LOW, V_HIGH, {"dt": dt, "v": list(step)},
+             tail_table(), VREF_V, 0.3)
+    plain = model.Lane(*edges)
+    dense = model.Lane(*edges, pad_model=SuperposedPad(plain))
+    transient = model.prbs(7, 300, seed=9)
+    instant = 1.7 * UI
+    assert np.allclose(dense.sample(transient, instant, 20, idle=1), plain.sample(transient, instant, 20, idle=1),
+                       atol=5e-4)
+    periodic = np.tile(model.prbs(7, 127, seed=3), 3)
+    steady = plain.sample(np.tile(periodic, 3), instant, 20)[2 * len(periodic):]
+    rotated = np.roll(periodic, 17)
+    steady_rotated = plain.sample(np.tile(rotated, 3), instant, 20)[2 * len(rotated):]
+    # The last bit of a plain list has no successor, which the steady state has, so it is left out.
+    assert np.allclose(dense.sample(periodic, instant, 20)[:-1], steady[:-1], atol=5e-4)
+    assert np.allclose(dense.sample(rotated, instant, 20)[:-1], steady_rotated[:-1], atol=5e-4)
+
+
+def test_compression_follows_the_measured_transfer():
+    lane = lane_from_cursors([0.12, 0.02], compression={"linear": [-0.3, 0.0, 0.3], "real": [-0.25, 0.0, 0.25]})
+    linear = lane_from_cursors([0.12, 0.02])
+    bits = model.prbs(7, 200, seed=2)
+    y, y_linear = lane.sample(bits, 1.5 * UI, 0), linear.sample(bits, 1.5 * UI, 0)
+    assert np.allclose(y, np.where(np.abs(y_linear) <= 0.3, y_linear * 0.25 / 0.3, y), atol=1e-12)
+    assert lane.compress(np.array([0.6]))[0] == pytest.approx(0.5)
+
+
+def test_start_phases_all_settle():
+    lane = lane_from_cursors(tail_channel(0.30, 0.05, 40, 5))
+    bits = model.prbs(15, 65536, seed=21)
+    for phase in range(4):
+        result = model.adapt(lane, bits, MID_STROBE, seed=phase, total_ui=65536, phase=phase, jitter_s=0.0)
+        assert abs(result["final"]["amp"] - 40) <= 1 and abs(result["final"]["pole"] - 5) <= 1
+        assert result["done_ui"] is not None
+
+
+@pytest.mark.parametrize("seed", range(4))
+def test_refinement_sets_h1_after_a_small_tail(seed):
+    """A small long tail (amplitude 4 at pole 12) under the mid-code start leaves the acquired h1 loose; the
+    refinement after the tail exit puts it back on the planted 22 mV (8.3 codes of 2.64 mV)."""
+    table = tail_table()
+    lane = lane_from_cursors(tail_channel(0.17, 0.022, 4, 12, table=table), table=table, threshold_gain=1.1)
+    bits = model.prbs(15, 3 * 65536, seed=seed * 13 + 1)
+    result = model.adapt(lane, bits, MID_STROBE, seed=seed, total_ui=3 * 65536, jitter_s=0.0)
+    assert result["done_ui"] is not None and result["done_ui"] > result["tail_exit_ui"]
+    assert abs(result["final"]["h1"] - 0.022 / (1.1 * 2.4e-3)) <= 2
+
+
+def test_vote_blocks_grow_on_still_blocks_only_with_grow():
+    growing, plain = model.Vote(10, 63, grow=True), model.Vote(10, 63)
+    for vote in (growing, plain):
+        for _ in range(16 + 32 + 64):
+            vote.add(0)
+    assert growing.block == 128 and plain.block == 16
+    assert growing.code == plain.code == 10 and (growing.still, plain.still) == (3, 7)
+    # a decisive block still moves the code, in the vote's direction
+    for _ in range(128):
+        growing.add(-1)
+    assert growing.code == 9
+
+
+def test_still_blocks_at_the_longest_are_counted_in_a_row():
+    vote = model.Vote(8, 15, block=512, grow=True)
+    for _ in range(2 * 512):
+        vote.add(0)
+    assert vote.still_longest == 2
+    for _ in range(512):
+        vote.add(1)
+    assert vote.code == 9 and vote.still_longest == 0
+    short = model.Vote(8, 15, block=256, longest=512)
+    for _ in range(256):
+        short.add(0)
+    assert short.still_longest == 0
+
+
+# STROBE PATH AND CHARACTERISATION TABLES
+
+def test_strobe_phases_of_settled_clocks():
+    period = lane_codes.PERIOD
+    time = np.arange(0, lane_codes.START_S + (2 * lane_codes.STROBE_CYCLES + 1) * UI, 1e-12)
+
+    def clock(first):
+        phase = (time - first) % period
+        return np.where(phase < period / 2, 1.8, 0.0)
+
+    found = lane_codes.strobe_phases(time, clock(lane_codes.START_S + 5.2e-9), clock(lane_codes.START_S + 5.8e-9), 1.8)
+    assert found["clk0"] == pytest.approx(5.2e-9 % period, abs=2e-12)
+    assert found["clk180"] == pytest.approx((5.8e-9 - UI) % period, abs=2e-12)
+    drifting = clock(lane_codes.START_S + 5.2e-9) * (time < 30e-9) + clock(lane_codes.START_S + 5.3e-9) * (time >= 30e-9)
+    with pytest.raises(ValueError):
+        lane_codes.strobe_phases(time, drifting, clock(lane_codes.START_S + 5.8e-9), 1.8)
+
+
+def test_unwrap_and_circular_mean():
+    period = lane_codes.PERIOD
+    assert lane_codes.unwrap_near(0.2e-9, 5.3e-9) == pytest.approx(5.2e-9)
+    assert lane_codes.unwrap_near(1.2e-9, 5.05e-9) == pytest.approx(4.95e-9)
+    assert lane_codes.circular_mean([1.24e-9, 0.02e-9], period) == pytest.approx(0.005e-9, abs=1e-15)
+    assert lane_codes.circular_mean([0.02e-9, 1.24e-9], period) == pytest.approx(0.005e-9, abs=1e-15)
+
+
+def test_indexed_tables_must_be_there():
+    values = {"load_f_0": 1e6, "load_f_1": 1e7, "other_0": 3.0}
+    assert lane_codes.indexed(values, "load_f") == [1e6, 1e7]
+    with pytest.raises(ValueError):
+        lane_codes.indexed(values, "other")
+    with pytest.raises(ValueError):
+        lane_codes.indexed(values, "load_g")

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from model.measure import agreement_pct, align, centre_distance_ui, energy_pj_per_bit, error_pairing, eye
+from model.measure import (agreement_pct, align, centre_distance_ui, energy_pj_per_bit, error_pairing, eye,
+                           nearest_edges, rising_edges, sampled_eye, stream_delay)
 
 UI = 625e-12
 STEP = UI / 200
@@ -329,3 +330,138 @@ def test_error_pairing_rejects_bad_input():
     ]:
         with pytest.raises(ValueError):
             error_pairing(*arguments)
+
+
+# SAMPLING INSTANTS
+
+def square_clock(period, first, count, step=1e-12, rise=40e-12):
+    """A 0 to 1.8 V clock with linear edges whose rising 50 % points sit at first + k period."""
+    time = np.arange(0, first + (count + 1) * period, step)
+    phase = (time - first + rise / 2) % period
+    high = np.clip(phase / rise, 0, 1) * (phase < period / 2) + np.clip((period / 2 + rise - phase) / rise, 0, 1) * (phase >= period / 2)
+    return time, 1.8 * high * (time > first - rise / 2)
+
+
+def test_rising_edges_known_times():
+    time, clock = square_clock(1.25e-9, 2.0e-9, 6)
+    edges = rising_edges(time, clock, 0.9)
+    assert edges[:6] == pytest.approx(2.0e-9 + 1.25e-9 * np.arange(6), abs=0.2e-12)
+    # a falling threshold crossing is never taken for a rising one
+    assert np.all(np.diff(edges) > 1e-9)
+
+
+def test_rising_edges_refuse_a_dead_clock():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(ValueError):
+        rising_edges(time, np.zeros_like(time), 0.9)
+    with pytest.raises(ValueError):
+        rising_edges(time, np.full_like(time, np.nan), 0.9)
+    with pytest.raises(ValueError):
+        rising_edges(time, np.zeros(5), 0.9)
+
+
+def test_nearest_edges_pick_either_side():
+    edges = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-9
+    found = nearest_edges(edges, np.array([1.3, 2.6, 3.9]) * 1e-9, 1e-9)
+    assert found == pytest.approx(np.array([1.0, 3.0, 4.0]) * 1e-9)
+    found = nearest_edges(edges, np.array([3.9, 1.3]) * 1e-9, 1e-9)
+    assert found == pytest.approx(np.array([4.0, 1.0]) * 1e-9)
+
+
+def test_nearest_edges_refuse_a_missing_edge():
+    edges = np.array([1.0, 2.0, 5.0]) * 1e-9
+    with pytest.raises(ValueError):
+        nearest_edges(edges, np.array([3.5]) * 1e-9, 1e-9)
+    with pytest.raises(ValueError):
+        nearest_edges(edges, [np.nan], 1e-9)
+    with pytest.raises(ValueError):
+        nearest_edges(edges, [1e-9], 0.0)
+
+
+def test_sampled_eye_levels_and_offset():
+    time = np.arange(8) * 1e-9
+    bits = [1, 0, 1, 1, 0, 0, 1, 0]
+    y = np.array([0.30, -0.10, 0.20, 0.35, -0.25, -0.15, 0.25, -0.20])
+    found = sampled_eye(time, y, time, bits, 0.0)
+    assert found["upper_v"] == pytest.approx(0.20)
+    assert found["lower_v"] == pytest.approx(0.10)
+    assert found["height_v"] == pytest.approx(0.30)
+    assert found["offset_v"] == pytest.approx(0.05)
+    # the mirror image sits below the thresholds' centre by as much
+    mirrored = sampled_eye(time, -y, time, [1 - b for b in bits], 0.0)
+    assert mirrored["height_v"] == pytest.approx(0.30)
+    assert mirrored["offset_v"] == pytest.approx(-0.05)
+
+
+def test_sampled_eye_thresholds_per_bit():
+    time = np.arange(4) * 1e-9
+    found = sampled_eye(time, [0.30, 0.05, 0.25, -0.20], time, [1, 0, 1, 0], [0.1, 0.1, -0.1, -0.1])
+    assert found["upper_v"] == pytest.approx(0.20)
+    assert found["lower_v"] == pytest.approx(0.05)
+
+
+def test_sampled_eye_rejects_bad_input():
+    time = np.arange(4) * 1e-9
+    y = [0.3, -0.3, 0.3, -0.3]
+    bits = [1, 0, 1, 0]
+    with pytest.raises(ValueError):
+        sampled_eye(time, y, time, [1, 1, 1, 1], 0.0)
+    with pytest.raises(ValueError):
+        sampled_eye(time, y, time + 1e-9, bits, 0.0)
+    with pytest.raises(ValueError):
+        sampled_eye(time, y, time[:3], bits, 0.0)
+    with pytest.raises(ValueError):
+        sampled_eye(time, [0.3, np.nan, 0.3, -0.3], time, bits, 0.0)
+    with pytest.raises(ValueError):
+        sampled_eye(time, y, time, bits, [0.0, 0.0])
+    with pytest.raises(ValueError):
+        sampled_eye(time, y, time, [1, 0, 2, 0], 0.0)
+
+
+def test_stream_delay_finds_a_planted_delay():
+    rng = np.random.default_rng(5)
+    bits = rng.integers(0, 2, 60)
+    instants = 2e-9 + np.arange(60) * UI + rng.normal(0, 3e-12, 60)
+    time = np.arange(0, 2e-9 + 62 * UI, 2e-12)
+    for planted in (130e-12, 840e-12):
+        index = np.clip(np.searchsorted(instants + planted, time, side="right") - 1, 0, None)
+        wave = np.where((bits[index] == 1) & (time >= instants[0] + planted), 1.8, 0.0)
+        delay, agreement = stream_delay(time, wave, 0.9, instants, bits, 2 * UI, 2e-12)
+        assert delay == pytest.approx(planted, abs=8e-12)
+        assert agreement > 0.97
+    # an inverted stream agrees worst at the right delay
+    _, agreement = stream_delay(time, 1.8 - wave, 0.9, instants, bits, 2 * UI, 2e-12)
+    assert agreement < 0.8
+
+
+def test_stream_delay_rejects_bad_input():
+    time = np.arange(0, 10e-9, 2e-12)
+    instants = 1e-9 + np.arange(8) * UI
+    bits = [1, 0, 1, 1, 0, 0, 1, 0]
+    with pytest.raises(ValueError):
+        stream_delay(time, np.zeros(5), 0.9, instants, bits, 2 * UI, 2e-12)
+    with pytest.raises(ValueError):
+        stream_delay(time, np.zeros_like(time), 0.9, instants[::-1], bits, 2 * UI, 2e-12)
+    with pytest.raises(ValueError):
+        stream_delay(time, np.zeros_like(time), 0.9, instants, bits[:-1], 2 * UI, 2e-12)
+    with pytest.raises(ValueError):
+        stream_delay(time, np.zeros_like(time), 0.9, instants + 20e-9, bits, 2 * UI, 2e-12)
+    with pytest.raises(ValueError):
+        stream_delay(time, np.zeros_like(time), 0.9, instants, bits, 0.0, 2e-12)
+
+
+def test_eye_middle_of_a_lopsided_eye():
+    """Heights rising over 0.4 UI and falling over 0.2 UI from a peak at 0.5 UI: the half-height span runs from
+    0.3 to 0.6 UI, so its middle is 0.45 UI while the peak stays at 0.5 UI."""
+    count = round(UI / STEP)
+    phases = STEP * np.arange(count)
+    shape = np.where(phases < 0.5 * UI, 1 - (0.5 * UI - phases) / (0.4 * UI), 1 - (phases - 0.5 * UI) / (0.2 * UI))
+    shape = 0.2 * np.clip(shape, -1, 1)
+    signs = 2 * np.asarray(BITS, dtype=float) - 1
+    time = (UI * np.arange(len(BITS))[:, None] + phases[None, :]).ravel()
+    y = (signs[:, None] * shape[None, :]).ravel()
+    found = scan(time, y)
+    assert found["centre_s"] == pytest.approx(0.5 * UI, abs=STEP)
+    assert found["middle_s"] == pytest.approx(0.45 * UI, abs=STEP)
+    mirrored = scan(time, (signs[:, None] * shape[::-1][None, :]).ravel())
+    assert mirrored["middle_s"] == pytest.approx(UI - 0.45 * UI - STEP, abs=STEP)

@@ -90,10 +90,26 @@ Bench channel_pad drives the channel with dram_driver (32 low bits, 32 high bits
 
 The swing is 0.51 VDDQ at every corner, as the signalling plan expects with 8.4 ohm of line. The high level sits about 10 mV below VDDQ because the attenuator draws about 0.2 mA through the termination. A run takes 10 to 19 s with a 5 ps step limit. The first version, with a 1 ps limit, took 16 minutes at tt.
 
+## Switched line
+
+The bench driver is open-drain, so the line's far end is open whenever the driver is off. Every slow tail and echo of the line then depends on the driver's state when it comes back, and edge responses added up from isolated edges are wrong. On the tt lane pattern (150 bits of PRBS7 after an idle high) they read 87 mV low on average at the pad and up to 160 mV off, although the pad eye came out only 4.9 % low. model/pad.py therefore solves the switched driver and the line together.
+
+- The driver is the conductance law of benches/dram_driver.spice, c/(90 − 50c) with the control ramped over 50 ps, smoothed by 1 kohm and 29 fF, and 250 fF on its pad.
+- The line is `loaded_line` of model/channel.py: the near end's input impedance and the transimpedance to the far end with our pad's load across it. It uses the SPICE network (`ladder_abcd`), the network the transistor benches run, because the distributed model put the pad eye 1.2 % lower.
+- At the near end C dv/dt = i − g(t) v with v = V − Z_in * i. Z_in is split into its high-frequency value r0 and the rest, and each pass solves the node exactly, by a first-order recurrence, for the rest's convolution from the pass before. The passes converge in 6 to 8 steps to 0.1 uV per volt, on a grid of UI/128.
+- A bit list that repeats a PRBS period is solved as one period of the steady state, by circular convolution. A PRBS15 period (4.2 million points) takes about 80 s and is shared by every rotation of the sequence, so every seed of a run.
+
+| Check (tests/test_pad.py) | Answer |
+|---|---|
+| settled low level against the line's DC resistance, 50 ohm load | within 0.2 % |
+| lossless line, 50 ohm load: a 40 ohm pull-down launches −5/9 of the open level | 4/9 within 0.01 |
+| lossless line, 100 ohm load, a pulse shorter than the round trip: the echo meets the driver off | 0.753 within 0.01 (superposed edges give 1.03) |
+| steady state of a repeated pattern against a long transient | within 0.2 mV per volt |
+
 ## Not done
 
 - channel_pad has no row in the limits file. Its figures are printed for the lane and the model to compare with, and judge nothing.
-- The doubled stub was not swept here. `Channel.replace(stub_length=12e-3)` gives the model that variant.
+- The doubled stub is swept by the model (`make sweeps`), not by a transistor bench.
 
 ## Findings in other blocks
 

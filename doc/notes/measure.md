@@ -59,6 +59,29 @@ different bits, so t_first should be chosen with the eye near the middle of the 
   disabled termination can read slightly below zero in the solver.
 - A window that is empty or reaches outside the simulated time raises.
 
+## Sampling instants and DAC switching
+
+The transistor lane's own clocks say when its slicers sample, so the lane bench reads them instead of trusting
+the model's strobe timing.
+
+- `rising_edges(time, clock, level)` gives the interpolated rising crossings of a clock through level. A clock
+  with fewer than two crossings raises.
+- `nearest_edges(edges, expected, period)` picks the edge nearest each expected time, and raises when one lies
+  half a period or more away (a missing edge, or a wrong expectation).
+- `sampled_eye(time, y, instants, bits, thresholds)` samples y once per bit at the given instants, against
+  one threshold or one per bit. It returns `upper_v` (lowest one above its threshold), `lower_v` (highest zero
+  below it, as a positive margin), `height_v` = upper + lower, and `offset_v` = (upper − lower)/2, which is
+  positive when the data's vertical centre sits above the thresholds' centre.
+- `stream_delay(time, wave, level, instants, bits, span, step)` finds the delay D, searched from 0 to span,
+  at which the stream that switches to each bit at its instant plus D agrees longest with wave > level. It
+  returns D and the fraction of time that agreed. The lane bench reads d_full against the sampling edges with
+  it, because the model's tail table assumes a DAC switching time.
+
+`eye` also returns `middle_s`, the middle of the span where the height is at least half its largest. An eye
+whose top is nearly flat moves its `centre_s` by tens of picoseconds on a few millivolts of ripple, while the
+half-height span stays put, so DR-8 uses the middle. On a tt lane run the best phases of the model's and the
+transistors' eyes lay 115 ps apart while their half-height middles agreed within 13 ps.
+
 ## Model agreement and eye centre
 
 `agreement_pct(model, transistors)` is |model − transistors| / transistors × 100 on eye height. The transistor
@@ -101,7 +124,18 @@ tests/test_measure.py checks each function against synthetic inputs with known a
   a ramp inside the window and swapped currents. Agreement is checked in both orders.
 - Every function has cases of missing, empty, NaN, wrongly shaped and non-numeric input that must raise.
 
+- Clock edges are checked at known crossing times, with a dead clock, NaN and a short vector refused. The
+  nearest edge is checked on either side and in both orders, and a missing edge must raise.
+- `sampled_eye` is checked on levels with a known height and offset, on its mirror image (offset of the other
+  sign), with a threshold per bit, and with garbled input.
+- `stream_delay` finds planted delays of 130 and 840 ps with sampling jitter, and an inverted stream never
+  agrees well.
+- A lopsided eye (rising over 0.4 UI, falling over 0.2 UI from a peak at 0.5 UI) has its middle at 0.45 UI,
+  and its mirror image at the mirrored place.
+
 The tests were also run against deliberately broken copies of measure.py (h1 sign swapped, height halved,
 no wrap on either side, termination not subtracted, agreement on the model figure, last shift taken on a tie,
-no wrap in the centre distance, threshold sign swapped in the pairing), and each break failed at least one
-test. 22 tests pass in about 0.3 s. No simulation was needed or run.
+no wrap in the centre distance, threshold sign swapped in the pairing; and for the new functions the offset's
+sign swapped, the zeros' margin sign swapped, always the earlier edge, the missing-edge window widened,
+falling crossings taken for rising ones, the middle taken at the full height, the stream read one bit late),
+and each break failed at least one test. 32 tests pass in about 4 s. No simulation was needed or run.
