@@ -1,18 +1,70 @@
-"""Delay tables of the strobe receiver at one corner, from one strobe_rx rerun at static codes with alterparam."""
+import math
+
+import numpy as np
 
 UI = 625e-12
 PERIOD = 2 * UI
 EDGE = 80e-12
-CYCLES = 2
-SOURCE_OHM_LENGTH = 2.07
+STEP = 10e-12
+CODE_EDGE = 20e-12
+BITS = 14
+
+# Periods of strobe before the first code set. While the input inverter's self-bias settles, the delay moves by up
+# to 2.3 ps and the clk180 skew by up to 4 ps (ss_125C_1v71), and less than 0.5 ps of that is left after these.
+SETTLE = 10
+
+# Periods a code set is held, and periods from the switch to the first clk0 rise that is read. A new coarse code
+# reaches clk0 through the mux, the split, the trims and the buffers, a new fine code only through the last three.
+# A fine jump of more than FINE_JUMP codes moves so much gate charge in the trims that it takes the long hold:
+# fine 0 to 31 read at the short window was 13 ps off (ss_n40C_1v71).
+COARSE_HOLD, COARSE_WINDOW = 3.0, 1.4
+FINE_HOLD, FINE_WINDOW = 2.0, 0.42
+FINE_JUMP = 16
+
+# Clock pin loads in fF, from the pins' charge over one edge at tt_025C_1v80: three slicers at the 15 fF of the
+# faster slicer, dfe_select (28 fF) and clkdiv (3 fF) on clk0, two slicers and dfe_select (16 fF) on clk180, each
+# with the lane's own wire estimate. They must follow dfe_select's clock pins.
+CLK0_LOAD_FF = 106
+CLK180_LOAD_FF = 71
+
+# CODE SETS
+# A set is (coarse, fine_even, fine_odd). Each deck starts at all zeros and moves by less than 3/4 of a period
+# from one set to the next, so its delays can be unwrapped along the sets.
+SPLIT = 8
+COARSE = [(0, code, code) for code in range(SPLIT)] + [(coarse, 0, 0) for coarse in range(1, 16)] + [(15, 31, 31)]
+FINE = [(0, 0, 0)] + [(0, code, code) for code in range(SPLIT, 32)]
+DECKS = {"strobe_coarse": COARSE, "strobe_fine": FINE}
+VECTORS = ("v(pt)", "v(pc)", "v(k0)", "v(k180)", "v(xdut.sel)", "v(xdut.tap0)")
 
 
-def stimulus(cycles):
-    """PWL text of dqs_t and dqs_c: attenuated POD levels, rising dqs_t crossings at k * PERIOD, k = 0..cycles."""
-    high, low = "{0.3*vddq}", "{0.147*vddq}"
-    middle = "{0.2235*vddq}"
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def settings(code):
+    coarse, even, odd = code
+    return bits(coarse, 4) + bits(even, 5) + bits(odd, 5)
+
+
+def schedule(codes):
+    """([(start, window)], stop) in seconds: when each code set is applied and the earliest clk0 rise read for it,
+    and the end of the last hold."""
+    found = []
+    start = SETTLE * PERIOD - UI / 2
+    for index, code in enumerate(codes):
+        before = codes[index - 1] if index else code
+        long = code[0] != before[0] or max(abs(code[1] - before[1]), abs(code[2] - before[2])) > FINE_JUMP
+        hold, window = (COARSE_HOLD, COARSE_WINDOW) if long else (FINE_HOLD, FINE_WINDOW)
+        found.append((start, start + window * PERIOD))
+        start += hold * PERIOD
+    return found, start
+
+
+def pad_stimulus(periods):
+    """PWL text of both strobe pads at POD levels (VDDQ and 0.49 VDDQ), rising dqs_t crossings at k * PERIOD."""
+    high, low, middle = "{vddq}", "{0.49*vddq}", "{0.745*vddq}"
     true = [(0.0, middle), (EDGE / 2, high)]
-    for k in range(cycles + 1):
+    for k in range(periods + 1):
         start = k * PERIOD
         true += [(start + UI - EDGE / 2, high), (start + UI + EDGE / 2, low),
                  (start + PERIOD - EDGE / 2, low), (start + PERIOD + EDGE / 2, high)]
@@ -24,53 +76,110 @@ def stimulus(cycles):
     return pwl(true), pwl(complement)
 
 
-def bits(value, count):
-    return [(value >> index) & 1 for index in range(count)]
+def code_sources(codes):
+    """One PWL source for each code bit, stepping through the sets on their schedule."""
+    starts = [start for start, _ in schedule(codes)[0]]
+    lines = []
+    for bit in range(BITS):
+        points = [(0.0, settings(codes[0])[bit])]
+        for start, code in zip(starts[1:], codes[1:]):
+            value = settings(code)[bit]
+            if value != points[-1][1]:
+                points += [(start, points[-1][1]), (start + CODE_EDGE, value)]
+        text = " ".join(f"{time * 1e12:.1f}p {{{value}*vdd}}" for time, value in points)
+        lines.append(f"vb{bit} b{bit} 0 pwl({text})")
+    return lines
 
 
-def sweep_deck(codes, cycles=CYCLES, stop=None):
-    """Deck body with one strobe_rx fed through 1.5 kohm kit resistors (the attenuator's Thevenin resistance) and
-    loaded with its real clock pin loads, run once for each (coarse, fine_even, fine_odd) entry of codes with
-    alterparam; copies side by side in one deck would share every time step. Prints tin_N, tap_N, sel_N, c0_N,
-    c180_N, f0_N for entry N: the dqs crossing, the following rises of tap 0 and of the mux output, the rises of
-    clk0 and clk180 after that, and the next fall of clk0, all in seconds."""
-    true, complement = stimulus(cycles + 3)
-    lines = [
+def deck(codes):
+    """Deck body: one strobe_rx behind the lane's pads and attenuators and biased by the bias cell, its pads driven
+    from 25 ohm (the channel against the termination) and its clocks loaded with their pins, stepping through codes
+    in one transient. The bias cell's other outputs sink into diodes."""
+    _, stop = schedule(codes)
+    periods = math.ceil(stop / PERIOD) + 1
+    true, complement = pad_stimulus(periods)
+    return "\n".join([
         "vdd vdd 0 {vdd}",
         "vddq vddq 0 {vddq}",
         f"vst st 0 {true}",
         f"vsc sc 0 {complement}",
-        "xrt st t 0 sky130_fd_pr__res_high_po w=0.69 l=" + str(SOURCE_OHM_LENGTH),
-        "xrc sc c 0 sky130_fd_pr__res_high_po w=0.69 l=" + str(SOURCE_OHM_LENGTH),
-        "xdut t c " + " ".join(f"b{bit}" for bit in range(14)) + " k0 k180 vdd vddq 0 ib strobe_rx",
-        "ib ib 0 20u",
-        "cw_k0 k0 0 50f",
-        "cw_k180 k180 0 30f",
-        ".param " + " ".join(f"code{bit}=0" for bit in range(14)),
-    ]
-    lines += [f"vb{bit} b{bit} 0 {{code{bit}*vdd}}" for bit in range(14)]
-    reference = cycles * PERIOD
-    stop = stop or reference + 2.4 * PERIOD
-    lines += [".options itl1=1000", ".control", "set num_threads=1"]
-    for index, (coarse, even, odd) in enumerate(codes):
-        settings = bits(coarse, 4) + bits(even, 5) + bits(odd, 5)
-        lines += ["alterparam " + f"code{bit}={value}" for bit, value in enumerate(settings)]
-        lines += [
-            "reset",
-            f"tran 10p {stop * 1e9:.3f}n {reference * 1e9 - 0.4:.3f}n",
-            "let half = mean(v(vdd))/2",
-            f"meas tran tin_{index} when v(t)=v(c) rise=1 td={reference * 1e9 - 0.1:.3f}n",
-            f"meas tran tap_{index} when v(xdut.tap0)=$&half rise=1 td={reference * 1e9 - 0.1:.3f}n",
-            f"meas tran sel_{index} when v(xdut.sel)=$&half rise=1 td={reference * 1e9 - 0.1:.3f}n",
-            f"let ts = sel_{index}",
-            f"meas tran c0_{index} when v(k0)=$&half rise=1 td=$&ts",
-            f"meas tran c180_{index} when v(k180)=$&half rise=1 td=$&ts",
-            f"let tc = c0_{index}",
-            f"meas tran f0_{index} when v(k0)=$&half fall=1 td=$&tc",
-            "destroy all",
-        ]
-    lines += ["$WRDATA", ".endc"]
-    return "\n".join(lines)
+        "xrst st pt 0 sky130_fd_pr__res_high_po w=5.73 l=0.5 m=4",
+        "xrsc sc pc 0 sky130_fd_pr__res_high_po w=5.73 l=0.5 m=4",
+        "xpadt pt it vddq 0 pad_esd",
+        "xpadc pc ic vddq 0 pad_esd",
+        "xattt it t vdd 0 0 attenuator",
+        "xattc ic c vdd 0 0 attenuator",
+        "xbias vdd 0 0 ib_pre ib_dac ib_pole ib bias",
+        *(f"xload_{name} ib_{name} ib_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.3 pd=6.58 ps=9.87"
+          for name in ("pre", "dac", "pole")),
+        "xdut t c " + " ".join(f"b{bit}" for bit in range(BITS)) + " k0 k180 vdd vddq 0 ib strobe_rx",
+        f"cload0 k0 0 {CLK0_LOAD_FF}f",
+        f"cload180 k180 0 {CLK180_LOAD_FF}f",
+        *code_sources(codes),
+        ".options itl1=1000",
+        ".save " + " ".join(VECTORS),
+        ".control",
+        f"tran {STEP * 1e12:g}p {periods * PERIOD * 1e9:.3f}n {(SETTLE - 4) * PERIOD * 1e9:.3f}n",
+        "$WRDATA",
+        ".endc",
+    ])
+
+
+# EDGES
+
+def crossings(time, wave, level, rising):
+    """Times at which wave crosses level in one direction, interpolated between time points."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.ndim != 1 or len(time) < 2 or not np.all(np.isfinite(wave)):
+        raise ValueError("a waveform must be finite and on its own time axis")
+    above = wave >= level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    index = index[above[index + 1] == rising]
+    return time[index] + (level - wave[index]) / (wave[index + 1] - wave[index]) * (time[index + 1] - time[index])
+
+
+def first_after(times, moment, name):
+    later = times[times >= moment]
+    if not len(later):
+        raise ValueError(f"no {name} edge after {moment * 1e9:.3f} ns")
+    return later[0]
+
+
+def last_before(times, moment, name):
+    earlier = times[times < moment]
+    if not len(earlier):
+        raise ValueError(f"no {name} edge before {moment * 1e9:.3f} ns")
+    return earlier[-1]
+
+
+def edges(waves, codes, vdd):
+    """For every code set: c0, the first clk0 rise after its window opens, f0 and c180, the clk0 fall and the
+    clk180 rise that follow c0. For the first set also sel, tap and pad, the rises of the select output, of tap 0
+    and of dqs_t - dqs_c that lead to its c0, each less than a period before the next."""
+    time = waves["time"]
+    half = vdd / 2
+    rise0 = crossings(time, waves["v(k0)"], half, True)
+    fall0 = crossings(time, waves["v(k0)"], half, False)
+    rise180 = crossings(time, waves["v(k180)"], half, True)
+    sets, stop = schedule(codes)
+    ends = [start for start, _ in sets[1:]] + [stop]
+    found = []
+    for index, ((_, window), end) in enumerate(zip(sets, ends)):
+        c0 = first_after(rise0, window, "clk0 rising")
+        edge = {"c0": c0, "f0": first_after(fall0, c0, "clk0 falling"), "c180": first_after(rise180, c0, "clk180 rising")}
+        if max(edge.values()) >= end:
+            raise ValueError(f"the clocks of code set {index} {codes[index]} run past its hold")
+        found.append(edge)
+
+    first = found[0]
+    first["sel"] = last_before(crossings(time, waves["v(xdut.sel)"], half, True), first["c0"], "select rising")
+    first["tap"] = last_before(crossings(time, waves["v(xdut.tap0)"], half, True), first["sel"], "tap 0 rising")
+    pad = crossings(time, np.asarray(waves["v(pt)"]) - np.asarray(waves["v(pc)"]), 0.0, True)
+    first["pad"] = last_before(pad, first["tap"], "dqs crossing")
+    for later, earlier in (("c0", "sel"), ("sel", "tap"), ("tap", "pad")):
+        if not 0 < first[later] - first[earlier] < PERIOD:
+            raise ValueError(f"{earlier} to {later} of the first code set is not within one period")
+    return found
 
 
 def wrap(value, low):
@@ -78,68 +187,64 @@ def wrap(value, low):
     return (value - low) % PERIOD + low
 
 
-def tables(values, codes):
-    """Delay tables from the printed times of a sweep deck. Every run's edges are taken modulo the period, and the
-    coarse delays are unwrapped along the code, each tap being well under 3/4 of a period."""
-    entry = {code: index for index, code in enumerate(codes)}
+def delays(found, codes):
+    """{code set: {"delay", "skew", "duty"}} of one deck. delay runs from the pad crossing to clk0 rising, the first
+    set's along tap 0 and the select output, every later set's against the set before it, within a quarter period
+    early to three quarters late. skew is clk180 rising less (clk0 rising + 1 UI), duty clk0's high time over the
+    period."""
+    if len(found) != len(codes):
+        raise ValueError(f"{len(found)} edge sets for {len(codes)} code sets")
+    delay = found[0]["c0"] - found[0]["pad"]
+    result = {}
+    for index, (code, edge) in enumerate(zip(codes, found)):
+        if index:
+            delay += wrap(edge["c0"] - found[index - 1]["c0"], -PERIOD / 4)
+        result[code] = {"delay": delay, "skew": wrap(edge["c180"] - edge["c0"] - UI, -PERIOD / 2),
+                        "duty": (edge["f0"] - edge["c0"]) / PERIOD}
+    return result
 
-    def time(name, index):
-        return values[f"{name}_{index}"]
 
-    def to_select(index):
-        return wrap(time("sel", index) - time("tin", index), -PERIOD / 4)
+# TABLES
 
-    def to_clk0(index):
-        return time("c0", index) - time("sel", index)
-
-    def to_clk180(index):
-        return time("c180", index) - time("sel", index)
-
-    base = entry[(0, 0, 0)]
-    insertion = wrap(time("tap", base) - time("tin", base), 0) + wrap(time("sel", base) - time("tap", base), 0)
-    select = [insertion]
-    for coarse in range(1, 16):
-        step = wrap(to_select(entry[(coarse, 0, 0)]) - to_select(entry[(coarse - 1, 0, 0)]), -PERIOD / 4)
-        select.append(select[-1] + step)
-    coarse_delay = [select[coarse] + to_clk0(entry[(coarse, 0, 0)]) for coarse in range(16)]
-    skew = [wrap(to_clk180(entry[(coarse, 0, 0)]) - to_clk0(entry[(coarse, 0, 0)]) - UI, -PERIOD / 2) for coarse in range(16)]
-    fine_even = [to_clk0(entry[(0, code, code)]) - to_clk0(base) for code in range(32)]
-    fine_odd = [wrap(to_clk180(entry[(0, code, code)]) - to_clk180(base), -PERIOD / 4) for code in range(32)]
-    duty = [(time("f0", index) - time("c0", index)) / PERIOD for index in range(len(codes))]
-    additivity = 0.0
-    if (15, 31, 31) in entry:
-        corner = entry[(15, 31, 31)]
-        additivity = to_clk0(corner) - to_clk0(entry[(15, 0, 0)]) - fine_even[31]
+def tables(results):
+    """The model's tables from the delays of both decks. Fine delays are taken in each deck against its own
+    all-zero set, and clk180's from clk0's delay and skew."""
+    coarse, fine = results["strobe_coarse"], results["strobe_fine"]
+    even, odd = [], []
+    for code in range(32):
+        deck = coarse if code < SPLIT else fine
+        entry, base = deck[(0, code, code)], deck[(0, 0, 0)]
+        even.append(entry["delay"] - base["delay"])
+        odd.append(entry["delay"] + entry["skew"] - base["delay"] - base["skew"])
+    skew = [coarse[(code, 0, 0)]["skew"] for code in range(16)]
+    duty = [entry["duty"] for deck in results.values() for entry in deck.values()]
     return {
-        "coarse_delay_s": coarse_delay,
-        "fine_even_s": fine_even,
-        "fine_odd_s": fine_odd,
+        "coarse_delay_s": [coarse[(code, 0, 0)]["delay"] for code in range(16)],
+        "fine_even_s": even,
+        "fine_odd_s": odd,
         "clk180_skew_s": skew[0],
         "clk180_skew_by_coarse_s": skew,
-        "duty_cycle": duty[base],
+        "duty_cycle": coarse[(0, 0, 0)]["duty"],
         "duty_cycle_range": [min(duty), max(duty)],
-        "additivity_s": additivity,
+        "additivity_s": coarse[(15, 31, 31)]["delay"] - coarse[(15, 0, 0)]["delay"] - even[31],
     }
 
 
-SWEEP = [(0, 0, 0)] + [(coarse, 0, 0) for coarse in range(1, 16)] + [(0, code, code) for code in range(1, 32)] + [(15, 31, 31)]
-
-
 def characterise(sim):
-    """Strobe receiver delays at the simulator's corner, from one strobe_rx run at 48 static code sets, fed through
-    1.5 kohm with 80 ps edges and loaded with its clock pin loads. Returns
-    coarse_delay_s: 16 delays, dqs_t input crossing to clk0 rising at the pins, fine codes 0;
-    fine_even_s, fine_odd_s: 32 extra delays of clk0 (clk180) against fine_even (fine_odd) code, coarse 0;
-    clk180_skew_s: clk180 rising minus (clk0 rising + 1 UI) at all-zero codes;
-    clk180_skew_by_coarse_s: the same at each coarse code; duty_cycle: clk0 high time over the period at
-    all-zero codes, and duty_cycle_range over every code set; additivity_s: clk0 delay at coarse 15, fine 31 less the
-    sum of the two table entries. Times in seconds."""
-    values, _ = sim.run("strobe_sweep", sweep_deck(SWEEP))
-    return tables(values, SWEEP)
+    """Strobe receiver tables at the simulator's corner, in seconds:
+    coarse_delay_s: 16 delays, dqs_t crossing dqs_c at the pads to clk0 rising, fine codes 0;
+    fine_even_s, fine_odd_s: 32 extra delays of clk0 (clk180) against fine_even (fine_odd), coarse 0;
+    clk180_skew_s: clk180 rising less (clk0 rising + 1 UI) at all-zero codes, and clk180_skew_by_coarse_s at each
+    coarse code; duty_cycle: clk0's high time over the period at all-zero codes, duty_cycle_range over every set;
+    additivity_s: clk0 delay at coarse 15, fine 31 less the sum of the two table entries.
+    The two decks are independent and run side by side in the simulator's slots."""
+    runs = sim.run_many([{"name": name, "body": deck(codes), "vectors": VECTORS} for name, codes in DECKS.items()])
+    results = {name: delays(edges(waves, codes, sim.vdd), codes) for (name, codes), (_, waves) in zip(DECKS.items(), runs)}
+    return tables(results)
 
 
 def review(result):
-    """DR-7 figures of one corner from characterise's tables. The achievable delays of a phase are every coarse delay
+    """DR-7 figures of one corner from characterise's tables. The delays a phase can reach are every coarse delay
     plus every fine delay, because the trims sit after the tap select; additivity_s checks that at the far corner."""
     coarse = result["coarse_delay_s"]
     taps = [later - earlier for earlier, later in zip(coarse, coarse[1:])]
