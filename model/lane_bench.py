@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import lane_codes, measure, stimulus
+from model import lane_codes, lane_model, logic_codes, measure, stimulus
 from model.lane_codes import ties
 from model.ngspice import ROOT, Simulator, SimulationError
 
@@ -44,6 +44,13 @@ def lane_instance(codes):
 
 # DECKS
 
+# The lane transient's solver. step is the print step, which linearize uses and which bounds the time step when
+# max_step is not given. A 10 ps cap kept the decisions and the eye and energy within 0.7 % of a reltol 1e-4,
+# 2.5 ps run at tt for 35 % less CPU than a 5 ps cap. Leave device bypass out: with it the operating point at
+# ss_n40C_1v71 settled with the bias cell's pd_b at mid-rail, and the lane never started.
+SOLVER = {"options": "klu", "step": STEP, "max_step": 10e-12, "linearize": True}
+
+
 def far_end(bits, strobe_until):
     """DRAM drivers and channels for DQ and both strobe legs."""
     channel = ROOT / "build/channel.spice"
@@ -66,14 +73,17 @@ def far_end(bits, strobe_until):
     ])
 
 
-def lane_deck(bits, codes, stop):
-    body = [far_end(bits, stop), lane_instance(codes), ".options klu", f".tran {STEP} {stop}", ".control", "run",
-            "linearize", "$WRDATA", ".endc"]
+def lane_deck(bits, codes, stop, solver=None):
+    solver = dict(SOLVER, **(solver or {}))
+    tran = f".tran {solver['step']} {stop}" + (f" 0 {solver['max_step']}" if solver["max_step"] else "")
+    body = [far_end(bits, stop), lane_instance(codes), f".options {solver['options']}", tran, ".control", "run",
+            *(["linearize"] if solver["linearize"] else []), "$WRDATA", ".endc"]
     return "\n".join(body)
 
 
 LANE_VECTORS = [*(f"v(q{path}{index})" for path in "eox" for index in range(4)), "v(clk200)",
-                "v(xlane.sum_p)", "v(xlane.sum_n)", "v(xlane.dq_in)", "i(vdd)", "i(vddq)", "i(vterm)"]
+                "v(xlane.sum_p)", "v(xlane.sum_n)", "v(xlane.dq_in)", "i(vdd)", "i(vddq)", "i(vterm)",
+                "v(xlane.clk0)", "v(xlane.clk180)", "v(xlane.d_full)"]
 
 
 # TRANSISTOR LANE
@@ -122,22 +132,111 @@ def error_samples(found, odd_first, shift, count):
     return samples[keep], place[keep]
 
 
+# MODEL AGAINST TRANSISTORS
+
+def slicer_instants(chosen, time, waves, count, vdd):
+    """Each bit's sampling instant in the transistor lane: the rising edge of its own clock at the slicers
+    nearest the model's, plus the slicer's clock-to-sampling delay. Also the model's instants."""
+    lane, model_codes = chosen["lane"], chosen["model_codes"]
+    even = lane_model.clk0_bits(count, model_codes.get("shift", 0))
+    model = DATA_START + np.arange(count) * UI + np.where(even, chosen["instants"]["even"], chosen["instants"]["odd"])
+    found = np.empty(count)
+    for clock, taken in (("v(xlane.clk0)", even), ("v(xlane.clk180)", ~even)):
+        edges = measure.rising_edges(time, waves[clock], vdd / 2)
+        found[taken] = measure.nearest_edges(edges, model[taken] - lane.sampling_delay_s, 2 * UI)
+    return found + lane.sampling_delay_s, model, even
+
+
+def model_comparison(chosen, time, waves, bits, vdd):
+    """The model against the transistor lane on the lane's own pattern, both at the instants their slicers
+    sample: eye height (model_agreement), the eye's vertical centre against the thresholds, the distance of
+    each phase's transistor eye centre from the model's instant (DR-8), and the pad eye (DR-9)."""
+    lane, codes, model_codes = chosen["lane"], chosen["codes"], chosen["model_codes"]
+    sent = np.asarray(bits)
+    count = len(sent)
+    previous = np.concatenate([[1], sent[:-1]])            # DQ idles high before the data
+    keep = np.arange(count) >= SKIP_BITS
+    y = waves["v(xlane.sum_p)"] - waves["v(xlane.sum_n)"]
+    figures = {}
+
+    # EYE AT THE SLICERS' OWN INSTANTS
+    actual, model, even = slicer_instants(chosen, time, waves, count, vdd)
+    thresholds = np.where(previous == 1, 1.0, -1.0) * lane.h1(codes["h1"])
+    transistor = measure.sampled_eye(time, y, actual[keep], sent[keep], thresholds[keep])
+    z = lane.sample_phases(sent, model_codes, idle=1) - lane_model.feedback(lane, sent, model_codes, idle=1)
+    upper, lower = z[keep & (sent == 1)].min(), -z[keep & (sent == 0)].max()
+    for phase, taken in (("even", even), ("odd", ~even)):
+        figures[f"sampling_instant_error_ps_{phase}"] = float(np.mean(actual[taken & keep] - model[taken & keep])) * 1e12
+    figures["eye_height_at_slicers_mv"] = transistor["height_v"] * 1e3
+    figures["model_eye_height_mv"] = (upper + lower) * 1e3
+    figures["eye_height_error_pct"] = measure.agreement_pct(upper + lower, transistor["height_v"])
+    figures["eye_vertical_offset_mv"] = transistor["offset_v"] * 1e3
+    figures["model_eye_vertical_offset_mv"] = (upper - lower) / 2 * 1e3
+    vref_step = lane.gain * (lane.vref_pad(1) - lane.vref_pad(0))
+    figures["eye_vertical_offset_vref_codes"] = abs(transistor["offset_v"]) / vref_step
+
+    # DAC SWITCHING AFTER THE SAMPLING EDGE
+    # The model's tail table assumes d_full crossing a set time after its bit's edge, so the lane's is printed.
+    edges = actual - lane.sampling_delay_s
+    delay, agreement = measure.stream_delay(time, waves["v(xlane.d_full)"], vdd / 2, edges, sent, 2 * UI, 2e-12)
+    figures["d_full_delay_ps"] = delay * 1e12
+    figures["d_full_agreement"] = agreement
+
+    # DR-8, EACH PHASE'S EYE CENTRE AGAINST THE MODEL'S INSTANT
+    distances = []
+    for phase, taken in (("even", even), ("odd", ~even)):
+        first = int(np.flatnonzero(taken & keep)[0])
+        picked = np.arange(first, count, 2)
+        window = measure.eye(time, y, 2 * UI, model[first] - UI, sent[picked], previous[picked],
+                             lane.h1(codes["h1"]), UI / 125)
+        distances.append(measure.centre_distance_ui(window["middle_s"], UI, UI))
+        figures[f"eye_centre_distance_ui_{phase}"] = distances[-1]
+    figures["eye_centre_distance_ui"] = max(distances)
+
+    # DR-9, PAD EYE FROM THE DRIVER AND THE CHANNEL
+    model_time, model_pad = lane.pad_waveform(sent, idle=1)
+    vref_pad = lane.vref_pad(codes["vref"])
+    pad_first = SKIP_BITS * UI + chosen["pad_instant_s"] - UI / 2
+    pads = {}
+    for name, t, v in (("transistor", time - DATA_START, waves["v(xlane.dq_in)"]), ("model", model_time, model_pad)):
+        found = measure.eye(t, v - vref_pad, UI, pad_first, sent[keep], previous[keep], 0.0, UI / 125)
+        centre = pad_first + np.arange(count - SKIP_BITS) * UI + found["centre_s"]
+        pads[name] = dict(found, **measure.sampled_eye(t, v, centre, sent[keep], vref_pad))
+    figures["pad_eye_height_mv"] = pads["transistor"]["height_v"] * 1e3
+    figures["model_pad_eye_height_mv"] = pads["model"]["height_v"] * 1e3
+    figures["pad_eye_error_pct"] = measure.agreement_pct(pads["model"]["height_v"], pads["transistor"]["height_v"])
+    figures["pad_eye_centre_error_mv"] = abs(pads["model"]["offset_v"] - pads["transistor"]["offset_v"]) * 1e3
+    return figures
+
+
 def main(bench):
     corner = os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/lane" / corner))
     sim = Simulator(folder / "work")
-    chosen = lane_codes.choose(sim)
+    data = lane_codes.characterise(sim)
+    (folder / "characterisation.json").write_text(json.dumps(data))
+    chosen = lane_codes.choose(sim, data)
+    if bench == "lane":
+        logic, logic_cpu_s = logic_codes.find(folder / "characterisation.json", corner, folder / "logic")
+        chosen = logic_codes.merge(chosen, logic)
+        print(f"logic_cpu_s = {logic_cpu_s:.4g}")
     for name, value in chosen["figures"].items():
         print(f"{name} = {value:.6g}")
-    (folder / "codes.json").write_text(json.dumps(chosen["codes"], indent=1))
+    for line in logic_codes.source_lines(chosen):
+        print(line)
+    (folder / "codes.json").write_text(json.dumps(logic_codes.record(chosen), indent=1))
+    print(f"characterisation_cpu_s = {sim.pool.cpu_s():.4g}")
+    (folder / "characterisation_cpu.json").write_text(json.dumps(sim.pool.runs, indent=1))
     if bench == "model":
         return
 
     codes = chosen["codes"]
     bits = stimulus.prbs7(PATTERN_BITS)
     stop = DATA_START + (PATTERN_BITS + 16) * UI + 6e-9
-    # The whole lane takes about 30 CPU minutes, and longer on a loaded machine; the bench allows 90.
-    _, waves = sim.run("lane", lane_deck(bits, codes, stop), LANE_VECTORS, minutes=75)
+    # The lane takes about 18 CPU minutes at tt and at ss_n40C_1v71, and up to twice that in wall time on a
+    # loaded machine.
+    _, waves = sim.run("lane", lane_deck(bits, codes, stop), LANE_VECTORS, minutes=60)
+    print(f"lane_cpu_s_per_bit = {sim.pool.cpu_s('lane.sp') / PATTERN_BITS:.4g}")
     time = waves["time"]
     np.savez_compressed(folder / "lane_waves.npz", **{key: value for key, value in waves.items()})
 
@@ -162,7 +261,6 @@ def main(bench):
                                                   "previous": previous[keep].tolist(), "corner": corner}))
     print(f"eye_height_mv = {eye['height_v'] * 1e3:.4g}")
     print(f"eye_width_ui = {eye['width_ui']:.4g}")
-    print(f"eye_centre_distance_ui = {measure.centre_distance_ui(eye['centre_s'], UI / 2, UI):.4g}")
 
     # ERROR SAMPLES AGAINST THEIR OWN BITS
     samples, places = error_samples(found, odd_first, shift, PATTERN_BITS)
@@ -175,18 +273,6 @@ def main(bench):
     print(f"error_pairing_mismatches_one_early = {pairing['shifted'][-1][1]}")
     print(f"error_pairing_mismatches_one_late = {pairing['shifted'][1][1]}")
 
-    # PAD WAVEFORM OF THE MODEL AGAINST THE TRANSISTOR PAD
-    model_time, model_pad = chosen["lane"].pad_waveform(bits)
-    vref_pad = chosen["lane"].vref_pad(codes["vref"])
-    pad_first = SKIP_BITS * UI + chosen["pad_instant_s"] - UI / 2
-    pad_eye = measure.eye(time, waves["v(xlane.dq_in)"] - vref_pad, UI, DATA_START + pad_first, sent[keep],
-                          previous[keep], 0.0, UI / 125)
-    model_pad_eye = measure.eye(model_time, model_pad - vref_pad, UI, pad_first, sent[keep], previous[keep], 0.0,
-                                UI / 125)
-    print(f"pad_eye_height_mv = {pad_eye['height_v'] * 1e3:.4g}")
-    print(f"model_pad_eye_height_mv = {model_pad_eye['height_v'] * 1e3:.4g}")
-    print(f"pad_eye_error_pct = {measure.agreement_pct(model_pad_eye['height_v'], pad_eye['height_v']):.4g}")
-
     # ENERGY
     window = (DATA_START + 8e-9, stop - 1e-9)
     i_vddq = -(waves["i(vddq)"] + waves["i(vterm)"])
@@ -195,9 +281,8 @@ def main(bench):
     print(f"energy_pj_per_bit = {energy:.4g}")
 
     # MODEL AGAINST TRANSISTORS
-    model_eye = chosen["eye_on"](bits)
-    print(f"model_eye_height_mv = {model_eye * 1e3:.4g}")
-    print(f"eye_height_error_pct = {measure.agreement_pct(model_eye, eye['height_v']):.4g}")
+    for name, value in model_comparison(chosen, time, waves, bits, sim.vdd).items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

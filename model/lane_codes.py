@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from model import lane_model, stimulus
+from model import lane_model, measure, stimulus
+from model import pad as pad_model
 from model.blocks import frontend, slicer, strobe, sumnode
 from model.ngspice import ROOT
 
@@ -11,6 +12,7 @@ STEP = 5e-12
 IDLE_UI = 20
 START_S = 1e-9
 EDGE_UI = 48
+STEP_RAMP = 20e-12
 VREF_MID = 32
 START = {"dlev": 64, "h1": 32, "amp": 32, "pole": 8}
 ADAPT_SEEDS = (1, 2, 3, 4)
@@ -44,6 +46,51 @@ cw{p}sum_n {p}sum_n 0 95f
 """
 
 
+# The pad's admittance and its transfer to the attenuator input, with the pad held at the middle of the swing,
+# then the front end's DC transfer, then the pad's DC current over the swing.
+LOAD_AND_TRANSFER = """\
+ac dec 10 1meg 100g
+let load_current = -i(vpadc)
+let load_inner = v(cpad_in)
+let k = 0
+while k < length(frequency)
+  let point = real(frequency[k])
+  let part_g = real(load_current[k])
+  let part_c = imag(load_current[k])/(2*pi*point)
+  let part_hr = real(load_inner[k])
+  let part_hi = imag(load_inner[k])
+  echo "load_f_$&k = $&point"
+  echo "load_g_$&k = $&part_g"
+  echo "load_c_$&k = $&part_c"
+  echo "load_hr_$&k = $&part_hr"
+  echo "load_hi_$&k = $&part_hi"
+  let k = k + 1
+end
+dc vstep 0.3 1.9 0.02
+let transfer_in = v(b_in)
+let transfer_out = v(bsum_p) - v(bsum_n)
+let k = 0
+while k < length(transfer_in)
+  let point = transfer_in[k]
+  let part_y = transfer_out[k]
+  echo "transfer_v_$&k = $&point"
+  echo "transfer_y_$&k = $&part_y"
+  let k = k + 1
+end
+dc vpadc {low} {high} {step}
+let pad_v = v(cpad_in)
+let pad_i = -i(vpadc)
+let k = 0
+while k < length(pad_v)
+  let point = pad_v[k]
+  let part_i = pad_i[k]
+  echo "pad_dc_v_$&k = $&point"
+  echo "pad_dc_i_$&k = $&part_i"
+  let k = k + 1
+end
+"""
+
+
 def characterisation_deck(code_term, vddq):
     """Circuit a: driver, channel and the DQ front end with one falling and one rising edge.
     Circuit b: a 20 ps full-swing step from a 10 ohm source at the attenuator's input, for the front end alone."""
@@ -61,7 +108,7 @@ def characterisation_deck(code_term, vddq):
         stimulus.pwl_source("vctl", "ctl", bits, UI, START_S),
         "xpad dq dq_in vddq 0 pad_esd",
         front_end("a", "dq", "dq_in", code_term, VREF_MID),
-        f"vstep src 0 pwl(0 {low} {t_step} {low} {t_step + 20e-12} {high})",
+        f"vstep src 0 pwl(0 {low} {t_step} {low} {t_step + STEP_RAMP} {high})",
         "rsrc src b_in 10",
         front_end("b", "b_in", "b_in", code_term, VREF_MID),
         ".options klu", f".tran {STEP} {stop}",
@@ -69,9 +116,125 @@ def characterisation_deck(code_term, vddq):
     ]), bits, t_step, low, high
 
 
+def load_deck(code_term, vddq):
+    """Circuit b of the edges at its low level, swept for the DC transfer, and circuit c, the pad cell and
+    front end with the pad held at the middle of the swing, for the pad's admittance."""
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vddq vddq 0 {vddq}",
+        f"vstep src 0 dc {0.49 * vddq:.4f}",
+        "rsrc src b_in 10",
+        front_end("b", "b_in", "b_in", code_term, VREF_MID),
+        f"vpadc cpad 0 dc {0.745 * vddq:.4f} ac 1",
+        "xpadc cpad cpad_in vddq 0 pad_esd",
+        front_end("c", "cpad", "cpad_in", code_term, VREF_MID),
+        ".control", LOAD_AND_TRANSFER.format(low=f"{0.45 * vddq:.4f}", high=f"{vddq:.4f}", step=f"{0.01 * vddq:.5f}"),
+        ".endc",
+    ])
+
+
+# STROBE PATH
+# The strobe legs from the drivers through the channels, pads, terminations and attenuators into strobe_rx at
+# codes 0, loaded as in the lane, so the model's clocks start from the strobe's real arrival at clk0 and clk180.
+# The receiver's input coupling settles over the first cycles, so only the last STROBE_MEASURED cycles are read.
+STROBE_CYCLES = 32
+STROBE_MEASURED = 10
+PERIOD = 2 * UI
+
+
+# The clocks' loads as cells/lane.spice has them: three slicers on clk0 and two on clk180, dfe_select, the
+# divider and the wires. The slicers' inputs and references sit at 0.45 V on a kit divider.
+CLOCK_LOADS = f"""\
+xrref_top vdd ref 0 sky130_fd_pr__res_high_po w=0.69 l=45
+xrref_bot ref 0 0 sky130_fd_pr__res_high_po w=0.69 l=15
+xcref ref 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xs_ep ref ref ref ref clk0 ep ep_b vdd 0 {ties(32, 6)} slicer
+xs_em ref ref ref ref clk0 em em_b vdd 0 {ties(32, 6)} slicer
+xs_op ref ref ref ref clk180 op op_b vdd 0 {ties(32, 6)} slicer
+xs_om ref ref ref ref clk180 om om_b vdd 0 {ties(32, 6)} slicer
+xs_err ref ref ref ref clk0 err err_b vdd 0 {ties(32, 6)} slicer
+xsel vdd 0 clk0 clk180 ep em op om err 0 0 0 0 d_even d_odd d_full d_full_b err_r dfe_select
+cw_d_full d_full 0 20f
+cw_d_full_b d_full_b 0 20f
+xdiv clk0 clk180 clk400 clk200 vdd 0 clkdiv
+cw_clk0 clk0 0 30f
+cw_clk180 clk180 0 25f
+"""
+
+
+def strobe_path_deck(code_term):
+    stop = START_S + (2 * STROBE_CYCLES + 1) * UI
+    legs = []
+    for leg in ("t", "c"):
+        legs += [f"xdrv_{leg} dqs_{leg}_far ctl_{leg} 0 dram_driver", f"xch_{leg} dqs_{leg}_far dqs_{leg} channel",
+                 f"xpad_{leg} dqs_{leg} dqs{leg}_in vddq 0 pad_esd",
+                 f"xterm_{leg} dqs_{leg} vddq 0 0 {ties(code_term, 6)} termination",
+                 f"xatt_{leg} dqs{leg}_in dqs{leg}_att vdd 0 0 attenuator"]
+    return "\n".join([
+        f'.include "{ROOT / "build/channel.spice"}"',
+        f'.include "{ROOT / "benches/dram_driver.spice"}"',
+        "vdd vdd 0 {vdd}",
+        "vddq vddq 0 {vddq}",
+        *legs,
+        *stimulus.strobe_sources(("vctl_t", "ctl_t"), ("vctl_c", "ctl_c"), UI, START_S, count=2 * STROBE_CYCLES + 2),
+        "xbias vdd 0 0 ib_pre ib_dac ib_pole ib_strobe bias",
+        f"xstrobe dqst_att dqsc_att {ties(0, 4)} {ties(0, 5)} {ties(0, 5)} clk0 clk180 vdd vddq 0 ib_strobe strobe_rx",
+        CLOCK_LOADS,
+        ".options klu", f".tran {STEP} {stop}",
+        ".control", "run", "linearize", "$WRDATA", ".endc",
+    ])
+
+
+def circular_mean(phases, period):
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(phases) / period)))
+    return float(angle / (2 * np.pi) * period % period)
+
+
+def strobe_phases(time, clk0, clk180, vdd):
+    """Rising clk0 after the dqs_t driver's rising crossings, and rising clk180 after its falling ones, each
+    modulo the strobe period, averaged over the last STROBE_MEASURED cycles."""
+    found = {}
+    for name, wave, launch in (("clk0", clk0, START_S), ("clk180", clk180, START_S + UI)):
+        edges = measure.rising_edges(time, wave, vdd / 2)
+        edges = edges[edges > START_S + 2 * (STROBE_CYCLES - STROBE_MEASURED) * UI]
+        if len(edges) < STROBE_MEASURED // 2:
+            raise ValueError(f"{name} made {len(edges)} rising edges in the measured cycles")
+        phases = (edges - launch) % PERIOD
+        spread = np.abs((phases - circular_mean(phases, PERIOD) + PERIOD / 2) % PERIOD - PERIOD / 2)
+        if spread.max() > 20e-12:
+            raise ValueError(f"{name} still moves by {spread.max() * 1e12:.0f} ps in the measured cycles")
+        found[name] = circular_mean(phases, PERIOD)
+    return found
+
+
+def strobe_path(sim, code_term):
+    _, waves = sim.run("strobe_path", strobe_path_deck(code_term), ["v(clk0)", "v(clk180)"])
+    return strobe_phases(waves["time"], waves["v(clk0)"], waves["v(clk180)"], sim.vdd)
+
+
+def unwrap_near(phase, estimate, period=PERIOD):
+    """The time congruent to phase modulo period nearest to estimate."""
+    return estimate + ((phase - estimate + period / 2) % period - period / 2)
+
+
+def indexed(values, name):
+    """The run of printed values name_0, name_1, ... as a list."""
+    found = []
+    while f"{name}_{len(found)}" in values:
+        found.append(values[f"{name}_{len(found)}"])
+    if len(found) < 2:
+        raise ValueError(f"the characterisation printed no {name} table")
+    return found
+
+
 def edges_and_step(sim, code_term):
     deck, bits, t_step, _, _ = characterisation_deck(code_term, sim.vddq)
-    _, waves = sim.run("frontend_edges", deck, ["v(dq_in)", "v(b_in)", "v(bsum_p)", "v(bsum_n)"])
+    found = sim.side_by_side({
+        "strobe_path": lambda path_sim: strobe_path(path_sim, code_term),
+        "load": lambda load_sim: pad_load(load_sim, code_term),
+        "edges": lambda edge_sim: edge_sim.run("frontend_edges", deck, ["v(dq_in)", "v(b_in)", "v(bsum_p)",
+                                                                        "v(bsum_n)"])})
+    _, waves = found["edges"]
     time, pad = waves["time"], waves["v(dq_in)"]
     t_fall, t_rise = START_S + IDLE_UI * UI, START_S + (IDLE_UI + EDGE_UI) * UI
     window = np.arange(0, EDGE_UI * UI - 2 * UI, STEP)
@@ -80,24 +243,42 @@ def edges_and_step(sim, code_term):
     fall = np.interp(t_fall + window, time, pad) - v_high
     rise = np.interp(t_rise + window, time, pad) - v_low
 
-    # The source's own resistance and the termination divide the step, so it is scaled by the step at b_in.
+    # The source's own resistance and the termination divide the step, so it is scaled by the step at b_in. The
+    # ramp's middle is the step's instant, or the front end would read half a ramp slow.
     y = waves["v(bsum_p)"] - waves["v(bsum_n)"]
     b_in = waves["v(b_in)"]
     y_low, low = (float(np.interp(t_step - STEP, time, wave)) for wave in (y, b_in))
     swing = float(b_in[-1]) - low
-    after = np.arange(0, time[-1] - t_step - STEP, STEP)
-    step = (np.interp(t_step + after, time, y) - y_low) / swing
+    after = np.arange(0, time[-1] - t_step - STEP_RAMP, STEP)
+    step = (np.interp(t_step + STEP_RAMP / 2 + after, time, y) - y_low) / swing
     gain = step[-1]
+    load, transfer = found["load"]
     pad_edges = {"rise": {"dt": STEP, "v": rise.tolist()}, "fall": {"dt": STEP, "v": fall.tolist()},
-                 "v_low": v_low, "v_high": v_high}
-    return pad_edges, {"dt": STEP, "v": step.tolist()}, y_low, low, gain, waves
+                 "v_low": v_low, "v_high": v_high, "load": load, "strobe_phase_s": found["strobe_path"]}
+    return pad_edges, {"dt": STEP, "v": step.tolist(), "transfer": transfer}, y_low, low, gain, waves
+
+
+def pad_load(sim, code_term):
+    """The pad's admittance, transfer to the attenuator input and DC current, and the front end's DC transfer."""
+    values, _ = sim.run("frontend_load", load_deck(code_term, sim.vddq))
+    load = {"frequency": indexed(values, "load_f"), "conductance": indexed(values, "load_g"),
+            "capacitance": indexed(values, "load_c"), "inner_real": indexed(values, "load_hr"),
+            "inner_imag": indexed(values, "load_hi"), "dc_v": indexed(values, "pad_dc_v"),
+            "dc_i": indexed(values, "pad_dc_i")}
+    return load, {"v": indexed(values, "transfer_v"), "y": indexed(values, "transfer_y")}
 
 
 def characterise(sim):
-    """Every block table at the corner, and the pad edges and front-end step, as plain data."""
-    blocks = {"frontend": frontend.characterise(sim), "sumnode": sumnode.characterise(sim),
-              "slicer": slicer.characterise(sim), "strobe": strobe.characterise(sim)}
-    pad, step, y_low, low, gain, _ = edges_and_step(sim, blocks["frontend"]["termination_code"])
+    """Every block table at the corner, and the pad edges and front-end step, as plain data. The blocks run side by
+    side in run folders of their own, longest first, on the simulator's worker slots."""
+    def front(block_sim):
+        tables = frontend.characterise(block_sim)
+        return tables, edges_and_step(block_sim, tables["termination_code"])
+
+    found = sim.side_by_side({"frontend": front, "strobe": strobe.characterise, "slicer": slicer.characterise,
+                              "sumnode": sumnode.characterise})
+    tables, (pad, step, y_low, low, gain, _) = found["frontend"]
+    blocks = {"frontend": tables, "sumnode": found["sumnode"], "slicer": found["slicer"], "strobe": found["strobe"]}
     return {"blocks": blocks, "pad": pad, "step": step, "y_low": y_low, "low": low, "gain": gain}
 
 
@@ -114,19 +295,66 @@ def closed_edges(pad):
     return closed
 
 
-def build(data):
-    """The lane model made from the characterisation data."""
+def pad_tables(pad):
+    if "load" not in pad:
+        raise ValueError("the characterisation has no pad admittance table; it predates the switched-line pad, "
+                         "so characterise again")
+    return pad["load"]
+
+
+def switched_pad(pad, line=None, levels=None):
+    """The pad waveform's model: the switched driver and the channel into the pad's measured admittance (or the
+    line given), through the pad cell to the attenuator input, on the transistor levels."""
+    load = pad_tables(pad)
+    if line is None:
+        line = pad_model.SwitchedLine(pad_model.admittance_load(load["frequency"], load["conductance"],
+                                                                load["capacitance"]))
+    inner = pad_model.transfer_from_table(load["frequency"], load["inner_real"], load["inner_imag"])
+    return pad_model.PadModel(line, pad["v_low"], pad["v_high"], inner, levels, (load["dc_v"], load["dc_i"]))
+
+
+def pad_capacitance(pad, frequency=800e6):
+    """The pad's capacitance from its measured admittance, at frequency."""
+    load = pad_tables(pad)
+    return float(np.interp(np.log(frequency), np.log(load["frequency"]), load["capacitance"]))
+
+
+def compression(data, vref_pad, offset):
+    """The front end's DC transfer against its linear prediction at the characterised VREF."""
+    transfer = data["step"].get("transfer")
+    if transfer is None:
+        raise ValueError("the characterisation has no front-end DC transfer; characterise again")
+    v = np.asarray(transfer["v"], dtype=float)
+    return {"linear": data["gain"] * (v - vref_pad) + offset, "real": np.asarray(transfer["y"], dtype=float)}
+
+
+def build(data, pad=None):
+    """The lane model made from the characterisation data, with the pad model given or the measured one."""
     blocks = data["blocks"]
     vref_pad = blocks["frontend"]["vref_v"][VREF_MID] / blocks["frontend"]["attenuation"]
     offset = data["y_low"] - data["gain"] * (data["low"] - vref_pad)
+    terms = {"pad_model": pad or switched_pad(data["pad"]), "compression": compression(data, vref_pad, offset)}
     lane = lane_model.Lane.from_blocks(closed_edges(data["pad"]), data["step"], blocks["frontend"], blocks["sumnode"],
-                                       blocks["slicer"], blocks["strobe"], offset_v=offset)
+                                       blocks["slicer"], blocks["strobe"], offset_v=offset, **terms)
+    strobe_timing(lane, data["pad"])
     return lane, blocks, {"pad": data["pad"], "offset_v": offset, "gain": data["gain"]}
 
 
+def strobe_timing(lane, pad):
+    """The clocks at codes 0 set on the strobe path's measured phases, each taken in the period nearest the
+    estimate from the pad edges' crossing and the receiver's tables."""
+    if "strobe_phase_s" not in pad:
+        raise ValueError("the characterisation has no strobe path run; characterise again")
+    phases = pad["strobe_phase_s"]
+    even = unwrap_near(phases["clk0"], lane.instant("even", 0, 0) - lane.sampling_delay_s)
+    odd = unwrap_near(phases["clk180"], lane.instant("odd", 0, 0) - lane.sampling_delay_s)
+    lane.strobe_ref_s = even - lane.coarse_delay_s[0] - lane.fine_s["even"][0]
+    lane.clk180_skew_s = odd - even - lane.fine_s["odd"][0] + lane.fine_s["even"][0]
+
+
 def error_code(lane, dlev, h1):
-    """The error slicer's one threshold, dLev + h1 for the pattern d(n) = d(n-1) = 1, on its own DAC's grid."""
-    return int(np.clip(round((lane.dlev(dlev) + lane.h1(h1)) / lane.dlev_step_v), 0, 127))
+    """The error slicer's one code for the pattern d(n) = d(n-1) = 1, as the logic sets it."""
+    return lane_model.error_code(dlev, h1, 1)
 
 
 def pad_instant(lane):
@@ -134,19 +362,30 @@ def pad_instant(lane):
     return lane.strobe_ref_s + UI / 2
 
 
+def operating_codes(lane, bits=None):
+    """The strobe and VREF codes that the model hands the logic: an eye scan with the taps of a first adaptation
+    from mid-codes, which itself ran at the codes of a scan with mid-code taps. The logic then adapts from
+    mid-codes at these codes, as its sequencer does."""
+    bits = lane_model.prbs(7, 127 * 8) if bits is None else bits
+    taps = ("amp", "pole", "h1")
+    first = lane_model.eye_scan(lane, bits, {key: START[key] for key in taps})["codes"]
+    trial = lane_model.adapt(lane, lane_model.prbs(15, ADAPT_UI, ADAPT_SEEDS[0]), first, start=START,
+                             seed=ADAPT_SEEDS[0])
+    return lane_model.eye_scan(lane, bits, {key: trial["final"][key] for key in taps})["codes"]
+
+
 def choose(sim, data=None):
     lane, blocks, extra = build(data or characterise(sim))
     bits = lane_model.prbs(7, 127 * 8)
-    first = lane_model.eye_scan(lane, bits, {"amp": START["amp"], "pole": START["pole"], "h1": START["h1"]})
-    strobe_codes = first["codes"]
+    strobe_codes = operating_codes(lane, bits)
 
-    runs = [lane_model.adapt(lane, lane_model.prbs(15, ADAPT_UI, seed), strobe_codes, start=START, seed=seed)
-            for seed in ADAPT_SEEDS]
+    runs = [lane_model.adapt(lane, lane_model.prbs(15, ADAPT_UI, seed), strobe_codes, start=START, seed=seed,
+                             phase=index % 4) for index, seed in enumerate(ADAPT_SEEDS)]
     final = runs[0]["final"]
     settle = max(run["tail_settle_ui"] for run in runs)
+    poles = [run["final"]["pole"] for run in runs]
 
-    second = lane_model.eye_scan(lane, bits, {"amp": final["amp"], "pole": final["pole"], "h1": final["h1"]})
-    codes = dict(second["codes"], amp=final["amp"], pole=final["pole"], h1=final["h1"], dlev=final["dlev"])
+    codes = dict(strobe_codes, **final)
     eye = lane_model.eye(lane, bits, codes)
     margin = lane_model.timing_margin(lane, bits, codes)
     instants = lane.sampling_instants(codes)
@@ -160,10 +399,11 @@ def choose(sim, data=None):
                **{f"code_{name}": value for name, value in lane_codes.items()},
                "code_dlev": codes["dlev"], "code_shift": codes.get("shift", 0),
                "adaptation_errors": max(run["errors"] for run in runs),
+               "pole_codes_inside": min(min(poles), lane_model.POLE_MAX - max(poles)),
+               "latest_exit_ui": max(run["done_ui"] or ADAPT_UI for run in runs),
+               "adaptation_time_outs": sum(run["done_ui"] is None for run in runs),
                "frontend_gain": extra["gain"], "pad_high_v": extra["pad"]["v_high"], "pad_low_v": extra["pad"]["v_low"]}
 
-    def eye_on(pattern):
-        return lane_model.eye(lane, pattern, codes, skip=8)["height_v"]
-
     return {"codes": lane_codes, "model_codes": codes, "figures": figures, "instants": instants,
-            "h1_step_v": lane.h1_step_v, "err_step_v": lane.dlev_step_v, "pad_instant_s": pad_instant(lane), "eye_on": eye_on, "lane": lane, "runs": runs, "blocks": blocks}
+            "h1_step_v": lane.h1_step_v, "err_step_v": lane.dlev_step_v, "pad_instant_s": pad_instant(lane),
+            "lane": lane, "runs": runs, "blocks": blocks}

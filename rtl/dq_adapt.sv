@@ -30,14 +30,16 @@ module dq_adapt (
 
     localparam int HISTORY = 32;
     localparam int WARM_WORDS = 13;
-    localparam int ACQUIRE_CHUNK = 16;                 // words between pattern changes while acquiring
+    localparam int ACQUIRE_CHUNK = 16;                 // words between pattern changes while acquiring or refining
     localparam int ACQUIRE_CHUNKS = 128;               // 2,048 words, 16,384 UI
+    localparam int REFINE_CHUNKS = 128;
     localparam int QUIET_VOTES = 3 * 512;
     localparam int PIPELINE = 3;                       // registers from a word to the votes
+    localparam int POLE_FLOOR = 2;                     // below this amplitude code the pole votes zero
     localparam int GROUPS = 4;                         // groups of taps in the regressor's first count
     localparam int GROUP_TAPS = TAPS / GROUPS;
 
-    typedef enum logic [2:0] {IDLE, WARM, ACQUIRE, DRAIN, TAIL, DONE} state_t;
+    typedef enum logic [2:0] {IDLE, WARM, ACQUIRE, DRAIN, TAIL, CHECK, REFINE, DONE} state_t;
 
     state_t      state;
     logic [7:0]  current;
@@ -46,7 +48,7 @@ module dq_adapt (
     logic [HISTORY-1:0] past;
     logic [HISTORY+7:0] bits;
     logic [3:0]  chunk_words;
-    logic [6:0]  chunks;
+    logic [7:0]  chunks;
     logic [3:0]  blank;
     logic        negative;               // error threshold at dLev - h1 for the pattern d(n-1) = 0
     logic [1:0]  drain;
@@ -96,7 +98,7 @@ module dq_adapt (
             sample_older[i]  = bits[HISTORY - 2 + 2*i];
             pattern_match[i] = bits[HISTORY + 2*i] && bits[HISTORY - 1 + 2*i] == !negative;
         end
-        voting       = (state == ACQUIRE || state == TAIL) && blank == 0;
+        voting       = (state == ACQUIRE || state == TAIL || state == REFINE) && blank == 0;
         sample_valid = voting ? pattern_match : 4'b0;
     end
 
@@ -165,8 +167,8 @@ module dq_adapt (
 
     // VOTE PIPELINE
     // Two register steps to the votes, as the codes' own loop wants them short. The pole's votes wait two more
-    // for the regressor. Votes come only while acquiring or in the tail, so the shared engine takes every vote,
-    // h1's while acquiring and the amplitude's after.
+    // for the regressor. The shared engine takes every vote, h1's while acquiring and refining and the
+    // amplitude's in the tail.
     logic [3:0] stage_valid, stage_error, stage_older;
     logic       stage_acquire, stage_negative;
     logic [3:0] vote_valid, vote_error, vote_shared_up;
@@ -195,7 +197,7 @@ module dq_adapt (
             stage_valid    <= sample_valid;
             stage_error    <= sample_error;
             stage_older    <= sample_older;
-            stage_acquire  <= state == ACQUIRE;
+            stage_acquire  <= state == ACQUIRE || state == REFINE;
             stage_negative <= negative;
 
             vote_valid     <= stage_valid;
@@ -209,47 +211,51 @@ module dq_adapt (
             pole_valid    <= pole_tail[1];
             for (int i = 0; i < 4; i++) begin
                 vote_pole_up[i]   <= pole_error[1][i] == ({weighted[i], 1'b0} > {1'b0, weight_total[3]});
-                vote_pole_zero[i] <= {weighted[i], 1'b0} == {1'b0, weight_total[3]} || amp == 0;
+                vote_pole_zero[i] <= {weighted[i], 1'b0} == {1'b0, weight_total[3]} || amp < 6'(POLE_FLOOR);
             end
         end
     end
 
     // VOTES
-    // One engine serves h1 while acquiring and the tail amplitude after it, which it starts again from its START
-    // code. h1 keeps the code it had when the engine was loaded again, until the next lane. Loads and freezes
-    // come from registers, as each reaches every register of the three engines.
-    logic       load_tail, in_tail;             // in_tail: the shared engine holds the amplitude
-    logic [1:0] dlev_still, h1_still, dlev_reversals, h1_reversals, pole_reversals;
+    // One engine serves h1 while acquiring, the tail amplitude after it and h1 again in the refinement. The code
+    // it does not hold waits in held: the START amplitude, then h1, then the amplitude. Loads and freezes come
+    // from registers, as each reaches every register of the three engines.
+    logic       load_tail, load_refine, in_tail;     // in_tail: the shared engine holds the amplitude
+    logic [1:0] dlev_still, h1_still, dlev_reversals, h1_reversals, pole_reversals, pole_still_longest;
     logic [3:0] dlev_step, h1_step, dlev_size;
-    logic [5:0] shared_code, h1_held;
+    logic [5:0] shared_code, held;
     logic       amp_moved, pole_moved;
     logic       freeze_pole, freeze_all;
+    logic       reload;
 
-    assign h1  = in_tail ? h1_held : shared_code;
-    assign amp = in_tail ? shared_code : start_amp;
+    assign h1     = in_tail ? held : shared_code;
+    assign amp    = in_tail ? shared_code : held;
+    assign reload = load || load_tail || load_refine;
 
     dq_vote #(.BITS(7), .TOP(7'd127)) dlev_vote (
-        .clk, .rst_n, .load(load || load_tail), .load_code(load ? start_dlev : dlev),
-        .load_size(load ? 4'd4 : dlev_size), .load_longest(load ? 4'd6 : 4'd9), .load_step(load ? 4'd8 : 4'd1),
-        .load_halve(load), .freeze(freeze_all),
+        .clk, .rst_n, .load(reload), .load_code(load ? start_dlev : dlev),
+        .load_size(load ? 4'd4 : load_tail ? dlev_size : 4'd6), .load_longest(load_tail ? 4'd9 : 4'd6),
+        .load_step(load ? 4'd8 : 4'd1), .load_halve(load), .load_grow(1'b0), .freeze(freeze_all),
         .valid(vote_valid), .up(vote_error), .zero(4'b0),
-        .code(dlev), .moved(), .still(dlev_still), .reversals(dlev_reversals), .step(dlev_step),
+        .code(dlev), .moved(), .still(dlev_still), .still_longest(), .reversals(dlev_reversals), .step(dlev_step),
         .size(dlev_size), .frozen()
     );
 
     dq_vote #(.BITS(6), .TOP(6'd63)) shared_vote (
-        .clk, .rst_n, .load(load || load_tail), .load_code(load ? start_h1 : start_amp), .load_size(4'd4),
-        .load_longest(load ? 4'd6 : 4'd9), .load_step(load ? 4'd4 : 4'd1), .load_halve(load), .freeze(freeze_all),
+        .clk, .rst_n, .load(reload), .load_code(load ? start_h1 : load_tail ? start_amp : held),
+        .load_size(load_refine ? 4'd6 : 4'd4), .load_longest(load_tail ? 4'd9 : 4'd6),
+        .load_step(load ? 4'd4 : 4'd1), .load_halve(load), .load_grow(load_tail), .freeze(freeze_all),
         .valid(vote_valid), .up(vote_shared_up), .zero(4'b0),
-        .code(shared_code), .moved(amp_moved), .still(h1_still), .reversals(h1_reversals), .step(h1_step),
-        .size(), .frozen()
+        .code(shared_code), .moved(amp_moved), .still(h1_still), .still_longest(), .reversals(h1_reversals),
+        .step(h1_step), .size(), .frozen()
     );
 
     dq_vote #(.BITS(4), .TOP(4'd15)) pole_vote (
         .clk, .rst_n, .load, .load_code(start_pole), .load_size(4'd4), .load_longest(4'd9), .load_step(4'd1),
-        .load_halve(1'b0), .freeze(freeze_pole || freeze_all),
+        .load_halve(1'b0), .load_grow(1'b1), .freeze(freeze_pole || freeze_all),
         .valid(pole_valid), .up(vote_pole_up), .zero(vote_pole_zero),
-        .code(pole), .moved(pole_moved), .still(), .reversals(pole_reversals), .step(), .size(), .frozen()
+        .code(pole), .moved(pole_moved), .still(), .still_longest(pole_still_longest), .reversals(pole_reversals),
+        .step(), .size(), .frozen()
     );
 
     // ERROR THRESHOLD
@@ -286,35 +292,51 @@ module dq_adapt (
     end
 
     // PHASES
-    logic       acquired;
+    // A chunk's end is judged JUDGE_CYCLES after its last word, once every vote of that word has reached its code
+    // and before any vote of the next chunk can have, which holds for one blank word or more. The pattern has
+    // changed by then, and it changes back when the phase ends. The same test ends the acquisition and the
+    // refinement, because the refinement's steps are one code.
+    //
+    // A quiet tail waits in CHECK until the votes of its last word have reached the pole's code. A block that
+    // ended with them and moved its code sends the engine back to the tail, as that move restarts the count.
+    localparam int JUDGE_CYCLES = 7;
+    localparam int CHECK_CYCLES = 8;
+
+    logic       settled, judged, quiet_next, leave_check, finish;
+    logic [2:0] judge;
+    logic [3:0] check;
     logic [2:0] quiet_low;
     logic [7:0] quiet_high;
     logic       quiet_carry, quiet_enough;
     logic [3:0] quiet_total;
 
-    logic       quiet_next;
-
     always_comb begin
-        acquired = dlev_step == 4'd1 && h1_step == 4'd1
-                   && (dlev_still >= 2'd2 || dlev_reversals >= 2'd2)
-                   && (h1_still >= 2'd2 || h1_reversals >= 2'd2);
+        settled     = dlev_step == 4'd1 && h1_step == 4'd1
+                      && (dlev_still >= 2'd2 || dlev_reversals >= 2'd2)
+                      && (h1_still >= 2'd2 || h1_reversals >= 2'd2);
+        judged      = judge == 3'd1;
         quiet_total = {1'b0, quiet_low} + 4'($countones(vote_valid));
         quiet_next  = !(amp_moved || pole_moved)
                       && (quiet_high >= 8'(QUIET_VOTES / 8) || (quiet_high == 8'(QUIET_VOTES / 8 - 1) && quiet_carry));
+        leave_check = state == CHECK && check == 4'd0 && !(amp_moved || pole_moved);
+        finish      = state == REFINE && judged && (settled || chunks == 8'(REFINE_CHUNKS));
     end
 
-    // freeze_all is high exactly while the tail has been quiet long enough, as if decoded from the state, but
-    // taken from the inputs of the registers it would be decoded from. freeze_pole follows the pole's second
-    // reversal a cycle late, which lets that reversal's move be made first.
+    // freeze_pole follows the pole's second reversal or second still block at 512 a cycle late, which lets that
+    // reversal's move be made first, and it also marks the tail's end. A frozen engine stays frozen until it is
+    // loaded again.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             load        <= 1'b0;
+            load_refine <= 1'b0;
             freeze_all  <= 1'b0;
             freeze_pole <= 1'b0;
         end else begin
             load        <= state == IDLE && start;
-            freeze_all  <= start && state == TAIL && !freeze_all && quiet_next;
-            freeze_pole <= state == TAIL && pole_reversals >= 2'd2;
+            load_refine <= start && leave_check;
+            freeze_all  <= start && (freeze_all || finish);
+            freeze_pole <= ((state == TAIL || state == CHECK)
+                            && (pole_reversals >= 2'd2 || pole_still_longest >= 2'd2)) || leave_check;
         end
     end
 
@@ -326,6 +348,8 @@ module dq_adapt (
             chunk_words  <= '0;
             chunks       <= '0;
             blank        <= '0;
+            judge        <= '0;
+            check        <= '0;
             negative     <= 1'b0;
             err_negative <= 1'b0;
             quiet_low    <= '0;
@@ -335,18 +359,28 @@ module dq_adapt (
             drain        <= '0;
             load_tail    <= 1'b0;
             in_tail      <= 1'b0;
-            h1_held      <= '0;
+            held         <= '0;
         end else begin
             load_tail <= 1'b0;
-            if (load) in_tail <= 1'b0;
+            if (load) begin
+                in_tail <= 1'b0;
+                held    <= start_amp;
+            end
             if (load_tail) begin
                 in_tail <= 1'b1;
-                h1_held <= shared_code;
+                held    <= shared_code;
             end
+            if (load_refine) begin
+                in_tail <= 1'b0;
+                held    <= shared_code;
+            end
+            if (blank != 0) blank <= blank - 4'd1;
+            if (judge != 0) judge <= judge - 3'd1;
             if (!start) begin
-                state    <= IDLE;
+                state        <= IDLE;
                 negative     <= 1'b0;
                 err_negative <= 1'b0;
+                judge        <= '0;
             end else begin
                 case (state)
                     IDLE: begin
@@ -357,31 +391,36 @@ module dq_adapt (
                     WARM: begin
                         chunk_words <= chunk_words + 4'd1;
                         if (chunk_words == 4'(WARM_WORDS)) begin
-                            state       <= ACQUIRE;
-                            chunk_words <= '0;
-                            chunks      <= '0;
-                            blank       <= '0;
+                            state        <= ACQUIRE;
+                            chunk_words  <= '0;
+                            chunks       <= '0;
+                            blank        <= '0;
                             negative     <= 1'b0;
                             err_negative <= 1'b0;
                         end
                     end
 
-                    // dLev and h1 with halving steps, the pattern changing every chunk.
-                    ACQUIRE: begin
+                    // dLev and h1 with halving steps, or with steps of one in the refinement, the pattern
+                    // changing every chunk.
+                    ACQUIRE, REFINE: begin
                         chunk_words <= chunk_words + 4'd1;
-                        if (blank != 0) blank <= blank - 4'd1;
                         if (chunk_words == 4'(ACQUIRE_CHUNK - 1)) begin
-                            chunks <= chunks + 7'd1;
-                            if (acquired || chunks == 7'(ACQUIRE_CHUNKS - 1)) begin
-                                state    <= DRAIN;
-                                drain    <= 2'(PIPELINE - 1);
-                                negative     <= 1'b0;
-                                err_negative <= 1'b0;
-                            end else begin
-                                negative     <= !negative;
-                                err_negative <= !negative;
-                                blank    <= blank_words;
-                            end
+                            chunks       <= chunks + 8'd1;
+                            negative     <= !negative;
+                            err_negative <= !negative;
+                            blank        <= blank_words;
+                            judge        <= 3'(JUDGE_CYCLES);
+                        end
+                        if (state == ACQUIRE && judged && (settled || chunks == 8'(ACQUIRE_CHUNKS))) begin
+                            state        <= DRAIN;
+                            drain        <= 2'(PIPELINE - 1);
+                            negative     <= 1'b0;
+                            err_negative <= 1'b0;
+                        end
+                        if (finish) begin
+                            state        <= DONE;
+                            negative     <= 1'b0;
+                            err_negative <= 1'b0;
                         end
                     end
 
@@ -400,8 +439,7 @@ module dq_adapt (
                         end
                     end
 
-                    TAIL: begin
-                        if (blank != 0) blank <= blank - 4'd1;
+                    TAIL, CHECK: begin
                         if (amp_moved || pole_moved) begin
                             quiet_low   <= '0;
                             quiet_high  <= '0;
@@ -412,7 +450,24 @@ module dq_adapt (
                             quiet_high  <= quiet_high + 8'(quiet_carry);
                         end
                         quiet_enough <= quiet_next;
-                        if (freeze_all) state <= DONE;
+                        if (state == TAIL && quiet_next) begin
+                            state <= CHECK;
+                            check <= 4'(CHECK_CYCLES);
+                        end
+                        if (state == CHECK) begin
+                            if (check != 0) check <= check - 4'd1;
+                            if (amp_moved || pole_moved) begin
+                                state <= TAIL;
+                            end else if (check == 0) begin
+                                // dLev and h1 again with the pattern d(n-1) = 0 first, the tail codes held
+                                state        <= REFINE;
+                                chunk_words  <= '0;
+                                chunks       <= '0;
+                                negative     <= 1'b1;
+                                err_negative <= 1'b1;
+                                blank        <= blank_words;
+                            end
+                        end
                     end
 
                     default: ;

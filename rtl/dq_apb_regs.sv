@@ -95,7 +95,7 @@ module dq_apb_regs (
             ready           <= 1'b0;
             enable          <= 7'h7f;
             pattern_enable  <= 1'b0;
-            timeouts        <= {4'd4, 4'd5, 4'd4, 4'd6, 4'd6, 4'd6, 4'd4};
+            timeouts        <= {4'd4, 4'd6, 4'd4, 4'd6, 4'd6, 4'd6, 4'd4};
             zq_settle       <= 8'd16;
             settle_words    <= 4'd8;
             blank_words     <= 4'd6;

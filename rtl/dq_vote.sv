@@ -1,4 +1,5 @@
-// Sign-sign code update with a dead zone, blocks that double on reversal and an optional halving step.
+// Sign-sign code update with a dead zone, blocks that double on reversal (and optionally on a still block) and an
+// optional halving step.
 module dq_vote #(
     parameter int              BITS = 7,
     parameter logic [BITS-1:0] TOP = '1
@@ -13,6 +14,7 @@ module dq_vote #(
     input  logic [3:0]      load_longest,   // log2 of the longest block
     input  logic [3:0]      load_step,
     input  logic            load_halve,
+    input  logic            load_grow,      // a block inside the dead zone doubles the block too
     input  logic            freeze,
 
     // VOTES OF ONE WORD, IN TIME ORDER
@@ -23,6 +25,7 @@ module dq_vote #(
     output logic [BITS-1:0] code,
     output logic            moved,
     output logic [1:0]      still,
+    output logic [1:0]      still_longest,  // blocks in a row inside the dead zone at the longest block, saturating
     output logic [1:0]      reversals,      // reversals at the longest block, saturating
     output logic [3:0]      step,
     output logic [3:0]      size,
@@ -43,6 +46,7 @@ module dq_vote #(
 
     logic [3:0] longest;
     logic       halve;
+    logic       grow;
 
     // COUNT AND TALLY OF THE BLOCK UNDER WAY
     logic [2:0] count_low;
@@ -60,12 +64,14 @@ module dq_vote #(
     logic [3:0] prefix_tally [4];
     logic [3:0] need;
 
-    // Votes that come while the engine is frozen are not counted. The engine is loaded only while no votes come.
+    // Votes are counted even while the engine is frozen, because gating them put the freeze at the head of the
+    // slowest clk_rd path. A frozen engine makes no decision, and its counts are cleared at the next load. The
+    // engine is loaded only while no votes come.
     logic [3:0] accepted;
     logic       halted;
 
     assign halted   = freeze || frozen;
-    assign accepted = halted ? 4'b0 : valid;
+    assign accepted = valid;
 
     always_ff @(posedge clk or negedge rst_n) begin
         logic [2:0] counted;
@@ -180,11 +186,13 @@ module dq_vote #(
             code         <= '0;
             moved        <= 1'b0;
             still        <= '0;
+            still_longest <= '0;
             reversals    <= '0;
             step         <= 4'd1;
             size         <= 4'd4;
             longest      <= 4'd9;
             halve        <= 1'b0;
+            grow         <= 1'b0;
             frozen       <= 1'b0;
             count_low    <= '0;
             need         <= '0;
@@ -208,11 +216,13 @@ module dq_vote #(
             code        <= load_code;
             moved       <= 1'b0;
             still       <= '0;
+            still_longest <= '0;
             reversals   <= '0;
             step        <= load_step;
             size        <= load_size;
             longest     <= load_longest;
             halve       <= load_halve;
+            grow        <= load_grow;
             frozen      <= 1'b0;
             count_low   <= '0;
             need        <= '0;
@@ -258,13 +268,17 @@ module dq_vote #(
 
             // DECISION
             // A reversal halves the step while it can, else doubles the block up to the longest, else counts.
-            // Its move is made with the halved step.
+            // Its move is made with the halved step. A still block at the longest counts before it may grow.
             move_up   <= 1'b0;
             move_down <= 1'b0;
             if (decided && !halted) begin
                 if (!beyond_up && !beyond_down) begin
                     if (still != 2'd3) still <= still + 2'd1;
+                    if (size < longest)              still_longest <= '0;
+                    else if (still_longest != 2'd3) still_longest <= still_longest + 2'd1;
+                    if (grow && size < longest) size <= size + 4'd1;
                 end else begin
+                    still_longest <= '0;
                     move_up   <= beyond_up;
                     move_down <= beyond_down;
                     move_by   <= (reverse && halve && step > 4'd1) ? step >> 1 : step;

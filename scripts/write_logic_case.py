@@ -123,19 +123,11 @@ def planted_lane(tail_codes, amp, pole, h0=0.30, h1=0.05):
 
 # POLE REGRESSOR OF THE RTL
 
-def pole_kernel(lane, pole):
-    """Weights W_m of sum W_m d(n-3-m): the realised tail filtered by itself normalised, which is the model's g."""
-    tail = lane.tail_table[pole]
-    return np.convolve(tail / tail[0], tail)
-
-
 def weights_package(lane, corner, case):
-    """The RTL package of the pole regressor: WEIGHT_TAPS weights of WEIGHT_BITS bits for each pole code."""
-    top = 2 ** WEIGHT_BITS - 1
+    """The RTL package of the pole regressor: the model's own weights (pole_weights) for each pole code."""
     rows, sums = [], []
     for pole in range(16):
-        kernel = pole_kernel(lane, pole)[:WEIGHT_TAPS]
-        weights = np.round(kernel / kernel.max() * top).astype(int)
+        weights = lane_model.pole_weights(lane.tail_table[pole], WEIGHT_TAPS, WEIGHT_BITS)
         rows.append(weights)
         sums.append(int(weights.sum()))
     count_bits = int(np.ceil(np.log2(WEIGHT_TAPS + 1)))
@@ -192,6 +184,8 @@ def main():
                     "ngspice through model.ngspice.standalone and takes several CPU minutes.")
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--data", help="characterisation saved by an earlier run (JSON)")
+    parser.add_argument("--run", help="the run that saved the characterisation given with --data, for the case's "
+                                      "record")
     parser.add_argument("--out", default="tests/cases/logic_model_tt.json")
     parser.add_argument("--weights", action="store_true", help="write rtl/dq_pole_weights_pkg.sv from this lane")
     parser.add_argument("--model-from", help="where the model package on PYTHONPATH comes from, for the case's record")
@@ -204,15 +198,15 @@ def main():
     if args.data:
         data = json.loads(Path(args.data).read_text())
         kept = Path(args.data).with_suffix(".revision")
-        tree = kept.read_text().strip() if kept.exists() else "unknown"
-        source = f"characterisation saved by an earlier run in {args.data}"
+        tree = kept.read_text().strip() if kept.exists() else f"{revision()} when the case was written"
+        source = f"characterisation saved in {args.data}" + (f" by {args.run}" if args.run else "")
     else:
         data = lane_codes.characterise(standalone(folder, args.corner))
         folder.mkdir(parents=True, exist_ok=True)
         tree = revision()
         (folder / "characterisation.json").write_text(json.dumps(data))
         (folder / "characterisation.revision").write_text(tree + "\n")
-        source = "characterisation run by this script"
+        source = "characterised in plain ngspice through model.ngspice.standalone by this script"
     model_package = Path(lane_model.__file__).resolve().parent
     if model_package != ROOT / "model" and not args.model_from:
         raise SystemExit(f"the model comes from {model_package}: say where with --model-from")
@@ -224,19 +218,23 @@ def main():
         tail_codes = {int(code): taps for code, taps in data["blocks"]["sumnode"]["tail"]["codes"].items()}
         lane = planted_lane(tail_codes, amp, pole)
         source += f"; synthetic lane with the realised tail planted at amplitude {amp}, pole {pole}"
+    # Strobe and VREF codes by the model's own choice, then adaptation from mid-codes over every start phase
     start = lane_codes.START
-    scan = lane_model.eye_scan(lane, lane_model.prbs(7, 127 * 8), {key: start[key] for key in ("amp", "pole", "h1")})
-    strobe = scan["codes"]
+    strobe = lane_codes.operating_codes(lane)
     runs = []
     for seed in SEEDS:
-        run = lane_model.adapt(lane, lane_model.prbs(15, lane_codes.ADAPT_UI, seed), strobe, start=start, seed=seed)
-        runs.append({"seed": seed, "final": run["final"], "done_ui": run["done_ui"], "acquired_ui": run["acquired_ui"],
+        phase = (seed - 1) % 4
+        run = lane_model.adapt(lane, lane_model.prbs(15, lane_codes.ADAPT_UI, seed), strobe, start=start, seed=seed,
+                               phase=phase)
+        runs.append({"seed": seed, "phase": phase, "final": run["final"], "acquired_ui": run["acquired_ui"],
+                     "tail_exit_ui": run["tail_exit_ui"], "done_ui": run["done_ui"],
                      "tail_settle_ui": run["tail_settle_ui"], "errors": run["errors"]})
 
     case = {
         "generator": "scripts/write_logic_case.py",
-        "run": f"{args.corner}, schematic cells with estimated wire loads, characterised in plain ngspice through "
-               f"model.ngspice.standalone; tree {tree}; {source}; lane built and adapted by {where}",
+        "note": "generated file: write it again with its generator rather than editing it",
+        "run": f"{args.corner}, schematic cells with estimated wire loads; {source}; tree {tree}; lane built and "
+               f"adapted by {where}",
         "corner": args.corner,
         "model": {
             "termination": int(blocks["frontend"]["termination_code"]),

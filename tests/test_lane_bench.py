@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import lane_bench, stimulus
-from model.ngspice import SimulationError
+from model import lane_bench, lane_codes, stimulus
+from model.ngspice import SimulationError, Simulator
 
 WORD = 5e-9
 
@@ -97,3 +97,72 @@ def test_lane_instance_has_every_port():
     assert len(line) - 2 == len(names)
     with pytest.raises(KeyError):
         lane_bench.lane_instance({key: value for key, value in codes.items() if key != "pole"})
+
+
+# SOLVER SETTINGS
+
+def test_lane_deck_carries_the_solver_settings():
+    codes = {"termination": 27, "vref": 36, "coarse": 4, "fine_even": 8, "fine_odd": 8, "h1": 20, "err": 80,
+             "amp": 20, "pole": 8}
+    bits = stimulus.prbs7(16)
+    deck = lane_bench.lane_deck(bits, codes, 30e-9)
+    assert f".tran {lane_bench.SOLVER['step']} 3e-08" in deck
+    assert f".options {lane_bench.SOLVER['options']}" in deck
+    # Simulator.run keeps only the written vectors by putting its save line before a bare run line.
+    assert "\nrun\n" in deck
+    loose = lane_bench.lane_deck(bits, codes, 30e-9, {"options": "klu reltol=2e-3", "max_step": 2e-11,
+                                                      "linearize": False})
+    assert f".tran {lane_bench.SOLVER['step']} 3e-08 0 2e-11" in loose and ".options klu reltol=2e-3" in loose
+    assert "linearize" not in loose
+
+
+# CHARACTERISATION SIDE BY SIDE
+
+def fake_blocks(monkeypatch, seen, broken=None):
+    def block(name, result):
+        def characterise(sim):
+            seen[name] = sim
+            if name == broken:
+                raise SimulationError(f"{name}: planted")
+            return result
+        return characterise
+
+    monkeypatch.setattr(lane_codes.frontend, "characterise", block("frontend", {"termination_code": 27}))
+    monkeypatch.setattr(lane_codes.sumnode, "characterise", block("sumnode", {"preamp_gain": 3.0}))
+    monkeypatch.setattr(lane_codes.slicer, "characterise", block("slicer", {"sampling_delay_s": 5e-11}))
+    monkeypatch.setattr(lane_codes.strobe, "characterise", block("strobe", {"clk180_skew_s": 2e-11}))
+
+    def edges(sim, code):
+        seen["edges"] = (sim, code)
+        return {"rise": 1}, {"dt": 5e-12}, 0.01, 0.87, 0.48, {}
+
+    monkeypatch.setattr(lane_codes, "edges_and_step", edges)
+
+
+def test_characterise_runs_each_block_in_its_own_folder(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("* none\n")
+    sim = Simulator(tmp_path / "work", tmp_path / "header.spice", tmp_path / "cells.spice", workers=2)
+    seen = {}
+    fake_blocks(monkeypatch, seen)
+    data = lane_codes.characterise(sim)
+    assert data["blocks"]["sumnode"] == {"preamp_gain": 3.0}
+    assert data["blocks"]["slicer"] == {"sampling_delay_s": 5e-11}
+    assert data["blocks"]["strobe"] == {"clk180_skew_s": 2e-11}
+    assert data["blocks"]["frontend"] == {"termination_code": 27}
+    assert (data["y_low"], data["low"], data["gain"]) == (0.01, 0.87, 0.48)
+    folders = {name: seen[name].folder for name in ("frontend", "sumnode", "slicer", "strobe")}
+    assert len(set(folders.values())) == 4
+    assert all(folder.parent == sim.folder for folder in folders.values())
+    assert all(seen[name].pool is sim.pool for name in folders)
+    # The pad edges run at the front end's own termination code, in its folder.
+    assert seen["edges"][0] is seen["frontend"] and seen["edges"][1] == 27
+
+
+def test_a_failed_block_fails_the_characterisation(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("* none\n")
+    sim = Simulator(tmp_path / "work", tmp_path / "header.spice", tmp_path / "cells.spice", workers=2)
+    fake_blocks(monkeypatch, {}, broken="slicer")
+    with pytest.raises(SimulationError, match="slicer: planted"):
+        lane_codes.characterise(sim)

@@ -14,6 +14,7 @@ MODEL = CASE["model"]
 STROBE = (MODEL["strobe"]["coarse"], MODEL["strobe"]["fine_even"], MODEL["strobe"]["fine_odd"])
 VREF = [MODEL["strobe"]["vref"]] * LANES
 OUT = Path(os.environ.get("LOGIC_OUT", "build/logic/bench"))
+PLANTED_OFFSETS = os.environ.get("LOGIC_PLANTED_OFFSETS", "1") != "0"  # 0 when the lane bench takes the codes
 MARKER = CASE["plant"]["marker"]
 RESULTS = {}
 
@@ -43,6 +44,9 @@ async def full_sequence(dut):
     rng = np.random.default_rng(11)
     positions = [int(p) for p in rng.integers(0, 16, LANES)]
     offsets = [{name: float(rng.uniform(-20e-3, 20e-3)) for name in SLICERS} for _ in range(LANES)]
+    if not PLANTED_OFFSETS:
+        # The schematic lane has no mismatch, so its trims must come from slicers without offsets.
+        offsets = [{} for _ in range(LANES)]
     plant = make_plant(CASE, positions, offsets, seed=12)
     await start_plant(dut, plant)
     host = Host(dut, plant, strobe=STROBE, vref=VREF)

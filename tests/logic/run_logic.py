@@ -15,7 +15,8 @@ RTL = ["dq_pkg.sv", "dq_pole_weights_pkg.sv", "dq_sync.sv", "dq_reset_sync.sv", 
 CASES = ["full_sequence", "codes_termination", "codes_trims", "codes_dfe", "adaptation_exit", "prbs_error_free",
          "planted_tail", "zq_resistor_too_low", "zq_resistor_too_high", "offset_planted_pair", "align_positions_0_to_7",
          "align_positions_8_to_15", "read_without_strobe", "read_with_toggling_dq"]
-VOTE_CASES = ["vote_acquisition_rules", "vote_tail_rules", "vote_full_words"]
+VOTE_CASES = ["vote_acquisition_rules", "vote_tail_rules", "vote_full_words", "vote_tail_grow", "vote_refine_rules",
+              "vote_state_by_word"]
 FIGURE = re.compile(r"^(reset_\w+) = (\d+)$", re.M)
 
 
@@ -23,7 +24,8 @@ def sources():
     return [ROOT / "rtl" / name for name in RTL]
 
 
-def cocotb_cases(folder, model, only, toplevel="tb_byte", module="tests.logic.logic_cases", top_source=None):
+def cocotb_cases(folder, model, only, toplevel="tb_byte", module="tests.logic.logic_cases", top_source=None,
+                 planted_offsets=True):
     """Runs cocotb cases around one toplevel; returns {case: passed} from the results file."""
     from cocotb_tools.runner import get_runner
 
@@ -36,7 +38,7 @@ def cocotb_cases(folder, model, only, toplevel="tb_byte", module="tests.logic.lo
     results.unlink(missing_ok=True)
     os.environ["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     environment = {"LOGIC_MODEL": str(model), "LOGIC_OUT": str(folder), "OMP_NUM_THREADS": "1",
-                   "OPENBLAS_NUM_THREADS": "1"}
+                   "OPENBLAS_NUM_THREADS": "1", "LOGIC_PLANTED_OFFSETS": "1" if planted_offsets else "0"}
     runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=build, test_dir=folder,
                 results_xml=str(results), extra_env=environment, testcase=only,
                 log_file=folder / f"cases_{toplevel}.log")
@@ -108,7 +110,7 @@ def main():
     expected = ["full_sequence"] if args.codes else CASES
     (folder / "codes.json").unlink(missing_ok=True)
     passed = cocotb_cases(folder, model, expected if args.codes else None,
-                          top_source=ROOT / "tests/logic/tb_byte.sv")
+                          top_source=ROOT / "tests/logic/tb_byte.sv", planted_offsets=not args.codes)
     failures = count_failures(passed, expected)
     if not args.codes:
         voted = cocotb_cases(folder, model, None, toplevel="dq_vote", module="tests.logic.vote_cases")

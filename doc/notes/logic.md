@@ -65,7 +65,7 @@ read returns the state of that edge.
 |---|---|---|---|
 | 0x00 | CTRL | [0] start (write 1), [1] ready (write 1, cleared at every phase change), [2] pattern, [14:8] phase enables: zq, read, offset, codes, align, adapt, prbs | enables 0x7F |
 | 0x04 | STATUS | [3:0] phase, [4] waiting for ready, [5] busy, [6] done, [7] stopped, [10:8] lane in adaptation or PRBS check, [24:16] flags | |
-| 0x08 | TIMEOUT | 4 bits a phase in the order of the enables, time-out 2^(8 + field) + 1 pclk cycles | 4, 6, 6, 6, 4, 5, 4 |
+| 0x08 | TIMEOUT | 4 bits a phase in the order of the enables, time-out 2^(8 + field) + 1 pclk cycles | 4, 6, 6, 6, 4, 6, 4 |
 | 0x0C | CONFIG | [7:0] ZQ settle cycles, [11:8] settle words before a read-clock operation, [15:12] blank words after the error threshold changes, [19:16] log2 of the PRBS7 words checked | 16, 8, 6, 10 |
 | 0x10 | ZQ | [5:0] termination code found, [13:8] replica code, [23:16] search restarts | 32, 32, 0 |
 | 0x14 | STROBE | [3:0] coarse, [12:8] fine_even, [20:16] fine_odd | 0 |
@@ -93,12 +93,13 @@ flag, drops any request to the read clock, aborts the ZQ and offset engines and 
 | offset | keeps the all-ones read | turns the termination off and cal on, holds h1, the error code and the tail amplitude at zero, trims ep, em, op, om and err in turn on every lane | every trim found | 16,384 cycles |
 | codes | writes STROBE and VREF, then ready | nothing | ready | 16,384 cycles |
 | align | runs marker reads, then ready | every lane's gearbox searches order and slip | every lane aligned | 4,096 cycles |
-| adapt | runs random data, then ready | lane 0 to 7 in turn from the START codes | exit rule of each lane | 8,192 cycles a lane (131,072 UI) |
+| adapt | runs random data, then ready | lane 0 to 7 in turn from the START codes | end of each lane's refinement | 16,384 cycles a lane (262,144 UI) |
 | PRBS | runs PRBS7 reads, then ready | lane 0 to 7 in turn, PRBS7 check of 1,024 words | words checked | 4,096 cycles a lane |
 
-The adaptation and PRBS time-outs are counted a lane at a time. The adaptation time-out lies above the latest exit
-of the stated model at tt (96,872 UI over 32 seeds) and that of the model's own sweep (84,648 UI). A time-out
-acts one cycle after its count, because the timer is compared in one cycle and acted on in the next.
+The adaptation and PRBS time-outs are counted a lane at a time. The adaptation time-out is 1.87 times the latest
+normal exit of the model in its DR-6 run (139,982 UI at tt_025C_1v80, 32 runs, "DR-6 run of the model"). The
+first time-out of 131,072 UI lay below that exit once the refinement was added. A time-out acts one cycle after
+its count, because the timer is compared in one cycle and acted on in the next.
 
 **ZQ.** The replica (code higher, more legs, lower resistance) sets cmp when it is stronger than the 200 Ω
 resistor. The replica is on (zq_en_b low) only while the search runs, and pclk can clock its comparator. From
@@ -122,35 +123,51 @@ marker in four words running is kept. The marker
 0xF50C (bit 0 earliest) differs in at least four bits from every rotation of itself and from every rotation of
 its pair-swapped form, so no other order or slip can hold it in an error-free stream.
 
-**Adaptation.** The engine runs the rules of the model's adapt() (Bit-by-bit lane model, "Adaptation") on one lane
-at a time: acquisition of dLev and h1 on the patterns (1, +1) and (1, −1) with steps of 8 and 4 codes halving on
-each reversal, blocks of 16 doubling to 64, and the end of acquisition by the same test or at 16,384 UI. The tail
-step then keeps dLev tracking and moves the amplitude with e(n) d(n−2) and the pole with e(n) sign(g(n−1)), with
-blocks of 16 doubling to 512, a dead zone of 2√N, the pole frozen after two reversals at 512, and an exit when
-neither tail code has moved for 3 × 512 votes, after which every code holds. It differs from the model where
-hardware needs it:
+**Adaptation.** The engine runs the rules of the model's adapt() (Bit-by-bit lane model, section Adaptation) on
+one lane at a time, in three phases. Votes are taken only on the error samples whose pattern matches the error
+threshold in use, four samples a word at most.
 
-- The error threshold changes every 16 words (128 UI) while acquiring, and the first blank_words words after a
-  change are not voted on, because words sampled at the old threshold are still arriving. The model alternates
-  every 32 UI with no loss. The model's adapt() run with 128-UI chunks and 24 or 48 UI blanked at the
-  characterised lane gave a spread of codes like its own (24 seeds each).
+| Phase | Pattern d(n), d(n−1) | Votes | Steps and blocks | Ends |
+|---|---|---|---|---|
+| acquisition | (1, 1) and (1, 0), changing every 16 words | dLev e(n), h1 e(n) d(n−1) | steps of 8 (dLev) and 4 (h1) halving on each reversal, then blocks of 16 doubling on each reversal to 64 | at a pattern change when both step by one and each has stood still for two blocks or reversed twice at 64, at the latest after 2,048 words (16,384 UI) |
+| tail | (1, 1) | dLev e(n), amplitude e(n) d(n−2), pole e(n) sign(g(n−1)) | one code a step, blocks of 16 doubling to 512 on each reversal, and for the amplitude and the pole also on each block inside the dead zone | when neither the amplitude nor the pole has moved for 3 × 512 votes |
+| refinement | (1, 0) first, then changing every 16 words | dLev e(n), h1 e(n) d(n−1), amplitude and pole held | one code a step, blocks of 64 | at a pattern change when each has stood still for two blocks or reversed twice, at the latest after 2,048 words |
+
+After the refinement every code holds and the lane's adaptation is done. A code moves when its block's sum reaches
+9, 12, 17, 23, 33 or 46 votes for blocks of 16 to 512 (the first whole number above 2√N). The pole votes zero when
+g(n−1) is zero and while the amplitude is below 2 codes. It freezes after two reversals at 512 votes, or after two
+blocks in a row inside the dead zone at 512 votes, and at the end of the tail at the latest. The refinement is
+there because h1 is acquired under the mid-code tail, and the still blocks and the amplitude floor are there
+because a small tail leaves the pole with almost no gradient.
+
+The logic differs from the model where hardware needs it:
+
+- The first blank_words words after a change of the error threshold are not voted on, because words sampled at
+  the old threshold are still arriving. The default is six words, where the model passes over three (see Problems
+  met).
 - g(n−1) is the tail estimate filtered by the realised tail of the current pole code, and only its sign is used.
-  The logic holds it as sum W_m d(n−3−m) over 24 taps with 3-bit weights per pole code, from the realised tail of
-  the tt_025C_1v80 characterisation (dq_pole_weights_pkg, written by scripts/write_logic_case.py --weights). We
-  ran the model's adapt() with its g replaced, on synthetic lanes with that realised tail (scaled to 40 mV of h2
-  at the longest pole) planted at (amplitude, pole) = (40, 5), (20, 11), (30, 14) and (45, 8), three seeds each:
-  these weights, weights from a nominal geometric tail and the model's exact g all ended within one code of the
-  planted codes. The weights come from one corner and serve every corner.
+  The logic holds it as sum W_m d(n−3−m) over 24 taps with 3-bit weights per pole code, the model's own
+  pole_weights() of the realised tail of the tt_025C_1v80 characterisation (dq_pole_weights_pkg, written by
+  scripts/write_logic_case.py --weights). The weights come from one corner and serve every corner, while the model
+  uses those of its own corner.
 - Votes reach the vote engines two cycles after their word, and the pole's votes four cycles after, behind the
   regressor's pipeline. An engine registers a word's votes as they come and then takes three register steps (dead
-  zone, decision, code), so a code moves five cycles after the word that closed its block, one cycle later than
-  in the first logic. The error code follows dLev two cycles late and h1 four cycles late (the first logic made it
-  in the same cycle), and the codes reach the slices a cycle after the engine's. The threshold still changes in
-  the cycle the pattern does, so the blank words keep their margin.
+  zone, decision, code), so a code moves five cycles after the word that closed its block. The error code follows
+  dLev two cycles late and h1 four cycles late, and the codes reach the slices a cycle after the engine's. The
+  threshold changes in the cycle the pattern does, so the blank words keep their margin.
+- The end of a chunk is judged seven cycles after its last word, once that word's votes have reached the codes and
+  before any vote of the next chunk can have. The pattern has changed by then, and it is set back when the phase
+  ends.
+- A tail that has been quiet for 3 × 512 votes stops voting and waits eight cycles for the votes of its last words
+  to reach the codes. If one of them moves the amplitude or the pole, the tail goes on and its quiet count starts
+  again. The model has no such wait because its votes reach the codes at once.
+- The pole's amplitude floor is taken from the amplitude engine's code a few cycles late.
 - A block's sum is kept as the tally 2 ups + zeros, against bounds N ± dead zone, and the counts take their carries
   a cycle late, so no long carry chain runs in one cycle. tests/logic/vote_cases.py holds the engine to the
-  model's Vote move for move, also with four votes in every word.
-- One vote engine serves h1 while acquiring and the tail amplitude after it, because the two never adapt at once.
+  model's Vote move for move: the acquisition, tail and refinement settings, four votes in every word, blocks that
+  grow inside the dead zone, and every output of the engine after each word.
+- One vote engine serves h1 while acquiring, the tail amplitude after it and h1 again in the refinement, because
+  no two of these adapt at once. The code it does not serve waits in a register.
 
 **PRBS7.** One checker serves the lanes in turn. It locks on a received word (its last seven bits), then compares
 2^10 words with its own continuation of x^7 + x^6 + 1 and counts the differing bits, saturating at 65,535. The
@@ -196,39 +213,51 @@ table, the threshold steps and the termination table. It turns the logic's codes
 The host in the bench polls STATUS, sets the DRAM's pattern for each waiting phase (all ones, marker, PRBS15,
 PRBS7), writes the model's strobe and VREF codes and sets ready.
 
-Two stated models are used, both from one characterisation at tt_025C_1v80 (plain ngspice through
-model.ngspice.standalone, schematic cells with estimated wire loads, lane built and adapted by the model of commit
-a7f750a because the model in the tree was being changed):
+Two stated models are used, both written by scripts/write_logic_case.py from one characterisation at
+tt_025C_1v80 (`signoff sim signoff/lane.toml model --corner tt_025C_1v80 --out build/logic/model_tt`, schematic
+cells with estimated wire loads, the cells and model of the tree at 793a4e4 with uncommitted changes). The writer
+builds the lane with the model in the tree and runs its adapt() for 32 PRBS15 seeds over the four start phases.
 
-- tests/cases/logic_model_tt.json: the characterised lane. Over 32 seeds the model adapts to dLev 29 to 37, h1
-  11 to 24, amplitude 13 to 19 and pole 0, with the error code at 43 or 44. The pole ends on its lower rail, as
-  in the model bench.
+- tests/cases/logic_model_tt.json: the characterised lane at the model's strobe and VREF codes (coarse 8, fine 8
+  and 11, VREF 34) and termination code 27. Over 32 seeds the model adapts to dLev 40, h1 13 or 14, amplitude 9
+  or 10 and pole 6 to 8, and ends normally between 36,198 and 99,058 UI.
 - tests/cases/logic_planted_tail.json: a synthetic lane (h0 300 mV, h1 50 mV) with the realised tail planted at
-  amplitude 30 and pole 10. Over 32 seeds the model adapts to amplitude 30, pole 9 or 10, h1 20 or 21 and dLev 74
-  to 76.
+  amplitude 30 and pole 10. Over 32 seeds the model adapts to amplitude 30, pole 9 or 10, h1 20 or 21 and dLev 75,
+  and ends between 18,186 and 54,972 UI.
 
-A code is held to be reached when it lies within one code of the span of the model's 32 seeds. h1 and dLev
-spread over several codes in the model itself, because h1 is acquired against the mid-code tail and then held.
+A code is held to be reached when it lies within one code of the span of the model's 32 seeds.
+
+The writer takes no more than the saved characterisation.json, so the lane bench can write a case at every corner
+from its own model run with `python scripts/write_logic_case.py --data CHARACTERISATION.json --corner CORNER --out
+FILE` (add `--run` to record the run that saved the file). Its 32 adaptation runs take about 110 CPU seconds for
+the characterised lane.
+
+The lane bench then runs `python tests/logic/run_logic.py --model FILE --codes` with SIGNOFF_DIR set to a folder of
+its own run, which runs the whole sequence alone and prints the codes of every lane. In that run the plant's
+slicers carry no planted offset, because the schematic lane has no mismatch, so lane 0's trims are those of the
+corner's own lane. The bench takes lane 0's termination, trims, h1, error code, amplitude and pole, and stops on
+a non-zero exit, a stdout line that is not `name = integer`, a missing code or failures above zero.
 
 ### Results
 
-`signoff sim signoff/lane.toml logic --corner tt_025C_1v80` (RTL, Icarus 13 and cocotb 2.1 around the stated model
-of tests/cases/logic_model_tt.json): 18 cases, 0 failures, 4 minutes of wall time on the shared machine (the first
-logic's bench took about 3.5 minutes on the same day). The PRBS phase now checks the lanes in turn, which adds
-74 µs to each full sequence. Bench `logic` prints the cases as logic.failures and logic.cases.
+`.venv/bin/python tests/logic/run_logic.py` (RTL, Icarus 13 and cocotb 2.1 around the stated model of
+tests/cases/logic_model_tt.json, run in build/logic/h12/bench2): 21 cases, 0 failures, 3 minutes 38 s of wall time
+and 217 CPU seconds on the shared machine. `signoff sim signoff/lane.toml logic --corner tt_025C_1v80`
+(build/logic/h12/signoff_logic2) gave the same 21 cases and codes and row logic_bench met with 0 failures, in
+3 minutes 11 s. Bench `logic` prints the cases as logic.failures and logic.cases.
 
 | Case | What it checks | Result |
 |---|---|---|
-| full_sequence | every phase from reset, random start positions, offsets of ±20 mV on every slicer | done, no flag, no misuse, 499 µs simulated |
+| full_sequence | every phase from reset, random start positions, offsets of ±20 mV on every slicer | done, no flag, no misuse, 368 µs simulated |
 | codes_termination | ZQ code within one of the model's (27) | 26 |
 | codes_trims | all 40 trims within one code of the planted offsets | met |
-| codes_dfe | h1, dLev, amplitude and pole of every lane in the model's span ±1, error code from dLev and h1 | h1 11 to 21, dLev 31 to 37, amplitude 14 to 17, pole 0, error code 43 or 44 |
-| adaptation_exit | no adaptation time-out (DR-6) | lanes exit 42 to 63 µs (68,000 to 101,000 UI) after their request, seen by the host's polls every 640 ns |
+| codes_dfe | h1, dLev, amplitude and pole of every lane in the model's span ±1, error code from dLev and h1 | h1 13 or 14, dLev 40, amplitude 9, pole 7 or 8, error code 48 |
+| adaptation_exit | no adaptation time-out (DR-6) | lanes end 26.4 to 37.6 µs (42,240 to 60,192 UI) after their request, seen by the host's polls every 640 ns |
 | prbs_error_free | PRBS7 checked on every lane after adaptation (DR-6) | 0 errors in 16,384 bits a lane |
-| planted_tail | adaptation off the pole's rails, PRBS7 after it | amplitude 30, pole 9 or 10, h1 19 to 21, dLev 74 to 77, 0 PRBS7 errors |
+| planted_tail | adaptation off the pole's rails, PRBS7 after it | amplitude 30, pole 10, h1 20 or 21, dLev 75, 0 PRBS7 errors, lanes end after 14.6 to 19.8 µs |
 | zq_resistor_too_low | 100 Ω ZQ resistor | ZQ time-out flag alone, search restarted, no later phase |
 | zq_resistor_too_high | 400 Ω ZQ resistor | the same |
-| offset_planted_pair | DR-3: ±30 mV in the even pair of every lane, random state of the speculative loop | ep and em at 12 and 52 (exact codes 12.0 and 52.0), every other trim within one |
+| offset_planted_pair | DR-3: ±30 mV in the even pair of every lane, random state of the speculative loop | ep and em at 12 and 52, every other trim within one |
 | align_positions_0_to_7 | second review, case 2: one start position a lane | every lane aligned, four words equal to the marker, order 0 |
 | align_positions_8_to_15 | the other eight positions | the same, order 1 |
 | read_without_strobe | second review, case 3: ready given, no read clock | flag no strobe alone, offset never entered |
@@ -236,51 +265,52 @@ logic's bench took about 3.5 minutes on the same day). The PRBS phase now checks
 | vote_acquisition_rules | dq_vote against the model's Vote, halving steps and blocks to 64, 12,000 votes | identical moves and final state |
 | vote_tail_rules | the same with steps of one, blocks to 512 and zero votes | identical |
 | vote_full_words | the acquisition rules with four votes in every word | identical |
+| vote_tail_grow | the amplitude's and pole's rules, blocks that also grow inside the dead zone, 40,000 votes | identical, with at least five blocks grown inside the zone and two still blocks in a row at 512 |
+| vote_refine_rules | the refinement's rules, blocks of 64 from the start, four votes in every word | identical |
+| vote_state_by_word | the grown tail rules with idle cycles after each word, 24,000 votes | step, block, still count, reversals and still blocks at 512 equal to the model's after every word |
 | reset test | tb_reset in plain Icarus: every output after reset, with and without clk_rd | 92 checks, 0 unknown |
 
-The codes differ from those of the first logic (h1 16 to 20, dLev 31 to 34 in the same case) because every
-pipeline change moves the plant's noise to other samples. To see whether the spread is the logic's or chance, we
-ran the full sequence alone (`run_logic.py --codes`) on copies in build/ with other noise seeds of the plant:
+The logic now lands inside the model's own spread on every lane of both cases, where the first logic's h1 and
+dLev spread over several codes. The refinement narrowed the spread of the model and of the logic alike.
+The model ends its 32 runs of the characterised lane after 36,198 to 99,058 UI and the logic its eight lanes
+after 42,240 to 60,192 UI, against the time-out of 262,144 UI.
 
-| Logic | Seeds | Lanes | h1 | dLev | Amplitude | Pole | Lanes outside the model's span ±1 |
-|---|---|---|---|---|---|---|---|
-| first (commit 72c5e29) | 12 to 17 | 48 | 11 to 21, mean 16.6, sd 2.8 | 31 to 37 | 14 to 18 | 0 | 0 |
-| present | 12 to 14 | 24 | 9 to 21, mean 16.2, sd 3.3 | 31 to 39 | 14 to 18 | 0 | 1 (seed 13, lane 3: h1 9, dLev 39) |
-
-The model itself spreads h1 over 11 to 24 and dLev over 29 to 37 in 32 seeds, along the line dLev + 0.6 h1 ≈ 44,
-because h1 is acquired against the mid-code tail. The present logic's spread is a little wider, and with seed 13
-one lane lies one code outside the span. Twenty-four lanes are too few to tell whether the extra cycles in the
-loops (below) widen it. Its lanes took 24 to 63 µs to exit (at most 101,376 UI, seen by the host's polls), the
-first logic's 26 to 57 µs (at most 91,872 UI), against the time-out of 131,072 UI.
+`run_logic.py --codes` runs the full sequence alone and prints the codes (build/logic/h12/codes2): failures = 0 and the same codes as above, in 1 minute 34 s of wall
+time and 94 CPU seconds. On a copy in build/ whose engine ends each lane as its refinement starts, the same run
+gave h1 12 to 23 and dLev 34 to 41, four lanes outside the model's span, which codes_dfe fails.
 
 tests/logic/test_plant.py (18 pytest cases) holds the plant and the result readers to known answers, and
 tests/logic/test_sta_report.py (7 cases) holds the reader of the timing report to a known answer, distinct values
 for every figure, and a missing, garbled or empty report, each of which fails.
 
-The cases were also run against deliberately broken copies of the RTL in build/ (not committed): a trim bit cleared
-on the wrong count, h1 left on during calibration, the termination left on during calibration, a gearbox that never
-tries the second order, a read check blind to single zeros and an amplitude vote of the wrong sign each made their
-case fail. A ZQ search that accepts code 63 still ended in the time-out, because the bracket's code + 1 wraps to 0.
-The first vote engine fails vote_full_words: its moves part from the model's.
+Before the new rules, the cases were also run against deliberately broken copies of the RTL in build/ (not
+committed): a trim bit cleared on the wrong count, h1 left on during calibration, the termination left on during
+calibration, a gearbox that never tries the second order, a read check blind to single zeros and an amplitude
+vote of the wrong sign each made their case fail. A ZQ search that accepts code 63 still ended in the time-out,
+because the bracket's code + 1 wraps to 0. These were not run again on the present logic.
 
 ### Planted fault
 
 tests/faults/logic_zq_polarity.patch is a deliberate test bug, a [[fault]] of signoff/lane.toml with fails =
 "spec:logic_bench": the ZQ search reads the comparator with the wrong polarity, so it keeps a bit when the replica
 is the stronger. The search ends away from the resistor's code, the bracket check fails on every pass and the
-sequence stops at the ZQ time-out. The patch applies with `patch -p1 --dry-run` to the tree and to commit 72c5e29,
-and on a patched copy in build/ the bench gave logic.failures = 6 (full_sequence, codes_termination, codes_trims,
-codes_dfe, adaptation_exit, prbs_error_free).
+sequence stops at the ZQ time-out. The patch applies with `patch -p1 --dry-run` to the present tree, and on a
+patched copy in build/logic/h12/fault2 the whole bench (`run_logic.py`) gave failures = 6 (full_sequence,
+codes_termination, codes_trims, codes_dfe, adaptation_exit, prbs_error_free).
 
 ### Size
 
-| Synthesis | First logic (commit 72c5e29) | Present |
-|---|---|---|
-| `make logic-synth`, without the platform's lpflow cells | 19,547 cells | 12,880 cells, 2,631 flops, 129,842 µm² |
-| `make logic-synth` as first written (lpflow cells allowed) | 19,002 cells, 2,496 flops | |
-| the stock flow's own synthesis (ORFS `make synth`, sky130hd, run once in build/) | 18,625 cells | 11,654 cells |
+| Synthesis | First logic (commit 72c5e29) | Before the new adaptation rules | Present |
+|---|---|---|---|
+| `make logic-synth`, without the platform's lpflow cells | 19,547 cells | 12,880 cells, 2,631 flops, 129,842 µm² | 12,851 cells, 2,623 flops, 129,359 µm² |
+| `make logic-synth` as first written (lpflow cells allowed) | 19,002 cells, 2,496 flops | | |
+| the stock flow's own synthesis (ORFS `make synth`, sky130hd, run once in build/) | 18,625 cells | 11,654 cells | not run |
 
-| Module (hierarchy kept, otherwise as `make logic-synth`) | First | Present |
+The refinement, the still-block growth, the pole's floor and freeze and the new regressor weights added about 190
+cells, and counting votes while an engine is frozen (see Timing) took about 220 away. The module figures below
+were not taken again for the present logic.
+
+| Module (hierarchy kept, otherwise as `make logic-synth`) | First | Before the new adaptation rules |
 |---|---|---|
 | dq_adapt with its vote engines | 5,460 | 4,287 |
 | dq_offset_cal | 3,760 | 1,497 |
@@ -316,18 +346,32 @@ synthesised netlist, with ideal clocks, and no layout figure.
 
 | Stage | Corner | clk_rd setup | clk_rd hold | pclk setup | pclk hold |
 |---|---|---|---|---|---|
-| placed, wide fans buffered | ss_100C_1v60 | −1.788 ns | 0.280 ns | 0.626 ns | 0.342 ns |
-| placed, wide fans buffered | ff_n40C_1v95 | 2.545 ns | 0.099 ns | 4.876 ns | 0.126 ns |
-| after repair_timing | ss_100C_1v60 | −0.097 ns | 0.224 ns | 0.626 ns | 0.342 ns |
-| after repair_timing | ff_n40C_1v95 | 2.545 ns | 0.064 ns | 4.876 ns | 0.126 ns |
+| placed, wide fans buffered | ss_100C_1v60 | −2.135 ns | 0.293 ns | 0.263 ns | 0.354 ns |
+| placed, wide fans buffered | ff_n40C_1v95 | 2.360 ns | 0.140 ns | 4.847 ns | 0.132 ns |
+| after repair_timing | ss_100C_1v60 | −0.030 ns | 0.293 ns | 0.263 ns | 0.355 ns |
+| after repair_timing | ff_n40C_1v95 | 2.414 ns | 0.140 ns | 4.847 ns | 0.132 ns |
+
+These are from `make logic-sta` on the present RTL (12,851 cells synthesised, 13,469 after repair, about two
+minutes for synthesis and OpenROAD). The same run gave for clk_rd at ss_100C_1v60 after repair_timing:
+
+| RTL | clk_rd setup | Cells |
+|---|---|---|
+| before the new adaptation rules | −0.097 ns | 12,880 |
+| new rules, old regressor weights | −0.061 ns | 13,010 |
+| new rules, new weights | −0.097 ns | 13,067 |
+| new rules, new weights, votes counted while an engine is frozen (present) | −0.030 ns | 12,851 |
 
 The first logic gave −8.967 ns (clk_rd) and −11.734 ns (pclk, a read-clock result through the register block's
 read multiplexer to prdata) at ss_100C_1v60, placed and before repair_timing, under the first version of the
 constraints (5 ns on every crossing, presetn timed as a pclk input), with a removal miss of −0.234 ns on presetn.
 
-The aim of +1 ns of setup slack was not reached for clk_rd: after repair_timing its worst path is −0.097 ns, and
-about 480 endpoints lie below +0.5 ns. In sky130_fd_sc_hd at ss_100C_1v60 a maj3 stage takes about 0.9 ns and a
-flop's clock to output 0.8 to 1.2 ns, so a clk_rd stage holds six to eight gates. What limits it now:
+The aim of +1 ns of setup slack was not reached for clk_rd. With the new weights the three worst paths (−0.097,
+−0.056 and +0.036 ns) ran from the register that freezes every engine through the pole engine's hold logic into
+the tally of the word's votes. The engines now count votes also while frozen, which changes none of their outputs
+because a frozen engine makes no decision, and the worst path is dLev's code step (code ± step with its clip) at
+−0.030 ns, then −0.008 ns from the step register. In sky130_fd_sc_hd at ss_100C_1v60 a maj3 stage takes about
+0.9 ns and a flop's clock to output 0.8 to 1.2 ns, so a clk_rd stage holds six to eight gates. Before the new
+rules the limits were:
 
 - the pole regressor's stages (six-tap counts, their sum, the weighted sum), at −0.10 to +0.07 ns,
 - the recovery checks of the read-clock reset, whose net reaches about 1,900 flops, at about +0.08 ns,
@@ -383,17 +427,30 @@ may need that mapping left out (ADDER_MAP_FILE) to close.
 - The first constraints timed presetn into the flops' reset pins as a pclk input, with a removal miss of
   −0.234 ns at ss_100C_1v60. Each clock now has its own reset synchroniser, and presetn meets only their reset
   pins, bounded as an asynchronous input.
+- With the refinement added, the model's latest normal exit at tt_025C_1v80 rose to 139,982 UI in its DR-6 run,
+  above the adaptation time-out of 8,192 pclk cycles (131,072 UI). The default field is now 6, 16,384 cycles.
+- The stated model of the first logic could no longer be read by the model's builder, because its
+  characterisation has no pad admittance table. The lane was characterised again at tt_025C_1v80 on the present
+  cells and both cases were written again.
+- The realised tail of the present cells differs from the one the regressor weights came from (pole 8 weights
+  1 3 5 6 7 7 7 7 6 6 5 5 4 4 3 3 3 2 2 2 2 1 1 1 then, 5 6 7 6 5 4 4 3 2 2 1 1 1 now), so the logic's pole votes
+  no longer matched the model's at tt. The package was written again from the new characterisation.
+- The case writer recorded every characterisation as its own plain-ngspice run, also for one saved by `signoff
+  sim`. It now records the file and, with --run, the run that saved it.
+- With the new weights the freeze of every engine gated the votes at the head of the slowest clk_rd path
+  (−0.097 ns at ss_100C_1v60). The engines now count votes while frozen and hold only their decisions, which
+  gives −0.030 ns with the same outputs (the bench's codes and phase times are unchanged).
 
 ## Not done
 
 - The OpenROAD flow and its timing at slow and fast corners, and any change to the RTL it asks for. The timing
-  above is a pre-layout estimate, short of the aim of +1 ns on clk_rd.
-- The aim of about 8,000 cells: the present logic has 12,880 (11,654 in the stock flow's synthesis).
-- Whether the added cycles in the adaptation loops widen the spread of h1 and dLev or lengthen the exit: 24 lanes
-  of the present logic against 48 of the first, above, are too few to say.
+  above is a pre-layout estimate (−0.030 ns on clk_rd at ss_100C_1v60), short of the aim of +1 ns.
+- The aim of about 8,000 cells: the present logic has 12,851.
 - The bench's time of under two minutes that the review asked for: it takes about 4 minutes on the shared machine.
 - A stated model at a corner other than tt_025C_1v80, and the lane bench's run of the RTL around each corner's
   model (run_logic.py --model FILE --codes prints the codes found).
+- The broken copies of the first logic (wrong trim count, h1 or termination left on during calibration, gearbox
+  order, read check, amplitude sign) were not run again on the present logic.
 - The adaptation's blank words against the real slice latency from error code to demultiplexer word, which has
   not been simulated in transistors.
 - The interface timing between each lane's own 200 MHz demultiplexer clock and clk_rd: the bench samples the
