@@ -46,3 +46,60 @@ review: all
 	  echo "signoff sim signoff/lane.toml $$bench --corner $$corner"; \
 	  signoff sim signoff/lane.toml $$bench --corner $$corner > doc/review/$$bench.$$corner.txt 2>&1 || echo "failed: $$run"; \
 	done
+
+# OFFSET SEARCH THROUGH THE LANE PATH
+# Once, without mismatch: the trim search through dfe_select's forced selection and the demultiplexers
+# (DR-2, DR-3). About an hour of one ngspice process.
+.PHONY: offset-path
+offset-path: all
+	mkdir -p doc/review
+	signoff sim signoff/lane.toml offset_path --corner tt_025C_1v80 -j 1 --out build/offset_path \
+	  > doc/review/offset_path.tt_025C_1v80.txt 2>&1
+
+# ZQ MISMATCH
+# Twenty mismatch samples of the ZQ search with the termination, and of the comparator's trip point, one ngspice at
+# a time. Each record holds signoff's summary and then every sample's figures.
+ZQ_MISMATCH_RUNS = termination@tt_025C_1v80 termination@ss_n40C_1v71 zq_offset@tt_025C_1v80 zq_offset@ss_n40C_1v71
+
+.PHONY: zq-mismatch
+zq-mismatch: all
+	mkdir -p doc/review
+	@for run in $(ZQ_MISMATCH_RUNS); do \
+	  bench=$${run%@*}; corner=$${run#*@}; out=build/signoff/zq_mismatch.$$bench.$$corner; \
+	  record=doc/review/$$bench.mismatch.$$corner.txt; \
+	  echo "signoff sim -j 1 --samples 20 signoff/lane.toml $$bench --corner $$corner"; \
+	  signoff sim -j 1 --samples 20 --out $$out signoff/lane.toml $$bench --corner $$corner > $$record 2>&1 || echo "failed: $$run"; \
+	  for sample in $$out/spec/$$bench/$${corner}_sample_*; do \
+	    echo "$${sample##*/}: $$(grep -E '^(zq_code|replica_ohm|termination_half_ohm|resistance_ohm|return_loss_db|offset_mv) =' $$sample/command.log | tr '\n' ' ')"; \
+	  done | sort -V >> $$record; \
+	done
+
+# MODEL RUNS
+# The model bench saves each corner's characterisation (characterisation.json in its run folder); make characterise
+# runs it at CORNER. dr6 and sweeps run on every saved file under build/model, or on the files named in DATA.
+MODEL_DATA ?= $(wildcard build/model/*/spec/model/*/characterisation.json)
+
+.PHONY: characterise dr6 sweeps
+characterise: all
+	signoff sim signoff/lane.toml model --corner $(CORNER) --out build/model/$(CORNER)
+
+dr6: all
+	$(PYTHON) scripts/dr6.py $(or $(DATA),$(MODEL_DATA)) --out doc/review/dr6.md --json build/model/dr6.json
+
+sweeps: all
+	$(PYTHON) scripts/sweeps.py $(or $(DATA),$(MODEL_DATA)) --out doc/review/sweeps.md --json build/model/sweeps.json
+
+# LOGIC OF THE BYTE
+# logic-sta places the synthesised netlist roughly and times it at ss_100C_1v60 and ff_n40C_1v95 (about five
+# minutes of one OpenROAD process).
+.PHONY: logic logic-synth logic-sta
+logic:
+	$(PYTHON) tests/logic/run_logic.py
+
+logic-synth:
+	mkdir -p build/logic/synth
+	yosys -q -c rtl/synth.tcl
+	grep -E "cells$$|Chip area" build/logic/synth/stat.txt
+
+logic-sta: logic-synth
+	$(PYTHON) tests/logic/sta_report.py

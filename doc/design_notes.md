@@ -11,7 +11,7 @@ We record here the design failures met while building the lane, each with its ca
 
 - The first attenuator was compensated for a 30 fF preamp gate, and with the real preamp its 800 MHz response was 6 dB down (schematic, tt_025C_1v80, bench attenuator_ac). The preamp's 300 um lvt input pair shows 0.22 to 0.30 pF at 800 MHz, depending on level and corner, and bench preamp_ac showed that an uncompensated divider drops to a ratio of about 0.22 at high frequency. The capacitance was moved to the series leg (Cs 130 fF, Cp 30 fF). The attenuator's input capacitance then rose from 55 fF to 92 to 113 fF, above its 80 fF share of the pad budget, so the ESD diodes were cut from 60 to 50 um² to hold the pad at or below 418 fF.
 - After that fix a spread of ±1.3 dB at 800 MHz remains over the corners, because the MIM corner moves against the gate capacitance. A larger Cp narrowed it little and cost input capacitance. The attenuator overshoots a step by 10 % at 1 UI at ss_n40C_1v71 and undershoots by 1 % at ff_n40C_1v89 (schematic, bench attenuator_step). The model takes both from the front-end step of its own corner.
-- The strobe legs use the same attenuator, loaded by the input pair of strobe_rx (about 45 fF) in place of the preamp. Their 800 MHz response is 5.4 dB above DC (schematic AC run, tt_025C_1v80). A cap_mim_m3_1 of about 230 fF from each attenuated strobe leg to vss would restore the compensation. Open, because the lane has no such capacitor and strobe_rx was characterised from ideal trapezoids.
+- The strobe legs use the same attenuator, loaded by the input pair of strobe_rx (about 45 fF) in place of the preamp. Their 800 MHz response is 5.4 dB above DC (schematic AC run, tt_025C_1v80). A cap_mim_m3_1 of about 230 fF from each attenuated strobe leg to vss restores the compensation. Fixed by a 238 fF MIM on each strobe_rx input (see the strobe receiver's notes below).
 - A 15 fF wire load on the attenuated DQ net of the lane came on top of the attenuator's own output wire and the preamp gate that the compensation was set with, and cost about 0.3 dB at 800 MHz. It was removed.
 - diode_pd2nw_05v5 stopped every transient in which the pad reached vddq, with "timestep too small" (schematic, tt_025C_1v80, bench attenuator_step). The 50 um² diode alone behind 25 ohm fails the same way on a step to exactly vddq, and areas of 5 and 25 um² fail when driven 0.8 V above vddq. Its DC forward current also comes out quantised in steps of 2^-15 A.
 - The same diode near zero bias made the transient very slow whenever the pad cell's inner node carried a DC load, as the attenuator does. In plain ngspice runs at tt the first 0.1 ns took 11,544 Newton iterations for 396 time points, and 220 iterations for 108 points with that diode removed. The vddq clamp is now the drain junction of a gate-shorted pfet_01v8_hvt, which is the same p+/n-well junction through the MOS model. It converges with the pad 0.8 V above vddq and leaks 1 pA at tt and 0.8 nA at ss_125C_1v71, and channel_pad completed with it at tt_025C_1v80.
@@ -22,6 +22,14 @@ We record here the design failures met while building the lane, each with its ca
 - The threshold DACs first had 10 kohm sources and drew 97 uA each. With 20 kohm sources they draw about 49 uA, and the DNL of the error DAC fell from 0.56 to 0.28 LSB.
 - The first termination_rl searched the code from the port current, which includes the attenuator, and read −12 dB. It now reads the termination's own vddq current.
 
+## Termination and ZQ calibration
+
+- The first ZQ comparator fed its NAND SR latch straight from the StrongARM outputs. At tt_025C_1v80 the same code (28, with the zq pin 0.48 mV below VDDQ/2) gave cmp = 0 during the search and cmp = 1 in the bracket, so the bracket failed (schematic, bench termination). The NAND inputs loaded the outputs according to the latch state, which favoured the previous decision. Equal inverters now isolate the outputs, and a NOR latch holds the decision.
+- With one string of two units on the sense side against the reference divider's two strings of four, the comparator tripped at +1.7 mV at tt_025C_1v80 and +1.9 mV at ss_125C_1v71 (schematic, bench zq_offset). The kickback of the 16 um² input pair moves both inputs by 30 to 40 mV, and the two networks recovered differently. The sense side now has the same two strings of four units, and the trip point is 0.01 to 0.42 mV at the four corners.
+- The first mismatch run of the comparator gave a trip point with σ 1.89 mV at tt_025C_1v80 (20 samples, bench zq_offset), against about 1.2 mV from the input pair alone. Latch pairs of 4/1 in place of 2/0.5 and reference units of twice the area brought it to 1.46 mV.
+- One deck with the ZQ search and the pad took 87 s at tt_025C_1v80, against 9 s without the bias cell and preamp, because the bias cell slows every time step and every DC point. The search now runs in a deck of its own, and the pad's DC sweep takes 20 mV steps, so the bench takes 7 to 20 CPU seconds a corner.
+- The budget for the termination after calibration left out the legs' nonlinearity, which is now its largest term. Calibration at VDDQ/2 sets the low level, and the pad reads 4.0 to 6.2 % lower at its high level (schematic, bench termination, four corners). The worst of 20 mismatch samples is 46.44 ohm at ss_n40C_1v71, inside the 45 ohm limit. Open only as a margin: wider switches would reduce it at the cost of pad capacitance.
+
 ## Summing node
 
 - The first Gm pair (W 10 um, 150 uA) ran at a gm/Id of about 4.7. The pole voltage reached the summing node at a gain of 0.26, and the full-scale h2 at pole code 15 was about 7 mV. The pair was widened to 200 um in moderate inversion with a 250 uA tail and 50 ohm of degeneration, and the DAC was raised to 122 uA, which gives 50 mV at tt_025C_1v80.
@@ -30,9 +38,10 @@ We record here the design failures met while building the lane, each with its ca
 - The first bias loop put an NMOS follower under a PMOS-input amplifier whose output cannot reach the follower's gate, so the reference sat at 0.27 V instead of 0.44 V. A PMOS pass device driven by the amplifier output replaced it. In power-down the amplifier's input pair then conducted backwards from the pulled-up output, 67 uA in all, so the load mirror now has a series switch.
 - The first tail bench fed 16 copies from one dp/dn inverter pair and one bias output, and the slow edges and halved currents gave meaningless taps. Every copy now has its own bias cell and its own inverter pair, as in the lane.
 - Degeneration resistors below about 120 ohm cannot be split into two res_high_po halves, because the heads alone are 59 ohm at W = 5.73 um. They are single resistors between the sources, and the Gm's 50 ohm is two 100 ohm in parallel.
-- DR-4 fails at tt_025C_1v80. The largest self-tail tap is h2, −12.4 to −12.7 mV over the pole codes against an h0 of 533 mV, which is 2.32 to 2.38 % against the 2 % limit (schematic, tt_025C_1v80, bench sumnode_dr4). It is the recovery of the preamp's peaking with the divider that stands in for the attenuator, not a slow tail. Open. Less peaking (a smaller degeneration MIM) and a rerun with the real attenuator are still to be tried, and the bench was not run at the slow corners (about 12 minutes a corner).
-- DR-5 fails at ss_125C_1v71. The realised h2 at the longest τ and full amplitude is 27.1 mV against the 40 mV required (schematic, ss_125C_1v71, bench sumnode_dr5). The bias current is 19 % lower there, the Gm pair has less gm when hot, and the DAC switches 41 ps later into a slower output node, which cuts the time that h2 gets. Open. About 1.5 times more tail is needed at this corner. A push-pull DAC with more current, a lower-capacitance preamp output and a bias reference free of the res corner are the candidates, and none was tried.
-- The tap deck of the characterisation (32 copies) took about 8 minutes at tt_025C_1v80 with a 10 ps step, and bench sumnode_dr5 about 8 minutes at ss_125C_1v71, well above the three minutes aimed at. A single-copy version ran in 10 s for two codes but read h2 about 17 % low, because its amplitude path has one gate more and only half of each cell switches, so it was not used. The tail is now simulated at six pole codes only (see Model and lane bench).
+- DR-4 fails at tt and both slow corners (1.32 % at ff_n40C_1v89). The largest self-tail tap is h2, 2.62 % of h0 at tt_025C_1v80, 3.57 % at ss_125C_1v71 and 3.69 % at ss_n40C_1v71 against the 2 % limit (schematic, bench sumnode_dr4, with the summing node alone and with the pad cell and attenuator in a second copy). It is the recovery of the preamp's own peaking, not a slow tail. A smaller degeneration MIM takes it out, but 22 x 22 um cut the peaking at 800 MHz from 2.35 to 0.48 dB and 30 x 30 um to 1.52 dB, while 34 x 34 um (1.98 dB) still gave 2.32 % at ss_n40C_1v71 (preamp_ac through `signoff sim`, self-tail from plain ngspice runs at pole code 15). The preamp keeps its 38 x 38 um MIM. Open, with the attempts in the attempt record of the summing node self-tail.
+- sumnode_dr5 first let d_full cross at 450 ps, the decision path's working target, and read 48.0 mV of h2 at code 15 at ss_125C_1v71. The decision path delivers d_full up to 731 ps after the edge there (bench dfe_select_timing), and at that crossing the same cells gave 27.4 mV (plain ngspice). The bench and the model's characterisation now take the latest transition for each supply. The pole capacitor went from 14.2 x 14.2 to 8 x 8 um, so the DAC charges the pole about 1.7 times faster, and the string was refitted. DR-5 is met at all four corners, with 48.6 mV at ss_125C_1v71 and 70.3 to 134.8 mV elsewhere (schematic, bench sumnode_dr5, row tail_range). The common-mode resistors now bound the longest τ at about 4 ns at tt, so the range is 0.48 to 2.96 ns (tailpole_tau).
+- h2 is not at least h3 at the slow corners except at the short pole codes (codes 0 and 1 at ss_125C_1v71, 0 to 6 at ss_n40C_1v71), because with d_full at 731 ps the pole is still rising at the n+2 edge. At code 15 it needs d_full by 607 ps at ss_125C_1v71 (crossing sweep of sumnode_dr5). Open, in the decision path.
+- The tap deck of the characterisation first held 32 copies and took about 8 minutes at tt_025C_1v80. It is now one deck per pole code with two copies each, and the 17 decks took 133 CPU s at ss_125C_1v71 (plain ngspice through model.ngspice).
 
 ## Slicer
 
@@ -42,22 +51,23 @@ We record here the design failures met while building the lane, each with its ca
 - With 0.42 um integrator resets the winning side was still at 0.3 V at the next edge at ss_125C_1v71, so the slicer kept its previous decision at 5 mV. The resets are now 1 um.
 - Trim by switched current on the integrator nodes failed three times. A dummy leg on one side only left about 0.5 fF of imbalance, which is about 10 mV. Legs that shared one source node per group joined the two integrator nodes, and a floating trim node was pumped to −0.65 V by the clock, which gave more than 60 mV at code 100000. An R-2R current divider from the tail moved its own capacitance from side to side with the code, and with res_xhigh_po its DC solution converged to a false point (tail at −58 V). The unit for a 1.5 mV step is about 0.2 % of a side's current, too small for a switched device. The trim is now a small pair on the integrator nodes with static gates.
 - A trim pair with one gate on a fixed divider gave +39 and −61 mV at tt_025C_1v80, because the pair's current is square law in its gate voltage. Both gates are now moved in opposite directions, which makes the trim linear.
-- DR-1 is not met by the slicer. Clock to outp at 5 mV is 529 ps at ss_n40C_1v71 and 557 ps at ss_125C_1v71 on the falling decision, against 300 ps (schematic, bench slicer_timing). The integrator reaches the latch drivers' threshold about 130 ps after the edge, the latch needs about 80 ps for 5 mV, and a decision for outp = 0 also passes the NOR's series pull-up, which costs another 125 ps. Open. A set/reset output stage that pulls outp down directly, a differential pull-down latch in place of the NOR latch and driver, and a first tail node kept charged through reset are still to be tried.
-- The threshold gain depends on the input common mode against the references' 0.45 V. With 0.3 V of threshold the threshold moves by 111 mV at tt_025C_1v80 and 146 mV at ss_n40C_1v71 between an input common mode of 0.40 and 0.50 V (schematic, bench slicer_threshold). Open. The thr_dac references should be centred on a replica of the preamp's output common mode rather than a fixed 0.45 V.
-- The tt_025C_1v80 and ss_n40C_1v71 threshold runs used a deck in which the first slicer's clock driver output shared the clock source node, so the refp − refn = −0.55 V point was clocked by the ideal source. The deck is corrected. Open, because it was not rerun.
-- A first run at ff_n40C_1v89 during design drew about 333 uA, above the 300 uA budget. Open, because slicer_timing was not run at that corner.
-- The bench clock reaches 52 to 56 ps (10 to 90 %) at the slow corners through the slicer's 9 fF clock pin, a little slower than the 30 to 50 ps asked. Open.
+- DR-1 was not met by the first slicer: clock to outp at 5 mV was 529 ps at ss_n40C_1v71 and 557 ps at ss_125C_1v71, against 300 ps. A set/reset output latch, lvt cross-coupled devices in the latch and a tail fed from a 200 fF reservoir that is refilled while clk is low bring it to 292 ps at ss_125C_1v71 and 276 ps at ss_n40C_1v71 (schematic, bench slicer_timing). Without the reservoir the tail node sank to 0.75 V during reset and took about 50 ps to recharge after the edge. The attempts are recorded in the attempt record of the slicer timing.
+- The stored faster-decision cell (the third attempt) lacked the integrator's cross-coupled pair. Both integrator nodes then rose to the tail and the latch started from about 1 mV, and it took 438 ps at ss_125C_1v71 (plain ngspice). The pair is back, at 3 um.
+- The threshold gain depended on the input common mode against the references' 0.45 V: with 0.3 V of threshold it moved by 111 mV at tt_025C_1v80 and 146 mV at ss_n40C_1v71 between an input common mode of 0.40 and 0.50 V. thr_dac now centres its references on the summing node's common mode with a slow loop, and the reference gates see 500 ohm like the inputs, since kickback on the inputs alone moved the gain by 2 % over that range even with centred references (plain ngspice, tt_025C_1v80). Over both DACs' code ranges every threshold now lies within 0.16 of a step of code x step at both common modes (schematic, bench slicer_threshold, ss_n40C_1v71 and ff_n40C_1v89).
+- With the latch resets and a 7 um clock inverter on clk, the slicer's clk pin carried 17 fF, against 9 fF before. The resets now take a delayed clock and the pin carries 9 fF (bench slicer_timing).
+- The slicer draws 315 uA at ff_n40C_1v89 and 285 uA at tt_025C_1v80 (bench slicer_timing). Open at ff_n40C_1v89, 5 % above the 300 uA of the budget.
+- A threshold bench that simulated thirty thr_dac instances in every transient ran more than 19 CPU minutes at tt_025C_1v80 before it was stopped. The DACs are solved once at their operating point, and the slicers then see ideal sources at those voltages.
 
 ## Select, demultiplexers and divider
 
 - The first dfe_select_timing deck did not finish in 12 minutes, with 2000 devices, a 2 ps step limit and every node saved. It now saves only the judged vectors, allows a 10 ps step, uses seven setup replicas for each polarity and loads the outputs with the demultiplexer's input capacitance, and it runs in about 80 s.
 - A serialiser on the retimed outputs, switched by a C-element on clk0 and clk180, gave d_full 980 ps after the sampling edge at tt_025C_1v80, and the flop's output inverters were overloaded (70 ps). The inverters were upsized and the serialiser now takes the selected decisions before the retime, switched by clk0. That gave 841 to 877 ps, and two-stage output buffers then brought it to 807 to 834 ps. The value in each window is the same as from the retimed decisions.
-- d_full still moves 810 to 900 ps after its sampling edge over the corners, about 200 ps later than the 700 ps of the timing budget (schematic, bench dfe_select_timing). Open. The model takes the measured delay.
+- d_full moved 810 to 900 ps after its sampling edge over the corners, because clk0 alone switched the serialiser half a UI after the decision. A window from delayed copies of each phase's clock now opens when the worst 5 mV decision is valid, and d_full moves 447 to 731 ps after the edge at tt_025C_1v80 and the slow corners and 353 to 427 ps at ff_n40C_1v89 (schematic, bench dfe_select_timing), rising about 100 ps before falling. Open against the 450 ps working figure: the window must wait for the slowest decision, and the output stage adds two gates. The select draws 0.71 to 0.76 mA, above the 0.5 mA budget line.
 - d_full and d_full_b were 63 ps apart at tt_025C_1v80, because the pass gates open through the pfet on one edge and through the nfet on the other. A weak cross-coupled pair between the buffers' middle nodes brought it to 38 ps.
 - clkdiv with six input inverters left only 225 ps between the sampling edge and the next d_even transition at tt_025C_1v80. With two, the demultiplexer made 3 word errors at ff_n40C_1v89 with clk180 100 ps late, because d_odd then changed about 100 ps before the capture edge. Four inverters pass both.
 - Bench demux_function first took its margins at the rising edges of the local clocks. A flop's master closes when the earlier of its two clocks falls, one inverter sooner, so the bench now measures there.
 - The first select used one OAI21 and an inverter for the other polarity, and at ss_n40C_1v71 the decision was valid at 453 ps with 76 ps of slack. Tristate inverters in place of the pass gates were slower (476 ps). Forces on the branch inputs put logic on the slicer path, and an AOI22 version made 65 errors while a pass-gate version was valid at 495 ps. The fix is an OAI21 and AOI21 pair fed from both flop outputs, valid at 419 ps with 110 ps of slack (schematic, ss_n40C_1v71, bench dfe_select_timing).
-- DR-10 fails at ss_125C_1v71. With the fine codes at opposite ends the setup slack is −209 and −160 ps, and 21 and 29 of 40 decisions are wrong (schematic, ss_125C_1v71, deck dfe_select_dr10 run through model.ngspice.standalone). The cause lies outside the select. The slicers deliver 420 to 560 ps after the clock edge with about 30 mV of overdrive, so the selected decision comes after the retime edge, while the branch outputs are right when read 1 ns after the edge. Open. The run must be repeated when the slicer meets its 300 ps.
+- DR-10 failed at ss_125C_1v71, with slack of −209 and −160 ps at opposite fine codes, because the slicer took 420 to 560 ps. With the faster slicer the odd select still waited for the even flop when clk180 led by 150 to 200 ps, and its decisions were retimed wrong. The odd select now takes the even flop's master, and the setup slack is 25 to 117 ps at ss_125C_1v71 and 44 to 112 ps at ss_n40C_1v71 with every decision right and d_full equal to the retimed decisions (schematic, bench dfe_select_dr10, late=0 and 1). The bench also found its data edge in a first run after a change of strobe_rx moved the clock by 2.7 ns.
 
 ## Strobe receiver
 
@@ -73,6 +83,14 @@ We record here the design failures met while building the lane, each with its ca
 - A characterisation deck of 47 copies side by side took more than 20 CPU minutes at ff_n40C_1v89 before it was stopped, because every copy's edges set the time step of all of them. The sweep now runs one copy through 48 alterparam runs in one ngspice session. It takes about 3.5 to 4.5 CPU minutes a corner, still above the 3 minute target, so this is open.
 - A deck of many copies needs gmin stepping for its operating point, because the chain behind the self-biased inverter has no defined DC state. `.options itl1=1000` lets the plain Newton solve succeed at ss. At ff_n40C_1v89 ngspice prints a singular-matrix warning on the way, which the characterisation accepts.
 - In the DR-10 deck at ss_125C_1v71 the clock period settles from 1295 to 1250 ps over the first 20 cycles while the AC-coupled input settles. That moves the sampling point by about 100 ps through an eye that the deck centres on the early edges. Open.
+- The coarse mux is rebuilt so that every tap passes the same buffer, two transmission gates and gates, and each tap has two equally loaded inverters. DR-7 now passes at every corner: taps of 55.8 to 57.3 ps and a range of 1.36 UI at ff_n40C_1v89, monotonic everywhere, fine step at most 4.34 ps and fine range at least 1.35 of the largest tap (schematic, bench strobe_rx_dr7 at all four corners). The duty drift along the line, the growing clk180 skew and the NAND4 stack items above are closed.
+- The MIM trim units with floating bottom plates remembered when a code was set: at ff_n40C_1v89 a code read 1.3 periods after a change was 7.8 ps off a static run. On one node the trim also made a 470 ps edge and 54 % duty at fine 31 (ss_n40C_1v71), and its range spread 2.9 times from ff to ss. The trim is now two equal stages loaded with NMOS gate capacitors whose sources and drains the code drives, and its range spreads 1.5 times.
+- The trims' code lines took 360 ps for the top bit behind 0.42 µm drivers. The drivers now scale with the bit.
+- The mux's transmission gates rippled the select lines by ±35 mV, which moved clk180 by about 5 ps between coarse 7 and 8 at ss_n40C_1v71. The lines are now buffered and held by MOS capacitors (1.4 ps left), and the unselected group gates hold their outputs.
+- The last clock inverter at 3/7 made 285 ps edges at ss_125C_1v71 into three 15 fF slicer pins, dfe_select and clkdiv. Three stages up to 20/56 give 50 to 54 ps at the slow corners, and the receiver draws 2.25 to 2.94 mA (schematic, bench strobe_rx_delay).
+- With 200 kohm of self-bias the delay still moved by 8 ps and the clk180 skew by 16 ps 15 ns after the strobe started (ss_n40C_1v71). At 100 kohm it settles in about 10 ns.
+- The strobe legs' attenuators were 5.4 to 6.4 dB above DC at 800 MHz with only the strobe receiver as load. A 238 fF MIM on each receiver input now stands in for the preamp gate, and the legs sit within 0.22 dB of DC at every corner (schematic, bench attenuator_ac). The open item in the front end is closed.
+- The characterisation steps the codes in two independent decks. ngspice's `meas ... td=` read a crossing 5.6 ps off when td fell inside an edge, so the edges are found in Python from the written waveforms. Reads too soon after a code change were 6 ps (coarse) and 13 ps (fine 0 to 31) off, which set the holds and windows. The additivity item above is closed. The CPU item stays open: the new decks took 136 to 176 CPU s a corner against about 120, measured on a machine loaded to 12 to 16 on its 8 cores, where the old sweep took 360 s.
 
 ## Model and lane bench
 
@@ -91,8 +109,72 @@ We record here the design failures met while building the lane, each with its ca
 - From the architecture's mid-codes (amplitude 32, pole 8) with h1 at mid-code the equalised eye is closed at tt, because the realised tail at pole code 8 sums to several times the channel's tail. With the edges closed and h1 starting at mid-code the adaptation still converges, since the decisions recover as dLev and h1 are acquired, and it ends at amplitude 15 and pole 0. The pole sits on its lower rail, as it already did in the flow check on a synthetic lane whose tail falls faster than the quickest realised tail. DR-5 asks for a result away from both rails. Open.
 - The error slicer has one 4 mV threshold DAC, while its threshold is dLev + h1 (or dLev − h1 during acquisition) with h1 on a 2.4 mV grid. The model uses the exact sum. Open until the logic's mapping of the sum to one error code is stated and the model follows it.
 - A swap-by-swap closure of the lane, with stand-ins first and then one transistor block at a time, was not completed. The slicer's characterisation looks for a sampling flip that the stand-in flop does not give, so the stand-in lane could not take codes from the model. Open.
+- The lane transient ran with its 5 ps print step as the step cap and cost 11.4 CPU s a bit at tt. A 10 ps cap keeps the bits and words and moves the eye and energy by less than 0.7 % against a reltol 1e-4, 2.5 ps run, for 7.5 CPU s a bit (Lane transient speed and characterisation time, Convergence test at tt_025C_1v80). Looser truncation limits only added rejected steps.
+- Device bypass was 8 % cheaper at tt, but at ss_n40C_1v71 the operating point converged with the bias cell's pd_b at 0.86 V although pd is tied low, and the lane never clocked. The bench fails there, as it must, and bypass stays out of the lane deck.
+- A reference with abstol 1e-13, vntol 1e-7 and chgtol 1e-16 found no operating point (timestep too small). The lane's operating point needs gmin stepping because one node is singular at DC (xsel.even_sel_n on the committed cells, xdm_err.di on the working tree), so tighter absolute limits fail first there.
+- The model's code choice took 4.5 CPU minutes in a script run outside signoff, against 11 CPU s, because numpy's BLAS started a thread a core on a loaded machine. signoff sets OPENBLAS_NUM_THREADS=1 for its commands, and scripts run outside it need the same.
+- The characterisation ran deck after deck. The blocks now run side by side on two worker slots a bench, and a failing deck stops the others at once. The front end's four decks (tables, pad edges, pad load, strobe path) then ran one after another inside edges_and_step, 762 CPU s at tt, and set a corner's wall time. The last three need only the termination code and now run side by side after the tables.
+- The model superposed the driver's rising and falling edge responses at the pad. The open-drain far end makes every slow tail and echo depend on the driver's state when it returns, so on the tt lane pattern the sum read 87 mV low on average and 160 mV at worst (plain ngspice front-end run, tt_025C_1v80), and the slicer input 43 mV low, which set VREF 7 codes off the transistor eye's centre. The pad now comes from the driver's conductance solved with the channel's SPICE network and the pad's measured admittance (model/pad.py): 0.47 % and 1.2 mV from the transistor pad eye (`signoff sim` lane, tt_025C_1v80).
+- With the distributed channel model the pad eye read 1.7 % low against 0.5 % with the SPICE network that the lanes run, so the switched line uses the network.
+- The model's pad still read 5.5 mV off in its eye's vertical centre (DR-9 asks 5 mV), 5 mV high on highs and 2 mV on lows, because the termination's legs are 4 to 6 % stiffer at the high level than the linear load. The pad's measured DC current now bends the waveform between the levels (1.2 mV).
+- The front-end step was read from the start of its 20 ps source ramp, so the slicer input came out 10 ps late. It is read from the ramp's middle.
+- The model's clocks were 105 ps late at tt_025C_1v80, which is most of DR-8's 0.14 UI. strobe_rx's tables come from trapezoids through 1.5 kohm, and the real strobe legs drive it much faster. A strobe path run (drivers, channels, pads, terminations and attenuators into strobe_rx) set them 30 ps early with 50 fF of clock load, and with the lane's five slicers, select, divider and wires on the clocks they are within 3 ps of the lane's clocks (two plain lanes and the `signoff sim` lane, tt_025C_1v80).
+- The sumnode characterisation counted the summing node's offset twice, once inside the front end's measured offset and once from its own static run. It is counted once. On the schematic it is 4 nV, so nothing moved.
+- Thresholds were taken at their DAC steps, while the slicer's threshold is 1.09 times its reference difference at tt, so h1 and dLev were 9 % small. The model takes the slicer's threshold gain and the DACs' offsets, and the error slicer's threshold at the one code that the logic sets (dLev plus 0.6 of h1, rounded).
+- The acquisition runs under the mid-code tail, eight times the channel's own at tt, and left h1 anywhere between 9 and 19 codes over eight runs with dLev + 0.6 h1 always right; on the first lane this put the eye 26 mV off the thresholds' centre. A refinement of dLev and h1 after the tail exit, in blocks of 64 votes, now ends the 32 runs of each corner's DR-6 run with h1 within three codes of each other (9 to 10 at tt, model). Blocks of 16 there ended the refinement at once, because a block of 16 spans one pattern and half its votes are then undecided.
+- A small tail leaves the pole without gradient, and it wandered: one run in eight at tt settled after 93,404 UI, and two in six at ss_125C_1v71 after 65,536 UI (worst 77,542). The amplitude's and pole's blocks now also double on a block inside the dead zone, the pole freezes after two such blocks in a row at 512 votes, and it votes zero below two amplitude codes. All 128 runs of the DR-6 run then settle within 65,536 UI (worst 65,276 at ss_125C_1v71, model).
+- At ss_125C_1v71 the adapted amplitude is 0 to 2 codes and at ss_n40C_1v71 it is 0, because the front end's peaking cancels the channel's tail (h2 −3.7 mV at ss_n40C_1v71, model). The pole then rests where the amplitude left it, down to code 0, so R3-2 stays open at the slow corners. Open for the summing node: its peaking or pole range must leave a tail there.
+- The transistor eye at the slicers' sampling instants is 33 mV below its best phase, 40 ps away, because the five slicers' kickback pulls the summing node 15 to 25 mV toward zero from 100 to 200 ps after each clock edge (`signoff sim` lane, tt_025C_1v80). The model leaves it out, which makes its agreement at the sampling instants 11.9 % against the review's 10 %. Open: a summing-node run with its five clocked slicers would characterise it.
+- The tail table was characterised with d_full crossing 450 ps after its edge, the decision path's target, while the lane read 508 ps at tt_025C_1v80 and an earlier lane with the previous slicer cells 844 ps. The characterisation now takes the latest crossing that bench dfe_select_timing gives for the corner's supply (see the Summing node section).
+- With one worker, a failing deck gave its slot back before the pool marked the failure, so a waiting deck could start in between (three decks launched where one was expected, in 6 of 30 runs of the pool's test). The failure is now marked while the failing deck still holds its slot.
+- With the slots handed out in the order asked for, the front end's pad edges deck waited 150 s behind the sixteen summing-node tail decks, and the model bench's characterisation took 892 s of wall time (`signoff sim` model, tt_025C_1v80). A free slot now goes to the lowest-ranked waiting deck, with the tasks ranked in the order given, and the same bench took 792 s.
+- The lane bench now takes termination, trims, h1, err_code, amplitude and pole from the logic's full sequence around the corner's model. That sequence plants slicer offsets of up to ±20 mV in its plant, so lane 0's trims (41, 21, 43, 42 and 20 at tt, plain Python on the saved characterisation of the `signoff sim` lane run) put 13.5 to 18 mV of offset into the mismatch-free transistor slicers. Open for the logic: its code run should plant the corner's own offsets, none on the schematic.
 
 ## Behavioural stand-ins
 
 - The behavioural strobe stand-in first made its sixteen taps from ideal lossless T lines. With the XSPICE flops of the divider and demultiplexer stand-ins downstream, the transient step collapsed to about 1e-14 s and 2 ns took two minutes. The taps were remade as buffered RC stages, and the stand-in lane then ran 60 UI in 14 s.
 - The behavioural termination and attenuator stand-ins wrote their B-source switch conditions inside braces, which ngspice evaluates once at parse time, so the pad read kilovolts. The braces were removed.
+
+## Logic
+
+Figures here are from the logic bench (`python tests/logic/run_logic.py`, Icarus 13 and cocotb 2.1 around the stated tt_025C_1v80 model of tests/cases/logic_model_tt.json) unless the line says otherwise.
+
+- The sequencer took the ready bit left from the phase before, because the register block clears it one cycle after the phase changes, so alignment ran on the all-ones read and timed out. Ready is ignored while its clear is under way.
+- The lane registers were decoded from paddr[6:4], so lane l read lane l + 4 and every trim check failed. They are decoded from the offset to 0x40.
+- At the start codes the tail of a long run of ones (217 mV at amplitude 32, pole 8, from the model at tt_025C_1v80) outweighs the all-ones level of 232 mV less h1, so the read check saw zeros and flagged DQ toggling. The tail amplitude is held at zero during the read check as well as during offset calibration.
+- With three blank words after each change of the error threshold, one word a chunk was still voted under the previous threshold, because the plant's two words of latency and the logic's own input registers make four. Two lanes ended at h1 27, outside the model's span of 11 to 24. The default is now six words. The slice's real latency from error code to demultiplexer word is not simulated in transistors, so the margin is open.
+- Icarus 13 counts the ones of an expression wrongly: $countones(a ^ b) in a clocked or combinational block gave the count of a alone or an unrelated value, while $countones of a signal is right. Every count now takes a signal of its own. Yosys is not affected.
+- The first vote module made a reversal's move with the old step, not the halved one. The vote cases against the model's Vote found it, although the full sequence had passed with it.
+- The first trim search stopped at the highest code below the flip, and one trim of 40 lay 1.04 codes from its planted offset. The search now measures both codes around the flip and keeps the one nearer half ones.
+- The whole bench first took 2.3 ms of wall time per read-clock cycle, mostly loops over the regressor weights in Icarus and small numpy steps in the plant. Bit planes of the weights and per-bit vectors over the lanes brought it to about 0.75 ms, and the whole bench to about two minutes.
+- The case first held the raw characterisation and rebuilt the lane with model/lane_codes.py, which broke when the model began to require a pad admittance table. The case now holds the plant's samples and tables, so only its writer depends on the model.
+- An OpenSTA estimate of each module alone on the unsized, unbuffered Yosys netlist at sky130_fd_sc_hd__ss_100C_1v60 first gave 27 ns on the vote update (four chained block sums, then the dead zone and the code) against the 5 ns of clk_rd. The update now runs in registered steps with the moved codes computed ahead, and the estimate is −3.9 ns of slack for dq_vote and −8.4 ns for dq_adapt, where the load of its votes drives about a hundred flops unbuffered. Open until the flow runs.
+- The whole byte, placed roughly in OpenROAD with wires estimated and wide fans buffered (`make logic-sta`, pre-layout, synthesised netlist), gave −9.0 ns of setup slack on clk_rd at ss_100C_1v60, and 19,547 cells. A maj3 stage takes about 0.9 ns there, and block sums, regressor counts, the PRBS error count, the error code and the trim measurement each ran a ripple carry of 8 to 12 bits in one cycle. Counts now take their carries a cycle late, the regressor and the error code have register steps of their own, engines that run in turn are shared (one PRBS checker, one vote engine for h1 and then the tail amplitude), and the trim search writes by slicer through one datapath that visits the lanes. The same run now gives −0.10 ns after the flow's repair_timing (aim +1 ns, not reached) and 12,880 cells (aim about 8,000, not reached).
+- The first vote engine took a block's growth into the block under way a cycle too late when the block ended in the fourth word after the last one, which only four votes in every word can do. A new vote case with four votes in every word found it; the decision step now sets the size two cycles before that word.
+- Icarus 13 also counts the ones of an element of a multidimensional array wrongly inside a clocked block, which left the pole between 3 and 7 on one lane in three of four full sequences. Every count is made in a combinational block into a signal of its own.
+- With one vote engine serving h1 and then the amplitude, the engine's h1 and amplitude outputs swapped codes while it held a finished lane's codes, so every lane kept amplitude 32. A register records which of the two the engine holds.
+- The serial trim update reads each lane's count after the acknowledge, but the counts were cleared whenever the read-clock side was idle, so every trim ran to 63. They are cleared when a request starts.
+- presetn reached the pclk flops' reset pins directly and missed removal by 0.23 ns at ss_100C_1v60. Each clock has its own reset synchroniser now.
+- The model's adaptation gained a refinement of dLev and h1 after the tail, blocks that also grow on a still block for the amplitude and the pole, a pole freeze after two still blocks at 512 votes and pole votes of zero below amplitude 2. The engine now runs these rules. Its shared vote engine serves h1, then the amplitude, then h1 again, and a quiet tail waits eight cycles for its last votes before the refinement starts. Around the new tt_025C_1v80 case every lane ends at h1 13 or 14, dLev 40, amplitude 9 and pole 7 or 8, inside the model's span over 32 seeds (h1 13 or 14, dLev 40, amplitude 9 or 10, pole 6 to 8). A copy without the refinement ended with h1 up to 23 and dLev down to 34.
+- With the refinement the model's latest normal exit at tt_025C_1v80 is 139,982 UI (its DR-6 run), above the adaptation time-out of 131,072 UI. The time-out is now 16,384 pclk cycles (262,144 UI) a lane, and the bench's lanes end after at most 60,192 UI.
+- The old stated model could not be rebuilt because its characterisation has no pad admittance table. The lane was characterised again on the present cells (`signoff sim signoff/lane.toml model --corner tt_025C_1v80`), and its realised tail no longer matched the regressor weights in the RTL (pole 8 weights 1 3 5 6 7 7 7 7 ... then, 5 6 7 6 5 4 4 3 ... now). Both cases and the weight package were written again from it.
+- With the new rules and weights, `make logic-sta` gave −0.097 ns of clk_rd setup slack at ss_100C_1v60 after repair_timing (pre-layout, synthesised netlist), on paths from the register that freezes every engine through the pole engine's vote gating into its tally. The engines now count votes while frozen and hold only their decisions, which changes no output (same codes and phase times in the bench) and gives −0.030 ns and 12,851 cells.
+
+## Offset bench
+
+- alterparam with reset parses the netlist again, about 1 s a search step. The trim bits are DC sources that the search changes with `alter`, and each step starts from a fresh operating point, so the trim ladders are settled at the first edge. The mismatch stays the same across the steps either way.
+- A majority of three decisions cost a 4 ns transient a step. Each step now stops after two decisions and goes on only where a slicer's first two differ, which saves about 30 % of a step.
+- In ngspice's control language `>` redirects output even inside `let`, `compose` sums negative values, a length-1 vector can't be indexed, vectors made inside an analysis plot are lost with `destroy all`, and `delete all` also removes the `save` list. The deck compares with `gt`, builds its levels with indexed assignments, keeps its state in longer vectors made before the first analysis, and saves again after each delete.
+- The summing node's differential read at each sampling edge moved ±0.3 mV from cycle to cycle, because the other phase's slicers reset at the same moment. The sweep's scale comes from two operating points instead, which the slicers, drawing no DC input current in reset, leave valid at the sampling edges.
+- A sweep that started at −1 mV missed slicers whose threshold lay just below it, and the fallback search then cost about 60 CPU s a slicer. The staircase starts at −3 mV and ends with a guard level at 4 mV.
+- Once the threshold DACs had their common-mode loops, dynamic gmin stepping failed at ff_n40C_1v89 and ss_n40C_1v71, and a resistor's voltage coefficient overflowed in the true gmin stepping that followed, which voids the run. A 1 Tohm shunt on every node (`rshunt`) lets dynamic gmin stepping converge. Source stepping alone failed at ff_n40C_1v89, and device bypass tripled the operating point's iterations.
+- The search's first decisions after an operating point are not those of steady operation: without mismatch every search ends one code low, and the sweep then finds 1.5 to 2.5 mV left at the found code. The residual is measured at the found code, so trimmed_mv holds this error. In 20 samples at tt_025C_1v80 it left 3.0 to 4.0 mV in three of 100 slicers, inside the 12 mV limit. Open.
+- One sample costs 92 to 161 CPU s on the shared machine (126 s on average over 20 samples at tt_025C_1v80) against the 20 s aimed at (R3-7), in about 14,000 Newton iterations of a 700-transistor deck. A 50 ps ceiling on the time step in place of 20 ps saved nothing, because the ceiling does not bind. Open.
+- The path run read the last 200 MHz word after 24.5 ns, which was the third word with the first strobe receiver. The reworked receiver starts the divided clock 1.4 ns later, so only three clock edges fell inside the run and the word reader refused it. Each step now runs 30.5 ns.
+- The post script passed over a `sweep_gain =` line with no value and accepted a sweep cut short as bracketed. It now fails on any `name =` line without one finite number, on a sweep not numbered 0 to 10, and on a missing or implausible sweep_gain.
+
+## Crossed corners
+
+- In this PDK's corner files, as signoff loads them, process fs has the fast PMOS and the slow NMOS, and sf the reverse. A pfet_01v8_lvt at 0.45 V source-gate and 125 °C carries 43 µA at fs, 38 µA at ff and 9.6 µA at sf (plain ngspice, one device). The crossing fs_125C_1v71 is therefore a hot corner with a PMOS faster than at ff, which no locked corner has.
+- The threshold DACs' common-mode loop fails at fs_125C_1v71: the references' midpoint sits 25.7 mV (h1) and 4.9 mV (error DAC) below the summing node (schematic, bench thr_dac_table). The loop's lvt input pair has its tail only 0.15 to 0.17 V above its gates, and the nfet_01v8 mirror holds its drains at 0.50 to 0.54 V, so the pair runs in triode with 62 to 98 mV across it (plain ngspice operating point of the same deck). Through the slicer the h1 threshold lies up to 2.18 steps from code × step (bench slicer_threshold). Open: the mirror needs a lower gate voltage, or the pair a higher tail.
+- The preamp device with the lowest gate (pad at 0.49 VDDQ) leaves saturation when the PMOS is fast and hot: by 0.123 V at fs_125C_1v71 and 0.102 V at ff_125C_1v71_rchigh, with the secant gain 32.7 and 26.0 % below typical against DR-1's 20 % (schematic, bench sumnode_dr1). The output common mode is a fixed fraction of VDD and does not follow the PMOS threshold. Open: the output common mode must track the pair's threshold, or the gates must sit higher.
