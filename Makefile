@@ -14,7 +14,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who were given only the
 requirements and the plan. They worked concrete cases through it and reported only faults they could show.
 Every finding below was accepted and the plan was changed; no limit of the specification was eased.
-A second review of the plan added the cases R2-1 to R2-3.
+A second review of the plan added the cases R2-1 to R2-3, and a review of the first lane added R3-1 to R3-10.
 
 The last column says what covers each finding and what that run gave. "Schematic" means the hand-written
 cells with estimated wire loads; nothing here comes from an extracted layout yet.
@@ -25,63 +25,79 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - blocking
      - pfet_01v8_lvt input pairs in the preamp, slicers and strobe amplifier; attenuation near 0.3 and
        preamp gain near 1.7; preamp output common mode 0.40 to 0.50 V; slicer timing held at both slow corners.
-     - Bench sumnode_dr1 at ss_125C_1v71 and ss_n40C_1v71 (schematic): gain 1.47 and 1.79, 7.7 % and 12.7 %
-       from typical; smallest preamp saturation margin 64 mV (ss_125C_1v71); smallest tail source-drain
-       0.70 and 0.49 V. Passed. Bench slicer_timing at both slow corners: clock to decision 557 and 529 ps
-       against 300 ps. Failed, pending (three attempts are recorded in "Slicer decision time at the slow corners").
+     - Bench sumnode_dr1 at ss_125C_1v71 and ss_n40C_1v71 (schematic, with the summing node as it stands): gain
+       7.6 % below and 12.3 % above typical, smallest saturation margin 63 mV (preamp, ss_125C_1v71), smallest
+       tail source-drain 0.49 V. Passed. Bench slicer_timing at both slow corners: clock to decision 292 and
+       276 ps at 5 mV against 300 ps, with the reservoir-tail slicer (attempt 5 in "Slicer decision time at the
+       slow corners"). Passed. At the crossed corners (signoff/crossed.toml) the preamp device with the lowest
+       gate leaves saturation with the fast PMOS hot, -0.123 V at fs_125C_1v71 and -0.102 V at
+       ff_125C_1v71_rchigh, and the gain falls 32.7 and 26.0 % below typical. Failed, pending as crossed rows.
    * - DR-2
      - During offset calibration the pad-side attenuator output is shorted to the attenuated VREF; with the
        termination on, about 40 uA through the short trims 11 mV of error into every slicer.
      - blocking
      - The termination is off during calibration and the attenuator's shunt leg opens at its ground end, so
        no DC current flows in the short. VREF stays at its mission code.
-     - Built: the attenuator's shunt switch and the termination's enable. The offset bench with the pad,
-       termination, attenuator and ladder attached is not built yet (listed as pending).
+     - Bench offset (schematic, tt_025C_1v80, 20 mismatch samples): pad, termination off, attenuator with its
+       shunt open and the VREF ladder at code 26 on the DC path; the logic's search trims every slicer of every
+       sample to 1.0 to 4.0 mV against the row's 12 mV (row slicer_offset met). The untrimmed offset is 8.3 to
+       37.3 mV. The path run without mismatch is in the DR-3 row.
    * - DR-3
      - With shorted inputs the speculative loop locks, so one data slicer is never selected during its trim
        search; h1 at mid-code also exceeds the trim range.
      - blocking
      - dfe_select forces the selection of each branch in turn; h1, dLev and the tail amplitude are held at
        zero during offset calibration.
-     - Built: cal_force0 to cal_force3 in dfe_select, checked in bench dfe_select_timing (0 errors with the forced branches at all four corners). The
-       cocotb case with a planted offset needs the logic and is pending.
+     - Built: cal_force0 to cal_force3 in dfe_select (bench dfe_select_timing, 0 errors with the forced
+       branches at all four corners). Logic bench case offset_planted_pair (RTL around the stated tt_025C_1v80
+       model): +/-30 mV planted in the even pair from a random state of the speculative loop, the trims end at
+       12 and 52 and every other trim lies within one code. The transistor path run (make offset-path) is given
+       in doc/notes/offset.md with its run.
    * - DR-4
      - A passive pole network on the summing node drops h0 and adds a self-tail that the DAC must cancel.
      - serious
      - The DAC drives a pole network of its own, and a degenerated pair injects its voltage as a current into
        the preamp loads.
-     - Bench sumnode_dr4 at tt_025C_1v80 (schematic): h3 to h40 below 0.6 % of h0, and the pole code moves the
-       ratio by only 0.06 %, so the pole network is isolated; but h2 is 2.38 % of h0, the preamp's own
-       peaking undershoot. Failed narrowly, pending. The slow corners were not run.
+     - Bench sumnode_dr4 (schematic): the summing node's own h2 is 2.62 % of h0 at tt_025C_1v80, 3.57 % at
+       ss_125C_1v71, 3.69 % at ss_n40C_1v71 and 1.32 % at ff_n40C_1v89; the pole code moves it by under 0.5
+       points, so the pole network is isolated. The h2 is the preamp's peaking undershoot, and a smaller
+       degeneration MIM costs the peaking that opens the eye (three attempts in the attempt record of the
+       summing node's self-tail). Failed, pending.
    * - DR-5
      - The tail DAC switches about 700 ps after the edge, so at the n+2 sample the pole output is partly
        settled and h3/h2 is not p; the channel's best fit lies below the planned pole range.
      - serious
      - The DAC-and-pole response sampled at the real clock edges feeds the model and the pole regressor;
        tau from 1.0 to 8.1 ns; the amplitude is the realised h2, with a table per pole code.
-     - Bench sumnode_dr5 at ss_125C_1v71 (schematic): the DAC switches 741 ps after the edge, h3 exceeds h2,
-       and the largest realised h2 is 27.1 mV against 40 mV. Failed, pending. Headroom at full code and
-       longest tau is 0.45 V. The model bench adapts from mid-codes at tt to amplitude 15 and pole 0, on the
-       pole's lower rail, which the finding asks to avoid. Open.
+     - The tail table is characterised with d_full at the latest crossing that the decision path gives for the
+       supply (731 ps at 1.71 V, 559 ps at 1.80 V, 427 ps at 1.89 V). With the pole capacitor cut to 8 x 8 um,
+       bench sumnode_dr5 gives a realised h2 at code 15 and full amplitude of 104.6, 48.6, 70.3 and 134.8 mV at
+       tt_025C_1v80, ss_125C_1v71, ss_n40C_1v71 and ff_n40C_1v89 (schematic, row tail_range of our own, min 40
+       mV, with the planted fault taildac_current). Passed. h3 still exceeds h2 at pole codes 2 to 15 at
+       ss_125C_1v71 and 7 to 15 at ss_n40C_1v71, because d_full arrives 731 ps after the edge; code 15 needs it
+       by 607 ps. Open, pending.
    * - DR-6
      - With one error sample per 8 UI and plain majority votes the tail codes dither by 3 to 5 codes and
        the phase ends only by time-out.
      - blocking
      - Error slicer demultiplexed 1:4; dLev and h1 acquired first; dead-zone votes with blocks that double on
        reversal; pole frozen after two reversals; normal exit when no code moves.
-     - The model bench at every corner adapts from mid-codes over four PRBS15 seeds of 262,144 UI each and
-       prints the worst settling time (row tail_adaptation): 44,392 UI at tt_025C_1v80, 44,136 at ss_125C_1v71,
-       42,056 at ff_n40C_1v89 and 68,648 at ss_n40C_1v71, which misses 65,536 (pending). The eight-seed run
-       and the cocotb case are pending.
+     - The model bench adapts from mid-codes over four PRBS15 seeds at every corner (row tail_adaptation,
+       figures in README's table from the whole run). make dr6 runs eight seeds and four start phases a corner,
+       262,144 UI each, and writes doc/review/dr6.md from that run's characterisations. The logic bench adapts
+       all eight lanes around the stated tt_025C_1v80 model to codes inside the model's 32-seed span, ends
+       without a time-out 42,240 to 60,192 UI after each request against 262,144, and PRBS7 then gives 0 errors
+       on every lane (cases adaptation_exit and prbs_error_free, RTL).
    * - DR-7
      - Three coarse strobe bits leave holes of 50 to 95 ps between fine ranges at the slow corners.
      - serious
      - Four coarse bits (taps of at least 52 ps at ff), five fine bits per phase, fine step at most 10 ps
        and fine range at least 1.2 taps at every corner.
-     - Bench strobe_rx_dr7 at ff_n40C_1v89, ss_125C_1v71 and ss_n40C_1v71 (schematic): fine step at most 3.3,
-       8.1 and 8.2 ps, fine range 1.26, 1.82 and 1.72 of the largest tap, no gap above one fine step, and
-       the coarse range covers 1 UI plus the duty-cycle error. The coarse delay is not monotonic (steps of
-       -16, -22 and -12 ps at codes 3 to 4 and 11 to 12, from the NAND4 tap mux). Failed, pending.
+     - Bench strobe_rx_dr7 at all four corners (schematic): coarse taps 55.8 to 57.3 ps at ff_n40C_1v89 and up
+       to 92.0 ps at ss_125C_1v71, coarse delay monotonic at every corner (an equal path from every tap through
+       the select), coarse range 1.36 UI at ff_n40C_1v89, fine step at most 4.34 ps, fine range at least 1.35
+       of the largest tap, no gap above one fine step. Passed. strobe_rx_delay at the six crossed corners: fine
+       range 1.32 to 1.50 of the mean tap, code order kept.
    * - DR-8
      - A StrongARM samples 150 to 200 ps after its clock edge at ss_n40C_1v71, so a model that centres the
        clock edge samples the transistor lane late.
@@ -105,9 +121,10 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
        trims differ.
      - serious
      - Each phase's decision is retimed on the falling edge of its own trimmed clock.
-     - Bench dfe_select_dr10 at ss_125C_1v71 (schematic) with the largest fine-code difference: setup slack
-       -233 ps and 23 decision errors, because the slicer decides 568 ps after its edge. Failed, pending with
-       DR-1. Bench dfe_select_timing with slicer outputs at +300 ps: setup slack 116 ps and no errors.
+     - Bench dfe_select_dr10 (schematic) with the fine codes at opposite ends: setup slack 25 to 117 ps at
+       ss_125C_1v71 and 44 to 112 ps at ss_n40C_1v71, every decision right, d_full equal to the retimed
+       decisions. Passed, with the odd select taking the even flop's master. dfe_select_timing at the six
+       crossed corners: setup slack 64.5 to 140 ps, no errors.
    * - DR-11
      - Smooth half-ounce copper already gives about 6.1 dB at 800 MHz, so a roughness factor to reach 6.0 dB
        would fall below 1.
@@ -134,7 +151,8 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - serious
      - An alignment phase reads a known marker word and sets a bit slip over all 16 positions; the logic
        bench tests every starting position.
-     - Not built yet: the rule is in the logic's description (Logic of a byte, "Rules from the reviews") and the case is pending.
+     - Built. Logic bench cases align_positions_0_to_7 and align_positions_8_to_15 align every one of the 16
+       start positions (RTL around the stated tt_025C_1v80 model).
    * - R2-3
      - Offset calibration needs the strobe running, and a normal read pulls DQ to 0 V with the termination
        off, which drives about 0.11 mA through the shorting switch (about 60 mV at the slicer, beyond the
@@ -142,5 +160,88 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - serious
      - The sequencer waits for a register handshake that confirms a continuous all-ones read before offset
        calibration; the strobe keeps its termination and attenuators on.
-     - Partly built: the strobe legs' termination and attenuators stay on in the lane. The handshake is
-       in the logic's description and pending.
+     - Built. The strobe legs keep their termination and attenuators on in the lane. Logic bench cases
+       read_without_strobe and read_with_toggling_dq end with only the no-strobe and DQ-toggling flags, and
+       offset calibration is never entered (RTL).
+   * - R3-1
+     - The first lane lost 14 and 36 of 150 PRBS7 bits at ss_125C_1v71 and ss_n40C_1v71 with an open eye,
+       because the slicer took 529 to 557 ps to decide and d(n) missed its retime; the DAC then switched 741 ps
+       after the edge and h3 exceeded h2.
+     - blocking
+     - A reservoir-tail slicer with a set/reset output latch; the odd select retimes from the even flop's
+       master; d_full from a decision window on delayed copies of each phase's clock; a faster pole network so
+       that the tail reaches its range with d_full at its latest.
+     - slicer_timing 292 and 276 ps at the slow corners; dfe_select_dr10 slack 25 to 117 ps; sumnode_dr5 h2 at
+       least 48.6 mV at code 15 (schematic). Whole run: {WR_PRBS}. h2 at least h3 is not met at the slow
+       corners (DR-5), pending.
+   * - R3-2
+     - The tail's pole adapted onto its lower rail at every corner, so the pole half of the pole-zero DFE was
+       not exercised.
+     - serious
+     - The pole range was moved down to 0.48 to 2.96 ns at tt (0.64 to 3.89 ns at ss_125C_1v71) by a smaller
+       pole capacitor and a refitted string.
+     - {WR_POLE}
+   * - R3-3
+     - The threshold DACs' references sat at a fixed 0.45 V while the summing node's common mode moves from
+       0.40 to 0.50 V, so the thresholds scaled with the corner.
+     - serious
+     - thr_dac centres its references on the summing node's common mode (sense_p, sense_n) with a slow loop.
+     - Bench slicer_threshold at ss_n40C_1v71 and ff_n40C_1v89 with the common mode at 0.40 and 0.50 V: every
+       threshold within 0.17 of a step of code x step over both DACs' ranges (schematic). Passed. At
+       fs_125C_1v71 the loop's input pair runs in triode and the h1 threshold lies 2.18 steps off (crossed
+       rows, pending).
+   * - R3-4
+     - Model agreement had no margin: 14.5 to 19.1 % against 20 %, the transistor eye centre 0.14 UI from the
+       model's instant and the model's pad eye 4.9 % off.
+     - serious
+     - The pad waveform from the switched driver into the pad's measured admittance, the strobe path
+       characterised into the lane's clock load, the slicer's threshold gain, and the eye compared at the
+       slicers' sampling instants.
+     - {WR_AGREE}
+   * - R3-5
+     - The strobe's coarse delay stepped back at two codes, and the strobe legs' attenuators peaked 5.4 dB at
+       800 MHz.
+     - serious
+     - An equal path from every coarse tap through the select; a 238 fF MIM on each strobe_rx input compensates
+       the legs' attenuators for their own load.
+     - strobe_rx_dr7 at all four corners: coarse delay monotonic (see DR-7); the strobe legs within 0.22 dB of
+       DC at 800 MHz (attenuator_ac on the strobe leg, schematic); the coarse-monotonic test in pytest is an
+       ordinary test and passes. Passed.
+   * - R3-6
+     - A whole signoff run took about 50 minutes with no logic, offset, termination or fault, and would pass
+       the time a landing allows.
+     - serious
+     - Characterisation decks run side by side on two numbered worker slots a bench, the front end's decks
+       first; the lane deck's step cap (10 ps) from a convergence test against a reltol 1e-4, 2.5 ps reference;
+       the faults aimed at short benches (logic, termination, sumnode_dr5).
+     - {WR_CI}
+   * - R3-7
+     - A trim search through dfe_select and the demultiplexer costs about 25 CPU minutes a sample.
+     - serious
+     - The twenty-sample search runs on the preamp and slicer bench with alter-stepped trims and all five
+       latches read side by side; the path through dfe_select and the demultiplexer runs once without mismatch
+       (make offset-path).
+     - Bench offset: 126 CPU s a sample on average against an aim of 20 s (five attempts recorded in the
+       attempt record of the offset bench's CPU time), so 20 samples cost about 42 CPU minutes at the typical
+       corner. Aim missed, pending. The path run is given in doc/notes/offset.md.
+   * - R3-8
+     - The logic bench needed a corner it does not have.
+     - serious
+     - The logic bench runs around a stated model in tests/cases/ written by scripts/write_logic_case.py from a
+       named characterisation; the lane bench writes its corner's case from its own characterisation, runs the
+       RTL's whole sequence around it and takes lane 0's codes.
+     - Bench logic: 21 cases and the reset test, 0 failures, about 4 minutes of wall time against the 2 aimed
+       at (pending). {WR_CODES}
+   * - R3-9
+     - Benches that probe inside the summing node stop once signoff supplies its extracted netlist.
+     - blocking for the layout
+     - Label the nets that benches measure in the top cell and measure voltages; device operating-point checks
+       stay as recorded schematic runs.
+     - A rule for the summing node's layout, the next piece of work. Not yet applicable.
+   * - R3-10
+     - The flow's own slack mixes the slow and fast corners in one session.
+     - serious
+     - The flow bench times the routed database again in a fresh OpenSTA session for each corner and prints the
+       worse slack.
+     - A rule for the logic's OpenROAD flow, the piece of work after the layout. Not yet applicable; the
+       pre-layout estimate of make logic-sta already times each corner in a session of its own.

@@ -17,10 +17,16 @@ xrc4 c4 code4 0 sky130_fd_pr__res_high_po w=0.69 l=2
 xrc5 c5 code5 0 sky130_fd_pr__res_high_po w=0.69 l=2
 xrc6 c6 code6 0 sky130_fd_pr__res_high_po w=0.69 l=2
 
+* SUMMING NODE COMMON MODE
+* Both DACs sense it as in the lane, from a 0.45 V source behind the preamp's own load resistors.
+vsum sum 0 0.45
+xrsum_p sum sum_p 0 sky130_fd_pr__res_high_po w=5.73 l=6.3
+xrsum_n sum sum_n 0 sky130_fd_pr__res_high_po w=5.73 l=6.3
+
 * DACS
 * Each output loaded with the gate capacitance of the slicers it serves.
-xh1 vdd 0 code0 code1 code2 code3 code4 code5 0 h1p h1n thr_dac step=2.4m
-xerr vdd 0 code0 code1 code2 code3 code4 code5 code6 errp errn thr_dac step=4m
+xh1 vdd 0 code0 code1 code2 code3 code4 code5 0 h1p h1n sum_p sum_n thr_dac step=2.4m
+xerr vdd 0 code0 code1 code2 code3 code4 code5 code6 errp errn sum_p sum_n thr_dac step=4m
 cw_h1p h1p 0 40f ; wire, est. (four slicer reference gates)
 cw_h1n h1n 0 40f ; wire, est. (four slicer reference gates)
 cw_errp errp 0 10f ; wire, est. (one slicer reference gate)
