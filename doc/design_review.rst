@@ -19,12 +19,12 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - Fix
      - Test or run, and result
    * - DR-1
-     - At ss_n40C_1v71 a pfet_01v8 pair needs 1.10 V of source-gate voltage, so with the pad at VDDQ and
-       an attenuation of 0.4 the preamp tail falls into triode, and a PMOS StrongARM at 0.6 V common mode
-       is below threshold.
+     - At ss_n40C_1v71 a pfet_01v8 pair needs 1.10 V of source-gate voltage, so with the pad at VDDQ and an
+       attenuation of 0.4 the preamp tail falls into triode, and a PMOS StrongARM at 0.6 V common mode is below
+       threshold.
      - blocking
-     - pfet_01v8_lvt input pairs in the preamp, slicers and strobe amplifier; attenuation near 0.3 and
-       preamp gain near 1.7; preamp output common mode 0.40 to 0.50 V; slicer timing held at both slow corners.
+     - pfet_01v8_lvt input pairs in the preamp, slicers and strobe amplifier; attenuation near 0.3 and preamp
+       gain near 1.7; preamp output common mode 0.40 to 0.50 V; slicer timing held at both slow corners.
      - Bench sumnode_dr1 at ss_125C_1v71 and ss_n40C_1v71 (schematic, with the summing node as it stands): gain
        7.6 % below and 12.3 % above typical, smallest saturation margin 63 mV (preamp, ss_125C_1v71), smallest
        tail source-drain 0.49 V. Passed. Bench slicer_timing at both slow corners: clock to decision 292 and
@@ -36,8 +36,8 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - During offset calibration the pad-side attenuator output is shorted to the attenuated VREF; with the
        termination on, about 40 uA through the short trims 11 mV of error into every slicer.
      - blocking
-     - The termination is off during calibration and the attenuator's shunt leg opens at its ground end, so
-       no DC current flows in the short. VREF stays at its mission code.
+     - The termination is off during calibration and the attenuator's shunt leg opens at its ground end, so no
+       DC current flows in the short. VREF stays at its mission code.
      - Bench offset (schematic, tt_025C_1v80, 20 mismatch samples): pad, termination off, attenuator with its
        shunt open and the VREF ladder at code 26 on the DC path; the logic's search trims every slicer of every
        sample to 1.0 to 4.0 mV against the row's 12 mV (row slicer_offset met). The untrimmed offset is 8.3 to
@@ -46,13 +46,15 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - With shorted inputs the speculative loop locks, so one data slicer is never selected during its trim
        search; h1 at mid-code also exceeds the trim range.
      - blocking
-     - dfe_select forces the selection of each branch in turn; h1, dLev and the tail amplitude are held at
-       zero during offset calibration.
+     - dfe_select forces the selection of each branch in turn; h1, dLev and the tail amplitude are held at zero
+       during offset calibration.
      - Built: cal_force0 to cal_force3 in dfe_select (bench dfe_select_timing, 0 errors with the forced
        branches at all four corners). Logic bench case offset_planted_pair (RTL around the stated tt_025C_1v80
        model): +/-30 mV planted in the even pair from a random state of the speculative loop, the trims end at
-       12 and 52 and every other trim lies within one code. The transistor path run (make offset-path) is given
-       in doc/notes/offset.md with its run.
+       12 and 52 and every other trim lies within one code. The transistor path run without mismatch (make
+       offset-path, schematic, tt_025C_1v80, cells of commit 6414b04) trims all five slicers through
+       dfe_select's forced selection and the demultiplexers to code 31, each search bracketed and none more
+       than one step from its flip. Passed.
    * - DR-4
      - A passive pole network on the summing node drops h0 and adds a self-tail that the DAC must cancel.
      - serious
@@ -67,18 +69,18 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - The tail DAC switches about 700 ps after the edge, so at the n+2 sample the pole output is partly
        settled and h3/h2 is not p; the channel's best fit lies below the planned pole range.
      - serious
-     - The DAC-and-pole response sampled at the real clock edges feeds the model and the pole regressor;
-       tau from 1.0 to 8.1 ns; the amplitude is the realised h2, with a table per pole code.
+     - The DAC-and-pole response sampled at the real clock edges feeds the model and the pole regressor; tau
+       from 1.0 to 8.1 ns; the amplitude is the realised h2, with a table per pole code.
      - The tail table is characterised with d_full at the latest crossing that the decision path gives for the
        supply (731 ps at 1.71 V, 559 ps at 1.80 V, 427 ps at 1.89 V). With the pole capacitor cut to 8 x 8 um,
        bench sumnode_dr5 gives a realised h2 at code 15 and full amplitude of 104.6, 48.6, 70.3 and 134.8 mV at
-       tt_025C_1v80, ss_125C_1v71, ss_n40C_1v71 and ff_n40C_1v89 (schematic, row tail_range of our own, min 40
-       mV, with the planted fault taildac_current). Passed. h3 still exceeds h2 at pole codes 2 to 15 at
-       ss_125C_1v71 and 7 to 15 at ss_n40C_1v71, because d_full arrives 731 ps after the edge; code 15 needs it
-       by 607 ps. Open, pending.
+       tt_025C_1v80, ss_125C_1v71, ss_n40C_1v71 and ff_n40C_1v89 (schematic; row tail_range of our own, min 40
+       mV, judges the same figure on bench sumnode_range, the circuit at code 15 alone, with the planted fault
+       taildac_current). Passed. h3 still exceeds h2 at pole codes 2 to 15 at ss_125C_1v71 and 7 to 15 at
+       ss_n40C_1v71, because d_full arrives 731 ps after the edge; code 15 needs it by 607 ps. Open, pending.
    * - DR-6
-     - With one error sample per 8 UI and plain majority votes the tail codes dither by 3 to 5 codes and
-       the phase ends only by time-out.
+     - With one error sample per 8 UI and plain majority votes the tail codes dither by 3 to 5 codes and the
+       phase ends only by time-out.
      - blocking
      - Error slicer demultiplexed 1:4; dLev and h1 acquired first; dead-zone votes with blocks that double on
        reversal; pole frozen after two reversals; normal exit when no code moves.
@@ -91,8 +93,8 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
    * - DR-7
      - Three coarse strobe bits leave holes of 50 to 95 ps between fine ranges at the slow corners.
      - serious
-     - Four coarse bits (taps of at least 52 ps at ff), five fine bits per phase, fine step at most 10 ps
-       and fine range at least 1.2 taps at every corner.
+     - Four coarse bits (taps of at least 52 ps at ff), five fine bits per phase, fine step at most 10 ps and
+       fine range at least 1.2 taps at every corner.
      - Bench strobe_rx_dr7 at all four corners (schematic): coarse taps 55.8 to 57.3 ps at ff_n40C_1v89 and up
        to 92.0 ps at ss_125C_1v71, coarse delay monotonic at every corner (an equal path from every tap through
        the select), coarse range 1.36 UI at ff_n40C_1v89, fine step at most 4.34 ps, fine range at least 1.35
@@ -105,20 +107,20 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - A slicer timing bench at every corner gives the clock-to-sampling delay that the eye scan uses.
      - The lane bench prints eye_centre_distance_ui, the distance between the transistor eye centre at the
        slicer input and the model's sampling instant. At tt_025C_1v80 it is 0.14 UI, at ss_125C_1v71 0.12 UI
-       and at ss_n40C_1v71 0.09 UI (whole run, schematic), against 0.05 UI. Failed, pending: the transistor eye centre lies
-       later than the model's instant.
+       and at ss_n40C_1v71 0.09 UI (whole run, schematic), against 0.05 UI. Failed, pending: the transistor eye
+       centre lies later than the model's instant.
    * - DR-9
-     - The driver swings 0.51 VDDQ, not 1.0 V, and with the pull-down off the far end is open, so a linear
-       1.0 V model reads the eye about 1.24 times too high.
+     - The driver swings 0.51 VDDQ, not 1.0 V, and with the pull-down off the far end is open, so a linear 1.0
+       V model reads the eye about 1.24 times too high.
      - serious
      - Budgets use 0.51 VDDQ, and the model builds the pad waveform from the switched driver's own edges
        through the channel.
-     - The lane bench compares the model's pad eye, built from the switched driver's edges, with the
-       transistor pad eye of the same bits. At tt_025C_1v80 the model reads 469 mV against 493 mV
-       (4.9 %), at ss_n40C_1v71 436 against 467 mV (6.6 %), against 3 %. Failed, pending.
+     - The lane bench compares the model's pad eye, built from the switched driver's edges, with the transistor
+       pad eye of the same bits. At tt_025C_1v80 the model reads 469 mV against 493 mV (4.9 %), at ss_n40C_1v71
+       436 against 467 mV (6.6 %), against 3 %. Failed, pending.
    * - DR-10
-     - At ss_125C_1v71 a decision retimed by the other phase's clock has no setup room once the two fine
-       trims differ.
+     - At ss_125C_1v71 a decision retimed by the other phase's clock has no setup room once the two fine trims
+       differ.
      - serious
      - Each phase's decision is retimed on the falling edge of its own trimmed clock.
      - Bench dfe_select_dr10 (schematic) with the fine codes at opposite ends: setup slack 25 to 117 ps at
@@ -130,33 +132,33 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
        would fall below 1.
      - note
      - One physical parameter is fitted for 6.0 +/- 0.1 dB and stated in the datasheet.
-     - Channel tests (pytest): smooth half-ounce copper gives 5.99 dB, so the roughness factor is 1.0015;
-       the loss at 800 MHz is 6.00 dB, and the SPICE pulse matches the FFT of S21 (peak within 0.44 %).
+     - Channel tests (pytest): smooth half-ounce copper gives 5.99 dB, so the roughness factor is 1.0015; the
+       loss at 800 MHz is 6.00 dB, and the SPICE pulse matches the FFT of S21 (peak within 0.44 %).
    * - R2-1
      - An even decision reaches its demultiplexer about 700 ps after the edge while the error slicer changes
-       after 300 ps; with divider delay at a slow corner the error word can hold e(n) next to d(n-2), and
-       the adaptation then trains on false patterns.
+       after 300 ps; with divider delay at a slow corner the error word can hold e(n) next to d(n-2), and the
+       adaptation then trains on false patterns.
      - serious
-     - The error slicer's output is retimed on clk0's falling edge by the same flop as d_even, so both
-       reach identical demultiplexers with the same timing. The lane bench compares the demultiplexed
-       error samples with the signs expected for their own bits.
-     - Built. The lane bench prints error_pairing_mismatches with the error samples paired as built and
-       paired one sample early and late. At tt_025C_1v80, 14 error samples differ from the
-       sign expected for their own bits, against 32 and 36 when paired one sample early or late (whole run,
-       schematic), so the pairing is right; the remaining differences are samples near the error threshold,
-       whose slicer samples at its own instant.
+     - The error slicer's output is retimed on clk0's falling edge by the same flop as d_even, so both reach
+       identical demultiplexers with the same timing. The lane bench compares the demultiplexed error samples
+       with the signs expected for their own bits.
+     - Built. The lane bench prints error_pairing_mismatches with the error samples paired as built and paired
+       one sample early and late. At tt_025C_1v80, 14 error samples differ from the sign expected for their own
+       bits, against 32 and 36 when paired one sample early or late (whole run, schematic), so the pairing is
+       right; the remaining differences are samples near the error threshold, whose slicer samples at its own
+       instant.
    * - R2-2
-     - The dividers start in either phase and the gearbox adds its own ambiguity, but no phase of the
-       sequencer finds the word alignment, and PRBS7 passes at any shift.
+     - The dividers start in either phase and the gearbox adds its own ambiguity, but no phase of the sequencer
+       finds the word alignment, and PRBS7 passes at any shift.
      - serious
-     - An alignment phase reads a known marker word and sets a bit slip over all 16 positions; the logic
-       bench tests every starting position.
+     - An alignment phase reads a known marker word and sets a bit slip over all 16 positions; the logic bench
+       tests every starting position.
      - Built. Logic bench cases align_positions_0_to_7 and align_positions_8_to_15 align every one of the 16
        start positions (RTL around the stated tt_025C_1v80 model).
    * - R2-3
-     - Offset calibration needs the strobe running, and a normal read pulls DQ to 0 V with the termination
-       off, which drives about 0.11 mA through the shorting switch (about 60 mV at the slicer, beyond the
-       trim range).
+     - Offset calibration needs the strobe running, and a normal read pulls DQ to 0 V with the termination off,
+       which drives about 0.11 mA through the shorting switch (about 60 mV at the slicer, beyond the trim
+       range).
      - serious
      - The sequencer waits for a register handshake that confirms a continuous all-ones read before offset
        calibration; the strobe keeps its termination and attenuators on.
@@ -172,15 +174,22 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
        master; d_full from a decision window on delayed copies of each phase's clock; a faster pole network so
        that the tail reaches its range with d_full at its latest.
      - slicer_timing 292 and 276 ps at the slow corners; dfe_select_dr10 slack 25 to 117 ps; sumnode_dr5 h2 at
-       least 48.6 mV at code 15 (schematic). Whole run: {WR_PRBS}. h2 at least h3 is not met at the slow
-       corners (DR-5), pending.
+       least 48.6 mV at code 15 (schematic). Whole run: 0 errors in 150 PRBS7 bits at all four corners, eye 303
+       and 430 mV tall and 0.98 and 0.81 UI wide at the slow corners (whole .ci/run of 6414b04, tt from its
+       deck rerun with rshunt=1e12 after an ngspice error line there). Passed. h2 at least h3 is not met at the
+       slow corners (DR-5), pending.
    * - R3-2
      - The tail's pole adapted onto its lower rail at every corner, so the pole half of the pole-zero DFE was
        not exercised.
      - serious
      - The pole range was moved down to 0.48 to 2.96 ns at tt (0.64 to 3.89 ns at ss_125C_1v71) by a smaller
        pole capacitor and a refitted string.
-     - {WR_POLE}
+     - Not met. The whole run's model bench adapts the pole to 12 at tt_025C_1v80 and 14 at ff_n40C_1v89 (upper
+       rail), 3 at ss_125C_1v71 and 2 at ss_n40C_1v71, where the amplitude falls to 0 to 2 codes because the
+       front end's peaking cancels the channel's tail; in the DR-6 run on the same characterisations no corner
+       keeps every run two codes inside the range. tail_adaptation is met at every corner (32,716 to 55,524
+       UI). The shorter range bought DR-5's tail range, and a range that spans both ends is still to be found.
+       Pending
    * - R3-3
      - The threshold DACs' references sat at a fixed 0.45 V while the summing node's common mode moves from
        0.40 to 0.50 V, so the thresholds scaled with the corner.
@@ -197,7 +206,11 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - The pad waveform from the switched driver into the pad's measured admittance, the strobe path
        characterised into the lane's clock load, the slicer's threshold gain, and the eye compared at the
        slicers' sampling instants.
-     - {WR_AGREE}
+     - Whole run: model_agreement 12.8 % (tt_025C_1v80, from the rshunt rerun), 7.3 % (ss_125C_1v71), 8.9 %
+       (ss_n40C_1v71) and 16.0 % (ff_n40C_1v89) against the row's 20 %, met; the review's 10 % is missed at tt
+       and ff, with the slicers' kickback on the summing node named as the missing term. DR-8: 0.004, 0.008,
+       0.164 and 0.020 UI against 0.05, missed at ss_n40C_1v71. DR-9: pad eye within 0.18 to 0.55 %, met.
+       Pending where missed
    * - R3-5
      - The strobe's coarse delay stepped back at two codes, and the strobe legs' attenuators peaked 5.4 dB at
        800 MHz.
@@ -213,8 +226,14 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - serious
      - Characterisation decks run side by side on two numbered worker slots a bench, the front end's decks
        first; the lane deck's step cap (10 ps) from a convergence test against a reltol 1e-4, 2.5 ps reference;
-       the faults aimed at short benches (logic, termination, sumnode_dr5).
-     - {WR_CI}
+       the faults aimed at short benches (logic, termination, sumnode_range); the model bench gives way to the
+       lane bench (nice 10).
+     - The whole .ci/run on a clean clone of 6414b04 took 66.7 minutes on eight cores and 374 CPU minutes (make
+       offset-path ran beside it), against 60 and 200; the lane transient cost 7.1 to 8.3 CPU s a bit and each
+       corner's characterisation 15 to 25 CPU minutes, run twice (lane and model benches). Missed, pending,
+       with the attempts in the attempt records of the lane transient speed and the offset bench's CPU time.
+       The model bench's lower priority and the one-run tail_range bench came after that run and are not
+       measured
    * - R3-7
      - A trim search through dfe_select and the demultiplexer costs about 25 CPU minutes a sample.
      - serious
@@ -223,7 +242,8 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
        (make offset-path).
      - Bench offset: 126 CPU s a sample on average against an aim of 20 s (five attempts recorded in the
        attempt record of the offset bench's CPU time), so 20 samples cost about 42 CPU minutes at the typical
-       corner. Aim missed, pending. The path run is given in doc/notes/offset.md.
+       corner. Aim missed, pending. The path run without mismatch trims every slicer to within one step (see
+       DR-3), at 4613 CPU s once.
    * - R3-8
      - The logic bench needed a corner it does not have.
      - serious
@@ -231,7 +251,10 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
        named characterisation; the lane bench writes its corner's case from its own characterisation, runs the
        RTL's whole sequence around it and takes lane 0's codes.
      - Bench logic: 21 cases and the reset test, 0 failures, about 4 minutes of wall time against the 2 aimed
-       at (pending). {WR_CODES}
+       at (pending). The lane bench ran the RTL's whole sequence around each corner's own model in the whole
+       run and printed every code with its source: termination 26, 37, 34 and 17, h1 10, 10, 2 and 12,
+       amplitude 3, 1, 0 and 4, pole 14, 2, 0 and 13 (tt, ss_125C_1v71, ss_n40C_1v71, ff_n40C_1v89), trims 32,
+       at 226 to 312 CPU s a corner. Passed
    * - R3-9
      - Benches that probe inside the summing node stop once signoff supplies its extracted netlist.
      - blocking for the layout

@@ -48,7 +48,7 @@ def lane_instance(codes):
 # max_step is not given. A 10 ps cap kept the decisions and the eye and energy within 0.7 % of a reltol 1e-4,
 # 2.5 ps run at tt for 35 % less CPU than a 5 ps cap. Leave device bypass out: with it the operating point at
 # ss_n40C_1v71 settled with the bias cell's pd_b at mid-rail, and the lane never started.
-SOLVER = {"options": "klu", "step": STEP, "max_step": 10e-12, "linearize": True}
+SOLVER = {"options": "klu rshunt=1e12", "step": STEP, "max_step": 10e-12, "linearize": True}
 
 
 def far_end(bits, strobe_until):
@@ -212,6 +212,10 @@ def model_comparison(chosen, time, waves, bits, vdd):
 def main(bench):
     corner = os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/lane" / corner))
+    if bench == "model":
+        # The model bench runs beside the lane bench at every corner and gives way to it, because the lane's
+        # characterisation, logic and transient are the longest chain of the whole run.
+        os.nice(10)
     sim = Simulator(folder / "work")
     data = lane_codes.characterise(sim)
     (folder / "characterisation.json").write_text(json.dumps(data))

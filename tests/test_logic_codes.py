@@ -205,6 +205,7 @@ def bench(tmp_path, monkeypatch, mode):
 
     monkeypatch.setattr(lane_bench.logic_codes, "find", find)
     monkeypatch.setattr(lane_bench, "lane_deck", deck)
+    monkeypatch.setattr(lane_bench.os, "nice", lambda increment: asked.update(nice=increment))
     if mode == "lane":
         with pytest.raises(Stop):
             lane_bench.main(mode)
@@ -230,9 +231,13 @@ def test_lane_mode_puts_the_logic_codes_in_the_deck(tmp_path, monkeypatch, capsy
 
 def test_model_mode_runs_no_logic(tmp_path, monkeypatch, capsys):
     asked = bench(tmp_path, monkeypatch, "model")
-    assert asked == {}
+    assert asked == {"nice": 10}
     printed = capsys.readouterr().out.splitlines()
     assert "code_h1 = 14" in printed and "source of code_h1: model, adaptation" in printed
     assert not any(line.startswith(("model_code_", "logic_cpu_s")) for line in printed)
     record = json.loads((tmp_path / "codes.json").read_text())
     assert record["termination"] == {"code": 27, "source": "model, front end's termination table"}
+
+
+def test_the_lane_bench_keeps_its_priority(tmp_path, monkeypatch):
+    assert "nice" not in bench(tmp_path, monkeypatch, "lane")

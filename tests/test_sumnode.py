@@ -162,3 +162,16 @@ def test_characterise_without_a_static_figure_fails():
 
 def test_committed_bench_is_the_generated_one():
     assert (ROOT / sumnode.BENCH).read_text() == sumnode.bench_text()
+
+
+def test_committed_range_bench_is_the_generated_one():
+    assert (ROOT / sumnode.RANGE_BENCH).read_text() == sumnode.range_bench_text()
+
+
+def test_range_bench_measures_h2_two_ui_after_the_flipped_bit():
+    text = sumnode.range_bench_text()
+    h2 = float(re.search(r"h2_longest_mv find tail at=(\S+)", text)[1])
+    h3 = float(re.search(r"h3_longest_mv find tail at=(\S+)", text)[1])
+    assert h2 == pytest.approx(sumnode.edge(sumnode.FLIP_BIT + 2))
+    assert h3 - h2 == pytest.approx(sumnode.UI)
+    assert all(f"vpc{bit} pc{bit} 0 {{vdd}}" in text for bit in range(4))

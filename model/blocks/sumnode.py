@@ -348,6 +348,54 @@ def bench_text():
     return "\n".join(header + [body] + run + _bench_control()) + "\n"
 
 
+# BENCH SUMNODE_RANGE
+
+RANGE_BENCH = "benches/blocks/sumnode_range.sp"
+
+
+def range_bench_text():
+    """Bench sumnode_range: bench sumnode_dr5's circuit at the longest pole alone, for row tail_range."""
+    first = edge(FLIP_BIT)
+    header = [
+        "sumnode_range: realised h2 and DAC headroom at the longest pole, full amplitude",
+        "",
+        "* The summing node wires the three listed leaves, so it is included here.",
+        '.include "cells/sumnode.spice"',
+        "",
+        "* Written by python -m model.blocks.sumnode from the circuit of bench sumnode_dr5, at pole code 15 and",
+        "* the decision path's latest d_full transition for the supply, so that row tail_range costs one run.",
+        "",
+        "vpc0 pc0 0 {vdd}",
+        "vpc1 pc1 0 {vdd}",
+        "vpc2 pc2 0 {vdd}",
+        "vpc3 pc3 0 {vdd}",
+        "",
+    ]
+    body = tail_circuit("pc0 pc1 pc2 pc3", copies=("a", "b", "c"), cross_ps=CROSS_EXPRESSION)
+    control = [
+        "", ".options klu", f".tran {STEP:.0e} {stop_time():.4e}", "",
+        ".control",
+        "save v(vdd) v(opa) v(ona) v(opb) v(onb) v(xsumc.xtaildac.src5a) v(xsumc.xtaildac.src5b)",
+        "op",
+        "let vdsat = @m.xsumc.xtaildac.xmsrc5a.msky130_fd_pr__pfet_01v8[vdsat]",
+        "set vdsat_v = \"$&vdsat\"",
+        "run",
+        "let tail = ((v(opa) - v(ona)) - (v(opb) - v(onb))) * 500",
+        f"meas tran h2_longest_mv find tail at={first + 2 * UI:.4e}",
+        f"meas tran h3_longest_mv find tail at={first + 3 * UI:.4e}",
+        "let vsd_a = v(vdd) - v(xsumc.xtaildac.src5a)",
+        "let vsd_b = v(vdd) - v(xsumc.xtaildac.src5b)",
+        "meas tran vsd_a_min min vsd_a",
+        "meas tran vsd_b_min min vsd_b",
+        "let dac_source_margin = min(vsd_a_min, vsd_b_min) - $vdsat_v",
+        "echo \"dac_source_margin_v = $&dac_source_margin\"",
+        ".endc",
+    ]
+    return "\n".join(header + [body] + control) + "\n"
+
+
 if __name__ == "__main__":
     from pathlib import Path
-    Path(__file__).resolve().parents[2].joinpath(BENCH).write_text(bench_text())
+    root = Path(__file__).resolve().parents[2]
+    root.joinpath(BENCH).write_text(bench_text())
+    root.joinpath(RANGE_BENCH).write_text(range_bench_text())

@@ -25,49 +25,72 @@ adapts h1, dLev and the tail codes, and the transistor lane then carries PRBS7 w
 
 ## Results
 
-All figures below are schematic (the hand-written cells with estimated wire loads) and come from the
-lane and model benches of one whole `signoff run` in a clean clone (ff_n40C_1v89 lane figures from the
-run before it, which had the same codes there), unless the row says otherwise.
+All figures below are schematic (the hand-written cells with estimated wire loads) and come from one whole
+`.ci/run` on a clean clone of commit 6414b04, with `signoff run` on each configuration, unless the row says
+otherwise. Nothing is extracted from a layout yet.
 
-| Row | Limit | tt_025C_1v80 | ss_n40C_1v71 | ff_n40C_1v89 | Status |
-|---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane | 0 | 0 of 150 bits | 36 of 150 bits | 0 of 150 bits | met at tt and ff; open at the slow corners (14 of 150 at ss_125C_1v71) |
-| Eye height at the slicer input, selected branch | at least 100 mV (slow) | 281 mV | 350 mV | 300 mV | met (229 mV at ss_125C_1v71) |
-| Eye width there | at least 0.40 UI (slow) | 0.91 UI | 0.88 UI | 0.92 UI | met (0.87 UI at ss_125C_1v71) |
-| Receiver energy, termination excluded | at most 16 pJ/bit (tt) | 6.7 pJ/bit | 5.4 pJ/bit | 8.2 pJ/bit | met |
-| Model against transistors, eye height | at most 20 % | 17.6 % | 19.1 % | 16.0 % | met, close to the limit (14.5 % at ss_125C_1v71) |
-| Tail adaptation from mid-codes, model | at most 65,536 UI | 44,392 UI | 68,648 UI | 42,056 UI | open at ss_n40C_1v71 (44,136 UI at ss_125C_1v71) |
-| Timing margin at an estimated 1e-12, model (stretch) | at least 0.25 UI | 0.69 UI | 0.67 UI | 0.70 UI | met (0.64 UI at ss_125C_1v71) |
-| Pad return loss, 10 to 800 MHz | at most -18 dB | -25.5 dB | -24.7 dB | -25.5 dB | design bench termination_rl; the row's own bench is not built |
-| Slicer offset after trim | at most 12 mV | | | | not built (mismatch bench) |
-| Termination after ZQ calibration | 45 to 55 ohm | | | | not built (ZQ calibration) |
+| Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | Status |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors, transistor lane | 0 | 0 of 150 bits (a) | 0 of 150 bits | 0 of 150 bits | 0 of 150 bits | met |
+| Eye height at the slicer input, selected branch | at least 100 mV (slow) | 318 mV (a) | 303 mV | 430 mV | 329 mV | met |
+| Eye width there | at least 0.40 UI (slow) | 0.96 UI (a) | 0.98 UI | 0.81 UI | 0.96 UI | met |
+| Receiver energy, termination excluded | at most 16 pJ/bit (tt) | 8.74 pJ/bit (a) | 7.62 pJ/bit | 7.23 pJ/bit | 10.25 pJ/bit | met |
+| Model against transistors, eye height | at most 20 % | 12.8 % (a) | 7.3 % | 8.9 % | 16.0 % | met; the review's 10 % is missed at tt and ff |
+| Tail adaptation from mid-codes, model | at most 65,536 UI | 51,052 UI | 53,210 UI | 32,716 UI | 55,524 UI | met |
+| Timing margin at an estimated 1e-12, model (stretch) | at least 0.25 UI | 0.82 UI | 0.81 UI | 0.79 UI | 0.82 UI | met |
+| Termination after ZQ calibration | 45 to 55 ohm | 47.7 ohm | 48.4 ohm | 46.8 ohm | 48.1 ohm | met |
+| Pad return loss, 10 to 800 MHz, termination on | at most -18 dB | -25.2 dB | -25.1 dB | -23.8 dB | -24.8 dB | met |
+| Slicer offset after trim, worst of five, 20 mismatch samples | at most 12 mV | 4.0 mV | | | | met (untrimmed 8.3 to 37.3 mV) |
+| Logic bench failures (RTL, once) | 0 | 0 of 21 cases and the reset test | | | | met |
+| Realised h2 at the longest pole, full amplitude (our row, DR-5) | at least 40 mV | 104.6 mV | 48.6 mV | 70.3 mV | 134.8 mV | met |
+| Logic setup and hold slack, route violations | flow rows | | | | | not run: the OpenROAD flow is the next piece of work |
 
-In the first whole run ss_125C_1v71 gave no lane or model figure, because the slicer's characterisation did
-not bracket its sampling instant there. The sweep now spans the whole coarse interval.
+(a) In the whole run the lane at tt_025C_1v80 printed an ngspice error line from a resistor body in the error
+threshold DAC during its transient, and the bench stopped. The same deck with `rshunt=1e12`, now part of the
+lane deck, ran clean in plain ngspice on the same time points, and the bench's own analysis of that run gave
+these figures (design notes, Model and lane bench).
 
-The timing margin assumes 1 mV rms Gaussian input noise and 8 ps rms Gaussian strobe jitter, and the rate
-is an estimate from the model. The PRBS7 runs compare 150 bits, which proves no low error rate.
+The codes in every transistor lane came from the logic: the lane bench ran the RTL's whole sequence under cocotb
+around the corner's own model and took termination, trims, h1, the error code, amplitude and pole from it, with
+VREF and the strobe codes from the model's eye scan. The logic found termination codes 26, 37, 34 and 17, h1 10,
+10, 2 and 12, amplitude 3, 1, 0 and 4 and pole 14, 2, 0 and 13 at tt_025C_1v80, ss_125C_1v71, ss_n40C_1v71 and
+ff_n40C_1v89, and trim code 32 on every slicer of the mismatch-free schematic.
 
-The transistor eye at tt (doc/figures/eye_tt.png) is drawn from that run's waveforms. The training trace
-and bathtub (doc/figures/training_tt.png, bathtub_tt.png) are from the model at tt built from a
-characterisation run outside signoff with every pole code simulated (`scripts/plot_model.py`), so their
-codes differ slightly from the bench's (amplitude 15 against 19, settling after 50,600 UI). The channel
-(doc/figures/channel.png) is from `python -m model.channel`: 6.00 dB at 800 MHz with a roughness factor
-of 1.0015.
+The review figures of the same run: the transistor eye centre lies 0.004, 0.008, 0.164 and 0.020 UI from the
+model's sampling instant (DR-8 asks 0.05 UI, missed at ss_n40C_1v71), and the model's pad eye lies 0.55, 0.30,
+0.18 and 0.32 % from the transistors' (DR-9 asks 3 %). The model's DR-6 run (`make dr6` on that run's
+characterisations, doc/review/dr6.md) settled all 128 runs within 65,536 UI, and its sweeps (`make sweeps`,
+doc/review/sweeps.md) give the eye and codes at 40, 50 and 60 ohm and both stub lengths. The adapted pole sits
+on or next to a rail at every corner (R3-2, pending).
 
-Each figure names its run. "Schematic" means the hand-written cells with estimated wire loads; nothing is
-extracted from a layout yet. A run of a few hundred bits proves no low error rate, and a rate from the model
-is an estimate with the noise and jitter that it states. No compliance with any standard is claimed.
+The whole `.ci/run` took 66.7 minutes of wall time on eight cores and 374 CPU minutes, with `make offset-path`
+running beside it, against 60 minutes and 200 CPU minutes. The lane transient cost 7.1 to 8.3 CPU s a bit.
+Since that run the model bench gives way to the lane bench and row tail_range takes a bench of one run in place
+of sumnode_dr5; their effect on the whole run's time was not measured, and both misses stay pending.
 
-Everything that is not met or not built yet is listed in signoff/pending, which CI prints.
+The PRBS7 runs compare 150 bits a corner, which proves no low error rate. The timing margin is an estimate from
+the model with 1 mV rms Gaussian input noise and 8 ps rms Gaussian strobe jitter. No compliance with any
+standard is claimed.
+
+The transistor eye at tt (doc/figures/eye_tt.png, `scripts/plot_eye.py`) is drawn from the tt lane of that
+run rerun with `rshunt=1e12` (note (a)). The training trace and bathtub (doc/figures/training_tt.png,
+bathtub_tt.png) come from `scripts/plot_model.py` on the characterisation that the run's model bench saved at
+tt_025C_1v80, model only, one PRBS15 seed (settled after 37,328 UI, timing margin 0.82 UI). The channel
+(doc/figures/channel.png) is from `python -m model.channel`: 6.00 dB at 800 MHz with a roughness factor of
+1.0015.
+
+Everything that is not met or not built yet is listed in signoff/pending, which CI prints. The design review's
+findings and what covers each are in doc/design_review.rst, and the design failures met so far in
+doc/design_notes.md.
 
 ## Tools
 
-The project needs ngspice 45 with the SKY130 kit (sky130A under `$PDK_ROOT`), Python 3.11 with the
-packages in requirements.txt, and `signoff`, the sign-off command installed on the machine. `signoff run`
-judges each configuration in signoff/ against the specification's limits (signoff/lane.limits.toml is a
-locked copy). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails
-is on the pending list.
+The project needs ngspice 45 with the SKY130 kit (sky130A under `$PDK_ROOT`), Python 3.11 with the packages in
+requirements.txt, Icarus Verilog with cocotb for the logic bench, and `signoff`, the sign-off command installed
+on the machine. `signoff run` judges each configuration in signoff/ against the specification's limits
+(signoff/lane.limits.toml and signoff/sumnode.limits.toml are locked copies) and runs the planted faults under
+tests/faults/. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is
+on the pending list. Yosys and OpenROAD are needed only for `make logic-synth` and `make logic-sta`.
 
 ## Use
 
@@ -79,5 +102,16 @@ Pass the tests (build, pytest, `signoff run` on each configuration, and the pend
 
     make check
 
-`make review` runs the design-review benches into doc/review/, and `make` alone writes the channel model
-into build/.
+Other targets, each writing its record into doc/review/ or printing it:
+
+| Target | What it runs |
+|---|---|
+| `make review` | the design-review benches at their corners |
+| `make offset-path` | the trim search through dfe_select and the demultiplexers, once without mismatch (about an hour of one ngspice) |
+| `make zq-mismatch` | twenty mismatch samples of the ZQ search and the comparator at two corners |
+| `make characterise CORNER=...` | the model bench at one corner, saving its characterisation under build/model/ |
+| `make dr6`, `make sweeps` | the model's eight-seed, four-phase adaptation run and its termination and stub sweeps, on the saved characterisations |
+| `make logic` | the logic bench (cocotb on Icarus around the stated model in tests/cases/) |
+| `make logic-synth`, `make logic-sta` | Yosys synthesis of the byte logic, and a pre-layout timing estimate in OpenROAD |
+
+`make` alone writes the channel model into build/.

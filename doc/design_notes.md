@@ -39,7 +39,7 @@ We record here the design failures met while building the lane, each with its ca
 - The first tail bench fed 16 copies from one dp/dn inverter pair and one bias output, and the slow edges and halved currents gave meaningless taps. Every copy now has its own bias cell and its own inverter pair, as in the lane.
 - Degeneration resistors below about 120 ohm cannot be split into two res_high_po halves, because the heads alone are 59 ohm at W = 5.73 um. They are single resistors between the sources, and the Gm's 50 ohm is two 100 ohm in parallel.
 - DR-4 fails at tt and both slow corners (1.32 % at ff_n40C_1v89). The largest self-tail tap is h2, 2.62 % of h0 at tt_025C_1v80, 3.57 % at ss_125C_1v71 and 3.69 % at ss_n40C_1v71 against the 2 % limit (schematic, bench sumnode_dr4, with the summing node alone and with the pad cell and attenuator in a second copy). It is the recovery of the preamp's own peaking, not a slow tail. A smaller degeneration MIM takes it out, but 22 x 22 um cut the peaking at 800 MHz from 2.35 to 0.48 dB and 30 x 30 um to 1.52 dB, while 34 x 34 um (1.98 dB) still gave 2.32 % at ss_n40C_1v71 (preamp_ac through `signoff sim`, self-tail from plain ngspice runs at pole code 15). The preamp keeps its 38 x 38 um MIM. Open, with the attempts in the attempt record of the summing node self-tail.
-- sumnode_dr5 first let d_full cross at 450 ps, the decision path's working target, and read 48.0 mV of h2 at code 15 at ss_125C_1v71. The decision path delivers d_full up to 731 ps after the edge there (bench dfe_select_timing), and at that crossing the same cells gave 27.4 mV (plain ngspice). The bench and the model's characterisation now take the latest transition for each supply. The pole capacitor went from 14.2 x 14.2 to 8 x 8 um, so the DAC charges the pole about 1.7 times faster, and the string was refitted. DR-5 is met at all four corners, with 48.6 mV at ss_125C_1v71 and 70.3 to 134.8 mV elsewhere (schematic, bench sumnode_dr5, row tail_range). The common-mode resistors now bound the longest τ at about 4 ns at tt, so the range is 0.48 to 2.96 ns (tailpole_tau).
+- sumnode_dr5 first let d_full cross at 450 ps, the decision path's working target, and read 48.0 mV of h2 at code 15 at ss_125C_1v71. The decision path delivers d_full up to 731 ps after the edge there (bench dfe_select_timing), and at that crossing the same cells gave 27.4 mV (plain ngspice). The bench and the model's characterisation now take the latest transition for each supply. The pole capacitor went from 14.2 x 14.2 to 8 x 8 um, so the DAC charges the pole about 1.7 times faster, and the string was refitted. DR-5 is met at all four corners, with 48.6 mV at ss_125C_1v71 and 70.3 to 134.8 mV elsewhere (schematic, bench sumnode_dr5, and row tail_range on bench sumnode_range, the same circuit at code 15 alone). The common-mode resistors now bound the longest τ at about 4 ns at tt, so the range is 0.48 to 2.96 ns (tailpole_tau).
 - h2 is not at least h3 at the slow corners except at the short pole codes (codes 0 and 1 at ss_125C_1v71, 0 to 6 at ss_n40C_1v71), because with d_full at 731 ps the pole is still rising at the n+2 edge. At code 15 it needs d_full by 607 ps at ss_125C_1v71 (crossing sweep of sumnode_dr5). Open, in the decision path.
 - The tap deck of the characterisation first held 32 copies and took about 8 minutes at tt_025C_1v80. It is now one deck per pole code with two copies each, and the 17 decks took 133 CPU s at ss_125C_1v71 (plain ngspice through model.ngspice).
 
@@ -128,7 +128,9 @@ We record here the design failures met while building the lane, each with its ca
 - The tail table was characterised with d_full crossing 450 ps after its edge, the decision path's target, while the lane read 508 ps at tt_025C_1v80 and an earlier lane with the previous slicer cells 844 ps. The characterisation now takes the latest crossing that bench dfe_select_timing gives for the corner's supply (see the Summing node section).
 - With one worker, a failing deck gave its slot back before the pool marked the failure, so a waiting deck could start in between (three decks launched where one was expected, in 6 of 30 runs of the pool's test). The failure is now marked while the failing deck still holds its slot.
 - With the slots handed out in the order asked for, the front end's pad edges deck waited 150 s behind the sixteen summing-node tail decks, and the model bench's characterisation took 892 s of wall time (`signoff sim` model, tt_025C_1v80). A free slot now goes to the lowest-ranked waiting deck, with the tasks ranked in the order given, and the same bench took 792 s.
-- The lane bench now takes termination, trims, h1, err_code, amplitude and pole from the logic's full sequence around the corner's model. That sequence plants slicer offsets of up to ±20 mV in its plant, so lane 0's trims (41, 21, 43, 42 and 20 at tt, plain Python on the saved characterisation of the `signoff sim` lane run) put 13.5 to 18 mV of offset into the mismatch-free transistor slicers. Open for the logic: its code run should plant the corner's own offsets, none on the schematic.
+- The lane bench now takes termination, trims, h1, err_code, amplitude and pole from the logic's full sequence around the corner's model. That sequence plants slicer offsets of up to ±20 mV in its plant, so lane 0's trims (41, 21, 43, 42 and 20 at tt, plain Python on the saved characterisation of the `signoff sim` lane run) put 13.5 to 18 mV of offset into the mismatch-free transistor slicers. The code run now plants no offsets, and the whole run put trim code 32 on every slicer at all four corners.
+- In the whole CI run the lane at tt_025C_1v80, with the logic's codes (amplitude 3, pole 14), printed "Error: 4.53493e+201, 2 out of range for ^" from the body source of a resistor in the error threshold DAC during the transient, and the bench failed, although ngspice went on to the end. A Newton iteration had sent a node of that DAC far out. The same deck in plain ngspice gave the same error, and with `rshunt=1e12` (1 Tohm from every node to ground) it ran without it, on the same time points, with the same 150 bits and 0 errors and energy within 0.06 % (plain ngspice of the deck that signoff wrote, analysed by the bench's own code). The lane deck now carries rshunt. The model bench also gives way to the lane bench (nice 10), because the lane's characterisation, logic run and transient are the longest chain of the run.
+- The model's adaptation at tt_025C_1v80 now ends as late as 247,230 UI in the DR-6 run (`make dr6` on the whole run's characterisations), because the pole wanders near its upper rail. The logic's adaptation time-out of 262,144 UI a lane is then only 6 % above it. Open.
 
 ## Behavioural stand-ins
 

@@ -67,7 +67,7 @@ grow faster than the iterations a point fall. itl4 changed nothing, so the rejec
 truncation error and not from Newton failures. Device bypass lowers the cost of an iteration (14 against
 18 ms of load time in the side-by-side pair) but triples the iterations at the operating point.
 
-We chose max step 10 ps without bypass (`SOLVER` in model/lane_bench.py). It gave the same bits and words as
+We chose max step 10 ps without bypass (`SOLVER` in model/lane_bench.py), and later added rshunt=1e12, which keeps a Newton iteration from sending a node of the error threshold DAC out of range at tt_025C_1v80 and left the time points, bits and energy as they were (design notes, Model and lane bench). It gave the same bits and words as
 the reference with its figures within 0.7 %. It took 35 % less CPU than the 5 ps setting at tt (runs an hour
 apart) and 38 % fewer Newton iterations at ss_n40C_1v71 (below). Bypass was cheaper
 at tt but is left out, because at ss_n40C_1v71 it gave a false operating point (below). The target of about

@@ -275,25 +275,28 @@ margin is an estimate at 1e-12 that assumes 1 mV rms input noise and 8 ps rms st
 the eye and margin are taken on 1,016 bits of PRBS7.
 
 The DR-6 run (`make dr6`, doc/review/dr6.md) adapts from mid-codes over eight PRBS15 seeds and four start
-phases, 262,144 UI each, at every corner with a characterisation. Every one of the 128 runs settles within
-65,536 UI (worst 52,526 at tt, 65,276 at ss_125C_1v71, 33,744 at ss_n40C_1v71, 50,226 at ff_n40C_1v89) and
-ends by the normal exit, the latest at 139,982 UI, so the logic's adaptation time-out must be longer than
-that. After settling the codes hold within one step by the logic's own rule.
+phases, 262,144 UI each, at every corner. The record was made on the characterisations that the model bench
+saved in the whole `.ci/run` on a clean clone of 6414b04 (copied to build/ci_run/), with the summing node's
+shorter pole range. Every one of the 128 runs settles within 65,536 UI (worst 57,566 at tt, 61,140 at
+ss_125C_1v71, 32,742 at ss_n40C_1v71, 61,550 at ff_n40C_1v89) and ends by the normal exit, the latest at
+247,230 UI at tt, only 6 % inside the logic's time-out of 262,144 UI a lane. After settling the codes hold
+within one step by the logic's own rule.
 
-The sweeps (`make sweeps`, doc/review/sweeps.md) take a termination resistance of 40, 50 and 60 ohm across
-the pad's measured capacitance at 800 MHz (355 fF at tt), on the channel with a 6 and a 12 mm stub, adapted
-from mid-codes. Their return loss from 10 to 800 MHz is the model's own, from that resistance and capacitance
-against 50 ohm: −18.5 to −18.6 dB at 40 ohm, −26.1 to −27.2 dB at 50 ohm and −19.5 to −19.8 dB at 60 ohm. The
-eye stays between 271 and 409 mV and 0.91 and 0.99 UI over the 24 cases, with a timing margin of 0.75 UI or
-more (estimate, 1 mV and 8 ps). The doubled stub moves the tt pole from 5 to 2 at 50 ohm, and the pole stays
-at least two codes inside its range on every tt and ff_n40C_1v89 case.
+The sweeps (`make sweeps`, doc/review/sweeps.md, the same characterisations) take a termination resistance of
+40, 50 and 60 ohm across the pad's measured capacitance at 800 MHz, on the channel with a 6 and a 12 mm stub,
+adapted from mid-codes. Their return loss from 10 to 800 MHz is the model's own, from that resistance and
+capacitance against 50 ohm: −18.5 to −18.6 dB at 40 ohm, −26.1 to −27.2 dB at 50 ohm and −19.5 to −19.8 dB at
+60 ohm. The eye stays between 276 and 415 mV and 0.92 and 0.98 UI over the 24 cases, with a timing margin of
+0.75 UI or more (estimate, 1 mV and 8 ps). The doubled stub moves the pole from 12 to 8 at tt and from 14 to 8
+at ff_n40C_1v89 at 50 ohm, so the pole follows the channel, but it lands inside its range by two codes or more
+in only 12 of the 24 cases.
 
-The pole lands at least two codes inside its range wherever the channel leaves a tail: at tt and ff_n40C_1v89
-on every run. At ss_125C_1v71 the adapted amplitude is 0 to 2 codes and at ss_n40C_1v71 it is 0, because the
-front end's peaking cancels the channel's tail there (at ss_n40C_1v71 the model's h2 is −3.7 mV and the tail
-after it sums to −1.4 mV). The pole then has no gradient, votes zero below two amplitude codes, and rests
-wherever the amplitude left it, down to code 0. R3-2 is met at tt and ff_n40C_1v89 and not at the slow
-corners, where the summing node's peaking or pole range must leave a tail to adapt to.
+R3-2 is not met. With the pole range of 0.48 to 2.96 ns at tt that the summing node took for DR-5, the pole
+adapts to 12 to 15 at tt and 13 to 15 at ff_n40C_1v89, on or near the upper rail. At ss_125C_1v71 the adapted
+amplitude is 1 to 2 codes and at ss_n40C_1v71 it is 0, because the front end's peaking cancels the channel's
+tail there. The pole then has no gradient, votes zero below two amplitude codes, and rests near the lower
+rail. A range that spans the long tails of tt and ff_n40C_1v89 and the short ones of the slow corners, or a
+front end that leaves a tail at the slow corners, is still to be found.
 
 tests/test_lane_model.py (40 cases) and tests/test_pad.py (11 cases) pass. Besides the synthetic lanes of the
 first cut they hold the logic's arithmetic (error code, dead zones, pole weights of a geometric tail), the

@@ -142,10 +142,11 @@ as the earlier run at that corner, in 101 CPU s.
 
 ### Path run
 
-The path run has no result on today's cells. The record of `make offset-path` was left empty by a run that
-stopped during its first step, and a new run (about 3100 CPU s, one ngspice process) could not follow the
-20-sample run and still end in time, so it was not started. DR-2 and DR-3 therefore rest on the earlier
-result below and stay open on today's cells.
+`make offset-path` on the cells of commit 6414b04 (`signoff sim` of bench offset_path at tt_025C_1v80, one
+ngspice process, record in doc/review/offset_path.tt_025C_1v80.txt, figures in the run's command.log) ended at
+code 31 for all five slicers, every search bracketed, none trimmed by more than one step (path_beyond_one_step
+0, path_not_bracketed 0). It took 4613 CPU s, with a whole CI run beside it for most of that time. DR-2 and
+DR-3 are met on today's cells.
 
 On the cells of commit 72c5e29, before the search gained its seventh step, the path run ended at codes 31
 (ep, em, op, om) and 32 (err), each search bracketed, so no slicer was trimmed by more than one step. The offset
@@ -222,7 +223,6 @@ What was tried to shorten it is kept in the attempts record Offset bench CPU tim
 - CI runs 20 samples at tt_025C_1v80 only. The other corners were run with two samples each, on the cells
   of commit f5f3ccd, and not again.
 - Samples 3 to 20 were not rerun on the preamp and tail pole values that changed during the run.
-- The path run (DR-2, DR-3) has no result on today's cells (above).
 - The slicer outputs are loaded with 5 fF for the dfe_select input, while the slicer's own benches assume
   8 fF. The 20 samples were run with 5 fF and the load was left as it is.
 - CPU time is not within the 20 s a sample of R3-7 (above).

@@ -76,7 +76,7 @@ DR-1 holds at both slow corners with the pad at VDDQ and at 0.49 VDDQ. Every pai
 
 ### DR-5 (tail range and timing)
 
-DR-5 asks for at least 40 mV of realised h2 at full amplitude and the longest τ, with the DAC switching when the decision path really delivers d_full. It is met at all four corners, with the least margin at ss_125C_1v71 (48.6 mV). One amplitude code is worth 0.77 mV of h2 there and 2.1 mV at ff_n40C_1v89. The project row tail_range judges this figure, and a planted fault in the DAC reference (tests/faults/taildac_current.patch) brings it to 31.7 mV at ss_125C_1v71 (`signoff sim` on a patched copy of the tree).
+DR-5 asks for at least 40 mV of realised h2 at full amplitude and the longest τ, with the DAC switching when the decision path really delivers d_full. It is met at all four corners, with the least margin at ss_125C_1v71 (48.6 mV). One amplitude code is worth 0.77 mV of h2 there and 2.1 mV at ff_n40C_1v89. The project row tail_range judges this figure on bench sumnode_range, which runs sumnode_dr5's circuit at code 15 alone (15 CPU s against about 5 minutes, the same 48.59 mV at ss_125C_1v71 and 104.61 mV at tt_025C_1v80), and a planted fault in the DAC reference (tests/faults/taildac_current.patch) brings it to 31.7 mV at ss_125C_1v71 (`signoff sim` on a patched copy of the tree).
 
 Taps at full amplitude at ss_125C_1v71, d_full at 737 ps, in mV:
 
