@@ -162,6 +162,8 @@ Figures here are from the logic bench (`python tests/logic/run_logic.py`, Icarus
 - The old stated model could not be rebuilt because its characterisation has no pad admittance table. The lane was characterised again on the present cells (`signoff sim signoff/lane.toml model --corner tt_025C_1v80`), and its realised tail no longer matched the regressor weights in the RTL (pole 8 weights 1 3 5 6 7 7 7 7 ... then, 5 6 7 6 5 4 4 3 ... now). Both cases and the weight package were written again from it.
 - With the new rules and weights, `make logic-sta` gave −0.097 ns of clk_rd setup slack at ss_100C_1v60 after repair_timing (pre-layout, synthesised netlist), on paths from the register that freezes every engine through the pole engine's vote gating into its tally. The engines now count votes while frozen and hold only their decisions, which changes no output (same codes and phase times in the bench) and gives −0.030 ns and 12,851 cells.
 
+- The stated models and the pole weights (rtl/dq_pole_weights_pkg.sv) had been written from a tt characterisation made while the summing node was still changing (degeneration MIM 22 um, pole MIM 14.2 um), not from the cells that landed. They were written again from the characterisation that the model bench saved in the whole run; the bench still gives 0 failures, the planted ZQ polarity fault still gives 6, and `make logic-sta` gives −0.008 ns of clk_rd setup slack at ss_100C_1v60 with 12,581 cells. The pole now adapts to 12 to 15 at tt on every lane, near its upper rail (R3-2).
+
 ## Offset bench
 
 - alterparam with reset parses the netlist again, about 1 s a search step. The trim bits are DC sources that the search changes with `alter`, and each step starts from a fresh operating point, so the trim ladders are settled at the first edge. The mismatch stays the same across the steps either way.
