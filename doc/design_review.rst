@@ -88,8 +88,8 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
        figures in README's table from the whole run). make dr6 runs eight seeds and four start phases a corner,
        262,144 UI each, and writes doc/review/dr6.md from that run's characterisations. The logic bench adapts
        all eight lanes around the stated tt_025C_1v80 model to codes inside the model's 32-seed span, ends
-       without a time-out 68,640 to 201,696 UI after the phase before it against 262,144, and PRBS7 then gives
-       0 errors on every lane (cases adaptation_exit and prbs_error_free, RTL).
+       without a time-out 42,240 to 60,192 UI after each request against 262,144, and PRBS7 then gives 0 errors
+       on every lane (cases adaptation_exit and prbs_error_free, RTL).
    * - DR-7
      - Three coarse strobe bits leave holes of 50 to 95 ps between fine ranges at the slow corners.
      - serious

@@ -131,6 +131,7 @@ We record here the design failures met while building the lane, each with its ca
 - The lane bench now takes termination, trims, h1, err_code, amplitude and pole from the logic's full sequence around the corner's model. That sequence plants slicer offsets of up to ±20 mV in its plant, so lane 0's trims (41, 21, 43, 42 and 20 at tt, plain Python on the saved characterisation of the `signoff sim` lane run) put 13.5 to 18 mV of offset into the mismatch-free transistor slicers. The code run now plants no offsets, and the whole run put trim code 32 on every slicer at all four corners.
 - In the whole CI run the lane at tt_025C_1v80, with the logic's codes (amplitude 3, pole 14), printed "Error: 4.53493e+201, 2 out of range for ^" from the body source of a resistor in the error threshold DAC during the transient, and the bench failed, although ngspice went on to the end. A Newton iteration had sent a node of that DAC far out. The same deck in plain ngspice gave the same error, and with `rshunt=1e12` (1 Tohm from every node to ground) it ran without it, on the same time points, with the same 150 bits and 0 errors and energy within 0.06 % (plain ngspice of the deck that signoff wrote, analysed by the bench's own code). The lane deck now carries rshunt. The model bench also gives way to the lane bench (nice 10), because the lane's characterisation, logic run and transient are the longest chain of the run.
 - The model's adaptation at tt_025C_1v80 now ends as late as 247,230 UI in the DR-6 run (`make dr6` on the whole run's characterisations), because the pole wanders near its upper rail. The logic's adaptation time-out of 262,144 UI a lane is then only 6 % above it. Open.
+- The logic's stated models and pole weights were written again from the whole run's tt characterisation, on the cells that landed. The logic then chose pole 0 in place of 2 at ss_125C_1v71 (amplitude 1, h1 10), and with rshunt in the deck the lane's operating point there came out with the summing node at 1.35 V in place of 0.57 V, the bias cell in its normal state, so the lane made 67 errors in 150 bits (plain ngspice of the deck that signoff wrote, with the new codes). Without rshunt the same codes gave the normal operating point, and with rshunt the codes of the whole run gave it at all four corners. The lane therefore has a second DC solution in the summing node that the solver's path can reach. The weights and stated models were returned to their earlier state, so the lane runs the codes of the whole run. Open: the summing node's false state must be removed in the circuit, not avoided by the codes.
 
 ## Behavioural stand-ins
 
@@ -161,8 +162,6 @@ Figures here are from the logic bench (`python tests/logic/run_logic.py`, Icarus
 - With the refinement the model's latest normal exit at tt_025C_1v80 is 139,982 UI (its DR-6 run), above the adaptation time-out of 131,072 UI. The time-out is now 16,384 pclk cycles (262,144 UI) a lane, and the bench's lanes end after at most 60,192 UI.
 - The old stated model could not be rebuilt because its characterisation has no pad admittance table. The lane was characterised again on the present cells (`signoff sim signoff/lane.toml model --corner tt_025C_1v80`), and its realised tail no longer matched the regressor weights in the RTL (pole 8 weights 1 3 5 6 7 7 7 7 ... then, 5 6 7 6 5 4 4 3 ... now). Both cases and the weight package were written again from it.
 - With the new rules and weights, `make logic-sta` gave −0.097 ns of clk_rd setup slack at ss_100C_1v60 after repair_timing (pre-layout, synthesised netlist), on paths from the register that freezes every engine through the pole engine's vote gating into its tally. The engines now count votes while frozen and hold only their decisions, which changes no output (same codes and phase times in the bench) and gives −0.030 ns and 12,851 cells.
-
-- The stated models and the pole weights (rtl/dq_pole_weights_pkg.sv) had been written from a tt characterisation made while the summing node was still changing (degeneration MIM 22 um, pole MIM 14.2 um), not from the cells that landed. They were written again from the characterisation that the model bench saved in the whole run; the bench still gives 0 failures, the planted ZQ polarity fault still gives 6, and `make logic-sta` gives −0.008 ns of clk_rd setup slack at ss_100C_1v60 with 12,581 cells. The pole now adapts to 12 to 15 at tt on every lane, near its upper rail (R3-2).
 
 ## Offset bench
 

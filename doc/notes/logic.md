@@ -214,18 +214,16 @@ The host in the bench polls STATUS, sets the DRAM's pattern for each waiting pha
 PRBS7), writes the model's strobe and VREF codes and sets ready.
 
 Two stated models are used, both written by scripts/write_logic_case.py from one characterisation at
-tt_025C_1v80 (the model bench's, saved in the whole `.ci/run` on a clean clone of 6414b04, schematic cells with
-estimated wire loads, the cells of today's tree). rtl/dq_pole_weights_pkg.sv was written from the same lane with
-`--weights`. The writer
+tt_025C_1v80 (`signoff sim signoff/lane.toml model --corner tt_025C_1v80 --out build/logic/model_tt`, schematic
+cells with estimated wire loads, the cells and model of the tree at 793a4e4 with uncommitted changes). The writer
 builds the lane with the model in the tree and runs its adapt() for 32 PRBS15 seeds over the four start phases.
 
-- tests/cases/logic_model_tt.json: the characterised lane at the model's strobe and VREF codes (coarse 8, fine 9
-  and 12, VREF 34) and termination code 27. Over 32 seeds the model adapts to dLev 44 to 46, h1 8 to 10,
-  amplitude 2 or 3 and pole 12 to 15, near the pole's upper rail, and 30 of the 32 runs end normally, between
-  61,164 and 203,328 UI.
+- tests/cases/logic_model_tt.json: the characterised lane at the model's strobe and VREF codes (coarse 8, fine 8
+  and 11, VREF 34) and termination code 27. Over 32 seeds the model adapts to dLev 40, h1 13 or 14, amplitude 9
+  or 10 and pole 6 to 8, and ends normally between 36,198 and 99,058 UI.
 - tests/cases/logic_planted_tail.json: a synthetic lane (h0 300 mV, h1 50 mV) with the realised tail planted at
-  amplitude 30 and pole 10. Over 32 seeds the model adapts to amplitude 30, pole 10, h1 20 or 21 and dLev 75 or
-  76, and ends between 18,800 and 53,852 UI.
+  amplitude 30 and pole 10. Over 32 seeds the model adapts to amplitude 30, pole 9 or 10, h1 20 or 21 and dLev 75,
+  and ends between 18,186 and 54,972 UI.
 
 A code is held to be reached when it lies within one code of the span of the model's 32 seeds.
 
@@ -242,20 +240,21 @@ a non-zero exit, a stdout line that is not `name = integer`, a missing code or f
 
 ### Results
 
-`.venv/bin/python tests/logic/run_logic.py` (RTL, Icarus 13 and cocotb 2.1 around the stated models above, run
-in a plain folder after they were written): 21 cases, 0 failures, 4 minutes 55 s of wall time and 294 CPU
-seconds on the shared machine. In the whole run before them (on the stated models of an earlier cut of the
-summing node) `signoff run` gave row logic_bench met with 0 failures. Bench `logic` prints the cases as logic.failures and logic.cases.
+`.venv/bin/python tests/logic/run_logic.py` (RTL, Icarus 13 and cocotb 2.1 around the stated model of
+tests/cases/logic_model_tt.json, run in build/logic/h12/bench2): 21 cases, 0 failures, 3 minutes 38 s of wall time
+and 217 CPU seconds on the shared machine. `signoff sim signoff/lane.toml logic --corner tt_025C_1v80`
+(build/logic/h12/signoff_logic2) gave the same 21 cases and codes and row logic_bench met with 0 failures, in
+3 minutes 11 s. Bench `logic` prints the cases as logic.failures and logic.cases.
 
 | Case | What it checks | Result |
 |---|---|---|
-| full_sequence | every phase from reset, random start positions, offsets of ±20 mV on every slicer | done, no flag, no misuse, 730 µs simulated |
+| full_sequence | every phase from reset, random start positions, offsets of ±20 mV on every slicer | done, no flag, no misuse, 368 µs simulated |
 | codes_termination | ZQ code within one of the model's (27) | 26 |
 | codes_trims | all 40 trims within one code of the planted offsets | met |
-| codes_dfe | h1, dLev, amplitude and pole of every lane in the model's span ±1, error code from dLev and h1 | h1 8 to 10, dLev 44 or 45, amplitude 2 or 3, pole 12 to 15, error code 50 or 51 |
-| adaptation_exit | no adaptation time-out (DR-6) | lanes end 42.9 to 126.1 µs (68,640 to 201,696 UI) after the phase before them, seen by the host's polls every 640 ns |
+| codes_dfe | h1, dLev, amplitude and pole of every lane in the model's span ±1, error code from dLev and h1 | h1 13 or 14, dLev 40, amplitude 9, pole 7 or 8, error code 48 |
+| adaptation_exit | no adaptation time-out (DR-6) | lanes end 26.4 to 37.6 µs (42,240 to 60,192 UI) after their request, seen by the host's polls every 640 ns |
 | prbs_error_free | PRBS7 checked on every lane after adaptation (DR-6) | 0 errors in 16,384 bits a lane |
-| planted_tail | adaptation off the pole's rails, PRBS7 after it | amplitude 30, pole 10, h1 20 or 21, dLev 75, 0 PRBS7 errors |
+| planted_tail | adaptation off the pole's rails, PRBS7 after it | amplitude 30, pole 10, h1 20 or 21, dLev 75, 0 PRBS7 errors, lanes end after 14.6 to 19.8 µs |
 | zq_resistor_too_low | 100 Ω ZQ resistor | ZQ time-out flag alone, search restarted, no later phase |
 | zq_resistor_too_high | 400 Ω ZQ resistor | the same |
 | offset_planted_pair | DR-3: ±30 mV in the even pair of every lane, random state of the speculative loop | ep and em at 12 and 52, every other trim within one |
@@ -273,15 +272,12 @@ summing node) `signoff run` gave row logic_bench met with 0 failures. Bench `log
 
 The logic now lands inside the model's own spread on every lane of both cases, where the first logic's h1 and
 dLev spread over several codes. The refinement narrowed the spread of the model and of the logic alike.
-The model ends 30 of its 32 runs of the characterised lane after 61,164 to 203,328 UI and the logic its eight
-lanes after 68,640 to 201,696 UI, against the time-out of 262,144 UI. The pole sits near its upper rail at tt
-with today's summing node, where it wanders before the exit (R3-2), so the margin to the time-out is about a
-quarter.
+The model ends its 32 runs of the characterised lane after 36,198 to 99,058 UI and the logic its eight lanes
+after 42,240 to 60,192 UI, against the time-out of 262,144 UI.
 
-`run_logic.py --codes` runs the full sequence alone and prints the codes. On the earlier stated model it took 1
-minute 34 s of wall time and 94 CPU seconds, and in the whole run the lane bench's two logic steps (case writer
-and code run) took 226 to 312 CPU s a corner. On a copy in build/ whose engine ends each lane as its
-refinement starts, the code run on the earlier stated model gave h1 12 to 23 and dLev 34 to 41, four lanes outside the model's span, which codes_dfe fails.
+`run_logic.py --codes` runs the full sequence alone and prints the codes (build/logic/h12/codes2): failures = 0 and the same codes as above, in 1 minute 34 s of wall
+time and 94 CPU seconds. On a copy in build/ whose engine ends each lane as its refinement starts, the same run
+gave h1 12 to 23 and dLev 34 to 41, four lanes outside the model's span, which codes_dfe fails.
 
 tests/logic/test_plant.py (18 pytest cases) holds the plant and the result readers to known answers, and
 tests/logic/test_sta_report.py (7 cases) holds the reader of the timing report to a known answer, distinct values
@@ -306,7 +302,7 @@ codes_termination, codes_trims, codes_dfe, adaptation_exit, prbs_error_free).
 
 | Synthesis | First logic (commit 72c5e29) | Before the new adaptation rules | Present |
 |---|---|---|---|
-| `make logic-synth`, without the platform's lpflow cells | 19,547 cells | 12,880 cells, 2,631 flops, 129,842 µm² | 12,581 cells, 126,928 µm² |
+| `make logic-synth`, without the platform's lpflow cells | 19,547 cells | 12,880 cells, 2,631 flops, 129,842 µm² | 12,851 cells, 2,623 flops, 129,359 µm² |
 | `make logic-synth` as first written (lpflow cells allowed) | 19,002 cells, 2,496 flops | | |
 | the stock flow's own synthesis (ORFS `make synth`, sky130hd, run once in build/) | 18,625 cells | 11,654 cells | not run |
 
@@ -350,22 +346,20 @@ synthesised netlist, with ideal clocks, and no layout figure.
 
 | Stage | Corner | clk_rd setup | clk_rd hold | pclk setup | pclk hold |
 |---|---|---|---|---|---|
-| placed, wide fans buffered | ss_100C_1v60 | −1.585 ns | 0.296 ns | −0.245 ns | 0.405 ns |
-| placed, wide fans buffered | ff_n40C_1v95 | 2.200 ns | 0.130 ns | 4.853 ns | 0.145 ns |
-| after repair_timing | ss_100C_1v60 | −0.008 ns | 0.296 ns | 0.122 ns | 0.406 ns |
-| after repair_timing | ff_n40C_1v95 | 2.458 ns | 0.130 ns | 4.853 ns | 0.145 ns |
+| placed, wide fans buffered | ss_100C_1v60 | −2.135 ns | 0.293 ns | 0.263 ns | 0.354 ns |
+| placed, wide fans buffered | ff_n40C_1v95 | 2.360 ns | 0.140 ns | 4.847 ns | 0.132 ns |
+| after repair_timing | ss_100C_1v60 | −0.030 ns | 0.293 ns | 0.263 ns | 0.355 ns |
+| after repair_timing | ff_n40C_1v95 | 2.414 ns | 0.140 ns | 4.847 ns | 0.132 ns |
 
-These are from `make logic-sta` on the present RTL, with the pole weights written from the whole run's tt
-characterisation (12,581 cells synthesised, 13,107 after repair). Earlier runs gave for clk_rd at ss_100C_1v60
-after repair_timing:
+These are from `make logic-sta` on the present RTL (12,851 cells synthesised, 13,469 after repair, about two
+minutes for synthesis and OpenROAD). The same run gave for clk_rd at ss_100C_1v60 after repair_timing:
 
 | RTL | clk_rd setup | Cells |
 |---|---|---|
 | before the new adaptation rules | −0.097 ns | 12,880 |
 | new rules, old regressor weights | −0.061 ns | 13,010 |
 | new rules, new weights | −0.097 ns | 13,067 |
-| new rules, new weights, votes counted while an engine is frozen | −0.030 ns | 12,851 |
-| the same, weights from the whole run's tt characterisation (present) | −0.008 ns | 12,581 |
+| new rules, new weights, votes counted while an engine is frozen (present) | −0.030 ns | 12,851 |
 
 The first logic gave −8.967 ns (clk_rd) and −11.734 ns (pclk, a read-clock result through the register block's
 read multiplexer to prdata) at ss_100C_1v60, placed and before repair_timing, under the first version of the
@@ -450,11 +444,17 @@ may need that mapping left out (ADDER_MAP_FILE) to close.
 ## Not done
 
 - The OpenROAD flow and its timing at slow and fast corners, and any change to the RTL it asks for. The timing
-  above is a pre-layout estimate (−0.008 ns on clk_rd at ss_100C_1v60), short of the aim of +1 ns.
-- The aim of about 8,000 cells: the present logic has 12,581.
+  above is a pre-layout estimate (−0.030 ns on clk_rd at ss_100C_1v60), short of the aim of +1 ns.
+- The aim of about 8,000 cells: the present logic has 12,851.
 - The bench's time of under two minutes that the review asked for: it takes about 4 minutes on the shared machine.
 - A stated model in tests/cases/ at a corner other than tt_025C_1v80. The lane bench writes one at every corner
   from its own characterisation and runs the RTL around it.
+- The stated models and rtl/dq_pole_weights_pkg.sv come from a tt characterisation made while the summing node was
+  still changing (degeneration MIM 22 um, pole MIM 14.2 um), not from the cells that landed. Written again from
+  the whole run's tt characterisation, the bench passed (21 cases, 0 failures), the planted fault still gave 6
+  failures and `make logic-sta` gave −0.008 ns, but the lane's codes moved at ss_125C_1v71 and ff_n40C_1v89, and
+  at ss_125C_1v71 the lane deck then settled in a false operating point (design notes, Model and lane bench).
+  They were left as they were.
 - The broken copies of the first logic (wrong trim count, h1 or termination left on during calibration, gearbox
   order, read check, amplitude sign) were not run again on the present logic.
 - The adaptation's blank words against the real slice latency from error code to demultiplexer word, which has
