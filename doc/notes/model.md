@@ -186,11 +186,9 @@ Two codes differ in meaning between the deck and the model:
 - The model's pad and front end stay characterised at the termination table's code, and they are not
   characterised again at the logic's. The logic's own case codes_termination holds its ZQ result within one
   code of the table's.
-- The full sequence plants slicer offsets of up to ±20 mV (fixed seed) in every lane of its plant, and the
-  trims cancel them. The schematic lane has no mismatch, so lane 0's trims put offsets of one sign or the
-  other into the transistor slicers (9 to 12 steps from mid-code at tt, 13.5 to 18 mV at 1.5 mV a step). The
-  eye figures are read on the summing node and do not see them, but bit_errors and the error pairing do. The
-  trims are the lane's own only once the logic's code run plants the corner's offsets (none on the schematic).
+- In the code run the plant's slicers carry no planted offset, because the schematic lane has no mismatch, so
+  the trims are the lane's own (code 32 on every slicer at all four corners of the whole run). An earlier cut
+  of the code run planted offsets of up to ±20 mV and put 13.5 to 18 mV of trim into the transistor slicers.
 
 We checked the plumbing without the lane transient, in plain Python outside signoff, on the characterisation
 saved by the `signoff sim` lane run at tt_025C_1v80 (schematic, cells older than today's). The model chose
@@ -200,8 +198,10 @@ failure, and every code read back from the deck's lane instance was the expected
 also ran on that run's saved transistor waves, and its model eye was 291.6 mV at the logic's codes against
 293.6 mV at the model's own. Those waves came from a deck at other fine codes (10 and 14), so these figures
 check the plumbing and are no agreement result. The case writer took 1.7 CPU minutes and the full sequence
-1.3 (208 CPU s together), so the lane bench's time allowance went from 75 to 85 minutes. The lane bench itself has not been run with the logic's codes, and
-tests/test_logic_codes.py (24 cases) covers the parsing, the merge and the bench's wiring.
+1.3 (208 CPU s together), so the lane bench's time allowance went from 75 to 85 minutes. In the whole `.ci/run` on a clean clone of
+6414b04 the lane bench ran the logic at every corner, 226 to 312 CPU s a corner, and the transistor lanes ran
+with its codes (README, Results). tests/test_logic_codes.py (25 cases) covers the parsing, the merge and the
+bench's wiring.
 
 ## Timing margin
 
