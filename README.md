@@ -48,9 +48,9 @@ otherwise. Nothing is extracted from a layout yet.
 (a) In the whole run the lane at tt_025C_1v80 printed an ngspice error line from a resistor body in the error
 threshold DAC during its transient, and the bench stopped. The same deck with `rshunt=1e12`, now part of the
 lane deck, ran clean in plain ngspice on the same time points, and the bench's own analysis of that run gave
-these figures (design notes, Model and lane bench). With rshunt the operating points of the other three corners'
-decks stayed normal (plain ngspice), but the lane has a second DC solution in the summing node that another set
-of codes reached at ss_125C_1v71 (pending).
+these figures (design notes, Model and lane bench). With rshunt the other three corners' decks of that run, rerun in
+plain ngspice, gave the same figures as in the run, but the lane has a second DC solution in the summing node
+that another set of codes reached at ss_125C_1v71 (pending).
 
 The codes in every transistor lane came from the logic: the lane bench ran the RTL's whole sequence under cocotb
 around the corner's own model and took termination, trims, h1, the error code, amplitude and pole from it, with

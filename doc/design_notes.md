@@ -129,7 +129,7 @@ We record here the design failures met while building the lane, each with its ca
 - With one worker, a failing deck gave its slot back before the pool marked the failure, so a waiting deck could start in between (three decks launched where one was expected, in 6 of 30 runs of the pool's test). The failure is now marked while the failing deck still holds its slot.
 - With the slots handed out in the order asked for, the front end's pad edges deck waited 150 s behind the sixteen summing-node tail decks, and the model bench's characterisation took 892 s of wall time (`signoff sim` model, tt_025C_1v80). A free slot now goes to the lowest-ranked waiting deck, with the tasks ranked in the order given, and the same bench took 792 s.
 - The lane bench now takes termination, trims, h1, err_code, amplitude and pole from the logic's full sequence around the corner's model. That sequence plants slicer offsets of up to ±20 mV in its plant, so lane 0's trims (41, 21, 43, 42 and 20 at tt, plain Python on the saved characterisation of the `signoff sim` lane run) put 13.5 to 18 mV of offset into the mismatch-free transistor slicers. The code run now plants no offsets, and the whole run put trim code 32 on every slicer at all four corners.
-- In the whole CI run the lane at tt_025C_1v80, with the logic's codes (amplitude 3, pole 14), printed "Error: 4.53493e+201, 2 out of range for ^" from the body source of a resistor in the error threshold DAC during the transient, and the bench failed, although ngspice went on to the end. A Newton iteration had sent a node of that DAC far out. The same deck in plain ngspice gave the same error, and with `rshunt=1e12` (1 Tohm from every node to ground) it ran without it, on the same time points, with the same 150 bits and 0 errors and energy within 0.06 % (plain ngspice of the deck that signoff wrote, analysed by the bench's own code). The lane deck now carries rshunt. The model bench also gives way to the lane bench (nice 10), because the lane's characterisation, logic run and transient are the longest chain of the run.
+- In the whole CI run the lane at tt_025C_1v80, with the logic's codes (amplitude 3, pole 14), printed "Error: 4.53493e+201, 2 out of range for ^" from the body source of a resistor in the error threshold DAC during the transient, and the bench failed, although ngspice went on to the end. A Newton iteration had sent a node of that DAC far out. The same deck in plain ngspice gave the same error, and with `rshunt=1e12` (1 Tohm from every node to ground) it ran without it, on the same time points, with the same 150 bits and 0 errors and energy within 0.06 % (plain ngspice of the deck that signoff wrote, analysed by the bench's own code). The lane deck now carries rshunt; the whole run's decks of the other three corners, rerun with it in plain ngspice, gave the same bits, eyes, energy and agreement as in the run. The model bench also gives way to the lane bench (nice 10), because the lane's characterisation, logic run and transient are the longest chain of the run.
 - The model's adaptation at tt_025C_1v80 now ends as late as 247,230 UI in the DR-6 run (`make dr6` on the whole run's characterisations), because the pole wanders near its upper rail. The logic's adaptation time-out of 262,144 UI a lane is then only 6 % above it. Open.
 - The logic's stated models and pole weights were written again from the whole run's tt characterisation, on the cells that landed. The logic then chose pole 0 in place of 2 at ss_125C_1v71 (amplitude 1, h1 10), and with rshunt in the deck the lane's operating point there came out with the summing node at 1.35 V in place of 0.57 V, the bias cell in its normal state, so the lane made 67 errors in 150 bits (plain ngspice of the deck that signoff wrote, with the new codes). Without rshunt the same codes gave the normal operating point, and with rshunt the codes of the whole run gave it at all four corners. The lane therefore has a second DC solution in the summing node that the solver's path can reach. The weights and stated models were returned to their earlier state, so the lane runs the codes of the whole run. Open: the summing node's false state must be removed in the circuit, not avoided by the codes.
 
