@@ -46,49 +46,37 @@ cw{p}sum_n {p}sum_n 0 95f
 """
 
 
+def echo_points(vector, figures):
+    """An ngspice loop over the points of vector that prints each figure as NAME_k = value. figures holds
+    (name, variable, expression) with the expression at point k."""
+    return "\n".join(["let k = 0", f"while k < length({vector})",
+                      *(f"  let {variable} = {expression}" for _, variable, expression in figures),
+                      *(f'  echo "{name}_$&k = $&{variable}"' for name, variable, _ in figures),
+                      "  let k = k + 1", "end"])
+
+
 # The pad's admittance and its transfer to the attenuator input, with the pad held at the middle of the swing,
 # then the front end's DC transfer, then the pad's DC current over the swing.
-LOAD_AND_TRANSFER = """\
-ac dec 10 1meg 100g
-let load_current = -i(vpadc)
-let load_inner = v(cpad_in)
-let k = 0
-while k < length(frequency)
-  let point = real(frequency[k])
-  let part_g = real(load_current[k])
-  let part_c = imag(load_current[k])/(2*pi*point)
-  let part_hr = real(load_inner[k])
-  let part_hi = imag(load_inner[k])
-  echo "load_f_$&k = $&point"
-  echo "load_g_$&k = $&part_g"
-  echo "load_c_$&k = $&part_c"
-  echo "load_hr_$&k = $&part_hr"
-  echo "load_hi_$&k = $&part_hi"
-  let k = k + 1
-end
-dc vstep 0.3 1.9 0.02
-let transfer_in = v(b_in)
-let transfer_out = v(bsum_p) - v(bsum_n)
-let k = 0
-while k < length(transfer_in)
-  let point = transfer_in[k]
-  let part_y = transfer_out[k]
-  echo "transfer_v_$&k = $&point"
-  echo "transfer_y_$&k = $&part_y"
-  let k = k + 1
-end
-dc vpadc {low} {high} {step}
-let pad_v = v(cpad_in)
-let pad_i = -i(vpadc)
-let k = 0
-while k < length(pad_v)
-  let point = pad_v[k]
-  let part_i = pad_i[k]
-  echo "pad_dc_v_$&k = $&point"
-  echo "pad_dc_i_$&k = $&part_i"
-  let k = k + 1
-end
-"""
+LOAD_AND_TRANSFER = "\n".join([
+    "ac dec 10 1meg 100g",
+    "let load_current = -i(vpadc)",
+    "let load_inner = v(cpad_in)",
+    echo_points("frequency", [("load_f", "point", "real(frequency[k])"),
+                              ("load_g", "part_g", "real(load_current[k])"),
+                              ("load_c", "part_c", "imag(load_current[k])/(2*pi*point)"),
+                              ("load_hr", "part_hr", "real(load_inner[k])"),
+                              ("load_hi", "part_hi", "imag(load_inner[k])")]),
+    "dc vstep 0.3 1.9 0.02",
+    "let transfer_in = v(b_in)",
+    "let transfer_out = v(bsum_p) - v(bsum_n)",
+    echo_points("transfer_in", [("transfer_v", "point", "transfer_in[k]"),
+                                ("transfer_y", "part_y", "transfer_out[k]")]),
+    "dc vpadc {low} {high} {step}",
+    "let pad_v = v(cpad_in)",
+    "let pad_i = -i(vpadc)",
+    echo_points("pad_v", [("pad_dc_v", "point", "pad_v[k]"), ("pad_dc_i", "part_i", "pad_i[k]")]),
+    "",
+])
 
 
 def characterisation_deck(code_term, vddq):

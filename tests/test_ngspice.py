@@ -153,7 +153,9 @@ def test_a_sequential_run_still_raises(bare):
 
 # SLOTS
 
-def test_slots_bound_the_processes(bare, monkeypatch):
+def counting_launch(monkeypatch, seconds):
+    """A fake ngspice that holds its slot for a while, prints the deck name's length and counts the most decks
+    running at once."""
     lock = threading.Lock()
     active, most = [0], [0]
 
@@ -161,12 +163,17 @@ def test_slots_bound_the_processes(bare, monkeypatch):
         with lock:
             active[0] += 1
             most[0] = max(most[0], active[0])
-        time.sleep(0.05)
+        time.sleep(seconds)
         with lock:
             active[0] -= 1
         return 0, f"value = {len(deck.stem)}\n", "", 0.0
 
     monkeypatch.setattr(ngspice, "launch", fake)
+    return most
+
+
+def test_slots_bound_the_processes(bare, monkeypatch):
+    most = counting_launch(monkeypatch, 0.05)
     sim = bare(workers=2)
     found = sim.run_many([{"name": "d" * (k + 1), "body": "* nothing\n"} for k in range(6)])
     assert [values["value"] for values, _ in found] == [1, 2, 3, 4, 5, 6]
@@ -175,19 +182,7 @@ def test_slots_bound_the_processes(bare, monkeypatch):
 
 
 def test_nested_batches_share_the_slots(bare, monkeypatch):
-    lock = threading.Lock()
-    active, most = [0], [0]
-
-    def fake(pool, deck, minutes):
-        with lock:
-            active[0] += 1
-            most[0] = max(most[0], active[0])
-        time.sleep(0.03)
-        with lock:
-            active[0] -= 1
-        return 0, "value = 1\n", "", 0.0
-
-    monkeypatch.setattr(ngspice, "launch", fake)
+    most = counting_launch(monkeypatch, 0.03)
     sim = bare(workers=3)
 
     def block(block_sim):
