@@ -4,11 +4,24 @@ CORNER ?= tt_025C_1v80
 
 .PHONY: all test signoff pending check lane-tt review clean
 
-all: build/channel.spice
+all: build/channel.spice build/layout/sumnode.gds
 
 build/channel.spice build/channel.s2p: model/channel.py
 	mkdir -p build
 	$(PYTHON) -m model.channel --spice build/channel.spice --touchstone build/channel.s2p
+
+# SUMMING NODE LAYOUT
+# Devices come from Magic's sky130 generator, so Magic must be on PATH.
+LAYOUT_SOURCES = $(wildcard layout/*.py)
+
+build/layout/sumnode.gds: $(LAYOUT_SOURCES)
+	$(PYTHON) -m layout.sumnode
+
+.PHONY: layout layout-png
+layout: build/layout/sumnode.gds
+
+layout-png: build/layout/sumnode.gds
+	$(PYTHON) -m layout.sumnode --png
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -46,6 +59,20 @@ review: all
 	  echo "signoff sim signoff/lane.toml $$bench --corner $$corner"; \
 	  signoff sim signoff/lane.toml $$bench --corner $$corner > doc/review/$$bench.$$corner.txt 2>&1 || echo "failed: $$run"; \
 	done
+
+# SUMMING NODE OPERATING POINTS
+# The extracted netlist renumbers the devices, so these runs read the schematic. Each corner's output is kept
+# in build/sumnode_op/, and any failed run fails the target.
+SUMNODE_OP_CORNERS = tt_025C_1v80 ss_125C_1v71 ss_n40C_1v71 ff_n40C_1v89
+
+.PHONY: sumnode-op
+sumnode-op:
+	mkdir -p build/sumnode_op
+	@status=0; for corner in $(SUMNODE_OP_CORNERS); do \
+	  echo "signoff sim signoff/lane.toml sumnode_op --schematic --corner $$corner"; \
+	  signoff sim signoff/lane.toml sumnode_op --schematic --corner $$corner --out build/sumnode_op/$$corner \
+	    > build/sumnode_op/sumnode_op.$$corner.txt 2>&1 || { echo "failed: $$corner"; status=1; }; \
+	done; exit $$status
 
 # OFFSET SEARCH THROUGH THE LANE PATH
 # Once, without mismatch: the trim search through dfe_select's forced selection and the demultiplexers

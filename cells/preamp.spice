@@ -11,7 +11,8 @@ xminn outp inn sn vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=43.5 as=
 
 * SOURCE DEGENERATION
 xrdeg sp sn vss sky130_fd_pr__res_high_po w=5.73 l=1.36 ; sets the low-frequency gain
-xcdeg sp sn sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; zero for the peaking at 800 MHz
+xcdegp sp sn sky130_fd_pr__cap_mim_m3_1 w=19 l=19 m=2 ; zero for the peaking at 800 MHz, 38 x 38 um in all
+xcdegn sn sp sky130_fd_pr__cap_mim_m3_1 w=19 l=19 m=2 ; reversed half, so sp and sn carry equal bottom-plate capacitance
 
 * LOADS
 xrloadp outp vss vss sky130_fd_pr__res_high_po w=5.73 l=6.3 ; with the Gm current, output common mode 0.42 to 0.49 V
@@ -22,9 +23,4 @@ xmcalinvp cal_b cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xmcalinvn cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmshortn inp cal inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87 ; carries the short at 0.4 V, where the NMOS conducts
 xmshortp inp cal_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; kept small, the inputs sit below its threshold
-
-cw_outp outp vss 15f ; wire, est.
-cw_outn outn vss 15f ; wire, est.
-cw_sp sp vss 5f ; wire, est.
-cw_sn sn vss 5f ; wire, est.
 .ends preamp

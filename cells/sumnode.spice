@@ -3,9 +3,4 @@
 xpreamp inp inn outp outn vdd vss ib_preamp cal preamp
 xtaildac dp dn polep polen vdd vss amp0 amp1 amp2 amp3 amp4 amp5 ib_taildac taildac
 xtailpole polep polen outp outn vdd vss pole0 pole1 pole2 pole3 ib_tailpole tailpole
-
-cw_polep polep vss 10f ; wire, est.
-cw_polen polen vss 10f ; wire, est.
-cw_outp outp vss 10f ; wire, est.
-cw_outn outn vss 10f ; wire, est.
 .ends sumnode

@@ -5,11 +5,12 @@
 * (code 15), and code k < 15 closes tap k, so tau runs from 0.48 to 2.96 ns at tt in steps of 12 to 14 %,
 * in the differential mode only.
 * The pole capacitance is kept small so that the DAC moves the pole fast enough for h2 when d_full arrives
-* 731 ps after the edge. It bounds the longest tau by rcmp x C, 4.0 ns at tt.
+* 731 ps after the edge, and it bounds the longest tau by rcmp x C. The drawn pole wiring and the string's
+* tap nodes add about as much again, so the MIM was cut to 5 x 5 um once the layout was extracted.
 xrcmp polep vss vss sky130_fd_pr__res_high_po w=0.69 l=22.2 ; about 0.6 V with the parked DAC current
 xrcmn polen vss vss sky130_fd_pr__res_high_po w=0.69 l=22.2
-xcpolep polep vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 0.13 pF, 0.36 pF with the Gm gates and DAC drains
-xcpolen polen vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcpolep polep vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF
+xcpolen polen vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrsegp0 polep tap_p0 vss sky130_fd_pr__res_high_po w=1.41 l=6.35 ; segments sized for about 12 % steps in tau, switch resistance taken off
 xrsegn0 polen tap_n0 vss sky130_fd_pr__res_high_po w=1.41 l=6.35
 xmtap0 tap_p0 sel0 tap_n0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.17 pd=10.58 ps=15.87 ; wide where the string is short
@@ -92,32 +93,28 @@ xsel14 low_b2 high_b3 sel14 vdd vss tailpole_nor2
 xmref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 uA diode
 xmtailp gm_sp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=0.5 nf=6 ad=7.97 as=9.3 pd=56.7 ps=66.2 ; about 250 uA a side
 xmtailn gm_sn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=0.5 nf=6 ad=7.97 as=9.3 pd=56.7 ps=66.2
-xmgmp outp polep gm_sp gm_sp sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=18.9 pd=124 ps=133 ; lvt, gates at the 0.6 V pole common mode, 120 um for gm at a small drain load on outp
-xmgmn outn polen gm_sn gm_sn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=18.9 pd=124 ps=133
-xrgmdega gm_sp gm_sn vss sky130_fd_pr__res_high_po w=5.73 l=0.48 ; two in parallel, light degeneration so gm holds the h2 range
-xrgmdegb gm_sp gm_sn vss sky130_fd_pr__res_high_po w=5.73 l=0.48
+xmgmp outp polep gm_sp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=18.9 pd=124 ps=133 ; lvt, gates at the 0.6 V pole common mode, 120 um for gm at a small drain load on outp, body on vdd in one n-well with the tails
+xmgmn outn polen gm_sn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=18.9 pd=124 ps=133
+xrgmdega gm_sp gm_sn vss sky130_fd_pr__res_high_po w=5.73 l=0.52 ; two in parallel, light degeneration so gm holds the h2 range; l=0.52 is the shortest that passes P+poly.1a in Magic
+xrgmdegb gm_sp gm_sn vss sky130_fd_pr__res_high_po w=5.73 l=0.52
 
-cw_outp outp vss 5f ; wire, est.
-cw_outn outn vss 5f ; wire, est.
-cw_polep polep vss 15f ; wire, est.
-cw_polen polen vss 15f ; wire, est.
 .ends tailpole
 
 .subckt tailpole_inv a y vdd vss
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drawn as sky130_fd_sc_hd__inv_1
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
 .ends tailpole_inv
 
 .subckt tailpole_nand2 a b y vdd vss
-xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmna y a stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmnb stack b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drawn as sky130_fd_sc_hd__nand2_1
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmna y a stack vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmnb stack b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
 .ends tailpole_nand2
 
 .subckt tailpole_nor2 a b y vdd vss
-xmpa stack a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xmpb y b stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpa stack a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drawn as sky130_fd_sc_hd__nor2_1
+xmpb y b stack vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
 .ends tailpole_nor2

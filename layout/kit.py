@@ -1,6 +1,7 @@
 """Drawing helpers shared by the summing node's layout: kit devices, vias, pins."""
 
 import hashlib
+import math
 import os
 import subprocess
 import tempfile
@@ -141,7 +142,7 @@ class Kit:
             margin = max(enclosure_low, enclosure_high)
             inner = box.enlarged(-margin, -margin)
             if inner.width() < size - 1e-9 or inner.height() < size - 1e-9:
-                grown = max(size - inner.width(), size - inner.height(), 0) / 2 + 1e-3
+                grown = math.ceil((max(size - inner.width(), size - inner.height(), 0) / 2) / 0.005 - 1e-6) * 0.005
                 box = box.enlarged(grown, grown)
                 inner = box.enlarged(-margin, -margin)
             self.rect(cell, name, box.left, box.bottom, box.right, box.top)
@@ -167,6 +168,12 @@ class Kit:
         centre = box.center()
         cell.shapes(self.layout.layer(number, LABEL_PURPOSE)).insert(
             db.DText(name, db.DTrans(centre.x, centre.y)))
+
+    def label(self, cell, layer, point, name):
+        """A net name on metal with no pin shape, for an inner net that benches probe."""
+        number, _ = LAYERS[layer]
+        cell.shapes(self.layout.layer(number, LABEL_PURPOSE)).insert(
+            db.DText(name, db.DTrans(point[0], point[1])))
 
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)

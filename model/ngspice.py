@@ -18,7 +18,7 @@ ERRORS = re.compile(r"(?im)^(error|.*\bfatal\b|.*timestep too small|.*measure .*
 
 
 # Levels above the leaf cells: signoff's netlist holds only the leaves.
-LEVELS = ("sumnode.spice", "lane.spice")
+LEVELS = ("lane.spice",)
 
 # The start-up lines that signoff gives its own runs, for runs outside it.
 START_UP = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"

@@ -5,10 +5,8 @@ vcal cal_src 0 0
 xrcal cal_src cal 0 sky130_fd_pr__res_high_po w=0.69 l=2
 
 * BIAS
-* Unused outputs sink into diodes like those of their own blocks.
+* The strobe output sinks into a diode like that of its own block.
 xbias vdd 0 0 ib_pre ib_dac ib_pole ib_strobe bias
-xload_dac ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.3 pd=6.58 ps=9.87
-xload_pole ib_pole ib_pole vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.3 pd=6.58 ps=9.87
 xload_strobe ib_strobe ib_strobe vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.3 pd=6.58 ps=9.87
 
 * PAD SIDE
@@ -19,10 +17,11 @@ xpad pad inner vddq 0 pad_esd
 vin inner in 0
 xatt in out vdd 0 cal attenuator
 
-* PREAMP
+* SUMMING NODE
 * VREF at code 35 (0.74 vddq pad-referred), the mission level.
 xladder vddq 0 vddq vddq 0 0 0 vddq vref vref_ladder
-xpre out vref outp outn vdd 0 ib_pre 0 preamp
+* DAC idle with the decision held low, longest pole code.
+xsum out vref outp outn 0 vdd vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd ib_pre ib_dac ib_pole sumnode
 cw_outp outp 0 25f ; wire, est. (five slicers)
 cw_outn outn 0 25f ; wire, est. (five slicers)
 

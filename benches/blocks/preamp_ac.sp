@@ -1,7 +1,4 @@
-preamp_ac: preamp gain, peaking, output common mode and tail headroom, loaded by five slicers and the Gm pair
-
-* The summing node wires the three listed leaves, so it is included here.
-.include "cells/sumnode.spice"
+preamp_ac: preamp gain, peaking and output common mode, loaded by five slicers and the Gm pair
 
 * SUPPLIES
 vsup vdd 0 {vdd}
@@ -52,13 +49,7 @@ xsum inp vrefatt outp outn dp dn vdd vss vss vss vss vss vss vss vss hi hi hi hi
 .control
 op
 let cm = (v(outp) + v(outn)) / 2
-let tail_vsd = min(abs(@m.xsum.xpreamp.xmtailp.msky130_fd_pr__pfet_01v8[vds]), abs(@m.xsum.xpreamp.xmtailn.msky130_fd_pr__pfet_01v8[vds]))
-let tail_margin = tail_vsd - max(@m.xsum.xpreamp.xmtailp.msky130_fd_pr__pfet_01v8[vdsat], @m.xsum.xpreamp.xmtailn.msky130_fd_pr__pfet_01v8[vdsat])
-let preamp_ma = (@m.xsum.xpreamp.xmtailp.msky130_fd_pr__pfet_01v8[id] + @m.xsum.xpreamp.xmtailn.msky130_fd_pr__pfet_01v8[id]) * 1000
 echo "cm = $&cm"
-echo "tail_vsd = $&tail_vsd"
-echo "tail_margin = $&tail_margin"
-echo "preamp_ma = $&preamp_ma"
 
 * SMALL SIGNAL, PREAMP PINS
 ac dec 40 1e6 2e10

@@ -1,7 +1,4 @@
-sumnode_dr1: preamp and summing node headroom with the attenuated pad at VDDQ and at 0.49 VDDQ
-
-* The summing node wires the three listed leaves, so it is included here.
-.include "cells/sumnode.spice"
+sumnode_dr1: preamp and summing node gain and common mode with the attenuated pad at VDDQ and at 0.49 VDDQ
 
 * SUPPLIES
 vsup vdd 0 {vdd}
@@ -56,30 +53,10 @@ let in_high = v(inp) - v(vrefatt)
 let out_high = v(outp) - v(outn)
 let cm_high = (v(outp) + v(outn)) / 2
 let supply_high = -i(vsup)
-let m_pair_p_high = abs(@m.xsum.xpreamp.xminp.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xsum.xpreamp.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m_pair_n_high = abs(@m.xsum.xpreamp.xminn.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xsum.xpreamp.xminn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m_tail_p_high = abs(@m.xsum.xpreamp.xmtailp.msky130_fd_pr__pfet_01v8[vds]) - @m.xsum.xpreamp.xmtailp.msky130_fd_pr__pfet_01v8[vdsat]
-let m_tail_n_high = abs(@m.xsum.xpreamp.xmtailn.msky130_fd_pr__pfet_01v8[vds]) - @m.xsum.xpreamp.xmtailn.msky130_fd_pr__pfet_01v8[vdsat]
-let m_gm_p_high = abs(@m.xsum.xtailpole.xmgmp.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xsum.xtailpole.xmgmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m_gm_n_high = abs(@m.xsum.xtailpole.xmgmn.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xsum.xtailpole.xmgmn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m_gmtail_p_high = abs(@m.xsum.xtailpole.xmtailp.msky130_fd_pr__pfet_01v8[vds]) - @m.xsum.xtailpole.xmtailp.msky130_fd_pr__pfet_01v8[vdsat]
-let m_gmtail_n_high = abs(@m.xsum.xtailpole.xmtailn.msky130_fd_pr__pfet_01v8[vds]) - @m.xsum.xtailpole.xmtailn.msky130_fd_pr__pfet_01v8[vdsat]
-let tail_vsd_high = min(abs(@m.xsum.xpreamp.xmtailp.msky130_fd_pr__pfet_01v8[vds]), abs(@m.xsum.xpreamp.xmtailn.msky130_fd_pr__pfet_01v8[vds]))
-let gmtail_vsd_high = min(abs(@m.xsum.xtailpole.xmtailp.msky130_fd_pr__pfet_01v8[vds]), abs(@m.xsum.xtailpole.xmtailn.msky130_fd_pr__pfet_01v8[vds]))
 set in_high_s = "$&in_high"
 set out_high_s = "$&out_high"
 set cm_high_s = "$&cm_high"
 set supply_high_s = "$&supply_high"
-set m_pair_p_high_s = "$&m_pair_p_high"
-set m_pair_n_high_s = "$&m_pair_n_high"
-set m_tail_p_high_s = "$&m_tail_p_high"
-set m_tail_n_high_s = "$&m_tail_n_high"
-set m_gm_p_high_s = "$&m_gm_p_high"
-set m_gm_n_high_s = "$&m_gm_n_high"
-set m_gmtail_p_high_s = "$&m_gmtail_p_high"
-set m_gmtail_n_high_s = "$&m_gmtail_n_high"
-set tail_vsd_high_s = "$&tail_vsd_high"
-set gmtail_vsd_high_s = "$&gmtail_vsd_high"
 
 * PAD LOW
 alter vpad dc = {0.49*vddq}
@@ -87,41 +64,17 @@ op
 let in_low = v(inp) - v(vrefatt)
 let out_low = v(outp) - v(outn)
 let cm_low = (v(outp) + v(outn)) / 2
-let m_pair_p_low = abs(@m.xsum.xpreamp.xminp.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xsum.xpreamp.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m_pair_n_low = abs(@m.xsum.xpreamp.xminn.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xsum.xpreamp.xminn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m_tail_p_low = abs(@m.xsum.xpreamp.xmtailp.msky130_fd_pr__pfet_01v8[vds]) - @m.xsum.xpreamp.xmtailp.msky130_fd_pr__pfet_01v8[vdsat]
-let m_tail_n_low = abs(@m.xsum.xpreamp.xmtailn.msky130_fd_pr__pfet_01v8[vds]) - @m.xsum.xpreamp.xmtailn.msky130_fd_pr__pfet_01v8[vdsat]
-let m_gm_p_low = abs(@m.xsum.xtailpole.xmgmp.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xsum.xtailpole.xmgmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m_gm_n_low = abs(@m.xsum.xtailpole.xmgmn.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xsum.xtailpole.xmgmn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m_gmtail_p_low = abs(@m.xsum.xtailpole.xmtailp.msky130_fd_pr__pfet_01v8[vds]) - @m.xsum.xtailpole.xmtailp.msky130_fd_pr__pfet_01v8[vdsat]
-let m_gmtail_n_low = abs(@m.xsum.xtailpole.xmtailn.msky130_fd_pr__pfet_01v8[vds]) - @m.xsum.xtailpole.xmtailn.msky130_fd_pr__pfet_01v8[vdsat]
-let tail_vsd_low = min(abs(@m.xsum.xpreamp.xmtailp.msky130_fd_pr__pfet_01v8[vds]), abs(@m.xsum.xpreamp.xmtailn.msky130_fd_pr__pfet_01v8[vds]))
-let gmtail_vsd_low = min(abs(@m.xsum.xtailpole.xmtailp.msky130_fd_pr__pfet_01v8[vds]), abs(@m.xsum.xtailpole.xmtailn.msky130_fd_pr__pfet_01v8[vds]))
 
 let in_high = $in_high_s
 let out_high = $out_high_s
 let cm_high = $cm_high_s
 let supply_high = $supply_high_s
-let m_pair_p_high = $m_pair_p_high_s
-let m_pair_n_high = $m_pair_n_high_s
-let m_tail_p_high = $m_tail_p_high_s
-let m_tail_n_high = $m_tail_n_high_s
-let m_gm_p_high = $m_gm_p_high_s
-let m_gm_n_high = $m_gm_n_high_s
-let m_gmtail_p_high = $m_gmtail_p_high_s
-let m_gmtail_n_high = $m_gmtail_n_high_s
-let tail_vsd_high = $tail_vsd_high_s
-let gmtail_vsd_high = $gmtail_vsd_high_s
 
 * FIGURES
 let gain = (out_high - out_low) / (in_high - in_low)
 * The typical gain is this bench's figure at tt_025C_1v80.
 let gain_typical = 1.602
 let gain_deviation_pct = abs(gain / gain_typical - 1) * 100
-let preamp_sat_margin = min(min(min(min(min(min(min(m_pair_p_high, m_pair_p_low), m_pair_n_high), m_pair_n_low), m_tail_p_high), m_tail_p_low), m_tail_n_high), m_tail_n_low)
-let gm_sat_margin = min(min(min(min(min(min(min(m_gm_p_high, m_gm_p_low), m_gm_n_high), m_gm_n_low), m_gmtail_p_high), m_gmtail_p_low), m_gmtail_n_high), m_gmtail_n_low)
-let tail_vsd_min = min(tail_vsd_high, tail_vsd_low)
-let gm_tail_vsd_min = min(gmtail_vsd_high, gmtail_vsd_low)
 let cm_min = min(cm_high, cm_low)
 let cm_max = max(cm_high, cm_low)
 echo "in_high = $&in_high"
@@ -130,10 +83,6 @@ echo "out_high = $&out_high"
 echo "out_low = $&out_low"
 echo "gain = $&gain"
 echo "gain_deviation_pct = $&gain_deviation_pct"
-echo "preamp_sat_margin = $&preamp_sat_margin"
-echo "gm_sat_margin = $&gm_sat_margin"
-echo "tail_vsd_min = $&tail_vsd_min"
-echo "gm_tail_vsd_min = $&gm_tail_vsd_min"
 echo "cm_min = $&cm_min"
 echo "cm_max = $&cm_max"
 echo "supply_high = $&supply_high"

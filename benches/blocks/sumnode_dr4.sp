@@ -1,8 +1,5 @@
 sumnode_dr4: summing node self-tail with the DAC idle, one-bit pulse, every pole code
 
-* The summing node wires the three listed leaves, so it is included here.
-.include "cells/sumnode.spice"
-
 * Copy a is the summing node alone: its inp is driven at the attenuated pad levels from 200 ohm, so that the
 * response is the summing node's own. The attenuator's output impedance is about 800 ohm at 800 MHz and falls
 * to 200 ohm only near 5 GHz, so copy a sees a sharper edge than the lane does. Copy b takes the

@@ -1,8 +1,5 @@
 sumnode_dr5: DAC and pole response at the sampling edges, every pole code, full amplitude
 
-* The summing node wires the three listed leaves, so it is included here.
-.include "cells/sumnode.spice"
-
 * Written by python -m model.blocks.sumnode, which builds the model's tail decks from the same copies.
 * A decision of 1 at bit 2 on an alternating background (copy b) against the background alone (copy a):
 * h_k is half the difference at the sampling edge of bit 2+k in mV, positive when the 1 lowers outp - outn.
@@ -100,9 +97,7 @@ let code = 0
 * Values from the operating point are carried as strings, because its plot is not seen from later runs.
 op
 let half = v(vdd) / 2
-let vdsat = @m.xsumc.xtaildac.xmsrc5a.msky130_fd_pr__pfet_01v8[vdsat]
 set half_v = "$&half"
-set vdsat_v = "$&vdsat"
 
 * EVERY POLE CODE
 while code < 16
@@ -152,11 +147,9 @@ meas tran vsd_a_min min vsd_a
 meas tran vsd_b_min min vsd_b
 meas tran pole_max_v max v(xsumc.polep)
 let dac_source_vsd_min = min(vsd_a_min, vsd_b_min)
-let dac_source_margin = dac_source_vsd_min - $vdsat_v
 echo "h2_longest_mv = $&h2_longest_mv"
 echo "dac_cross_measured_ps = $&dac_cross_measured_ps"
 echo "dac_source_vsd_min_v = $&dac_source_vsd_min"
-echo "dac_source_margin_v = $&dac_source_margin"
 echo "pole_max_v = $&pole_max_v"
 
 * D_FULL CROSSING SWEEP AT THE LONGEST POLE

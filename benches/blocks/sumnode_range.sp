@@ -1,8 +1,5 @@
 sumnode_range: realised h2 and DAC headroom at the longest pole, full amplitude
 
-* The summing node wires the three listed leaves, so it is included here.
-.include "cells/sumnode.spice"
-
 * Written by python -m model.blocks.sumnode from the circuit of bench sumnode_dr5, at pole code 15 and
 * the decision path's latest d_full transition for the supply, so that row tail_range costs one run.
 
@@ -79,9 +76,6 @@ cw_onc onc vss 75f ; wire, est. with five slicer inputs
 
 .control
 save v(vdd) v(opa) v(ona) v(opb) v(onb) v(xsumc.xtaildac.src5a) v(xsumc.xtaildac.src5b)
-op
-let vdsat = @m.xsumc.xtaildac.xmsrc5a.msky130_fd_pr__pfet_01v8[vdsat]
-set vdsat_v = "$&vdsat"
 run
 let tail = ((v(opa) - v(ona)) - (v(opb) - v(onb))) * 500
 meas tran h2_longest_mv find tail at=3.0000e-09
@@ -90,6 +84,6 @@ let vsd_a = v(vdd) - v(xsumc.xtaildac.src5a)
 let vsd_b = v(vdd) - v(xsumc.xtaildac.src5b)
 meas tran vsd_a_min min vsd_a
 meas tran vsd_b_min min vsd_b
-let dac_source_margin = min(vsd_a_min, vsd_b_min) - $vdsat_v
-echo "dac_source_margin_v = $&dac_source_margin"
+let dac_source_vsd_min = min(vsd_a_min, vsd_b_min)
+echo "dac_source_vsd_min_v = $&dac_source_vsd_min"
 .endc

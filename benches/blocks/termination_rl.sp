@@ -28,16 +28,14 @@ xpad pad inner vddq 0 pad_esd
 xterm pad vddq 0 en_b code0 code1 code2 code3 code4 code5 termination
 xatt inner out vdd 0 0 attenuator
 
-* PREAMP
-* Real preamp on the attenuator, VREF at code 35 from its own vddq source, so vq carries the termination alone.
+* SUMMING NODE
+* Real summing node on the attenuator, VREF at code 35 from its own vddq source, so vq carries the termination alone.
 * Unused bias outputs sink into diodes like their blocks' own.
 xbias vdd 0 0 ib_pre ib_dac ib_pole ib_strobe bias
-xload_dac ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.3 pd=6.58 ps=9.87
-xload_pole ib_pole ib_pole vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.3 pd=6.58 ps=9.87
 xload_strobe ib_strobe ib_strobe vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.3 pd=6.58 ps=9.87
 vqref vddq_ref 0 {vddq}
 xladder vddq_ref 0 vddq_ref vddq_ref 0 0 0 vddq_ref vref vref_ladder
-xpre out vref outp outn vdd 0 ib_pre 0 preamp
+xsum out vref outp outn 0 vdd vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd ib_pre ib_dac ib_pole sumnode
 cw_outp outp 0 25f ; wire, est. (five slicers)
 cw_outn outn 0 25f ; wire, est. (five slicers)
 

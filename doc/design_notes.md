@@ -42,6 +42,26 @@ We record here the design failures met while building the lane, each with its ca
 - sumnode_dr5 first let d_full cross at 450 ps, the decision path's working target, and read 48.0 mV of h2 at code 15 at ss_125C_1v71. The decision path delivers d_full up to 731 ps after the edge there (bench dfe_select_timing), and at that crossing the same cells gave 27.4 mV (plain ngspice). The bench and the model's characterisation now take the latest transition for each supply. The pole capacitor went from 14.2 x 14.2 to 8 x 8 um, so the DAC charges the pole about 1.7 times faster, and the string was refitted. DR-5 is met at all four corners, with 48.6 mV at ss_125C_1v71 and 70.3 to 134.8 mV elsewhere (schematic, bench sumnode_dr5, and row tail_range on bench sumnode_range, the same circuit at code 15 alone). The common-mode resistors now bound the longest τ at about 4 ns at tt, so the range is 0.48 to 2.96 ns (tailpole_tau).
 - h2 is not at least h3 at the slow corners except at the short pole codes (codes 0 and 1 at ss_125C_1v71, 0 to 6 at ss_n40C_1v71), because with d_full at 731 ps the pole is still rising at the n+2 edge. At code 15 it needs d_full by 607 ps at ss_125C_1v71 (crossing sweep of sumnode_dr5). Open, in the decision path.
 - The tap deck of the characterisation first held 32 copies and took about 8 minutes at tt_025C_1v80. It is now one deck per pole code with two copies each, and the 17 decks took 133 CPU s at ss_125C_1v71 (plain ngspice through model.ngspice).
+- The drawn tailpole holds every PMOS in one n-well at vdd, which the Gm pair's source-tied bodies could not match in LVS. The bodies moved to vdd, which raised the Gm saturation margin from 0.225 to 0.342 V at ss_125C_1v71 (sumnode_op, schematic, `signoff sim`).
+- The Gm degeneration of l = 0.48 um is drawn by the kit generator with 0.34 um of body between its heads, and Magic's P+poly.1a asks for 0.35 um. Both halves are now l = 0.52 um, the shortest that passes.
+- The first drawn tailpole had no vias between its m1 and m2 straps, so the decoder row's VGND reached vss only through the substrate. signoff's LVS flagged the device it fed, and cut arrays now join the straps.
+- Standard cells placed at arbitrary x left gaps narrower than the hvtp, nsdm and li spacing. They now sit on the 0.46 um site grid with a tap cell in every free site.
+- The tap switches on the pole network's axis lay about 20 um from the ring's taps (LU.2 allows 15 um). p-taps between the switches, tied to vss by an m4 strap on the axis, fixed it.
+- The drawn preamp first left the unused gate contact of each pair and tail unit as a lone 0.31 x 0.23 um m1 pad, under the 0.083 um² minimum area. Each unit's far contacts are now joined in a strip, which also feeds its gates from both ends.
+- The pair's and the tail's n-tap rings first had their nsdm 0.35 um apart (nsdm.1 asks for 0.38 um). The tail row moved up 0.2 um.
+- The preamp's MIM bars first ran 1.0 um from the capm edge, and Magic's capm.11 asks for 1.34 um to unrelated m3. They moved up 0.4 um.
+- The m3 taps on rdeg's heads, placed at the heads' centres, fell off the 5 nm grid. Their positions are rounded to 10 nm.
+- A one-piece degeneration MIM would have put its whole bottom plate (36 fF to substrate, Magic on four bare 19 x 19 um units) on sn. xcdeg is now two reversed halves, xcdegp and xcdegn, which LVS needs as separate instances because it keeps a MIM's plates apart.
+- The drawn preamp carries 85 fF of wiring on each output against the 15 fF estimate, about half of it inside the pair's own fingers. In preamp_ac with the extracted preamp (plain ngspice) the bandwidth at the preamp pins halves and the peaking at 800 MHz drops by 0.07 to 0.43 dB, while the DC gain holds. The summing node's own h2 at ss_n40C_1v71, pole code 15, goes from 3.65 to 3.78 % of h0. Open with DR-4.
+- The tail DAC's unit sources (w = 0.42 um) mirrored from the old two-finger reference gave 67.2 mV of h2 instead of 55.3 mV and cut the sources' vsd in a run of ones from 0.497 to 0.370 V at ss_125C_1v71 (schematic, sumnode_range), because the kit's model gives the narrow unit more current per um than a wide finger. xmref is now 21 of the same units (m = 21), and the sources are written as units (m = 2^k).
+- The kit's gate cells in the DAC's select logic cost 2.3 mV of h2 at ss_125C_1v71 (57.58 to 55.32 mV, schematic, sumnode_range). nor2_2 and nand2_2 gave 53.93 mV, because their inputs load dp and dn more than their drive helps, so the _1 cells stay.
+- In the first drawn DAC every switch gate crossed dp and dn in an input channel above the gate row (2.5 fF a gate net), and m1 filled between the unit rows coupled the source buses into ibias (120 fF). The channel moved under the row and the m1 between rows went, and the gate nets fell to 1.7 fF. h2 with the extracted DAC went from 42.8 to 45.3 mV at ss_125C_1v71 (sumnode_range), though the pole network's schematic also changed between the two runs.
+- The DAC's m1 and m2 straps first had no vias between them (LVS), its tap rings left li and m1 0.12 um apart at the corners, the units' p+ implants were 0.37 um apart across each column gap, and the middle rows were over 15 um from a tap (LU.3). Cut arrays, full-length ring sides, one psdm over the array and an n-tap row under it fixed them.
+- With the extracted DAC alone h2 at code 15 falls to 47.45 mV at ss_125C_1v71, against 55.08 mV for the schematic with its estimates (sumnode_range, other cells schematic). The pole lines (16.6 fF each against 10 fF) and the switch gates cost most. The summing node with all three blocks extracted was not run.
+- Once the summing node has its layout, signoff simulates it as one flat netlist with renumbered devices and renamed nets (R3-9). The @m probes of preamp_ac, sumnode_dr1, sumnode_dr5 and sumnode_range would each have stopped their bench at every corner. They moved into bench sumnode_op, which runs on the schematic only (`make sumnode-op`), and the other benches now read only ports and the labelled nets polep, polen, xtaildac/src5a and xtaildac/src5b. On the same cells sumnode_op gave exactly the committed benches' figures at tt_025C_1v80 (schematic, `signoff sim`).
+- attenuator_ac, attenuator_step, tailpole_tau and the termination bench's pad deck instantiated the preamp, the DAC or the pole network alone, which an extracted run does not define. They now hold a whole summing node, so the Gm current flows in the preamp loads as in the lane. At tt_025C_1v80 the attenuator's worst flatness moved from −0.54 to −0.73 dB and τ at code 0 from 0.406 to 0.422 ns (schematic, `signoff sim`, committed and new bench on the same cells). termination_rl and vref_ladder_table still hold a preamp of their own.
+- ngspice's control language has no sgn(), so sumnode_ac takes the sign of its low-frequency gain as x / abs(x), which makes swapped outputs fail row sumnode_gain.
+- A deck taken from a signoff run and rerun in plain ngspice needs signoff's start-up lines (model.ngspice.START_UP, ngbehavior=hsa among them). Without them the summing node's output common mode read 12 mV low in preamp_ac.
 
 ## Slicer
 
