@@ -260,7 +260,13 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
      - blocking for the layout
      - Label the nets that benches measure in the top cell and measure voltages; device operating-point checks
        stay as recorded schematic runs.
-     - A rule for the summing node's layout, the next piece of work. Not yet applicable.
+     - The summing node is drawn (layout/sumnode.py) and signoff/lane.toml gives it its layout key, so every
+       bench that lists it runs on the flat extracted netlist. Device operating points moved to bench
+       sumnode_op, run on the schematic by `make sumnode-op` at the four corners, and crossed.toml's saturation
+       rows read it there. Every other summing-node bench instantiates the whole summing node and reads only its
+       ports and the nets polep, polen, xtaildac/src5a and xtaildac/src5b, which the top cell labels with their
+       schematic paths (tests/test_sumnode_benches.py). sumnode_ac, sumnode_range and the lane ran on the
+       extracted netlist under `signoff sim` at the four corners. Passed.
    * - R3-10
      - The flow's own slack mixes the slow and fast corners in one session.
      - serious

@@ -1,4 +1,6 @@
 sumnode_ac: differential gain of the summing node from the preamp pins at 800 MHz, five slicers as load
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/slicer.spice
 
 * SUPPLIES
 vsup vdd 0 {vdd}

@@ -59,9 +59,14 @@ We record here the design failures met while building the lane, each with its ca
 - The DAC's m1 and m2 straps first had no vias between them (LVS), its tap rings left li and m1 0.12 um apart at the corners, the units' p+ implants were 0.37 um apart across each column gap, and the middle rows were over 15 um from a tap (LU.3). Cut arrays, full-length ring sides, one psdm over the array and an n-tap row under it fixed them.
 - With the extracted DAC alone h2 at code 15 falls to 47.45 mV at ss_125C_1v71, against 55.08 mV for the schematic with its estimates (sumnode_range, other cells schematic). The pole lines (16.6 fF each against 10 fF) and the switch gates cost most. The summing node with all three blocks extracted was not run.
 - Once the summing node has its layout, signoff simulates it as one flat netlist with renumbered devices and renamed nets (R3-9). The @m probes of preamp_ac, sumnode_dr1, sumnode_dr5 and sumnode_range would each have stopped their bench at every corner. They moved into bench sumnode_op, which runs on the schematic only (`make sumnode-op`), and the other benches now read only ports and the labelled nets polep, polen, xtaildac/src5a and xtaildac/src5b. On the same cells sumnode_op gave exactly the committed benches' figures at tt_025C_1v80 (schematic, `signoff sim`).
-- attenuator_ac, attenuator_step, tailpole_tau and the termination bench's pad deck instantiated the preamp, the DAC or the pole network alone, which an extracted run does not define. They now hold a whole summing node, so the Gm current flows in the preamp loads as in the lane. At tt_025C_1v80 the attenuator's worst flatness moved from −0.54 to −0.73 dB and τ at code 0 from 0.406 to 0.422 ns (schematic, `signoff sim`, committed and new bench on the same cells). termination_rl and vref_ladder_table still hold a preamp of their own.
+- attenuator_ac, attenuator_step, tailpole_tau and the termination bench's pad deck instantiated the preamp, the DAC or the pole network alone, which an extracted run does not define. They now hold a whole summing node, so the Gm current flows in the preamp loads as in the lane. At tt_025C_1v80 the attenuator's worst flatness moved from −0.54 to −0.73 dB and τ at code 0 from 0.406 to 0.422 ns (schematic, `signoff sim`, committed and new bench on the same cells). termination_rl and vref_ladder_table held a preamp of their own too, and now hold a summing node as well.
 - ngspice's control language has no sgn(), so sumnode_ac takes the sign of its low-frequency gain as x / abs(x), which makes swapped outputs fail row sumnode_gain.
 - A deck taken from a signoff run and rerun in plain ngspice needs signoff's start-up lines (model.ngspice.START_UP, ngbehavior=hsa among them). Without them the summing node's output common mode read 12 mV low in preamp_ac.
+- The first assembled summing node ran its supply straps on m3 from each block's pads to the buses. Beside the preamp's degeneration MIM the strap came within 1.2 um of the MIM's bottom plate (capm.2b, capm.11), and at the DAC its cuts merged with the block's own via2 into a shape that is not a rectangle. The straps now stay on the pad's layer out to the bus and drop their cuts on the bus only.
+- LVS of the assembled node refused the cw_ estimates of cells/sumnode.spice as ideal elements. They went, because the layout now gives that wiring.
+- With all three blocks extracted, h2 at code 15 fell to 35.9 mV at ss_125C_1v71 against row tail_range's 40 mV (sumnode_range on the extracted summing node, `signoff sim`), because the string's tap nodes and the drawn pole lines add about as much capacitance as the 8 x 8 um MIM. A reference of 16 units gave 44.9 mV but raised the pole common mode and cut the DAC sources' vsd from 0.52 to 0.40 V. MIMs of 6 x 6, 5 x 5 and 4 x 4 um gave 42.5, 45.9 and 49.1 mV with the vsd unchanged. The MIM is now 5 x 5 um, which gives 107.5, 45.9, 64.4 and 142.6 mV at tt_025C_1v80, ss_125C_1v71, ss_n40C_1v71 and ff_n40C_1v89 (extracted, `signoff sim`).
+- With the slicers and the bias cell listed in signoff/sumnode.toml as cells without layout, signoff judged row sumnode_gain on the schematic only. The deck now includes their schematics itself as the bench's load and source, and signoff notes their 102 devices as in no layout. The summing node itself is extracted.
+- The planted fault on the tail DAC's reference patched only the schematic, which an extracted run no longer reads. It now draws the reference with 27 units in the layout and the schematic alike (a first try with 32 units shorted ibias to vdd in the layout), and h2 at ss_125C_1v71 falls to 35.5 mV (sumnode_range, extracted).
 
 ## Slicer
 

@@ -1,6 +1,6 @@
 # Summing node: bias, preamp, tail DAC, tail pole
 
-The summing node is the preamp with the tail tap hung on its load resistors. The tail DAC steers a binary current into a pole network of its own (polep/polen), and a PMOS Gm pair turns the pole voltage into current in the preamp loads, so the pole network never loads outp/outn. Every current is mirrored from a 20 µA sink of the bias cell into a diode-connected PMOS inside the block. All figures below are schematic with estimated wire loads.
+The summing node is the preamp with the tail tap hung on its load resistors. The tail DAC steers a binary current into a pole network of its own (polep/polen), and a PMOS Gm pair turns the pole voltage into current in the preamp loads, so the pole network never loads outp/outn. Every current is mirrored from a 20 µA sink of the bias cell into a diode-connected PMOS inside the block. The summing node is drawn (layout/, assembled by layout/sumnode.py), and every configuration that gives it its layout key simulates the extracted netlist. Figures in the sections up to the layout sections are schematic with the estimated wire loads of their time, unless they say otherwise.
 
 ## Design
 
@@ -10,7 +10,7 @@ The summing node is the preamp with the tail tap hung on its load resistors. The
 
 **taildac.** Six binary cells, each split in two half sources (pfet_01v8, L = 4 µm, LSB half 0.97 µA, 122 µA at code 63). When a cell is enabled both halves follow dp (to polep when dp is high). When it is disabled, half a is held on polep and half b on polen, so the pole common mode does not move with the amplitude code. Each half source reaches only one pole node at a time, so no switch pair bridges polep and polen. The switch gates come from NOR2/NAND2 gates of (amp, dp/dn) in the private subcircuit taildac_select.
 
-**tailpole.** Each pole node has an 8×8 µm MIM (0.13 pF, about 0.37 pF with the Gm gates, DAC drains and wires) and an 11 kΩ res_high_po to vss, which sets the pole common mode (0.63 V at tt). A differential res_high_po string ends in a fixed segment that gives the longest τ (code 15). Codes 0 to 14 close one NMOS tap switch of the string through a 4-to-15 one-hot decoder. τ runs from 0.48 to 2.96 ns at tt in steps of 12 to 14 %, in the differential mode only. The capacitor is small because the DAC must move the pole fast enough for h2 when d_full comes 731 ps after the edge at the slow corners. The common-mode resistors then bound the longest τ at about 4.0 ns at tt (R·C), which is why the range stops near 3 ns. The Gm pair is pfet_01v8_lvt W/L 120/0.35 with 250 µA split tails and 50 Ω between the sources.
+**tailpole.** Each pole node has a 5×5 µm MIM (8×8 µm before the layout was extracted, see the assembly section) and an 11 kΩ res_high_po to vss, which sets the pole common mode (0.63 V at tt). A differential res_high_po string ends in a fixed segment that gives the longest τ (code 15). Codes 0 to 14 close one NMOS tap switch of the string through a 4-to-15 one-hot decoder. τ runs from 0.48 to 2.96 ns at tt in steps of 12 to 14 %, in the differential mode only. The capacitor is small because the DAC must move the pole fast enough for h2 when d_full comes 731 ps after the edge at the slow corners. The common-mode resistors then bound the longest τ at about 4.0 ns at tt (R·C), which is why the range stops near 3 ns. The Gm pair is pfet_01v8_lvt W/L 120/0.35 with 250 µA split tails and 50 Ω between the sources.
 
 **sumnode.** Instances only: preamp on outp/outn, taildac and tailpole on polep/polen, tailpole's Gm drains on outp/outn.
 
@@ -459,3 +459,23 @@ The pole lines and the switch gates matter most. The switch gates are driven by 
 - The lane was not run with the extracted DAC. sumnode_dr5 ran with it at ss_125C_1v71 only, sumnode_range at four corners.
 - No mismatch run of the unit array, no antenna check and no extraction with wire resistance.
 - The source buses couple 69.7 fF into ibias. The effect on h2 is small (above), but the glitch on ibias itself was not measured.
+
+## Assembly
+
+layout/sumnode.py places the preamp, the pole network and the tail DAC left to right in signal order, 12 µm apart, and wires them in the two channels. outp/outn and polep/polen run on m3 out of each block and jog across the channel on m4, the upper net of each pair nearer the right block, so the two halves of a pair cross on different layers and see the same wiring. Supply buses of 6 µm on m3 run above and below the row, and each block's straps reach them on their own layer, with the cuts on the bus only. Every port is labelled on its pad in the top cell, and the inner nets that benches probe carry their schematic paths as labels (polep, polen, xtaildac/src5a, xtaildac/src5b). `make layout` writes build/layout/sumnode.gds, and `make layout-png` also draws doc/figures/sumnode_layout.png.
+
+signoff/sumnode.toml signs the drawn node off on its own: DRC (the kit's KLayout deck and Magic's full rules), LVS, C-only extraction and row sumnode_gain on bench sumnode_ac, with the planted fault sumnode_jog_via (the channel jog's second via asked from m3 to m3, so outp, outn, polep and polen open) caught by LVS. The bench's five slicers and its bias cell are their schematics, included by the deck itself because they are not drawn, and signoff notes their 102 devices as in no layout.
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | Run |
+|---|---|---|---|---|---|
+| sumnode_gain, gain at 800 MHz (at least 1.36 V/V) | 2.054 | 1.853 | 2.460 | 2.140 | `signoff run signoff/sumnode.toml`, extracted, SIGNOFF PASS |
+| Same, schematic without wire estimates | 2.167 | 2.004 | 2.644 | 2.212 | `signoff sim signoff/sumnode.toml sumnode_ac --schematic` |
+| tail_range, h2 at code 15 and full amplitude (at least 40 mV) | 107.5 | 45.9 | 64.4 | 142.6 | `signoff sim signoff/lane.toml sumnode_range`, extracted |
+
+The cell is 360.5 × 83.4 µm (30,064 µm²) and its extraction carries 2,722 fF of wiring capacitance in all (signoff's figures CELL.area_um2 and CELL.wiring_fF).
+
+What the layout changed, against the schematic with its estimated wire loads:
+
+- The outputs carry 85 fF (preamp) and 27 fF (pole network) of wiring each against 15 and 5 fF estimated. The gain at 800 MHz falls by 3 to 8 % and the preamp's bandwidth roughly halves, while the DC gain holds.
+- The pole nodes carry about 55 fF of wiring each against 35 fF estimated, and the string's tap nodes 136 fF in all, so τ grew by 17 % at code 0 and 37 % at code 15 with the 8×8 µm MIM (tailpole_tau, tt_025C_1v80, tailpole extracted alone), and h2 at code 15 fell to 35.9 mV at ss_125C_1v71 with all three blocks extracted. The MIM went to 5×5 µm, which restored 45.9 mV there.
+- The kit's gate cells in the DAC's select logic and the pole decoder, the unit reference of the DAC (21 units) and the Gm pair's body at vdd are schematic changes that the drawing asked for (the sections above).
