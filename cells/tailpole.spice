@@ -2,8 +2,8 @@
 
 * POLE NETWORK
 * The common-mode resistors set the pole common mode. The differential string ends in a fixed segment
-* (code 15), and code k < 15 closes tap k, so tau runs from 0.48 to 2.96 ns at tt in steps of 12 to 14 %,
-* in the differential mode only.
+* (code 15), and code k < 15 closes tap k, so tau runs from 0.43 to 3.40 ns at tt in steps of 13 to 17 %
+* once extracted (0.30 to 2.05 ns on this schematic alone), in the differential mode only.
 * The pole capacitance is kept small so that the DAC moves the pole fast enough for h2 when d_full arrives
 * 731 ps after the edge, and it bounds the longest tau by rcmp x C. The drawn pole wiring and the string's
 * tap nodes add about as much again, so the MIM was cut to 5 x 5 um once the layout was extracted.

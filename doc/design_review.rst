@@ -64,7 +64,8 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
        ss_125C_1v71, 3.69 % at ss_n40C_1v71 and 1.32 % at ff_n40C_1v89; the pole code moves it by under 0.5
        points, so the pole network is isolated. The h2 is the preamp's peaking undershoot, and a smaller
        degeneration MIM costs the peaking that opens the eye (three attempts in the attempt record of the
-       summing node's self-tail). Failed, pending.
+       summing node's self-tail). With the summing node extracted the self-tail is 3.77 % at ss_n40C_1v71
+       (sumnode_dr4, `signoff sim`). Failed, pending.
    * - DR-5
      - The tail DAC switches about 700 ps after the edge, so at the n+2 sample the pole output is partly
        settled and h3/h2 is not p; the channel's best fit lies below the planned pole range.
@@ -76,8 +77,11 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
        bench sumnode_dr5 gives a realised h2 at code 15 and full amplitude of 104.6, 48.6, 70.3 and 134.8 mV at
        tt_025C_1v80, ss_125C_1v71, ss_n40C_1v71 and ff_n40C_1v89 (schematic; row tail_range of our own, min 40
        mV, judges the same figure on bench sumnode_range, the circuit at code 15 alone, with the planted fault
-       taildac_current). Passed. h3 still exceeds h2 at pole codes 2 to 15 at ss_125C_1v71 and 7 to 15 at
-       ss_n40C_1v71, because d_full arrives 731 ps after the edge; code 15 needs it by 607 ps. Open, pending.
+       taildac_current). Passed. With the summing node extracted the string's tap nodes and the drawn pole
+       lines added about as much capacitance as the MIM, and h2 fell to 35.9 mV at ss_125C_1v71; the MIM is now
+       5 x 5 um, and sumnode_range on the extracted node gives 107.5, 45.9, 64.4 and 142.6 mV at the same four
+       corners (`signoff sim`). h3 still exceeds h2 at every pole code at ss_125C_1v71 and at codes 2 to 15 at
+       ss_n40C_1v71 (sumnode_dr5, extracted), because d_full arrives 731 ps after the edge. Open, pending.
    * - DR-6
      - With one error sample per 8 UI and plain majority votes the tail codes dither by 3 to 5 codes and the
        phase ends only by time-out.
