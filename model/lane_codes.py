@@ -106,8 +106,12 @@ def characterisation_deck(code_term, vddq):
 
 def load_deck(code_term, vddq):
     """Circuit b of the edges at its low level, swept for the DC transfer, and circuit c, the pad cell and
-    front end with the pad held at the middle of the swing, for the pad's admittance."""
+    front end with the pad held at the middle of the swing, for the pad's admittance.
+
+    Every point of the two sweeps needs gmin stepping with the extracted summing node at -40 C, so the deck
+    takes KLU, about twice as fast there as the default solver."""
     return "\n".join([
+        ".options klu",
         "vdd vdd 0 {vdd}",
         "vddq vddq 0 {vddq}",
         f"vstep src 0 dc {0.49 * vddq:.4f}",
@@ -248,7 +252,7 @@ def edges_and_step(sim, code_term):
 
 def pad_load(sim, code_term):
     """The pad's admittance, transfer to the attenuator input and DC current, and the front end's DC transfer."""
-    values, _ = sim.run("frontend_load", load_deck(code_term, sim.vddq))
+    values, _ = sim.run("frontend_load", load_deck(code_term, sim.vddq), minutes=60)
     load = {"frequency": indexed(values, "load_f"), "conductance": indexed(values, "load_g"),
             "capacitance": indexed(values, "load_c"), "inner_real": indexed(values, "load_hr"),
             "inner_imag": indexed(values, "load_hi"), "dc_v": indexed(values, "pad_dc_v"),

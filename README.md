@@ -19,7 +19,10 @@ feedback filter, whose amplitude and pole are adapted by a sign-sign Steiglitz-M
 ```
 
 Every block of the data path is a hand-written SPICE subcircuit on the kit's devices, one block a file under
-cells/, and cells/lane.spice wires the slice. The bit-by-bit model (model/lane_model.py) takes every block
+cells/, and cells/lane.spice wires the slice. The summing node (preamp, tail DAC and pole network) is also drawn:
+layout/sumnode.py places the kit's own PCells, drawn by Magic's sky130 device generator, and the kit's standard
+cells, and wires them (doc/figures/sumnode_layout.png). signoff/sumnode.toml signs it off as a drawn block, and
+every bench that lists it in signoff/lane.toml simulates the netlist extracted from that layout. The bit-by-bit model (model/lane_model.py) takes every block
 parameter from block simulations at the same corner, chooses the strobe and VREF codes from its eye scan and
 adapts h1, dLev and the tail codes, and the transistor lane then carries PRBS7 with those codes.
 
@@ -88,8 +91,8 @@ doc/design_notes.md.
 ## Tools
 
 The project needs ngspice 45 with the SKY130 kit (sky130A under `$PDK_ROOT`), Python 3.11 with the packages in
-requirements.txt, Icarus Verilog with cocotb for the logic bench, and `signoff`, the sign-off command installed
-on the machine. `signoff run` judges each configuration in signoff/ against the specification's limits
+requirements.txt (klayout among them, for the layout), Magic for the kit's device generator, Icarus Verilog with
+cocotb for the logic bench, and `signoff`, the sign-off command installed on the machine. `signoff run` judges each configuration in signoff/ against the specification's limits
 (signoff/lane.limits.toml and signoff/sumnode.limits.toml are locked copies) and runs the planted faults under
 tests/faults/. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is
 on the pending list. Yosys and OpenROAD are needed only for `make logic-synth` and `make logic-sta`.
@@ -115,5 +118,7 @@ Other targets, each writing its record into doc/review/ or printing it:
 | `make dr6`, `make sweeps` | the model's eight-seed, four-phase adaptation run and its termination and stub sweeps, on the saved characterisations |
 | `make logic` | the logic bench (cocotb on Icarus around the stated model in tests/cases/) |
 | `make logic-synth`, `make logic-sta` | Yosys synthesis of the byte logic, and a pre-layout timing estimate in OpenROAD |
+| `make layout`, `make layout-png` | the summing node's layout into build/layout/sumnode.gds, and its picture in doc/figures/ |
+| `make sumnode-op` | the summing node's device operating points on the schematic at the four corners (bench sumnode_op) |
 
-`make` alone writes the channel model into build/.
+`make` alone writes the channel model and the summing node's layout into build/.

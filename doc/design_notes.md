@@ -67,6 +67,7 @@ We record here the design failures met while building the lane, each with its ca
 - With all three blocks extracted, h2 at code 15 fell to 35.9 mV at ss_125C_1v71 against row tail_range's 40 mV (sumnode_range on the extracted summing node, `signoff sim`), because the string's tap nodes and the drawn pole lines add about as much capacitance as the 8 x 8 um MIM. A reference of 16 units gave 44.9 mV but raised the pole common mode and cut the DAC sources' vsd from 0.52 to 0.40 V. MIMs of 6 x 6, 5 x 5 and 4 x 4 um gave 42.5, 45.9 and 49.1 mV with the vsd unchanged. The MIM is now 5 x 5 um, which gives 107.5, 45.9, 64.4 and 142.6 mV at tt_025C_1v80, ss_125C_1v71, ss_n40C_1v71 and ff_n40C_1v89 (extracted, `signoff sim`).
 - With the slicers and the bias cell listed in signoff/sumnode.toml as cells without layout, signoff judged row sumnode_gain on the schematic only. The deck now includes their schematics itself as the bench's load and source, and signoff notes their 102 devices as in no layout. The summing node itself is extracted.
 - The planted fault on the tail DAC's reference patched only the schematic, which an extracted run no longer reads. It now draws the reference with 27 units in the layout and the schematic alike (a first try with 32 units shorted ibias to vdd in the layout), and h2 at ss_125C_1v71 falls to 35.5 mV (sumnode_range, extracted).
+- Against the schematic as it now stands (no wire estimates, `signoff sim --schematic`), the extracted summing node lowers h0 at ss_n40C_1v71 from 589.7 to 553.5 mV with its peak about 100 ps later and its own h2 from 4.16 to 3.77 % of h0 (sumnode_dr4), lowers h2 at code 15 at ss_125C_1v71 from 75.4 to 45.9 mV (sumnode_range), stretches τ at tt_025C_1v80 from 0.30 to 2.05 ns into 0.43 to 3.40 ns with steps of up to 16.8 % (tailpole_tau), and costs 3 to 8 % of the gain at 800 MHz (sumnode_ac). The pole steps are open (pending).
 
 ## Slicer
 

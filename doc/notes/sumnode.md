@@ -478,4 +478,5 @@ What the layout changed, against the schematic with its estimated wire loads:
 
 - The outputs carry 85 fF (preamp) and 27 fF (pole network) of wiring each against 15 and 5 fF estimated. The gain at 800 MHz falls by 3 to 8 % and the preamp's bandwidth roughly halves, while the DC gain holds.
 - The pole nodes carry about 55 fF of wiring each against 35 fF estimated, and the string's tap nodes 136 fF in all, so τ grew by 17 % at code 0 and 37 % at code 15 with the 8×8 µm MIM (tailpole_tau, tt_025C_1v80, tailpole extracted alone), and h2 at code 15 fell to 35.9 mV at ss_125C_1v71 with all three blocks extracted. The MIM went to 5×5 µm, which restored 45.9 mV there.
+- Against the schematic as it now stands, with no wire estimates: h0 at ss_n40C_1v71 falls from 589.7 to 553.5 mV and peaks about 100 ps later, the summing node's own h2 falls from 4.16 to 3.77 % of h0 (sumnode_dr4), h2 at code 15 at ss_125C_1v71 falls from 75.4 to 45.9 mV (sumnode_range), and τ at tt_025C_1v80 goes from 0.30 to 2.05 ns to 0.43 to 3.40 ns, with steps of 13.2 to 16.8 % against the pole code's 15 % (tailpole_tau). All four are `signoff sim` runs, `--schematic` against extracted.
 - The kit's gate cells in the DAC's select logic and the pole decoder, the unit reference of the DAC (21 units) and the Gm pair's body at vdd are schematic changes that the drawing asked for (the sections above).
