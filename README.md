@@ -28,9 +28,35 @@ adapts h1, dLev and the tail codes, and the transistor lane then carries PRBS7 w
 
 ## Results
 
-All figures below are schematic (the hand-written cells with estimated wire loads) and come from one whole
+### With the summing node extracted
+
+The summing node is drawn, and signoff/lane.toml simulates the netlist extracted from its layout (capacitance
+only) in every bench that lists it. The figures below come from `signoff sim signoff/lane.toml lane --corner C`
+runs of the lane bench, one a corner, on the final layout, except tt_025C_1v80, which ran on a draft of the same
+layout with the pole MIM still at 8 x 8 um. The other blocks are schematic.
+
+| Row | Limit | tt_025C_1v80 (draft) | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | Status |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors, transistor lane | 0 | 0 of 150 bits | 0 of 150 bits | 0 of 150 bits | 0 of 150 bits | met |
+| Eye height at the slicer input, selected branch | at least 100 mV (slow) | 291.7 mV | 263.8 mV | 391 mV | 272.4 mV | met |
+| Eye width there | at least 0.40 UI (slow) | 0.96 UI | 0.95 UI | 0.85 UI | 0.94 UI | met |
+| Receiver energy, termination excluded | at most 16 pJ/bit (tt) | 8.84 pJ/bit | 7.73 pJ/bit | 7.24 pJ/bit | 10.32 pJ/bit | met |
+| Model against transistors, eye height | at most 20 % | 8.1 % | 3.8 % | 6.1 % | 14.8 % | met |
+| Tail adaptation from mid-codes, model (lane bench's own model run) | at most 65,536 UI | 39,106 UI | 92,326 UI | 75,948 UI | 45,250 UI | missed at the slow corners |
+| Timing margin at an estimated 1e-12, model (stretch) | at least 0.25 UI | 0.82 UI | 0.80 UI | 0.79 UI | 0.81 UI | met |
+| Summing node gain at 800 MHz, extracted, five slicers as load | at least 1.36 V/V | 2.05 | 1.85 | 2.46 | 2.14 | met (`signoff run signoff/sumnode.toml`, SIGNOFF PASS) |
+| Realised h2 at the longest pole, full amplitude (our row, DR-5) | at least 40 mV | 107.5 mV | 45.9 mV | 64.4 mV | 142.6 mV | met (sumnode_range, extracted) |
+
+The logic found h1 14, 14, 8 and 15, amplitude 6, 9, 2 and 6 and pole 9, 0, 3 and 14 in these lanes. The
+tail adaptation of the model now takes longer than the specification's 65,536 UI at both slow corners. The
+drawn pole network lengthens tau by up to 37 % at code 15 and steps it by up to 16.8 % a code, and the tail
+table changed with it. This regression came with the extracted summing node and is not mended.
+
+### Schematic, whole run
+
+The figures below are schematic (the hand-written cells with estimated wire loads) and come from one whole
 `.ci/run` on a clean clone of commit 6414b04, with `signoff run` on each configuration, unless the row says
-otherwise. Nothing is extracted from a layout yet.
+otherwise. They predate the drawn summing node.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|---|
