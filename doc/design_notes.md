@@ -68,7 +68,7 @@ We record here the design failures met while building the lane, each with its ca
 - With the slicers and the bias cell listed in signoff/sumnode.toml as cells without layout, signoff judged row sumnode_gain on the schematic only. The deck now includes their schematics itself as the bench's load and source, and signoff notes their 102 devices as in no layout. The summing node itself is extracted.
 - The planted fault on the tail DAC's reference patched only the schematic, which an extracted run no longer reads. It now draws the reference with 27 units in the layout and the schematic alike (a first try with 32 units shorted ibias to vdd in the layout), and h2 at ss_125C_1v71 falls to 35.5 mV (sumnode_range, extracted).
 - Against the schematic as it now stands (no wire estimates, `signoff sim --schematic`), the extracted summing node lowers h0 at ss_n40C_1v71 from 589.7 to 553.5 mV with its peak about 100 ps later and its own h2 from 4.16 to 3.77 % of h0 (sumnode_dr4), lowers h2 at code 15 at ss_125C_1v71 from 75.4 to 45.9 mV (sumnode_range), stretches τ at tt_025C_1v80 from 0.30 to 2.05 ns into 0.43 to 3.40 ns with steps of up to 16.8 % (tailpole_tau), and costs 3 to 8 % of the gain at 800 MHz (sumnode_ac). The pole steps are open (pending).
-- With the summing node extracted, the model's tail adaptation from mid-codes settles only after 92,326 UI at ss_125C_1v71 and 75,948 UI at ss_n40C_1v71 against the 65,536 UI of row tail_adaptation (39,106 and 45,250 UI at tt_025C_1v80 and ff_n40C_1v89; the lane bench's own model run, `signoff sim`). The schematic whole run gave 53,210 and 32,716 UI there. The codes end at amplitude 9 and pole 0 at ss_125C_1v71 and amplitude 2 and pole 3 at ss_n40C_1v71, and the settling figure is the last UI at which a code lies more than one step from its end, so a code still moves late near the pole's lower rail. The cause is not isolated, and this regression is not mended.
+- With the summing node extracted, the model's tail adaptation from mid-codes settles only after 92,326 UI at ss_125C_1v71 and 75,948 UI at ss_n40C_1v71 against the 65,536 UI of row tail_adaptation (39,106 and 45,250 UI at tt_025C_1v80 and ff_n40C_1v89; the lane bench's own model run, `signoff sim`). The schematic whole run gave 53,210 and 32,716 UI there. The codes end at amplitude 9 and pole 0 at ss_125C_1v71 and amplitude 2 and pole 3 at ss_n40C_1v71, and the settling figure is the last UI at which a code lies more than one step from its end, The model's own runs on the ss_125C_1v71 characterisation of that lane show the cause: the pole reaches 0 by about 27,000 UI, but the amplitude walks from the mid-code 32 down to 7 or 8 one step at a time, every 2,000 UI in most seeds and every 4,000 UI in the slowest (seed index 4, settled at 92,326 UI). The extracted node needs a quarter of the DAC's full scale at the slow corners, so the walk from the mid-code is long. Not mended.
 
 ## Slicer
 
