@@ -8,7 +8,7 @@ import tempfile
 
 import klayout.db as db
 
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
+PDK = os.path.join(os.environ["PDK_ROOT"], "sky130A")
 MAGICRC = os.path.join(PDK, "libs.tech/magic/sky130A.magicrc")
 STDCELL_GDS = os.path.join(PDK, "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
 PCELL_DIR = os.path.join("build", "layout", "pcells")
@@ -168,6 +168,11 @@ class Kit:
         centre = box.center()
         cell.shapes(self.layout.layer(number, LABEL_PURPOSE)).insert(
             db.DText(name, db.DTrans(centre.x, centre.y)))
+
+    def pins(self, cell, ports):
+        """Every port of a block's ports map as a pin, so the block can be signed off alone."""
+        for name, (layer, box) in ports.items():
+            self.pin(cell, layer, box, name)
 
     def label(self, cell, layer, point, name):
         """A net name on metal with no pin shape, for an inner net that benches probe."""

@@ -426,8 +426,7 @@ def draw(kit, labels=True):
         "vss": ("m2", db.DBox(width - 2.0, 0, width, 1.4)),
     }
     if labels:
-        for name, (layer, box) in ports.items():
-            kit.pin(cell, layer, box, name)
+        kit.pins(cell, ports)
     return cell, ports
 
 

@@ -10,7 +10,7 @@ from layout.kit import Kit
 
 GDS = os.path.join("build", "layout", "sumnode.gds")
 PNG = os.path.join("doc", "figures", "sumnode_layout.png")
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+LYP = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 GAP = 12.0          # routing channel between blocks
 SIGNAL = 0.6        # width of the summing-node and pole wires

@@ -383,8 +383,7 @@ def draw(kit, labels=True):
         draw_on.rect("m1", box(x + 0.06, VSS_TOP - 0.1, x + RING_WIDTH - 0.06, PRING[1] + 0.1))
 
     if labels:
-        for name, (layer, shape) in ports.items():
-            kit.pin(cell, layer, shape, name)
+        kit.pins(cell, ports)
     return cell, ports
 
 

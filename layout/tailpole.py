@@ -540,8 +540,7 @@ def draw(kit, labels=True):
     ports["vss"] = ("m2", db.DBox(0, 0, width, STRAP))
 
     if labels:
-        for name, (layer, box) in ports.items():
-            kit.pin(cell, layer, box, name)
+        kit.pins(cell, ports)
     return cell, ports
 
 
