@@ -21,6 +21,7 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "capm": (89, 44),
     "lvtn": (125, 44), "hvtp": (78, 44), "prbndry": (235, 4),
 }
+GRID = 0.005  # manufacturing grid, um
 PIN_PURPOSE = 16
 LABEL_PURPOSE = 5
 
@@ -142,7 +143,8 @@ class Kit:
             margin = max(enclosure_low, enclosure_high)
             inner = box.enlarged(-margin, -margin)
             if inner.width() < size - 1e-9 or inner.height() < size - 1e-9:
-                grown = math.ceil((max(size - inner.width(), size - inner.height(), 0) / 2) / 0.005 - 1e-6) * 0.005
+                shortfall = max(size - inner.width(), size - inner.height(), 0) / 2
+                grown = math.ceil(shortfall / GRID - 1e-6) * GRID
                 box = box.enlarged(grown, grown)
                 inner = box.enlarged(-margin, -margin)
             self.rect(cell, name, box.left, box.bottom, box.right, box.top)
@@ -165,9 +167,7 @@ class Kit:
         box = _as_box(box)
         number, _ = LAYERS[layer]
         cell.shapes(self.layout.layer(number, PIN_PURPOSE)).insert(box)
-        centre = box.center()
-        cell.shapes(self.layout.layer(number, LABEL_PURPOSE)).insert(
-            db.DText(name, db.DTrans(centre.x, centre.y)))
+        self.label(cell, layer, (box.center().x, box.center().y), name)
 
     def pins(self, cell, ports):
         """Every port of a block's ports map as a pin, so the block can be signed off alone."""
@@ -192,7 +192,7 @@ def _as_box(box):
     return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
-def _snap(value, grid=0.005):
+def _snap(value, grid=GRID):
     return round(value / grid) * grid
 
 

@@ -26,15 +26,13 @@ TOP_NAMES = {
 
 
 class Placed:
+    """A block in the top cell, with its ports in the top cell's frame."""
+
     def __init__(self, name, cell, ports, trans):
         self.name = name
-        self.cell = cell
         self.trans = trans
         self.ports = {key: (layer, box.transformed(trans)) for key, (layer, box) in ports.items()}
         self.box = cell.dbbox().transformed(trans)
-
-    def port(self, key):
-        return self.ports[key]
 
 
 def build():
@@ -59,10 +57,10 @@ def build():
     # Horizontal runs on m3 and the jog across the channel on m4, so the two halves of a pair
     # never share a layer where they cross.
     for net in ("outp", "outn"):
-        jog(kit, top, amp.port(net), pole.port(net), channel(amp, pole, net))
+        jog(kit, top, amp.ports[net], pole.ports[net], channel(amp, pole, net))
     for net in ("polep", "polen"):
-        jog(kit, top, pole.port(net), dac.port(net), channel(pole, dac, net))
-        centre = dac.port(net)[1].center()
+        jog(kit, top, pole.ports[net], dac.ports[net], channel(pole, dac, net))
+        centre = dac.ports[net][1].center()
         kit.label(top, "m3", (centre.x, centre.y), net)
 
     # PROBED INNER NETS
@@ -80,8 +78,8 @@ def build():
     kit.rect(top, "m3", left, vdd_y, right, vdd_y + RAIL)
     kit.rect(top, "m3", left, vss_y, right, vss_y + RAIL)
     for block in blocks:
-        strap(kit, top, block.port("vdd"), vdd_y, vdd_y + RAIL)
-        strap(kit, top, block.port("vss"), vss_y, vss_y + RAIL)
+        strap(kit, top, block.ports["vdd"], vdd_y, vdd_y + RAIL)
+        strap(kit, top, block.ports["vss"], vss_y, vss_y + RAIL)
     kit.pin(top, "m3", (left, vdd_y, left + RAIL, vdd_y + RAIL), "vdd")
     kit.pin(top, "m3", (left, vss_y, left + RAIL, vss_y + RAIL), "vss")
 
