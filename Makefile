@@ -26,8 +26,15 @@ layout-png: build/layout/sumnode.gds
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed whole when all have ended.
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/signoff-logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff-logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -7,7 +7,7 @@ Every finding below was accepted and the plan was changed; no limit of the speci
 A second review of the plan added the cases R2-1 to R2-3, and a review of the first lane added R3-1 to R3-10.
 
 The last column says what covers each finding and what that run gave. "Schematic" means the hand-written
-cells with estimated wire loads; nothing here comes from an extracted layout yet.
+cells with estimated wire loads; a figure from the summing node's extracted layout says so.
 
 .. list-table::
    :header-rows: 1
@@ -87,13 +87,17 @@ cells with estimated wire loads; nothing here comes from an extracted layout yet
        phase ends only by time-out.
      - blocking
      - Error slicer demultiplexed 1:4; dLev and h1 acquired first; dead-zone votes with blocks that double on
-       reversal; pole frozen after two reversals; normal exit when no code moves.
+       reversal; pole frozen after two reversals; normal exit when no code moves. With the summing node
+       extracted the amplitude walked from the mid-code to the few codes the slow corners need one code a
+       block (92,326 UI at ss_125C_1v71): it now starts with steps of 4 codes, a halving step halves on a
+       reversal or a still block, and the pole takes no votes until the amplitude's step is one.
      - The model bench adapts from mid-codes over four PRBS15 seeds at every corner (row tail_adaptation,
-       figures in README's table from the whole run). make dr6 runs eight seeds and four start phases a corner,
-       262,144 UI each, and writes doc/review/dr6.md from that run's characterisations. The logic bench adapts
-       all eight lanes around the stated tt_025C_1v80 model to codes inside the model's 32-seed span, ends
-       without a time-out 42,240 to 60,192 UI after each request against 262,144, and PRBS7 then gives 0 errors
-       on every lane (cases adaptation_exit and prbs_error_free, RTL).
+       figures in README's table). make dr6 runs eight seeds and four start phases a corner, 262,144 UI each;
+       on the lanes' characterisations with the summing node extracted it settles 127 of 128 runs by 65,536
+       UI, the slowest 71,592 UI at ss_125C_1v71 (doc/review/dr6.md, model). The logic bench adapts all eight
+       lanes around the stated tt_025C_1v80 model to codes inside the model's 32-seed span without a
+       time-out, and PRBS7 then gives 0 errors on every lane (cases adaptation_exit and prbs_error_free, RTL).
+       Pending for the one slow run (dr6_settling).
    * - DR-7
      - Three coarse strobe bits leave holes of 50 to 95 ps between fine ranges at the slow corners.
      - serious

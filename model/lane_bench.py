@@ -212,10 +212,9 @@ def model_comparison(chosen, time, waves, bits, vdd):
 def main(bench):
     corner = os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/lane" / corner))
-    if bench == "model":
-        # The model bench runs beside the lane bench at every corner and gives way to it, because the lane's
-        # characterisation, logic and transient are the longest chain of the whole run.
-        os.nice(10)
+    # The model bench runs beside the lane bench at every corner, on the same decks: whichever reaches a deck
+    # first runs it, and the other takes its result (model.ngspice, shared results). Neither gives way, since
+    # the lane would then wait for decks run at low priority.
     sim = Simulator(folder / "work")
     data = lane_codes.characterise(sim)
     (folder / "characterisation.json").write_text(json.dumps(data))

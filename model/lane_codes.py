@@ -56,8 +56,8 @@ def echo_points(vector, figures):
 
 
 # The pad's admittance and its transfer to the attenuator input, with the pad held at the middle of the swing,
-# then the front end's DC transfer, then the pad's DC current over the swing.
-LOAD_AND_TRANSFER = "\n".join([
+# then the pad's DC current over the swing.
+PAD_LOAD = "\n".join([
     "ac dec 10 1meg 100g",
     "let load_current = -i(vpadc)",
     "let load_inner = v(cpad_in)",
@@ -66,15 +66,20 @@ LOAD_AND_TRANSFER = "\n".join([
                               ("load_c", "part_c", "imag(load_current[k])/(2*pi*point)"),
                               ("load_hr", "part_hr", "real(load_inner[k])"),
                               ("load_hi", "part_hi", "imag(load_inner[k])")]),
+    "dc vpadc {low} {high} {step}",
+    "let pad_v = v(cpad_in)",
+    "let pad_i = -i(vpadc)",
+    echo_points("pad_v", [("pad_dc_v", "point", "pad_v[k]"), ("pad_dc_i", "part_i", "pad_i[k]")]),
+    "",
+])
+
+# The front end's DC transfer from the attenuator's input to the summing node.
+TRANSFER = "\n".join([
     "dc vstep 0.3 1.9 0.02",
     "let transfer_in = v(b_in)",
     "let transfer_out = v(bsum_p) - v(bsum_n)",
     echo_points("transfer_in", [("transfer_v", "point", "transfer_in[k]"),
                                 ("transfer_y", "part_y", "transfer_out[k]")]),
-    "dc vpadc {low} {high} {step}",
-    "let pad_v = v(cpad_in)",
-    "let pad_i = -i(vpadc)",
-    echo_points("pad_v", [("pad_dc_v", "point", "pad_v[k]"), ("pad_dc_i", "part_i", "pad_i[k]")]),
     "",
 ])
 
@@ -105,11 +110,26 @@ def characterisation_deck(code_term, vddq):
 
 
 def load_deck(code_term, vddq):
-    """Circuit b of the edges at its low level, swept for the DC transfer, and circuit c, the pad cell and
-    front end with the pad held at the middle of the swing, for the pad's admittance.
+    """Circuit c, the pad cell and front end with the pad held at the middle of the swing, for the pad's
+    admittance and DC current.
 
-    Every point of the two sweeps needs gmin stepping with the extracted summing node at -40 C, so the deck
-    takes KLU, about twice as fast there as the default solver."""
+    With the extracted summing node at -40 C every point of a DC sweep needs gmin stepping. Circuits b and c in
+    one deck took over 25 CPU minutes at ff_n40C_1v89, and each in a deck of its own about 2 with the same
+    figures to the last digit, so the two sweeps run as two decks side by side, each on KLU."""
+    return "\n".join([
+        ".options klu",
+        "vdd vdd 0 {vdd}",
+        "vddq vddq 0 {vddq}",
+        f"vpadc cpad 0 dc {0.745 * vddq:.4f} ac 1",
+        "xpadc cpad cpad_in vddq 0 pad_esd",
+        front_end("c", "cpad", "cpad_in", code_term, VREF_MID),
+        ".control", PAD_LOAD.format(low=f"{0.45 * vddq:.4f}", high=f"{vddq:.4f}", step=f"{0.01 * vddq:.5f}"),
+        ".endc",
+    ])
+
+
+def transfer_deck(code_term, vddq):
+    """Circuit b of the edges at its low level, swept for the front end's DC transfer."""
     return "\n".join([
         ".options klu",
         "vdd vdd 0 {vdd}",
@@ -117,11 +137,7 @@ def load_deck(code_term, vddq):
         f"vstep src 0 dc {0.49 * vddq:.4f}",
         "rsrc src b_in 10",
         front_end("b", "b_in", "b_in", code_term, VREF_MID),
-        f"vpadc cpad 0 dc {0.745 * vddq:.4f} ac 1",
-        "xpadc cpad cpad_in vddq 0 pad_esd",
-        front_end("c", "cpad", "cpad_in", code_term, VREF_MID),
-        ".control", LOAD_AND_TRANSFER.format(low=f"{0.45 * vddq:.4f}", high=f"{vddq:.4f}", step=f"{0.01 * vddq:.5f}"),
-        ".endc",
+        ".control", TRANSFER, ".endc",
     ])
 
 
@@ -252,12 +268,14 @@ def edges_and_step(sim, code_term):
 
 def pad_load(sim, code_term):
     """The pad's admittance, transfer to the attenuator input and DC current, and the front end's DC transfer."""
-    values, _ = sim.run("frontend_load", load_deck(code_term, sim.vddq), minutes=60)
+    (values, _), (transfer, _) = sim.run_many([
+        {"name": "frontend_load", "body": load_deck(code_term, sim.vddq), "minutes": 30},
+        {"name": "frontend_transfer", "body": transfer_deck(code_term, sim.vddq), "minutes": 30}])
     load = {"frequency": indexed(values, "load_f"), "conductance": indexed(values, "load_g"),
             "capacitance": indexed(values, "load_c"), "inner_real": indexed(values, "load_hr"),
             "inner_imag": indexed(values, "load_hi"), "dc_v": indexed(values, "pad_dc_v"),
             "dc_i": indexed(values, "pad_dc_i")}
-    return load, {"v": indexed(values, "transfer_v"), "y": indexed(values, "transfer_y")}
+    return load, {"v": indexed(transfer, "transfer_v"), "y": indexed(transfer, "transfer_y")}
 
 
 def characterise(sim):

@@ -386,6 +386,7 @@ QUIET_VOTES = 3 * 512
 REFINE_LIMIT_WORDS = 2048
 POLE_STILL_BLOCKS = 2        # blocks in a row inside the dead zone at 512 votes that freeze the pole
 POLE_AMPLITUDE_FLOOR = 2     # below this amplitude code the pole votes zero
+AMP_FIRST_STEP = 4           # the amplitude's first step from mid-code, halving on each reversal
 REGRESSOR_TAPS = 24
 REGRESSOR_BITS = 3
 
@@ -398,8 +399,9 @@ def dead_zone_votes(block, dead_zone=2.0):
 class Vote:
     """Sign-sign code update with a dead zone: after block votes the code moves by step when the summed vote
     reaches dead_zone_votes(block). A reversal halves the step (while halving and above one), else doubles the
-    block up to the longest, else counts a reversal at the longest block. With grow, a block whose sum stays
-    inside the dead zone doubles the block too, so a code with a weak gradient reaches its longest block and
+    block up to the longest, else counts a reversal at the longest block. A block whose sum stays inside the dead
+    zone halves the step too (while halving and above one), since a coarse step that finds no direction is near
+    the code; else, with grow, it doubles the block, so a code with a weak gradient reaches its longest block and
     its freeze without waiting for reversals that only noise would bring."""
 
     def __init__(self, code, top, block=16, longest=512, step=1, halve=False, dead_zone=2.0, grow=False):
@@ -427,7 +429,9 @@ class Vote:
         if abs(total) < dead_zone_votes(self.block, self.dead_zone):
             self.still += 1
             self.still_longest = self.still_longest + 1 if self.block >= self.longest else 0
-            if self.grow:
+            if self.halve and self.step > 1:
+                self.step //= 2
+            elif self.grow:
                 self.block = min(2 * self.block, self.longest)
             return False
         direction = 1 if total > 0 else -1
@@ -498,12 +502,14 @@ def adapt(lane, bits, codes, start=None, noise_v=1e-3, jitter_s=8e-12, seed=1, t
     The bits are read in words of WORD_UI, the first word starting 2 phase bits after the decision history
     (phase 0 to 3 places the word boundary against the even bits). After WARM_WORDS, acquisition moves dLev with
     e(n) and h1 with e(n) p, p = d(n-1) the error slicer's pattern, which alternates every ACQUIRE_WORDS words,
-    steps from 8 and 4 codes halving on each reversal, then blocks doubling from 16 to 64 votes. It ends when
-    both step by one code and have stood still for two blocks or reversed twice at 64, or after
-    ACQUIRE_LIMIT_WORDS. The tail phase holds h1, takes the pattern d(n) = d(n-1) = 1, keeps dLev tracking with
-    e(n), and moves the amplitude with e(n) d(n-2) and the pole with e(n) sign(g(n-1)), blocks doubling from 16
-    to 512 votes on each reversal and on each block inside the dead zone. The pole votes zero while the
-    amplitude is below POLE_AMPLITUDE_FLOOR, and it freezes after two reversals at 512 or POLE_STILL_BLOCKS
+    steps from 8 and 4 codes halving on each reversal or still block, then blocks doubling from 16 to 64
+    votes. It ends when both step by one code and have stood still for two blocks or reversed twice at 64, or
+    after ACQUIRE_LIMIT_WORDS. The tail phase holds h1, takes the pattern d(n) = d(n-1) = 1, keeps dLev tracking
+    with e(n), and moves the amplitude with e(n) d(n-2) and the pole with e(n) sign(g(n-1)). The amplitude steps
+    from AMP_FIRST_STEP codes, halving on each reversal or still block, then its blocks double from 16 to 512
+    votes on each reversal. The pole takes no votes until the amplitude's step is down to one, then steps by one
+    code, its blocks doubling on each reversal and on each block inside the dead zone. The pole votes zero while
+    the amplitude is below POLE_AMPLITUDE_FLOOR, and it freezes after two reversals at 512 or POLE_STILL_BLOCKS
     blocks in a row inside the dead zone at 512. When neither tail code has moved for QUIET_VOTES
     votes the tail codes hold and dLev and h1 are refined with the pattern alternating again, one code a step
     in blocks of 64 votes, because h1 acquired under the mid-code tail is off by several codes. A block of 64
@@ -534,7 +540,7 @@ def adapt(lane, bits, codes, start=None, noise_v=1e-3, jitter_s=8e-12, seed=1, t
 
     dlev = Vote(start["dlev"], DLEV_MAX, block=16, longest=64, step=8, halve=True, dead_zone=dead_zone)
     h1 = Vote(start["h1"], H1_MAX, block=16, longest=64, step=4, halve=True, dead_zone=dead_zone)
-    amp = Vote(start["amp"], AMP_MAX, dead_zone=dead_zone, grow=True)
+    amp = Vote(start["amp"], AMP_MAX, step=AMP_FIRST_STEP, halve=True, dead_zone=dead_zone)
     pole = Vote(start["pole"], POLE_MAX, dead_zone=dead_zone, grow=True)
     votes = {"dlev": dlev, "h1": h1, "amp": amp, "pole": pole}
 
@@ -596,7 +602,8 @@ def adapt(lane, bits, codes, start=None, noise_v=1e-3, jitter_s=8e-12, seed=1, t
                 pole_vote = 0.0 if g == 0 or amp.code < POLE_AMPLITUDE_FLOOR else sign_e * np.sign(g)
                 if amp.add(sign_e * d[here - 2]):
                     moved, quiet = True, 0
-                if pole.add(pole_vote):
+                # The pole takes no votes while the amplitude still walks in coarse steps.
+                if amp.step == 1 and pole.add(pole_vote):
                     moved, quiet = True, 0
         if moved:
             pending.append((word + latency_words, {name: vote.code for name, vote in votes.items()}))

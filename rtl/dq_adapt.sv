@@ -175,6 +175,7 @@ module dq_adapt (
     logic [3:0] pole_tail [2];
     logic [3:0] pole_error [2];
     logic [3:0] pole_valid, vote_pole_up, vote_pole_zero;
+    logic [3:0] h1_step;                        // the shared engine's step: the amplitude's in the tail
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -208,7 +209,7 @@ module dq_adapt (
             pole_error[0] <= stage_error;
             pole_tail[1]  <= pole_tail[0];
             pole_error[1] <= pole_error[0];
-            pole_valid    <= pole_tail[1];
+            pole_valid    <= pole_tail[1] & {4{h1_step == 4'd1}};   // no pole votes while the amplitude walks coarse
             for (int i = 0; i < 4; i++) begin
                 vote_pole_up[i]   <= pole_error[1][i] == ({weighted[i], 1'b0} > {1'b0, weight_total[3]});
                 vote_pole_zero[i] <= {weighted[i], 1'b0} == {1'b0, weight_total[3]} || amp < 6'(POLE_FLOOR);
@@ -219,10 +220,13 @@ module dq_adapt (
     // VOTES
     // One engine serves h1 while acquiring, the tail amplitude after it and h1 again in the refinement. The code
     // it does not hold waits in held: the START amplitude, then h1, then the amplitude. Loads and freezes come
-    // from registers, as each reaches every register of the three engines.
+    // from registers, as each reaches every register of the three engines. The amplitude, like h1 acquiring,
+    // starts with steps of 4 codes that halve on each reversal, and its blocks double only on reversals: from
+    // the mid-code it walks to the few codes that the extracted summing node needs at the slow corners. The pole
+    // takes no votes until that walk is done (the shared engine's step is one), as its gradient misleads it then.
     logic       load_tail, load_refine, in_tail;     // in_tail: the shared engine holds the amplitude
     logic [1:0] dlev_still, h1_still, dlev_reversals, h1_reversals, pole_reversals, pole_still_longest;
-    logic [3:0] dlev_step, h1_step, dlev_size;
+    logic [3:0] dlev_step, dlev_size;
     logic [5:0] shared_code, held;
     logic       amp_moved, pole_moved;
     logic       freeze_pole, freeze_all;
@@ -244,7 +248,8 @@ module dq_adapt (
     dq_vote #(.BITS(6), .TOP(6'd63)) shared_vote (
         .clk, .rst_n, .load(reload), .load_code(load ? start_h1 : load_tail ? start_amp : held),
         .load_size(load_refine ? 4'd6 : 4'd4), .load_longest(load_tail ? 4'd9 : 4'd6),
-        .load_step(load ? 4'd4 : 4'd1), .load_halve(load), .load_grow(load_tail), .freeze(freeze_all),
+        .load_step(load || load_tail ? 4'd4 : 4'd1), .load_halve(load || load_tail), .load_grow(1'b0),
+        .freeze(freeze_all),
         .valid(vote_valid), .up(vote_shared_up), .zero(4'b0),
         .code(shared_code), .moved(amp_moved), .still(h1_still), .still_longest(), .reversals(h1_reversals),
         .step(h1_step), .size(), .frozen()

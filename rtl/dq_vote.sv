@@ -1,5 +1,5 @@
 // Sign-sign code update with a dead zone, blocks that double on reversal (and optionally on a still block) and an
-// optional halving step.
+// optional halving step, which halves on a reversal or on a still block.
 module dq_vote #(
     parameter int              BITS = 7,
     parameter logic [BITS-1:0] TOP = '1
@@ -268,7 +268,8 @@ module dq_vote #(
 
             // DECISION
             // A reversal halves the step while it can, else doubles the block up to the longest, else counts.
-            // Its move is made with the halved step. A still block at the longest counts before it may grow.
+            // Its move is made with the halved step. A still block halves the step while it can, else may grow
+            // the block, and at the longest it counts: a coarse step that finds no direction is near the code.
             move_up   <= 1'b0;
             move_down <= 1'b0;
             if (decided && !halted) begin
@@ -276,7 +277,8 @@ module dq_vote #(
                     if (still != 2'd3) still <= still + 2'd1;
                     if (size < longest)              still_longest <= '0;
                     else if (still_longest != 2'd3) still_longest <= still_longest + 2'd1;
-                    if (grow && size < longest) size <= size + 4'd1;
+                    if (halve && step > 4'd1)        step <= step >> 1;
+                    else if (grow && size < longest) size <= size + 4'd1;
                 end else begin
                     still_longest <= '0;
                     move_up   <= beyond_up;

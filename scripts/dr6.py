@@ -3,6 +3,7 @@ import json
 import os
 import re
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 # One thread for numpy: the machine is shared, and threaded BLAS under load ran many times slower.
@@ -54,6 +55,11 @@ def adapt_corner(data, seeds=SEEDS, phases=PHASES, run_ui=RUN_UI):
     return codes, runs
 
 
+def adapt_file(path):
+    """adapt_corner on one saved characterisation file."""
+    return adapt_corner(json.loads(Path(path).read_text()))
+
+
 def summary(runs):
     """One row of the table from a corner's runs."""
     finals = {name: [run["final"][name] for run in runs] for name in ("dlev", "h1", "amp", "pole")}
@@ -94,11 +100,15 @@ def main():
     parser.add_argument("data", nargs="+", help="characterisation files, CORNER=PATH or a path naming the corner")
     parser.add_argument("--out", type=Path, help="write the table and its runs here (markdown)")
     parser.add_argument("--json", type=Path, help="write every run here")
+    parser.add_argument("--jobs", type=int, default=4, help="corners adapted side by side (default 4)")
+    parser.add_argument("--note", default="", help="where the characterisation files came from, for the record")
     args = parser.parse_args()
 
+    files = corner_files(args.data)
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        adapted = list(pool.map(adapt_file, [path for _, path in files]))
     rows, everything = [], {}
-    for corner, path in corner_files(args.data):
-        codes, runs = adapt_corner(json.loads(path.read_text()))
+    for (corner, path), (codes, runs) in zip(files, adapted):
         row = summary(runs)
         rows.append((corner, row))
         everything[corner] = {"characterisation": str(path), "strobe_codes": codes, "runs": runs}
@@ -119,7 +129,7 @@ def main():
         args.out.write_text(
             "# DR-6 run of the model\n\nWritten by scripts/dr6.py (`make dr6`). Eight PRBS15 seeds and four start "
             f"phases a corner, {RUN_UI:,} UI each from mid-codes, model only, on these characterisation files:\n\n"
-            f"{sources}\n\n{text}\n")
+            f"{sources}\n\n" + (f"{args.note}\n\n" if args.note else "") + f"{text}\n")
 
 
 if __name__ == "__main__":

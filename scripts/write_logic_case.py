@@ -1,9 +1,11 @@
 import argparse
 import json
+import multiprocessing
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 # One thread for numpy: the machine is shared, and threaded BLAS under load ran many times slower.
@@ -177,6 +179,20 @@ def weights_package(lane, corner, case):
     return "\n".join(lines)
 
 
+_ADAPTING = {}
+
+
+def adapt_seed(seed):
+    """One adaptation of the lane in _ADAPTING from its start codes, the start phase following the seed."""
+    lane, strobe, start = _ADAPTING["lane"], _ADAPTING["strobe"], _ADAPTING["start"]
+    phase = (seed - 1) % 4
+    run = lane_model.adapt(lane, lane_model.prbs(15, lane_codes.ADAPT_UI, seed), strobe, start=start, seed=seed,
+                           phase=phase)
+    return {"seed": seed, "phase": phase, "final": run["final"], "acquired_ui": run["acquired_ui"],
+            "tail_exit_ui": run["tail_exit_ui"], "done_ui": run["done_ui"], "tail_settle_ui": run["tail_settle_ui"],
+            "errors": run["errors"]}
+
+
 def main():
     parser = argparse.ArgumentParser(
         description="Writes a stated model of the logic bench from one corner's block characterisation: the "
@@ -191,6 +207,7 @@ def main():
     parser.add_argument("--model-from", help="where the model package on PYTHONPATH comes from, for the case's record")
     parser.add_argument("--planted", help="AMP,POLE: a synthetic lane with this realised tail in place of the "
                                           "characterised lane")
+    parser.add_argument("--jobs", type=int, default=4, help="adaptation runs side by side (default 4)")
     args = parser.parse_args()
 
     folder = ROOT / "build/logic/characterise" / args.corner
@@ -221,14 +238,10 @@ def main():
     # Strobe and VREF codes by the model's own choice, then adaptation from mid-codes over every start phase
     start = lane_codes.START
     strobe = lane_codes.operating_codes(lane)
-    runs = []
-    for seed in SEEDS:
-        phase = (seed - 1) % 4
-        run = lane_model.adapt(lane, lane_model.prbs(15, lane_codes.ADAPT_UI, seed), strobe, start=start, seed=seed,
-                               phase=phase)
-        runs.append({"seed": seed, "phase": phase, "final": run["final"], "acquired_ui": run["acquired_ui"],
-                     "tail_exit_ui": run["tail_exit_ui"], "done_ui": run["done_ui"],
-                     "tail_settle_ui": run["tail_settle_ui"], "errors": run["errors"]})
+    # Forked workers inherit the lane, which holds closures that cannot be pickled.
+    _ADAPTING.update(lane=lane, strobe=strobe, start=start)
+    with ProcessPoolExecutor(max_workers=args.jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+        runs = list(pool.map(adapt_seed, SEEDS))
 
     case = {
         "generator": "scripts/write_logic_case.py",

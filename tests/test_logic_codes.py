@@ -231,7 +231,7 @@ def test_lane_mode_puts_the_logic_codes_in_the_deck(tmp_path, monkeypatch, capsy
 
 def test_model_mode_runs_no_logic(tmp_path, monkeypatch, capsys):
     asked = bench(tmp_path, monkeypatch, "model")
-    assert asked == {"nice": 10}
+    assert asked == {}      # the model bench shares the lane's decks, so neither gives way
     printed = capsys.readouterr().out.splitlines()
     assert "code_h1 = 14" in printed and "source of code_h1: model, adaptation" in printed
     assert not any(line.startswith(("model_code_", "logic_cpu_s")) for line in printed)

@@ -248,3 +248,99 @@ def test_worker_count(monkeypatch):
     assert ngspice.worker_count() == 4
     with pytest.raises(ValueError):
         Pool(0, ".")
+
+
+# RESULTS SHARED WITHIN ONE SIGNOFF RUN
+
+def test_cache_folder_is_the_signoff_runs_own():
+    lane = ngspice.cache_folder({"SIGNOFF_DIR": "/p/build/signoff/lane/spec/lane/tt_025C_1v80"})
+    model = ngspice.cache_folder({"SIGNOFF_DIR": "/p/build/signoff/lane/spec/model/ss_125C_1v71"})
+    assert lane == model == ngspice.Path("/p/build/signoff/lane/spice_cache")
+    fault = ngspice.cache_folder({"SIGNOFF_DIR": "/p/build/signoff/lane/faults/f/run/spec/lane/tt_025C_1v80"})
+    assert fault == ngspice.Path("/p/build/signoff/lane/faults/f/run/spice_cache")
+    assert ngspice.cache_folder({}) is None
+    assert ngspice.cache_folder({"SIGNOFF_DIR": "/p/build/lane/tt_025C_1v80"}) is None
+    assert ngspice.cache_folder({"SIGNOFF_DIR": "/p/spec"}) is None
+    named = {"SIGNOFF_DIR": "/p/build/signoff/lane/spec/lane/tt", ngspice.CACHE_VARIABLE: "/q/kept"}
+    assert ngspice.cache_folder(named) == ngspice.Path("/q/kept")
+    named[ngspice.CACHE_VARIABLE] = "off"
+    assert ngspice.cache_folder(named) is None
+
+
+def test_deck_key_follows_contents_not_folders_or_comments(tmp_path):
+    for bench in ("lane", "model"):
+        (tmp_path / bench).mkdir()
+        (tmp_path / bench / "cells.spice").write_text(f"* The cells of bench {bench}\nr1 a b 1k\n")
+    key = {bench: ngspice.deck_key("tt_025C_1v80", "rc", "body", [("NETLIST", tmp_path / bench / "cells.spice")])
+           for bench in ("lane", "model")}
+    assert key["lane"] == key["model"]
+    (tmp_path / "model" / "cells.spice").write_text("* The cells of bench model\nr1 a b 2k\n")
+    changed = ngspice.deck_key("tt_025C_1v80", "rc", "body", [("NETLIST", tmp_path / "model" / "cells.spice")])
+    assert changed != key["lane"]
+    netlist = [("NETLIST", tmp_path / "lane" / "cells.spice")]
+    assert ngspice.deck_key("ss_125C_1v71", "rc", "body", netlist) != key["lane"]
+    assert ngspice.deck_key("tt_025C_1v80", "rc", "body 2", netlist) != key["lane"]
+    assert ngspice.deck_key("tt_025C_1v80", "rc2", "body", netlist) != key["lane"]
+    with pytest.raises(FileNotFoundError):
+        ngspice.deck_key("tt_025C_1v80", "rc", "body", [("NETLIST", tmp_path / "none.spice")])
+
+
+def shared_pair(tmp_path, monkeypatch):
+    """Two simulators as two benches of one run: own folders, header and netlist, one shared result folder."""
+    monkeypatch.setattr(ngspice, "LEVELS", ())
+    sims = []
+    for bench in ("lane", "model"):
+        folder = tmp_path / bench
+        folder.mkdir()
+        (folder / "header.spice").write_text(".param vdd=1.8\n")
+        (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n")
+        sims.append(Simulator(folder / "run", folder / "header.spice", folder / "cells.spice", "tt_025C_1v80",
+                              workers=2, cache=tmp_path / "spice_cache"))
+    return sims
+
+
+@needs_ngspice
+def test_a_deck_run_in_one_bench_is_taken_by_the_other(tmp_path, monkeypatch):
+    first, second = shared_pair(tmp_path, monkeypatch)
+    values, _ = first.run("rc", RC.format(ohm=1000, stop="2n"))
+    taken, _ = second.run("rc", RC.format(ohm=1000, stop="2n"))
+    assert taken == values and values["level"] == pytest.approx(0.6321, rel=0.01)
+    assert first.pool.runs[0]["cpu_s"] > 0
+    assert second.pool.runs[0]["cpu_s"] == 0 and "shared" in second.pool.runs[0]
+    assert "taken from the same deck" in (second.folder / "rc.log").read_text()
+    other, _ = second.run("rc", RC.format(ohm=2000, stop="2n"))    # another deck runs for itself
+    assert other["level"] == pytest.approx(0.3935, rel=0.01) and second.pool.runs[-1]["cpu_s"] > 0
+
+
+@needs_ngspice
+def test_waves_are_shared_too(tmp_path, monkeypatch):
+    first, second = shared_pair(tmp_path, monkeypatch)
+    body = RC.format(ohm=1000, stop="2n").replace("meas tran", "$WRDATA\nmeas tran")
+    _, waves = first.run("rc", body, ["v(b)"])
+    _, taken = second.run("rc", body, ["v(b)"])
+    assert set(taken) == {"time", "v(b)"}
+    assert (taken["v(b)"] == waves["v(b)"]).all() and (taken["time"] == waves["time"]).all()
+
+
+@needs_ngspice
+def test_the_same_deck_at_once_in_two_benches_runs_once(tmp_path, monkeypatch):
+    sims = shared_pair(tmp_path, monkeypatch)
+    found = {}
+    threads = [threading.Thread(target=lambda sim=sim: found.update({id(sim): sim.run("rc", RC.format(ohm=1000, stop="2u"))[0]}))
+               for sim in sims]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert len(found) == 2 and len({value["level"] for value in found.values()}) == 1
+    assert sorted(sim.pool.runs[0]["cpu_s"] > 0 for sim in sims) == [False, True]
+
+
+@needs_ngspice
+def test_a_failed_deck_is_not_kept(tmp_path, monkeypatch):
+    first, second = shared_pair(tmp_path, monkeypatch)
+    broken = "x1 a b nosuchcell\n.tran 1p 1n\n"
+    for sim in (first, second):
+        with pytest.raises(SimulationError):
+            sim.run("rc", broken)
+    assert all(run["cpu_s"] > 0 for run in first.pool.runs + second.pool.runs)

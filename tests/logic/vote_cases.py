@@ -9,6 +9,7 @@ from model.lane_model import Vote
 ACQUIRE = (64, 16, 64, 8, True, False)
 TAIL = (32, 16, 512, 1, False, False)
 TAIL_GROW = (32, 16, 512, 1, False, True)
+AMPLITUDE = (32, 16, 512, 4, True, False)
 REFINE = (40, 64, 64, 1, False, False)
 SETTLE_CYCLES = 6           # from a word's votes to its last register step
 
@@ -122,8 +123,16 @@ async def vote_full_words(dut):
 
 
 @cocotb.test()
+async def vote_amplitude_rules(dut):
+    """The tail amplitude's rules: steps from 4 that halve on a reversal or on a block inside the dead zone, then
+    blocks of 16 doubling to 512 on reversals only. Weak biases among the strong ones put blocks inside the zone
+    while the step is above one (two such halvings in this stream)."""
+    await run(dut, AMPLITUDE, 11, zero_votes=False, biases=(-0.6, -0.04, 0.0, 0.04, 0.6, -0.25, 0.25))
+
+
+@cocotb.test()
 async def vote_tail_grow(dut):
-    """The amplitude's and pole's rules: blocks that also double on a block inside the dead zone, and the count of
+    """The pole's rules: blocks that also double on a block inside the dead zone, and the count of
     such blocks in a row at 512 that freezes the pole. Weak biases keep many blocks inside the zone."""
     grown, deepest = await run(dut, TAIL_GROW, 9, zero_votes=True, count=40000,
                                biases=(-0.3, -0.12, -0.04, 0.0, 0.0, 0.04, 0.12, 0.3))

@@ -68,7 +68,7 @@ We record here the design failures met while building the lane, each with its ca
 - With the slicers and the bias cell listed in signoff/sumnode.toml as cells without layout, signoff judged row sumnode_gain on the schematic only. The deck now includes their schematics itself as the bench's load and source, and signoff notes their 102 devices as in no layout. The summing node itself is extracted.
 - The planted fault on the tail DAC's reference patched only the schematic, which an extracted run no longer reads. It now draws the reference with 27 units in the layout and the schematic alike (a first try with 32 units shorted ibias to vdd in the layout), and h2 at ss_125C_1v71 falls to 35.5 mV (sumnode_range, extracted).
 - Against the schematic as it now stands (no wire estimates, `signoff sim --schematic`), the extracted summing node lowers h0 at ss_n40C_1v71 from 589.7 to 553.5 mV with its peak about 100 ps later and its own h2 from 4.16 to 3.77 % of h0 (sumnode_dr4), lowers h2 at code 15 at ss_125C_1v71 from 75.4 to 45.9 mV (sumnode_range), stretches τ at tt_025C_1v80 from 0.30 to 2.05 ns into 0.43 to 3.40 ns with steps of up to 16.8 % (tailpole_tau), and costs 3 to 8 % of the gain at 800 MHz (sumnode_ac). The pole steps are open (pending).
-- With the summing node extracted, the model's tail adaptation from mid-codes settles only after 92,326 UI at ss_125C_1v71 and 75,948 UI at ss_n40C_1v71 against the 65,536 UI of row tail_adaptation (39,106 and 45,250 UI at tt_025C_1v80 and ff_n40C_1v89; the lane bench's own model run, `signoff sim`). The schematic whole run gave 53,210 and 32,716 UI there. The codes end at amplitude 9 and pole 0 at ss_125C_1v71 and amplitude 2 and pole 3 at ss_n40C_1v71, and the settling figure is the last UI at which a code lies more than one step from its end, The model's own runs on the ss_125C_1v71 characterisation of that lane show the cause: the pole reaches 0 by about 27,000 UI, but the amplitude walks from the mid-code 32 down to 7 or 8 one step at a time, every 2,000 UI in most seeds and every 4,000 UI in the slowest (seed index 4, settled at 92,326 UI). The extracted node needs a quarter of the DAC's full scale at the slow corners, so the walk from the mid-code is long. Not mended.
+- With the summing node extracted, the model's tail adaptation from mid-codes settles only after 92,326 UI at ss_125C_1v71 and 75,948 UI at ss_n40C_1v71 against the 65,536 UI of row tail_adaptation (39,106 and 45,250 UI at tt_025C_1v80 and ff_n40C_1v89; the lane bench's own model run, `signoff sim`). The schematic whole run gave 53,210 and 32,716 UI there. The codes end at amplitude 9 and pole 0 at ss_125C_1v71 and amplitude 2 and pole 3 at ss_n40C_1v71, and the settling figure is the last UI at which a code lies more than one step from its end, The model's own runs on the ss_125C_1v71 characterisation of that lane show the cause: the pole reaches 0 by about 27,000 UI, but the amplitude walks from the mid-code 32 down to 7 or 8 one step at a time, every 2,000 UI in most seeds and every 4,000 UI in the slowest (seed index 4, settled at 92,326 UI). The extracted node needs a few codes of the DAC at the slow corners, so the walk from the mid-code is long. Mended in the logic and the model alike (rtl/dq_adapt.sv, rtl/dq_vote.sv, model/lane_model.py): the amplitude starts with steps of 4 codes, every halving step halves on a reversal or on a block inside the dead zone (so dLev and h1 also leave their coarse steps when they find no direction, and the acquisition ends after 800 to 4,800 UI in place of its 16,384 UI limit), and the pole takes no votes until the amplitude's step is down to one, because while the amplitude over-cancels the pole's gradient drives it towards its lower rail and it then walks back at 512-vote blocks. The amplitude's blocks no longer grow on a still block. On the same characterisations (model only, four lane seeds and four more, 32 runs) the worst settling fell from 92,326 to 50,592 UI; the DR-6 run on them settles 127 of 128 runs by 65,536 UI, the slowest 71,592 UI at ss_125C_1v71 (doc/review/dr6.md). Tried and dropped on the way: the amplitude's blocks not growing alone (worst 57,252 UI on four seeds, then 66,470 on eight), the pole waiting for the amplitude's first reversal (the pole's zero votes grew its blocks and froze it at the mid-code), and a coarse first step for the pole as well (DR-6 worst 68,460 UI).
 
 ## Slicer
 
@@ -156,8 +156,9 @@ We record here the design failures met while building the lane, each with its ca
 - With one worker, a failing deck gave its slot back before the pool marked the failure, so a waiting deck could start in between (three decks launched where one was expected, in 6 of 30 runs of the pool's test). The failure is now marked while the failing deck still holds its slot.
 - With the slots handed out in the order asked for, the front end's pad edges deck waited 150 s behind the sixteen summing-node tail decks, and the model bench's characterisation took 892 s of wall time (`signoff sim` model, tt_025C_1v80). A free slot now goes to the lowest-ranked waiting deck, with the tasks ranked in the order given, and the same bench took 792 s.
 - The lane bench now takes termination, trims, h1, err_code, amplitude and pole from the logic's full sequence around the corner's model. That sequence plants slicer offsets of up to ±20 mV in its plant, so lane 0's trims (41, 21, 43, 42 and 20 at tt, plain Python on the saved characterisation of the `signoff sim` lane run) put 13.5 to 18 mV of offset into the mismatch-free transistor slicers. The code run now plants no offsets, and the whole run put trim code 32 on every slicer at all four corners.
-- In the whole CI run the lane at tt_025C_1v80, with the logic's codes (amplitude 3, pole 14), printed "Error: 4.53493e+201, 2 out of range for ^" from the body source of a resistor in the error threshold DAC during the transient, and the bench failed, although ngspice went on to the end. A Newton iteration had sent a node of that DAC far out. The same deck in plain ngspice gave the same error, and with `rshunt=1e12` (1 Tohm from every node to ground) it ran without it, on the same time points, with the same 150 bits and 0 errors and energy within 0.06 % (plain ngspice of the deck that signoff wrote, analysed by the bench's own code). The lane deck now carries rshunt; the whole run's decks of the other three corners, rerun with it in plain ngspice, gave the same bits, eyes, energy and agreement as in the run. The model bench also gives way to the lane bench (nice 10), because the lane's characterisation, logic run and transient are the longest chain of the run.
-- The model's adaptation at tt_025C_1v80 now ends as late as 247,230 UI in the DR-6 run (`make dr6` on the whole run's characterisations), because the pole wanders near its upper rail. The logic's adaptation time-out of 262,144 UI a lane is then only 6 % above it. Open.
+- In the whole CI run the lane at tt_025C_1v80, with the logic's codes (amplitude 3, pole 14), printed "Error: 4.53493e+201, 2 out of range for ^" from the body source of a resistor in the error threshold DAC during the transient, and the bench failed, although ngspice went on to the end. A Newton iteration had sent a node of that DAC far out. The same deck in plain ngspice gave the same error, and with `rshunt=1e12` (1 Tohm from every node to ground) it ran without it, on the same time points, with the same 150 bits and 0 errors and energy within 0.06 % (plain ngspice of the deck that signoff wrote, analysed by the bench's own code). The lane deck now carries rshunt; the whole run's decks of the other three corners, rerun with it in plain ngspice, gave the same bits, eyes, energy and agreement as in the run. The model bench then gave way to the lane bench (nice 10), because the lane's characterisation, logic run and transient are the longest chain of the run; since the two share their characterisation decks it no longer does, or the lane would wait for decks run at low priority.
+- The model's adaptation at tt_025C_1v80 ended as late as 247,230 UI in the DR-6 run (`make dr6` on the whole run's characterisations), because the pole wandered near its upper rail, and the logic's adaptation time-out of 262,144 UI a lane was then only 6 % above it. With the coarse amplitude steps (Summing node section) the latest exit of the DR-6 run on the extracted lanes is 127,850 UI (ss_n40C_1v71, model), about half the time-out.
+- With the summing node extracted the whole .ci/run took 84 minutes (5,038 s, the landing's CI record of commit 7f2963e) against 52 before it. Three changes answer it. The lane and model benches characterised the same blocks at each corner twice, so a deck's result is now kept in the signoff run's own folder (spice_cache beside spec/, emptied by signoff at every run), keyed by the deck's text and the contents of every file it includes less comments, and the second bench to reach a deck waits for it and takes its result. The front end's pad load and DC transfer, two copies of the front end in one deck, needed gmin stepping at every point at -40 C and took over 25 CPU minutes at ff_n40C_1v89 (plain ngspice on the deck of a lane bench run); the two sweeps in decks of their own took 114 and 139 CPU s with the same figures to the last digit, and they now run side by side (45 and 43 CPU s at ss_125C_1v71). The three signoff configurations now run side by side in `make signoff`, each into its own log. The lane bench's characterisation at ss_125C_1v71 then took 1,692 CPU s (`signoff sim` lane, extracted).
 - The logic's stated models and pole weights were written again from the whole run's tt characterisation, on the cells that landed. The logic then chose pole 0 in place of 2 at ss_125C_1v71 (amplitude 1, h1 10), and with rshunt in the deck the lane's operating point there came out with the summing node at 1.35 V in place of 0.57 V, the bias cell in its normal state, so the lane made 67 errors in 150 bits (plain ngspice of the deck that signoff wrote, with the new codes). Without rshunt the same codes gave the normal operating point, and with rshunt the codes of the whole run gave it at all four corners. The lane therefore has a second DC solution in the summing node that the solver's path can reach. The weights and stated models were returned to their earlier state, so the lane runs the codes of the whole run. Open: the summing node's false state must be removed in the circuit, not avoided by the codes.
 
 ## Behavioural stand-ins

@@ -220,16 +220,18 @@ builds the lane with the model in the tree and runs its adapt() for 32 PRBS15 se
 
 - tests/cases/logic_model_tt.json: the characterised lane at the model's strobe and VREF codes (coarse 8, fine 8
   and 11, VREF 34) and termination code 27. Over 32 seeds the model adapts to dLev 40, h1 13 or 14, amplitude 9
-  or 10 and pole 6 to 8, and ends normally between 36,198 and 99,058 UI.
+  or 10 and pole 7 or 8 (h1 14), and ends normally between 35,786 and 84,778 UI (cases written again with the
+  coarse amplitude steps of the tail phase).
 - tests/cases/logic_planted_tail.json: a synthetic lane (h0 300 mV, h1 50 mV) with the realised tail planted at
-  amplitude 30 and pole 10. Over 32 seeds the model adapts to amplitude 30, pole 9 or 10, h1 20 or 21 and dLev 75,
-  and ends between 18,186 and 54,972 UI.
+  amplitude 30 and pole 10. Over 32 seeds the model adapts to amplitude 29 or 30, pole 10 or 11, h1 20 or 21 and
+  dLev 75, and ends between 22,014 and 52,626 UI.
 
 A code is held to be reached when it lies within one code of the span of the model's 32 seeds.
 
 The writer takes no more than the saved characterisation.json, so the lane bench can write a case at every corner
 from its own model run with `python scripts/write_logic_case.py --data CHARACTERISATION.json --corner CORNER --out
-FILE` (add `--run` to record the run that saved the file). Its 32 adaptation runs take about 110 CPU seconds for
+FILE` (add `--run` to record the run that saved the file, `--jobs` for the runs side by side, 4 by default). Its
+32 adaptation runs take about 110 CPU seconds for
 the characterised lane.
 
 The lane bench then runs `python tests/logic/run_logic.py --model FILE --codes` with SIGNOFF_DIR set to a folder of
@@ -241,20 +243,21 @@ a non-zero exit, a stdout line that is not `name = integer`, a missing code or f
 ### Results
 
 `.venv/bin/python tests/logic/run_logic.py` (RTL, Icarus 13 and cocotb 2.1 around the stated model of
-tests/cases/logic_model_tt.json, run in build/logic/h12/bench2): 21 cases, 0 failures, 3 minutes 38 s of wall time
-and 217 CPU seconds on the shared machine. `signoff sim signoff/lane.toml logic --corner tt_025C_1v80`
-(build/logic/h12/signoff_logic2) gave the same 21 cases and codes and row logic_bench met with 0 failures, in
-3 minutes 11 s. Bench `logic` prints the cases as logic.failures and logic.cases.
+tests/cases/logic_model_tt.json, run in build/logic/bench): 22 cases, 0 failures, 4 minutes 28 s of wall time and
+267 CPU seconds on the shared machine, with the tail phase's coarse amplitude steps and both cases written again
+for them. The figures of the table come from that run, except where a row says they come from the run before
+those steps (build/logic/h12/bench2, 21 cases, 0 failures, 3 minutes 38 s). Bench `logic` prints the cases as
+logic.failures and logic.cases.
 
 | Case | What it checks | Result |
 |---|---|---|
 | full_sequence | every phase from reset, random start positions, offsets of ±20 mV on every slicer | done, no flag, no misuse, 368 µs simulated |
 | codes_termination | ZQ code within one of the model's (27) | 26 |
 | codes_trims | all 40 trims within one code of the planted offsets | met |
-| codes_dfe | h1, dLev, amplitude and pole of every lane in the model's span ±1, error code from dLev and h1 | h1 13 or 14, dLev 40, amplitude 9, pole 7 or 8, error code 48 |
-| adaptation_exit | no adaptation time-out (DR-6) | lanes end 26.4 to 37.6 µs (42,240 to 60,192 UI) after their request, seen by the host's polls every 640 ns |
+| codes_dfe | h1, dLev, amplitude and pole of every lane in the model's span ±1, error code from dLev and h1 | h1 14, dLev 40, amplitude 9, pole 6 to 8, error code 48 |
+| adaptation_exit | no adaptation time-out (DR-6) | no time-out; the exit times were not read in this run (42,240 to 60,192 UI after the request in the run before the coarse steps) |
 | prbs_error_free | PRBS7 checked on every lane after adaptation (DR-6) | 0 errors in 16,384 bits a lane |
-| planted_tail | adaptation off the pole's rails, PRBS7 after it | amplitude 30, pole 10, h1 20 or 21, dLev 75, 0 PRBS7 errors, lanes end after 14.6 to 19.8 µs |
+| planted_tail | adaptation off the pole's rails, PRBS7 after it | passed; in the run before the coarse steps amplitude 30, pole 10, h1 20 or 21, dLev 75, 0 PRBS7 errors, lanes end after 14.6 to 19.8 µs |
 | zq_resistor_too_low | 100 Ω ZQ resistor | ZQ time-out flag alone, search restarted, no later phase |
 | zq_resistor_too_high | 400 Ω ZQ resistor | the same |
 | offset_planted_pair | DR-3: ±30 mV in the even pair of every lane, random state of the speculative loop | ep and em at 12 and 52, every other trim within one |
@@ -262,18 +265,19 @@ and 217 CPU seconds on the shared machine. `signoff sim signoff/lane.toml logic 
 | align_positions_8_to_15 | the other eight positions | the same, order 1 |
 | read_without_strobe | second review, case 3: ready given, no read clock | flag no strobe alone, offset never entered |
 | read_with_toggling_dq | second review, case 3: ready given, DQ carrying PRBS7 | flag DQ toggling alone, cal never asserted |
-| vote_acquisition_rules | dq_vote against the model's Vote, halving steps and blocks to 64, 12,000 votes | identical moves and final state |
+| vote_acquisition_rules | dq_vote against the model's Vote, halving steps (on a reversal or a still block) and blocks to 64, 12,000 votes | identical moves and final state |
 | vote_tail_rules | the same with steps of one, blocks to 512 and zero votes | identical |
 | vote_full_words | the acquisition rules with four votes in every word | identical |
-| vote_tail_grow | the amplitude's and pole's rules, blocks that also grow inside the dead zone, 40,000 votes | identical, with at least five blocks grown inside the zone and two still blocks in a row at 512 |
+| vote_amplitude_rules | the tail amplitude's rules, steps from 4 halving on a reversal or a still block, blocks to 512 on reversals only, 12,000 votes | identical, with two halvings on still blocks |
+| vote_tail_grow | the pole's rules, blocks that also grow inside the dead zone, 40,000 votes | identical, with at least five blocks grown inside the zone and two still blocks in a row at 512 |
 | vote_refine_rules | the refinement's rules, blocks of 64 from the start, four votes in every word | identical |
 | vote_state_by_word | the grown tail rules with idle cycles after each word, 24,000 votes | step, block, still count, reversals and still blocks at 512 equal to the model's after every word |
 | reset test | tb_reset in plain Icarus: every output after reset, with and without clk_rd | 92 checks, 0 unknown |
 
 The logic now lands inside the model's own spread on every lane of both cases, where the first logic's h1 and
 dLev spread over several codes. The refinement narrowed the spread of the model and of the logic alike.
-The model ends its 32 runs of the characterised lane after 36,198 to 99,058 UI and the logic its eight lanes
-after 42,240 to 60,192 UI, against the time-out of 262,144 UI.
+The model ends its 32 runs of the characterised lane after 35,786 to 84,778 UI, against the time-out of 262,144
+UI; the logic's eight lanes ended after 42,240 to 60,192 UI in the run before the coarse steps.
 
 `run_logic.py --codes` runs the full sequence alone and prints the codes (build/logic/h12/codes2): failures = 0 and the same codes as above, in 1 minute 34 s of wall
 time and 94 CPU seconds. On a copy in build/ whose engine ends each lane as its refinement starts, the same run
