@@ -56,7 +56,9 @@ def test_decks_run_side_by_side_in_own_folders(bare, order):
 
 @needs_ngspice
 def test_a_failed_deck_fails_the_batch_and_stops_the_others(bare):
-    sim = bare(workers=2)
+    # A slot for every deck: with fewer, the thread of a later deck can reach the pool first and take the long
+    # deck's slot, and the long deck would never start.
+    sim = bare(workers=3)
     decks = [{"name": "long", "body": RC.format(ohm=1000, stop="20u")},
              {"name": "broken", "body": "x1 a b nosuchcell\n.tran 1p 1n\n"},
              {"name": "short", "body": RC.format(ohm=1000, stop="2n")}]
