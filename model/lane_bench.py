@@ -17,13 +17,14 @@ from model.ngspice import ROOT, Simulator, SimulationError
 UI = 625e-12
 STEP = 5e-12
 TRIM_MID = 32
-PATTERN_BITS = 150
+PATTERN_BITS = 136           # a whole PRBS7 period after the SKIP_BITS that the eye passes over, and one more
 # The strobe runs a preamble before the data, as a DRAM's read strobe does: the strobe amplifier's input
 # coupling and the dividers settle over its first cycles.
 STROBE_START = 1e-9
 PREAMBLE_UI = 16
 DATA_START = STROBE_START + PREAMBLE_UI * UI
 MAX_SHIFT = 64
+LANE_PRIORITY = -5           # niceness added to the lane bench's own
 SKIP_BITS = 8
 
 
@@ -212,9 +213,14 @@ def model_comparison(chosen, time, waves, bits, vdd):
 def main(bench):
     corner = os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/lane" / corner))
-    # The model bench runs beside the lane bench at every corner, on the same decks: whichever reaches a deck
-    # first runs it, and the other takes its result (model.ngspice, shared results). Neither gives way, since
-    # the lane would then wait for decks run at low priority.
+    # The lane bench's characterisation, logic run and transient are the longest chain of the whole run, so its
+    # processes run ahead of the other benches' where the machine allows it. The model bench takes the lane
+    # bench's characterisation decks (model.ngspice, shared results) and runs at normal priority.
+    if bench == "lane":
+        try:
+            os.nice(LANE_PRIORITY)
+        except PermissionError:
+            print(f"note: the lane bench runs at normal priority, as this user may not set {LANE_PRIORITY}")
     sim = Simulator(folder / "work")
     data = lane_codes.characterise(sim)
     (folder / "characterisation.json").write_text(json.dumps(data))

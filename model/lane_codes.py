@@ -13,6 +13,8 @@ IDLE_UI = 20
 START_S = 1e-9
 EDGE_UI = 48
 STEP_RAMP = 20e-12
+STEP_AT_S = 5e-9                                                # the front end's step
+EDGES_STOP_S = START_S + (IDLE_UI + 2 * EDGE_UI + 2) * UI       # both edge decks
 VREF_MID = 32
 START = {"dlev": 64, "h1": 32, "amp": 32, "pole": 8}
 ADAPT_SEEDS = (1, 2, 3, 4)
@@ -84,13 +86,9 @@ TRANSFER = "\n".join([
 ])
 
 
-def characterisation_deck(code_term, vddq):
-    """Circuit a: driver, channel and the DQ front end with one falling and one rising edge.
-    Circuit b: a 20 ps full-swing step from a 10 ohm source at the attenuator's input, for the front end alone."""
+def edges_deck(code_term, vddq):
+    """Driver, channel and the DQ front end with one falling and one rising edge."""
     bits = [1] * IDLE_UI + [0] * EDGE_UI + [1] * EDGE_UI
-    low, high = 0.49 * vddq, vddq
-    t_step = 5e-9
-    stop = START_S + (len(bits) + 2) * UI
     return "\n".join([
         f'.include "{ROOT / "build/channel.spice"}"',
         f'.include "{ROOT / "benches/dram_driver.spice"}"',
@@ -101,12 +99,24 @@ def characterisation_deck(code_term, vddq):
         stimulus.pwl_source("vctl", "ctl", bits, UI, START_S),
         "xpad dq dq_in vddq 0 pad_esd",
         front_end("a", "dq", "dq_in", code_term, VREF_MID),
-        f"vstep src 0 pwl(0 {low} {t_step} {low} {t_step + STEP_RAMP} {high})",
+        ".options klu", f".tran {STEP} {EDGES_STOP_S}",
+        ".control", "run", "linearize", "$WRDATA", ".endc",
+    ])
+
+
+def step_deck(code_term, vddq):
+    """A 20 ps full-swing step from a 10 ohm source at the attenuator's input, for the front end alone. It runs
+    in a deck of its own, as the pad edges' deck with both circuits cost more than the two apart."""
+    low, high = 0.49 * vddq, vddq
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vddq vddq 0 {vddq}",
+        f"vstep src 0 pwl(0 {low} {STEP_AT_S} {low} {STEP_AT_S + STEP_RAMP} {high})",
         "rsrc src b_in 10",
         front_end("b", "b_in", "b_in", code_term, VREF_MID),
-        ".options klu", f".tran {STEP} {stop}",
+        ".options klu", f".tran {STEP} {EDGES_STOP_S}",
         ".control", "run", "linearize", "$WRDATA", ".endc",
-    ]), bits, t_step, low, high
+    ])
 
 
 def load_deck(code_term, vddq):
@@ -236,14 +246,14 @@ def indexed(values, name):
 
 
 def edges_and_step(sim, code_term):
-    deck, bits, t_step, _, _ = characterisation_deck(code_term, sim.vddq)
     found = sim.side_by_side({
         "strobe_path": lambda path_sim: strobe_path(path_sim, code_term),
-        "load": lambda load_sim: pad_load(load_sim, code_term),
-        "edges": lambda edge_sim: edge_sim.run("frontend_edges", deck, ["v(dq_in)", "v(b_in)", "v(bsum_p)",
-                                                                        "v(bsum_n)"])})
-    _, waves = found["edges"]
-    time, pad = waves["time"], waves["v(dq_in)"]
+        "edges": lambda edge_sim: edge_sim.run("frontend_edges", edges_deck(code_term, sim.vddq), ["v(dq_in)"]),
+        "step": lambda step_sim: step_sim.run("frontend_step", step_deck(code_term, sim.vddq),
+                                              ["v(b_in)", "v(bsum_p)", "v(bsum_n)"]),
+        "load": lambda load_sim: pad_load(load_sim, code_term)})
+    _, edges = found["edges"]
+    time, pad = edges["time"], edges["v(dq_in)"]
     t_fall, t_rise = START_S + IDLE_UI * UI, START_S + (IDLE_UI + EDGE_UI) * UI
     window = np.arange(0, EDGE_UI * UI - 2 * UI, STEP)
     v_high = float(np.interp(t_fall - STEP, time, pad))
@@ -253,17 +263,20 @@ def edges_and_step(sim, code_term):
 
     # The source's own resistance and the termination divide the step, so it is scaled by the step at b_in. The
     # ramp's middle is the step's instant, or the front end would read half a ramp slow.
+    _, waves = found["step"]
+    time = waves["time"]
     y = waves["v(bsum_p)"] - waves["v(bsum_n)"]
     b_in = waves["v(b_in)"]
-    y_low, low = (float(np.interp(t_step - STEP, time, wave)) for wave in (y, b_in))
+    y_low, low = (float(np.interp(STEP_AT_S - STEP, time, wave)) for wave in (y, b_in))
     swing = float(b_in[-1]) - low
-    after = np.arange(0, time[-1] - t_step - STEP_RAMP, STEP)
-    step = (np.interp(t_step + STEP_RAMP / 2 + after, time, y) - y_low) / swing
+    after = np.arange(0, time[-1] - STEP_AT_S - STEP_RAMP, STEP)
+    step = (np.interp(STEP_AT_S + STEP_RAMP / 2 + after, time, y) - y_low) / swing
     gain = step[-1]
     load, transfer = found["load"]
     pad_edges = {"rise": {"dt": STEP, "v": rise.tolist()}, "fall": {"dt": STEP, "v": fall.tolist()},
                  "v_low": v_low, "v_high": v_high, "load": load, "strobe_phase_s": found["strobe_path"]}
-    return pad_edges, {"dt": STEP, "v": step.tolist(), "transfer": transfer}, y_low, low, gain, waves
+    return pad_edges, {"dt": STEP, "v": step.tolist(), "transfer": transfer}, y_low, low, gain, {"edges": edges,
+                                                                                                  "step": waves}
 
 
 def pad_load(sim, code_term):

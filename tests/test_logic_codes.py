@@ -184,7 +184,7 @@ class Stop(Exception):
     pass
 
 
-def bench(tmp_path, monkeypatch, mode):
+def bench(tmp_path, monkeypatch, mode, nice=None):
     """lane_bench.main with the characterisation, the model's choice and the logic faked, stopped at the deck."""
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
     (tmp_path / "cells.spice").write_text("* none\n")
@@ -205,7 +205,7 @@ def bench(tmp_path, monkeypatch, mode):
 
     monkeypatch.setattr(lane_bench.logic_codes, "find", find)
     monkeypatch.setattr(lane_bench, "lane_deck", deck)
-    monkeypatch.setattr(lane_bench.os, "nice", lambda increment: asked.update(nice=increment))
+    monkeypatch.setattr(lane_bench.os, "nice", nice or (lambda increment: asked.update(nice=increment)))
     if mode == "lane":
         with pytest.raises(Stop):
             lane_bench.main(mode)
@@ -239,5 +239,15 @@ def test_model_mode_runs_no_logic(tmp_path, monkeypatch, capsys):
     assert record["termination"] == {"code": 27, "source": "model, front end's termination table"}
 
 
-def test_the_lane_bench_keeps_its_priority(tmp_path, monkeypatch):
-    assert "nice" not in bench(tmp_path, monkeypatch, "lane")
+def test_the_lane_bench_runs_ahead_of_the_others(tmp_path, monkeypatch):
+    assert bench(tmp_path, monkeypatch, "lane")["nice"] == lane_bench.LANE_PRIORITY < 0
+
+
+def test_the_lane_bench_goes_on_where_it_may_not_raise_its_priority(tmp_path, monkeypatch, capsys):
+    def refuse(increment):
+        raise PermissionError("not permitted")
+
+    asked = bench(tmp_path, monkeypatch, "lane", nice=refuse)
+    assert asked["deck"]["h1"] == 19
+    assert any(line.startswith("note: the lane bench runs at normal priority") for line in
+               capsys.readouterr().out.splitlines())
