@@ -12,7 +12,7 @@ import numpy as np
 
 from model import lane_codes, lane_model, logic_codes, measure, stimulus
 from model.lane_codes import ties
-from model.ngspice import ROOT, Simulator, SimulationError
+from model.ngspice import ROOT, Simulator, SimulationError, cache_folder
 
 UI = 625e-12
 STEP = 5e-12
@@ -25,6 +25,7 @@ PREAMBLE_UI = 16
 DATA_START = STROBE_START + PREAMBLE_UI * UI
 MAX_SHIFT = 64
 LANE_PRIORITY = -5           # niceness added to the lane bench's own
+LANE_WORKERS = 3             # its characterisation's decks at once, ahead of the other benches
 SKIP_BITS = 8
 
 
@@ -221,7 +222,7 @@ def main(bench):
             os.nice(LANE_PRIORITY)
         except PermissionError:
             print(f"note: the lane bench runs at normal priority, as this user may not set {LANE_PRIORITY}")
-    sim = Simulator(folder / "work")
+    sim = Simulator(folder / "work", workers=LANE_WORKERS if bench == "lane" else None, cache=cache_folder())
     data = lane_codes.characterise(sim)
     (folder / "characterisation.json").write_text(json.dumps(data))
     chosen = lane_codes.choose(sim, data)

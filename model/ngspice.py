@@ -32,10 +32,12 @@ WORKERS_VARIABLE = "MOSAIC_SPICE_WORKERS"
 
 
 # SHARED RESULTS
-# The lane and model benches of one signoff run characterise the same blocks at the same corner. A deck's result
-# is kept under the run's own folder, which signoff empties at the start of every run, keyed by the deck's text
-# and the contents of every file it includes; a bench that meets a deck already run, or running, in another bench
-# of the same run waits for it and takes its result. CACHE_VARIABLE names another folder, or "off".
+# The lane and model benches of one signoff run characterise the same blocks at the same corner. A simulator
+# given a cache folder keeps each deck's values and written vectors there, keyed by the deck's text and the
+# contents of every file it includes, and a simulator of another bench that meets a deck already run, or running,
+# waits for it and takes its result. Files that a deck writes by itself are not kept, so only decks that return
+# everything through values and vectors may share. cache_folder() gives the signoff run's own folder, which
+# signoff empties at the start of every run; CACHE_VARIABLE names another folder, or "off".
 CACHE_VARIABLE = "MOSAIC_SPICE_CACHE"
 INCLUDE = re.compile(r'(?im)^\s*\.(?:include|lib)\s+"?([^"\s]+)"?')
 
@@ -201,7 +203,7 @@ class Simulator:
     def __init__(self, folder, header=None, netlist=None, corner=None, workers=None, pool=None, rank=(),
                  cache=None):
         self.folder = Path(folder)
-        self.cache = cache_folder() if cache is None else (Path(cache) if cache else None)
+        self.cache = Path(cache) if cache else None
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = Path(header or os.environ["SIGNOFF_HEADER"]).resolve()
         self.netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"]).resolve()
@@ -226,7 +228,7 @@ class Simulator:
         if not re.fullmatch(r"[\w.-]+", name) or name in (".", ".."):
             raise ValueError(f"run folder {name!r} is not a plain name")
         return Simulator(self.folder / name, self.header, self.netlist, self.corner, pool=self.pool,
-                         rank=self.rank + ((rank,) if rank is not None else ()), cache=self.cache or False)
+                         rank=self.rank + ((rank,) if rank is not None else ()), cache=self.cache)
 
     def run(self, name, body, vectors=(), step=None, may_fail=(), minutes=30):
         """Run one deck. Returns (values, waves): printed 'name = number' lines, and the named vectors on a time or

@@ -346,3 +346,14 @@ def test_a_failed_deck_is_not_kept(tmp_path, monkeypatch):
         with pytest.raises(SimulationError):
             sim.run("rc", broken)
     assert all(run["cpu_s"] > 0 for run in first.pool.runs + second.pool.runs)
+
+
+def test_a_simulator_shares_only_when_given_a_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run" / "spec" / "termination" / "tt_025C_1v80"))
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("* none\n")
+    plain = Simulator(tmp_path / "a", tmp_path / "header.spice", tmp_path / "cells.spice", workers=1)
+    assert plain.cache is None and plain.fork("b").cache is None
+    shared = Simulator(tmp_path / "c", tmp_path / "header.spice", tmp_path / "cells.spice", workers=1,
+                       cache=ngspice.cache_folder())
+    assert shared.cache == tmp_path / "run" / "spice_cache" and shared.fork("d").cache == shared.cache

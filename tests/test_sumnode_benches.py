@@ -98,7 +98,7 @@ def leaves_used(text):
 
 def test_no_bench_instantiates_a_leaf_alone():
     decks = [(name, bench, text) for name, bench, text in deck_benches()]
-    decks.append(("lane", "termination", termination.PAD_DECK))
+    decks += [("lane", "termination", termination.PAD_AC_DECK), ("lane", "termination", termination.PAD_DC_DECK)]
     for name, bench, text in decks:
         assert not leaves_used(text), f"{name}:{bench}"
 

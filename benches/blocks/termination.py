@@ -147,11 +147,12 @@ echo "zq_vdd_v = $&vl"
 """
 
 
-# PAD DECK
+# PAD DECKS
 # The termination at the code found, with the pad cell, the attenuator and the real preamp behind it. The port
 # stands for the DRAM's 40 ohm pull-down and 8 ohm of line, so a port at 0 V puts the pad at its low level. The
-# impedance is read at the pad, so the port does not enter the return loss.
-PAD_DECK = """\
+# impedance is read at the pad, so the port does not enter the return loss. The DC sweep leaves the summing node
+# out, because its gates draw no current and with the extracted node every point needed gmin stepping at -40 C.
+PAD_CIRCUIT = """\
 vd vdd 0 {{vdd}}
 vq vddq 0 {{vddq}}
 vqp vddq_pad 0 {{vddq}}
@@ -179,6 +180,9 @@ xpad pad inner vddq_pad 0 pad_esd
 xterm pad vddq 0 en_b code0 code1 code2 code3 code4 code5 termination
 xatt inner out vdd 0 0 attenuator
 
+"""
+
+PAD_SUMMING_NODE = """\
 * SUMMING NODE
 * VREF at code 35 from its own vddq source, the strobe bias output into a diode like its block's own, the DAC idle
 * with the decision held low and the longest pole code
@@ -190,6 +194,9 @@ xsum out vref outp outn 0 vdd vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd ib_pre ib_dac 
 cw_outp outp 0 25f ; wire, est. (five slicers)
 cw_outn outn 0 25f ; wire, est. (five slicers)
 
+"""
+
+PAD_DC_DECK = PAD_CIRCUIT + """\
 .control
 set wr_singlescale
 set wr_vecnames
@@ -206,6 +213,21 @@ echo "pad_vddq_v = $&vq"
 let top = vq + 0.1
 dc vport -0.15 $&top 0.02
 wrdata pad_dc.txt v(pad) i(vport) i(vq)
+
+.endc
+"""
+
+PAD_AC_DECK = PAD_CIRCUIT + PAD_SUMMING_NODE + """\
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let supply = v(vddq)
+set first = $curplot
+setplot new
+set table = $curplot
+let vq = {{$first}}.supply
+echo "pad_vddq_v = $&vq"
 
 * AC AT THREE LEVELS
 * Port at 0 (pad low), at vddq/2 (pad near 0.75 vddq) and at vddq (pad high)
@@ -443,9 +465,10 @@ def main():
     print(f"replica_above_ohm = {replica_above:.3f}")
 
     levels = [(code >> bit) & 1 for bit in range(BITS)]
-    values, _ = sim.run("pad", PAD_DECK.format(levels=levels))
+    (values, _), _ = sim.run_many([{"name": "pad_ac", "body": PAD_AC_DECK.format(levels=levels)},
+                                   {"name": "pad_dc", "body": PAD_DC_DECK.format(levels=levels)}])
     vddq = values["pad_vddq_v"]
-    sweep = read_table(folder / "pad_dc.txt", 4)
+    sweep = read_table(folder / "pad_dc" / "pad_dc.txt", 4)
     open_level, pad_levels, ohm = pad_resistance(sweep[:, 1], sweep[:, 2], vddq)
     worst = worst_resistance(ohm)
     termination_half = termination_ohm(sweep[:, 1], -sweep[:, 3], vddq, 0.5 * vddq)
@@ -458,7 +481,7 @@ def main():
 
     losses = {}
     for level in ("low", "mid", "high"):
-        losses[level] = return_loss_db(*pad_impedance(folder / f"pad_ac_{level}.txt"))
+        losses[level] = return_loss_db(*pad_impedance(folder / "pad_ac" / f"pad_ac_{level}.txt"))
         print(f"return_loss_{level}_db = {losses[level]:.2f}")
     print(f"return_loss_db = {max(losses.values()):.2f}")
 
