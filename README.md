@@ -31,26 +31,39 @@ adapts h1, dLev and the tail codes, and the transistor lane then carries PRBS7 w
 ### With the summing node extracted
 
 The summing node is drawn, and signoff/lane.toml simulates the netlist extracted from its layout (capacitance
-only) in every bench that lists it. The figures below come from `signoff sim signoff/lane.toml lane --corner C`
-runs of the lane bench, one a corner, on the final layout, except tt_025C_1v80, which ran on a draft of the same
-layout with the pole MIM still at 8 x 8 um. The other blocks are schematic.
+only) in every bench that lists it; the other blocks are schematic. The figures below come from one whole
+`.ci/run` on a clean clone of commit b38c6e9 (52 minutes 55 s of wall time on eight cores), lane bench and
+model rows from its `signoff run signoff/lane.toml`, the gain from its `signoff run signoff/sumnode.toml`.
 
-| Row | Limit | tt_025C_1v80 (draft) | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | Status |
+| Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane | 0 | 0 of 150 bits | 0 of 150 bits | 0 of 150 bits | 0 of 150 bits | met |
-| Eye height at the slicer input, selected branch | at least 100 mV (slow) | 291.7 mV | 263.8 mV | 391 mV | 272.4 mV | met |
-| Eye width there | at least 0.40 UI (slow) | 0.96 UI | 0.95 UI | 0.85 UI | 0.94 UI | met |
-| Receiver energy, termination excluded | at most 16 pJ/bit (tt) | 8.84 pJ/bit | 7.73 pJ/bit | 7.24 pJ/bit | 10.32 pJ/bit | met |
-| Model against transistors, eye height | at most 20 % | 8.1 % | 3.8 % | 6.1 % | 14.8 % | met |
-| Tail adaptation from mid-codes, model (lane bench's own model run) | at most 65,536 UI | 39,106 UI | 92,326 UI | 75,948 UI | 45,250 UI | missed at the slow corners |
-| Timing margin at an estimated 1e-12, model (stretch) | at least 0.25 UI | 0.82 UI | 0.80 UI | 0.79 UI | 0.81 UI | met |
-| Summing node gain at 800 MHz, extracted, five slicers as load | at least 1.36 V/V | 2.05 | 1.85 | 2.46 | 2.14 | met (`signoff run signoff/sumnode.toml`, SIGNOFF PASS) |
-| Realised h2 at the longest pole, full amplitude (our row, DR-5) | at least 40 mV | 107.5 mV | 45.9 mV | 64.4 mV | 142.6 mV | met (sumnode_range, extracted) |
+| PRBS7 bit errors, transistor lane | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | met |
+| Eye height at the slicer input, selected branch | at least 100 mV (slow) | 277.9 mV | 264.7 mV | 387.4 mV | 276.5 mV | met |
+| Eye width there | at least 0.40 UI (slow) | 0.94 UI | 0.96 UI | 0.85 UI | 0.93 UI | met |
+| Receiver energy, termination excluded | at most 16 pJ/bit (tt) | 8.73 pJ/bit | 7.71 pJ/bit | 7.26 pJ/bit | 10.19 pJ/bit | met |
+| Model against transistors, eye height | at most 20 % | 8.7 % | 3.2 % | 6.1 % | 15.2 % | met; the review's 10 % is missed at ff |
+| Tail adaptation from mid-codes, model | at most 65,536 UI | 42,704 UI | 40,158 UI | 44,756 UI | 50,592 UI | met |
+| Timing margin at an estimated 1e-12, model (stretch) | at least 0.25 UI | 0.81 UI | 0.80 UI | 0.79 UI | 0.81 UI | met |
+| Termination after ZQ calibration | 45 to 55 ohm | | | 46.8 ohm (worst) | | met (48.4 ohm at best) |
+| Pad return loss, 10 to 800 MHz, termination on | at most -18 dB | | | -23.7 dB (worst) | | met |
+| Logic bench failures (RTL, once) | 0 | 0 of 22 cases and the reset test | | | | met |
+| Summing node gain at 800 MHz, five slicers as load | at least 1.36 V/V | 2.05 | 1.85 | 2.46 | 2.14 | met (SIGNOFF PASS) |
+| Realised h2 at the longest pole, full amplitude (our row, DR-5) | at least 40 mV | 107.5 mV | 45.9 mV | 64.4 mV | 142.6 mV | met |
+| Slicer offset after trim, 20 mismatch samples | at most 12 mV | | | | | not measured in that run: one sample ran past its 20-minute time-out, now 45 |
+| Logic setup and hold slack, route violations | flow rows | | | | | not run: the OpenROAD flow of the logic is not in the tree yet (pending) |
 
-The logic found h1 14, 14, 8 and 15, amplitude 6, 9, 2 and 6 and pole 9, 0, 3 and 14 in these lanes. The
-tail adaptation of the model now takes longer than the specification's 65,536 UI at both slow corners. The
-drawn pole network lengthens tau by up to 37 % at code 15 and steps it by up to 16.8 % a code, and the tail
-table changed with it. This regression came with the extracted summing node and is not mended.
+The logic found termination codes 26, 37, 34 and 17, h1 15, 14, 9 and 14, amplitude 5, 8, 2 and 6 and pole
+13, 0, 1 and 14, with trim code 32 on every slicer of the mismatch-free schematic, and the lanes took these
+codes. The transistor lane cost 8.2, 7.5, 7.9 and 9.0 CPU s a bit, and each corner's characterisation 1,362 to
+1,790 CPU s, which the model bench took from the lane bench's runs. The transistor eye centre lies 0.052,
+0.008, 0.132 and 0.016 UI from the model's sampling instant (DR-8 asks 0.05 UI) and the model's pad eye 0.55,
+0.25, 0.42 and 0.33 % from the transistors' (DR-9 asks 3 %).
+
+Against the schematic, the drawn summing node moved h0 at ss_n40C_1v71 from 589.7 to 553.5 mV, the summing
+node's own h2 from 4.16 to 3.77 % of h0, h2 at pole code 15 at ss_125C_1v71 from 75.4 to 45.9 mV and tau at tt
+from 0.30 to 2.05 ns to 0.43 to 3.40 ns (`signoff sim`, `--schematic` against extracted; design notes, Summing
+node). Because the extracted node needs only a few amplitude codes at the slow corners, the tail adaptation
+now starts with coarse amplitude steps and lets the pole wait for them (design review, DR-6).
 
 ### Schematic, whole run
 
@@ -91,15 +104,18 @@ The review figures of the same run: the transistor eye centre lies 0.004, 0.008,
 model's sampling instant (DR-8 asks 0.05 UI, missed at ss_n40C_1v71), and the model's pad eye lies 0.55, 0.30,
 0.18 and 0.32 % from the transistors' (DR-9 asks 3 %). The model's DR-6 run (`make dr6` on that run's
 characterisations, doc/review/dr6.md) settled all 128 runs within 65,536 UI, and its sweeps (`make sweeps`,
-doc/review/sweeps.md) give the eye and codes at 40, 50 and 60 ohm and both stub lengths. The adapted pole sits
-on or next to a rail at every corner (R3-2, pending).
+doc/review/sweeps.md) give the eye and codes at 40, 50 and 60 ohm and both stub lengths. The sweeps have not
+been taken again on the extracted lanes; the DR-6 run has, with the present adaptation (doc/review/dr6.md, 127
+of 128 runs settled, pending dr6_settling). The adapted pole sits on or next to a rail at every corner
+(R3-2, pending).
 
 The whole `.ci/run` took 66.7 minutes of wall time on eight cores and 374 CPU minutes, with `make offset-path`
 running beside it, against 60 minutes and 200 CPU minutes. The lane transient cost 7.1 to 8.3 CPU s a bit.
 Since that run the model bench gives way to the lane bench and row tail_range takes a bench of one run in place
 of sumnode_dr5; their effect on the whole run's time was not measured, and both misses stay pending.
 
-The PRBS7 runs compare 150 bits a corner, which proves no low error rate. The timing margin is an estimate from
+The PRBS7 runs compare 136 bits a corner in the extracted lanes (150 in the schematic run), which proves no
+low error rate. The timing margin is an estimate from
 the model with 1 mV rms Gaussian input noise and 8 ps rms Gaussian strobe jitter. No compliance with any
 standard is claimed.
 
