@@ -386,7 +386,7 @@ QUIET_VOTES = 3 * 512
 REFINE_LIMIT_WORDS = 2048
 POLE_STILL_BLOCKS = 2        # blocks in a row inside the dead zone at 512 votes that freeze the pole
 POLE_AMPLITUDE_FLOOR = 2     # below this amplitude code the pole votes zero
-AMP_FIRST_STEP = 4           # the amplitude's first step from mid-code, halving on each reversal
+AMP_FIRST_STEP = 4           # the amplitude's first step from mid-code, halving on a reversal or a still block
 REGRESSOR_TAPS = 24
 REGRESSOR_BITS = 3
 

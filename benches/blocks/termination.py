@@ -196,7 +196,7 @@ cw_outn outn 0 25f ; wire, est. (five slicers)
 
 """
 
-PAD_DC_DECK = PAD_CIRCUIT + """\
+PAD_START = """\
 .control
 set wr_singlescale
 set wr_vecnames
@@ -208,6 +208,9 @@ set table = $curplot
 let vq = {{$first}}.supply
 echo "pad_vddq_v = $&vq"
 
+"""
+
+PAD_DC_DECK = PAD_CIRCUIT + PAD_START + """\
 * DC SWEEP
 * From below the low level to above the open level
 let top = vq + 0.1
@@ -217,18 +220,7 @@ wrdata pad_dc.txt v(pad) i(vport) i(vq)
 .endc
 """
 
-PAD_AC_DECK = PAD_CIRCUIT + PAD_SUMMING_NODE + """\
-.control
-set wr_singlescale
-set wr_vecnames
-op
-let supply = v(vddq)
-set first = $curplot
-setplot new
-set table = $curplot
-let vq = {{$first}}.supply
-echo "pad_vddq_v = $&vq"
-
+PAD_AC_DECK = PAD_CIRCUIT + PAD_SUMMING_NODE + PAD_START + """\
 * AC AT THREE LEVELS
 * Port at 0 (pad low), at vddq/2 (pad near 0.75 vddq) and at vddq (pad high)
 setplot $table
