@@ -31,9 +31,10 @@ adapts h1, dLev and the tail codes, and the transistor lane then carries PRBS7 w
 ### With the summing node extracted
 
 The summing node is drawn, and signoff/lane.toml simulates the netlist extracted from its layout (capacitance
-only) in every bench that lists it; the other blocks are schematic. The figures below come from one whole
-`.ci/run` on a clean clone of commit b38c6e9 (52 minutes 55 s of wall time on eight cores), lane bench and
-model rows from its `signoff run signoff/lane.toml`, the gain from its `signoff run signoff/sumnode.toml`.
+only) in every bench that lists it; the other blocks are schematic. The figures below come from the whole
+`.ci/run` on a clean clone of commit 6a07259 (52 minutes 30 s of wall time on eight cores), lane bench and
+model rows from its `signoff run signoff/lane.toml`, the gain from its `signoff run signoff/sumnode.toml`. The
+run of b38c6e9 before it gave the same lane and model figures.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|---|
@@ -49,7 +50,7 @@ model rows from its `signoff run signoff/lane.toml`, the gain from its `signoff 
 | Logic bench failures (RTL, once) | 0 | 0 of 22 cases and the reset test | | | | met |
 | Summing node gain at 800 MHz, five slicers as load | at least 1.36 V/V | 2.05 | 1.85 | 2.46 | 2.14 | met (SIGNOFF PASS) |
 | Realised h2 at the longest pole, full amplitude (our row, DR-5) | at least 40 mV | 107.5 mV | 45.9 mV | 64.4 mV | 142.6 mV | met |
-| Slicer offset after trim, 20 mismatch samples | at most 12 mV | | | | | not measured in that run: one sample ran past its 20-minute time-out, now 45 |
+| Slicer offset after trim, worst of five, 20 mismatch samples | at most 12 mV | 3 mV | | | | met (untrimmed 7.25 to 49.25 mV) |
 | Logic setup and hold slack, route violations | flow rows | | | | | not run: the OpenROAD flow of the logic is not in the tree yet (pending) |
 
 The logic found termination codes 26, 37, 34 and 17, h1 15, 14, 9 and 14, amplitude 5, 8, 2 and 6 and pole
