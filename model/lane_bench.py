@@ -12,7 +12,7 @@ import numpy as np
 
 from model import lane_codes, lane_model, logic_codes, measure, stimulus
 from model.lane_codes import ties
-from model.ngspice import ROOT, Simulator, SimulationError, cache_folder
+from model.ngspice import ROOT, Simulator, SimulationError
 
 UI = 625e-12
 STEP = 5e-12
@@ -215,14 +215,13 @@ def main(bench):
     corner = os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/lane" / corner))
     # The lane bench's characterisation, logic run and transient are the longest chain of the whole run, so its
-    # processes run ahead of the other benches' where the machine allows it. The model bench takes the lane
-    # bench's characterisation decks (model.ngspice, shared results) and runs at normal priority.
+    # processes run ahead of the other benches' where the machine allows it.
     if bench == "lane":
         try:
             os.nice(LANE_PRIORITY)
         except PermissionError:
             print(f"note: the lane bench runs at normal priority, as this user may not set {LANE_PRIORITY}")
-    sim = Simulator(folder / "work", workers=LANE_WORKERS if bench == "lane" else None, cache=cache_folder())
+    sim = Simulator(folder / "work", workers=LANE_WORKERS if bench == "lane" else None)
     data = lane_codes.characterise(sim)
     (folder / "characterisation.json").write_text(json.dumps(data))
     chosen = lane_codes.choose(sim, data)

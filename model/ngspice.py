@@ -1,10 +1,7 @@
 """Runs ngspice decks on the project's cells at one corner, as signoff's header and netlist give them."""
 
 import contextlib
-import fcntl
-import hashlib
 import itertools
-import json
 import os
 import re
 import subprocess
@@ -29,43 +26,6 @@ START_UP = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\
 # signoff runs the four corners of a bench together on eight cores, so a bench runs two decks at a time.
 WORKERS = 2
 WORKERS_VARIABLE = "MOSAIC_SPICE_WORKERS"
-
-
-# SHARED RESULTS
-# The lane and model benches of one signoff run characterise the same blocks at the same corner. A simulator
-# given a cache folder keeps each deck's values and written vectors there, keyed by the deck's text and the
-# contents of every file it includes, and a simulator of another bench that meets a deck already run, or running,
-# waits for it and takes its result. Files that a deck writes by itself are not kept, so only decks that return
-# everything through values and vectors may share. cache_folder() gives the signoff run's own folder, which
-# signoff empties at the start of every run; CACHE_VARIABLE names another folder, or "off".
-CACHE_VARIABLE = "MOSAIC_SPICE_CACHE"
-INCLUDE = re.compile(r'(?im)^\s*\.(?:include|lib)\s+"?([^"\s]+)"?')
-
-
-def cache_folder(environment=None):
-    """The shared result folder: CACHE_VARIABLE when set ("off" for none), else spice_cache beside the spec folder
-    of signoff's run folder ($SIGNOFF_DIR = RUN/spec/BENCH/CORNER), else None."""
-    environment = os.environ if environment is None else environment
-    named = environment.get(CACHE_VARIABLE, "").strip()
-    if named:
-        return None if named == "off" else Path(named)
-    parts = Path(environment.get("SIGNOFF_DIR", "")).parts
-    if "spec" not in parts[:-1]:
-        return None
-    return Path(*parts[:len(parts) - 1 - parts[::-1].index("spec")]) / "spice_cache"
-
-
-def deck_key(corner, name, body, files):
-    """A digest of everything that a deck's result depends on: its corner, name and body, the start-up lines, and
-    the contents of the files it includes, less their comment lines (signoff's netlist names its bench in one).
-    files are (label, path) pairs, the label standing for a path that differs from bench to bench, as signoff's
-    header and netlist do. A missing file raises."""
-    digest = hashlib.sha256("\0".join([corner, name, START_UP, body]).encode())
-    for label, path in files:
-        lines = Path(path).read_text(errors="replace").splitlines()
-        kept = "\n".join(line for line in lines if not line.lstrip().startswith("*"))
-        digest.update(f"{label}\0{kept}\0".encode())
-    return digest.hexdigest()
 
 
 class SimulationError(RuntimeError):
@@ -200,10 +160,8 @@ def launch(pool, deck, minutes):
 class Simulator:
     """One corner's simulator. header and netlist are files that signoff wrote, or our own for work outside it."""
 
-    def __init__(self, folder, header=None, netlist=None, corner=None, workers=None, pool=None, rank=(),
-                 cache=None):
+    def __init__(self, folder, header=None, netlist=None, corner=None, workers=None, pool=None, rank=()):
         self.folder = Path(folder)
-        self.cache = Path(cache) if cache else None
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = Path(header or os.environ["SIGNOFF_HEADER"]).resolve()
         self.netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"]).resolve()
@@ -228,7 +186,7 @@ class Simulator:
         if not re.fullmatch(r"[\w.-]+", name) or name in (".", ".."):
             raise ValueError(f"run folder {name!r} is not a plain name")
         return Simulator(self.folder / name, self.header, self.netlist, self.corner, pool=self.pool,
-                         rank=self.rank + ((rank,) if rank is not None else ()), cache=self.cache)
+                         rank=self.rank + ((rank,) if rank is not None else ()))
 
     def run(self, name, body, vectors=(), step=None, may_fail=(), minutes=30):
         """Run one deck. Returns (values, waves): printed 'name = number' lines, and the named vectors on a time or
@@ -253,10 +211,7 @@ class Simulator:
         deck.write_text(text)
         log = self.folder / f"{name}.log"
         # The outcome is read while the slot is held, so that a failure stops the batch before another deck starts.
-        with self.pool.slot(name, self.rank), self._shared(deck, text) as shared:
-            if shared.found:
-                log.write_text(f"taken from the same deck run in this signoff run: {shared.entry}\n")
-                return shared.load()
+        with self.pool.slot(name, self.rank):
             code, stdout, stderr, _ = launch(self.pool, deck, minutes)
             output = stdout + stderr
             log.write_text(output)
@@ -279,31 +234,7 @@ class Simulator:
                 waves["time"] = table[:, 0]
                 for index, vector in enumerate(vectors):
                     waves[vector] = table[:, 2 * index + 1]
-            shared.save(values, waves)
         return values, waves
-
-    @contextlib.contextmanager
-    def _shared(self, deck, text):
-        """The deck's entry in the shared folder, held locked while the deck runs, or a null entry."""
-        if self.cache is None:
-            yield _Entry(None)
-            return
-        body = "\n".join(text.splitlines()[1:])       # the title line names the run folder's corner only
-        files = [("HEADER", self.header), ("NETLIST", self.netlist),
-                 *((str(path), path) for path in (Path(found) for found in INCLUDE.findall(body))
-                   if path not in (self.header, self.netlist))]
-        key = deck_key(self.corner, deck.stem, body.replace(str(self.header), "HEADER")
-                       .replace(str(self.netlist), "NETLIST"), files)
-        self.cache.mkdir(parents=True, exist_ok=True)
-        started = time.monotonic()
-        with open(self.cache / f"{key}.lock", "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            entry = _Entry(self.cache / key)
-            if entry.found:
-                self.pool.runs.append({"deck": os.path.relpath(deck, self.pool.root), "cpu_s": 0.0,
-                                       "wall_s": time.monotonic() - started, "shared": str(entry.entry)})
-            yield entry
-
 
     # SIDE BY SIDE
 
@@ -340,28 +271,6 @@ class Simulator:
             raise ValueError(f"deck names repeat: {names}")
         found = self.side_by_side({deck["name"]: (lambda sim, deck=deck: sim.run(**deck)) for deck in decks})
         return [found[name] for name in names]
-
-
-class _Entry:
-    """One deck's kept result: values.json and waves.npz in a folder named by its key."""
-
-    def __init__(self, entry):
-        self.entry = entry
-        self.found = entry is not None and (entry / "done").exists()
-
-    def load(self):
-        values = json.loads((self.entry / "values.json").read_text())
-        with np.load(self.entry / "waves.npz") as kept:
-            waves = {name: kept[name] for name in kept.files}
-        return values, waves
-
-    def save(self, values, waves):
-        if self.entry is None:
-            return
-        self.entry.mkdir(parents=True, exist_ok=True)
-        (self.entry / "values.json").write_text(json.dumps(values))
-        np.savez(self.entry / "waves.npz", **waves)
-        (self.entry / "done").write_text("")
 
 
 def _tail(output, lines=20):
