@@ -60,6 +60,8 @@ class BytePlant:
             divider, gearbox, odd_first = position_fields(position)
             self.odd_first[lane] = odd_first
             self.base[lane] = parity + 2 * divider + 8 * gearbox - odd_first
+        self.rows = np.arange(LANES)[:, None]
+        self.columns = np.arange(8)[None, :] + self.base[:, None]
 
         self.rng = np.random.default_rng(seed)
         self.pattern = "ones"
@@ -69,6 +71,7 @@ class BytePlant:
         self.ring = np.ones((LANES, 4096))                            # decisions, +1 / -1, by local bit
         self.filled = TAIL_TAPS + 2
         self.last_codes = self.last_settings = None
+        self.lane_cache = {}
         self.queue = []
         self.latency = int(latency)
         self.violations = []
@@ -132,64 +135,89 @@ class BytePlant:
             self.violations.append(text)
 
     def settings(self, codes):
-        """Per-lane arrays that the slicers need, made again only when the codes change."""
+        """What the slicers need, made again only when the codes change: each lane's settings and the reversed
+        tails of every lane as one array."""
         if codes is self.last_codes:
             return self.last_settings
-        trims = np.asarray(codes["trim"], dtype=float)                        # [lane, slicer]
-        shift = self.offsets + (trims - TRIM_MID) * TRIM_STEP_V
-        h1 = np.asarray(codes["h1"], dtype=float) * self.h1_step_v
         force = codes["cal_force"]
-        # Index 0 holds the clk0 (even) slicers and index 1 the clk180 ones, taken per lane by parity.
-        upper = np.stack([shift[:, 0] - h1, shift[:, 2] - h1])
-        lower = np.stack([shift[:, 1] + h1, shift[:, 3] + h1])
-        force_upper = np.array([bool(force & 1), bool(force & 4)])
-        force_lower = np.array([bool(force & 2), bool(force & 8)])
-        reversed_tail = np.array([self.tail(codes["amp"][lane], codes["pole"][lane])[::-1] for lane in range(LANES)])
-        error = shift[:, 4] - np.asarray(codes["err_code"], dtype=float) * self.err_step_v
-
-        # The same per lane for even and odd local bits, each lane by its own parity.
-        lanes = np.arange(LANES)
-        by_bit = []
-        for parity in (0, 1):
-            phase = (parity + self.odd_first) % 2
-            by_bit.append((upper[phase, lanes], lower[phase, lanes], force_upper[phase], force_lower[phase]))
+        lanes = [self.lane_settings(lane, tuple(codes["trim"][lane]), codes["h1"][lane], codes["err_code"][lane],
+                                    codes["amp"][lane], codes["pole"][lane], force) for lane in range(LANES)]
         self.last_codes = codes
-        self.last_settings = (by_bit, reversed_tail, error)
+        self.last_settings = (lanes, np.array([entry[2] for entry in lanes]))
         return self.last_settings
 
+    def lane_settings(self, lane, trims, h1_code, err_code, amp, pole, force):
+        """One lane's settings, kept by its codes, because the adaptation changes one lane at a time. For local
+        bits 0 to 7 in turn: the slicer pair's thresholds and forces (the clk0 or clk180 pair by the lane's parity),
+        the taps that the bit's decision adds to bits two and more places later (d(b-2) meets the last tap), and the
+        bit's weight in the clk0 and the clk180 word. Then the error slicer's threshold and the reversed tail."""
+        key = (lane, trims, h1_code, err_code, amp, pole, force)
+        if key in self.lane_cache:
+            return self.lane_cache[key]
+        shift = [offset + (trim - TRIM_MID) * TRIM_STEP_V for offset, trim in zip(self.offsets[lane].tolist(), trims)]
+        h1 = h1_code * self.h1_step_v
+        # Index 0 holds the clk0 (even) slicers and index 1 the clk180 ones.
+        upper = (shift[0] - h1, shift[2] - h1)
+        lower = (shift[1] + h1, shift[3] + h1)
+        force_upper = (bool(force & 1), bool(force & 4))
+        force_lower = (bool(force & 2), bool(force & 8))
+        reversed_tail = self.tail(amp, pole)[::-1]
+        last_taps = reversed_tail[TAIL_TAPS - 1:TAIL_TAPS - 7:-1].tolist()
+        bits = []
+        for j in range(8):
+            phase = (j + int(self.odd_first[lane])) % 2
+            weight = 1 << j // 2
+            bits.append((upper[phase], lower[phase], force_upper[phase], force_lower[phase], last_taps[:max(6 - j, 0)],
+                         0 if phase else weight, weight if phase else 0))
+        entry = (bits, shift[4] - err_code * self.err_step_v, reversed_tail)
+        self.lane_cache[key] = entry
+        return entry
+
     def decide(self, codes):
-        local = 8 * self.step_count + np.arange(8)
         strobe = (codes["coarse"], codes["fine_even"], codes["fine_odd"])
         if codes["cal"]:
             y = np.full((LANES, 8), 0.0 if codes["term_en_b"] else TERMINATION_ON_ERROR_V)
         else:
             values = self.samples(tuple(codes["vref"]), strobe)
-            y = values[np.arange(LANES)[:, None], (local[None, :] + self.base[:, None]) % values.shape[1]]
+            y = values[self.rows, (self.columns + 8 * self.step_count) % values.shape[1]]
         y = y + self.noise_v * self.rng.standard_normal((LANES, 8))
-        by_bit, reversed_tail, error_shift = self.settings(codes)
+        lanes, reversed_tail = self.settings(codes)
 
-        # Decisions go into a ring of local bits. The tail of bit b is the dot product with d(b-41) .. d(b-2).
+        # Decisions go into a ring of local bits. The tail of bit b is the dot product with d(b-41) .. d(b-2). The
+        # part decided in earlier steps is taken for the eight bits at once, with this step's places still zero,
+        # and each new decision is then taken out of the bits after it.
         if self.filled + 8 > self.ring.shape[1]:
             self.ring[:, :TAIL_TAPS + 2] = self.ring[:, self.filled - TAIL_TAPS - 2:self.filled]
             self.filled = TAIL_TAPS + 2
-        decided = np.empty((LANES, 8), dtype=bool)
-        errors = np.empty((LANES, 8), dtype=bool)
-        for j in range(8):
-            b = self.filled
-            upper, lower, force_upper, force_lower = by_bit[j % 2]
-            y_eq = y[:, j] - np.einsum("ij,ij->i", self.ring[:, b - TAIL_TAPS - 1:b - 1], reversed_tail)
-            taken_upper = force_upper | (~force_lower & (self.ring[:, b - 1] > 0))
-            decided[:, j] = np.where(taken_upper, y_eq + upper > 0, y_eq + lower > 0)
-            errors[:, j] = y_eq + error_shift > 0
-            self.ring[:, b] = np.where(decided[:, j], 1.0, -1.0)
-            self.filled = b + 1
+        start = self.filled
+        self.ring[:, start:start + 8] = 0.0
+        size = self.ring.itemsize
+        windows = np.ndarray((LANES, 8, TAIL_TAPS), buffer=self.ring, offset=(start - TAIL_TAPS - 1) * size,
+                             strides=(self.ring.strides[0], size, size))
+        y_eq = (y - np.einsum("ljk,lk->lj", windows, reversed_tail)).tolist()
+        previous = (self.ring[:, start - 1] > 0).tolist()
 
-        weights = 1 << (np.arange(8) // 2)
-        clk0 = (np.arange(8)[None, :] + self.odd_first[:, None]) % 2 == 0
-        even = (decided & clk0) @ weights
-        odd = (decided & ~clk0) @ weights
-        err = (errors & clk0) @ weights
-        return even.tolist(), odd.tolist(), err.tolist()
+        even, odd, err, signs = [], [], [], []
+        for (bits, error, _), row, last in zip(lanes, y_eq, previous):
+            words = [0, 0, 0]
+            decided = []
+            for j, (upper, lower, force_upper, force_lower, later, clk0, clk180) in enumerate(bits):
+                last = (row[j] + (upper if force_upper or (not force_lower and last) else lower)) > 0
+                decided.append(1.0 if last else -1.0)
+                for place, tap in enumerate(later, j + 2):
+                    row[place] -= decided[j] * tap
+                if last:
+                    words[0] += clk0
+                    words[1] += clk180
+                if row[j] + error > 0:
+                    words[2] += clk0
+            even.append(words[0])
+            odd.append(words[1])
+            err.append(words[2])
+            signs.append(decided)
+        self.ring[:, start:start + 8] = signs
+        self.filled = start + 8
+        return even, odd, err
 
 
 def trim_expected(offset_v):

@@ -140,7 +140,11 @@ async def reset(dut, strobe=True):
     dut.presetn.value = 0
     await ClockCycles(dut.pclk, 4)
     dut.presetn.value = 1
-    await ClockCycles(dut.pclk, 4)
+
+    # Hand over 1 ns before the fourth pclk edge. clk_rd falls with that edge, and Icarus lets a coroutine woken
+    # by the edge still see it while Verilator does not, so the plants would start a read-clock cycle apart.
+    await ClockCycles(dut.pclk, 3)
+    await Timer(9, "ns")
 
 
 async def drive_slices(dut, plant):

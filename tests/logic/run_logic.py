@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -24,24 +25,66 @@ def sources():
     return [ROOT / "rtl" / name for name in RTL]
 
 
-def cocotb_cases(folder, model, only, toplevel="tb_byte", module="tests.logic.logic_cases", top_source=None,
-                 planted_offsets=True):
-    """Runs cocotb cases around one toplevel; returns {case: passed} from the results file."""
+TOP = "tb_byte"
+MODULES = ["tests.logic.logic_cases", "tests.logic.vote_cases"]
+# Explicit compiler flags, so that nothing from the environment (a -march=native among them) reaches the model's
+# C++. The design goes through the compiler as one file without precompiled headers, which builds it in about
+# two thirds of the time, and only the design is optimised: the run time is nearly all the plant in Python.
+MAKE_FLAGS = ["OPT=", "OPT_FAST=-O1", "OPT_SLOW=-O0", "OPT_GLOBAL=-O0", "CFLAGS=", "CXXFLAGS=", "USER_CPPFLAGS=",
+              "USER_LDFLAGS=", "VM_PARALLEL_BUILDS=0", "VM_TRACE=0"]
+BUILD_MINUTES = 10
+
+
+def verilator_commands(build):
+    """The Verilator and make commands that build tb_byte's model into build, on one core."""
+    from cocotb_tools import config
+
+    library = config.libs_dir
+    verilate = ["verilator", "-cc", "--exe", "-Mdir", str(build), "--top-module", TOP, "--prefix", "Vtop", "-o", TOP,
+                "--vpi", "--public-flat-rw", "--timing", "--timescale", "1ns/1ps",
+                "-LDFLAGS", f"-Wl,-rpath,{library} -L{library} -lcocotbvpi_verilator",
+                str(config.share_dir / "lib" / "verilator" / "verilator.cpp"), *map(str, sources()),
+                str(ROOT / "tests/logic/tb_byte.sv")]
+    compile_model = ["make", "-j", "1", "-C", str(build), "-f", "Vtop.mk", *MAKE_FLAGS]
+    return [verilate, compile_model]
+
+
+def verilator_build(folder):
+    """Builds the model once for every case of the run; the log keeps both steps' output."""
+    build = folder / f"sim_{TOP}"
+    if build.exists():
+        shutil.rmtree(build)
+    log = folder / "build.log"
+    text = []
+    for command in verilator_commands(build):
+        text.append("$ " + " ".join(command))
+        try:
+            done = subprocess.run(command, capture_output=True, text=True, timeout=BUILD_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            log.write_text("\n".join(text) + f"\nran past {BUILD_MINUTES} minutes\n")
+            raise RuntimeError(f"the Verilator build ran past {BUILD_MINUTES} minutes; see {log}") from None
+        text.append(done.stdout + done.stderr)
+        log.write_text("\n".join(text))
+        if done.returncode:
+            raise RuntimeError(f"the Verilator build failed in {command[0]}; see {log}")
+    if not (build / TOP).exists():
+        raise RuntimeError(f"the Verilator build left no model; see {log}")
+    return build
+
+
+def cocotb_cases(folder, model, modules, only=None, planted_offsets=True):
+    """Runs the cases of the modules in one Verilator simulation; returns {case: passed} from the results file."""
     from cocotb_tools.runner import get_runner
 
-    runner = get_runner("icarus")
-    build = folder / f"sim_{toplevel}"
-    extra = [top_source] if top_source else []
-    runner.build(sources=[*sources(), *extra], hdl_toplevel=toplevel, build_dir=build, build_args=["-g2012"],
-                 timescale=("1ns", "1ps"), always=True, log_file=folder / f"build_{toplevel}.log")
-    results = folder / f"results_{toplevel}.xml"
+    build = verilator_build(folder)
+    results = folder / "results.xml"
     results.unlink(missing_ok=True)
     os.environ["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     environment = {"LOGIC_MODEL": str(model), "LOGIC_OUT": str(folder), "OMP_NUM_THREADS": "1",
                    "OPENBLAS_NUM_THREADS": "1", "LOGIC_PLANTED_OFFSETS": "1" if planted_offsets else "0"}
-    runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=build, test_dir=folder,
-                results_xml=str(results), extra_env=environment, testcase=only,
-                log_file=folder / f"cases_{toplevel}.log")
+    get_runner("verilator").test(test_module=modules, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build,
+                                 test_dir=folder, results_xml=str(results), extra_env=environment, testcase=only,
+                                 log_file=folder / "cases.log")
     return read_results(results)
 
 
@@ -107,16 +150,14 @@ def main():
     if not model.exists():
         raise RuntimeError(f"no model parameters at {model}")
 
-    expected = ["full_sequence"] if args.codes else CASES
     (folder / "codes.json").unlink(missing_ok=True)
-    passed = cocotb_cases(folder, model, expected if args.codes else None,
-                          top_source=ROOT / "tests/logic/tb_byte.sv", planted_offsets=not args.codes)
+    if args.codes:
+        expected = ["full_sequence"]
+        passed = cocotb_cases(folder, model, MODULES[:1], only=expected, planted_offsets=False)
+    else:
+        expected = CASES + VOTE_CASES
+        passed = cocotb_cases(folder, model, MODULES)
     failures = count_failures(passed, expected)
-    if not args.codes:
-        voted = cocotb_cases(folder, model, None, toplevel="dq_vote", module="tests.logic.vote_cases")
-        failures += count_failures(voted, VOTE_CASES)
-        passed.update(voted)
-        expected = expected + VOTE_CASES
     for case in expected:
         print(f"case_{case} = {1 if passed.get(case) else 0}")
 

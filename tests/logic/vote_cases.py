@@ -18,8 +18,8 @@ def vote_stream(seed, count=12000, full=False, biases=(-0.6, -0.25, -0.08, 0.0, 
     """Votes of +1, -1 and 0 whose bias changes sign from segment to segment, so that codes reverse, steps halve
     and blocks double. Each item is one word's votes (up to four, or always four when full)."""
     rng = np.random.default_rng(seed)
-    words, bias, left = [], 0.0, 0
-    while sum(len(word) for word in words) < count:
+    words, bias, left, votes = [], 0.0, 0, 0
+    while votes < count:
         if left == 0:
             bias, left = rng.choice(biases), int(rng.integers(40, 600))
         word = []
@@ -27,8 +27,19 @@ def vote_stream(seed, count=12000, full=False, biases=(-0.6, -0.25, -0.08, 0.0, 
             roll = rng.random()
             word.append(0 if roll < 0.05 else (1 if rng.random() < 0.5 + bias / 2 else -1))
         words.append(word)
+        votes += len(word)
         left -= 1
     return words
+
+
+class VotePorts:
+    """The vote engine's ports as tb_byte brings them out, each name with vote_ in front."""
+
+    def __init__(self, dut):
+        self.dut = dut
+
+    def __getattr__(self, name):
+        return getattr(self.dut, f"vote_{name}")
 
 
 def model_state(model):
@@ -47,6 +58,8 @@ async def run(dut, settings, seed, zero_votes, full=False, gap=False, **stream):
     """Feeds the same votes to dq_vote and to the model's Vote and compares every move. With gap, each word is
     followed by idle cycles and the whole state is compared after every word."""
     code, block, longest, step, halve, grow = settings
+    dut.strobe_on.value = 0                 # the byte's read clock rests
+    dut = VotePorts(dut)
     cocotb.start_soon(Clock(dut.clk, 5, "ns").start())
     dut.rst_n.value = 0
     dut.load.value = dut.freeze.value = 0
