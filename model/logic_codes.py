@@ -127,9 +127,11 @@ def find(characterisation, corner, folder, python=sys.executable,
     case.unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
+    # The full sequence holds no code to the model's spread, so the case is written without the model's own
+    # adaptation runs, which took about 110 of the 200 CPU s that the two steps once took.
     run = f"the lane bench at {corner}"
-    run_step([python, writer, "--data", str(characterisation), "--run", run, "--corner", corner, "--out", str(case)],
-             folder / "write_case.log", dict(os.environ), WRITE_MINUTES)
+    run_step([python, writer, "--data", str(characterisation), "--run", run, "--corner", corner, "--seeds", "0",
+              "--out", str(case)], folder / "write_case.log", dict(os.environ), WRITE_MINUTES)
     if not case.exists():
         raise LogicError(f"the case writer left no case at {case}")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder / "run"))

@@ -207,6 +207,9 @@ def main():
     parser.add_argument("--planted", help="AMP,POLE: a synthetic lane with this realised tail in place of the "
                                           "characterised lane")
     parser.add_argument("--jobs", type=int, default=4, help="adaptation runs side by side (default 4)")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS),
+                        help=f"adaptation runs of the model, seeds 1 to N (default {len(SEEDS)}); 0 writes a case for "
+                             "the full sequence alone, whose codes are not held to the model's spread")
     args = parser.parse_args()
 
     folder = ROOT / "build/logic/characterise" / args.corner
@@ -239,8 +242,12 @@ def main():
     strobe = lane_codes.operating_codes(lane)
     # Forked workers inherit the lane, which holds closures that cannot be pickled.
     _ADAPTING.update(lane=lane, strobe=strobe, start=start)
-    with ProcessPoolExecutor(max_workers=args.jobs, mp_context=multiprocessing.get_context("fork")) as pool:
-        runs = list(pool.map(adapt_seed, SEEDS))
+    if args.seeds < 0:
+        raise SystemExit(f"--seeds {args.seeds} is below 0")
+    runs = []
+    if args.seeds:
+        with ProcessPoolExecutor(max_workers=args.jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+            runs = list(pool.map(adapt_seed, range(1, args.seeds + 1)))
 
     case = {
         "generator": "scripts/write_logic_case.py",

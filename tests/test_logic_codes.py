@@ -1,6 +1,7 @@
 import json
 import re
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -155,6 +156,19 @@ def test_find_runs_both_steps(tmp_path, monkeypatch):
     assert (tmp_path / "dir.txt").read_text() == str(folder / "run")
     assert json.loads((folder / "codes.json").read_text()) == codes
     assert re.search(r"failures = 0", (folder / "run_logic.log").read_text())
+
+
+def test_find_writes_the_case_without_the_model_adaptation(tmp_path, monkeypatch):
+    monkeypatch.setenv("TMP_STUB", str(tmp_path))
+    steps = stubs(tmp_path, output())
+    Path(steps["writer"]).write_text("import json, os, sys\n"
+                                     "open(os.path.join(os.environ['TMP_STUB'], 'argv.json'), 'w')"
+                                     ".write(json.dumps(sys.argv))\n"
+                                     "open(sys.argv[sys.argv.index('--out') + 1], 'w').write('{}')\n")
+    logic_codes.find(tmp_path / "data.json", "ss_125C_1v71", tmp_path / "logic", python=sys.executable, **steps)
+    argv = json.loads((tmp_path / "argv.json").read_text())
+    assert argv[argv.index("--seeds") + 1] == "0"
+    assert argv[argv.index("--corner") + 1] == "ss_125C_1v71"
 
 
 def test_find_fails_on_a_non_zero_exit(tmp_path, monkeypatch):

@@ -101,6 +101,39 @@ def test_error_slicer_compares_with_its_code():
     assert below.min() > 0.99 and above.max() < 0.01
 
 
+# TAIL IN MISSION
+
+def tail_plant(tap, volts):
+    """A plant whose tail has one tap, d(b-2-tap), at full amplitude, and a constant slicer input of 100 mV."""
+    stated = case(level_v=0.1)
+    stated["plant"]["tail_v"]["0"][tap] = volts
+    return BytePlant(stated, [0] * LANES, noise_v=1e-3)
+
+
+def bits_of(plant, codes, steps=2):
+    """Local bits of lane 0, in time order, from the words of the next steps."""
+    found = []
+    for _ in range(steps):
+        even, odd, _ = plant.decide(codes)
+        found += [(even[0] if bit % 2 == 0 else odd[0]) >> bit // 2 & 1 for bit in range(8)]
+    return found
+
+
+def test_tail_of_a_decision_two_bits_back():
+    # 100 mV less 150 mV while d(b-2) is 1, more when it is 0: the bits run 0 0 1 1 from an idle line of ones.
+    codes = with_codes(amp=[63] * LANES, pole=[0] * LANES)
+    assert bits_of(tail_plant(0, 0.15), codes) == [0, 0, 1, 1] * 4
+    assert bits_of(tail_plant(0, -0.15), codes) == [1] * 16
+
+
+def test_tail_tap_further_back_and_amplitude_by_lane():
+    # d(b-3) gives a period of six bits. Lane 1 at amplitude 0 has no tail at all.
+    codes = with_codes(amp=[63, 0] + [63] * (LANES - 2), pole=[0] * LANES)
+    plant = tail_plant(1, 0.15)
+    assert bits_of(plant, codes, steps=3) == ([0, 0, 0, 1, 1, 1] * 4)[:24]
+    assert plant.decide(codes)[0][1] == 15
+
+
 def test_plant_notes_a_misused_slice():
     plant = BytePlant(case(), [0] * LANES)
     plant.step(with_codes(term_en_b=1))
@@ -173,3 +206,38 @@ def test_reset_figures_need_both_lines():
         run_logic.reset_figures("reset_checks = 88\n")
     with pytest.raises(RuntimeError):
         run_logic.reset_figures("reset_checks = 0\nreset_unknown_outputs = 0\n")
+
+
+# VERILATOR BUILD
+
+def test_build_sets_every_compiler_flag_and_one_job(tmp_path):
+    verilate, compile_model = run_logic.verilator_commands(tmp_path / "sim")
+    assert verilate[0] == "verilator" and "--top-module" in verilate and "tb_byte" in verilate
+    assert verilate[-1].endswith("tests/logic/tb_byte.sv")
+    assert compile_model[:3] == ["make", "-j", "1"]
+    flags = dict(item.split("=", 1) for item in compile_model if "=" in item)
+    assert {"OPT", "OPT_FAST", "OPT_SLOW", "OPT_GLOBAL", "CFLAGS", "CXXFLAGS"} <= set(flags)
+    assert not any("march" in item or "native" in item for item in verilate + compile_model)
+
+
+def test_a_failed_or_empty_build_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_logic, "verilator_commands", lambda build: [["true"], ["false"]])
+    with pytest.raises(RuntimeError, match="failed in false"):
+        run_logic.verilator_build(tmp_path)
+    monkeypatch.setattr(run_logic, "verilator_commands", lambda build: [["true"]])
+    with pytest.raises(RuntimeError, match="left no model"):
+        run_logic.verilator_build(tmp_path)
+    assert "$ true" in (tmp_path / "build.log").read_text()
+
+
+def test_a_build_past_its_time_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_logic, "verilator_commands", lambda build: [["sleep", "5"]])
+    monkeypatch.setattr(run_logic, "BUILD_MINUTES", 0.01)
+    with pytest.raises(RuntimeError, match="ran past"):
+        run_logic.verilator_build(tmp_path)
+
+
+def test_a_missing_verilator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(OSError):
+        run_logic.verilator_build(tmp_path)
