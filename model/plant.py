@@ -149,8 +149,8 @@ class BytePlant:
     def lane_settings(self, lane, trims, h1_code, err_code, amp, pole, force):
         """One lane's settings, kept by its codes, because the adaptation changes one lane at a time. For local
         bits 0 to 7 in turn: the slicer pair's thresholds and forces (the clk0 or clk180 pair by the lane's parity),
-        the taps that the bit's decision adds to bits two and more places later (d(b-2) meets the last tap), and the
-        bit's weight in the clk0 and the clk180 word. Then the error slicer's threshold and the reversed tail."""
+        the taps through which the step's own earlier decisions reach the bit, and the bit's weight in the clk0 and
+        the clk180 word. Then the error slicer's threshold and the reversed tail."""
         key = (lane, trims, h1_code, err_code, amp, pole, force)
         if key in self.lane_cache:
             return self.lane_cache[key]
@@ -162,12 +162,13 @@ class BytePlant:
         force_upper = (bool(force & 1), bool(force & 4))
         force_lower = (bool(force & 2), bool(force & 8))
         reversed_tail = self.tail(amp, pole)[::-1]
-        last_taps = reversed_tail[TAIL_TAPS - 1:TAIL_TAPS - 7:-1].tolist()
         bits = []
         for j in range(8):
             phase = (j + int(self.odd_first[lane])) % 2
             weight = 1 << j // 2
-            bits.append((upper[phase], lower[phase], force_upper[phase], force_lower[phase], last_taps[:max(6 - j, 0)],
+            # Decision m of this step reaches bit j through the tap j - m places back (d(b-2) is the last tap).
+            taps = [float(reversed_tail[TAIL_TAPS + 1 - j + m]) for m in range(j - 1)]
+            bits.append((upper[phase], lower[phase], force_upper[phase], force_lower[phase], taps,
                          0 if phase else weight, weight if phase else 0))
         entry = (bits, shift[4] - err_code * self.err_step_v, reversed_tail)
         self.lane_cache[key] = entry
@@ -185,7 +186,7 @@ class BytePlant:
 
         # Decisions go into a ring of local bits. The tail of bit b is the dot product with d(b-41) .. d(b-2). The
         # part decided in earlier steps is taken for the eight bits at once, with this step's places still zero,
-        # and each new decision is then taken out of the bits after it.
+        # and each bit then takes out the step's own decisions before it, oldest first.
         if self.filled + 8 > self.ring.shape[1]:
             self.ring[:, :TAIL_TAPS + 2] = self.ring[:, self.filled - TAIL_TAPS - 2:self.filled]
             self.filled = TAIL_TAPS + 2
@@ -199,21 +200,21 @@ class BytePlant:
 
         even, odd, err, signs = [], [], [], []
         for (bits, error, _), row, last in zip(lanes, y_eq, previous):
-            words = [0, 0, 0]
+            even_word = odd_word = err_word = 0
             decided = []
-            for j, (upper, lower, force_upper, force_lower, later, clk0, clk180) in enumerate(bits):
-                last = (row[j] + (upper if force_upper or (not force_lower and last) else lower)) > 0
+            for value, (upper, lower, force_upper, force_lower, taps, clk0, clk180) in zip(row, bits):
+                for sign, tap in zip(decided, taps):
+                    value -= sign * tap
+                last = value + (upper if force_upper or (not force_lower and last) else lower) > 0
                 decided.append(1.0 if last else -1.0)
-                for place, tap in enumerate(later, j + 2):
-                    row[place] -= decided[j] * tap
                 if last:
-                    words[0] += clk0
-                    words[1] += clk180
-                if row[j] + error > 0:
-                    words[2] += clk0
-            even.append(words[0])
-            odd.append(words[1])
-            err.append(words[2])
+                    even_word += clk0
+                    odd_word += clk180
+                if value + error > 0:
+                    err_word += clk0
+            even.append(even_word)
+            odd.append(odd_word)
+            err.append(err_word)
             signs.append(decided)
         self.ring[:, start:start + 8] = signs
         self.filled = start + 8
