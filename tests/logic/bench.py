@@ -150,16 +150,18 @@ async def reset(dut, strobe=True):
 async def drive_slices(dut, plant):
     """Steps the plant once a read-clock cycle. The words change on the falling edge and are taken on the
     rising one."""
+    clock, bus, even_port, odd_port, err_port = dut.clk_rd, dut.codes, dut.rd_even, dut.rd_odd, dut.rd_err
+    places = [4 * lane for lane in range(LANES)]
     last, codes = None, None
     while True:
-        await FallingEdge(dut.clk_rd)
-        value = int(dut.codes.value)
+        await FallingEdge(clock)
+        value = int(bus.value)
         if value != last:
             last, codes = value, unpack(value)
         even, odd, err = plant.step(codes)
-        dut.rd_even.value = sum(word << 4 * lane for lane, word in enumerate(even))
-        dut.rd_odd.value = sum(word << 4 * lane for lane, word in enumerate(odd))
-        dut.rd_err.value = sum(word << 4 * lane for lane, word in enumerate(err))
+        even_port.value = sum(word << place for word, place in zip(even, places))
+        odd_port.value = sum(word << place for word, place in zip(odd, places))
+        err_port.value = sum(word << place for word, place in zip(err, places))
 
 
 async def drive_zq(dut, plant):

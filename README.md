@@ -29,8 +29,8 @@ every bench that lists it in signoff/lane.toml simulates the netlist extracted f
 parameter from block simulations at the same corner, chooses the strobe and VREF codes from its eye scan and
 adapts h1, dLev and the tail codes, and the transistor lane then carries PRBS7 with those codes. The byte
 logic (rtl/, SystemVerilog) runs calibration and adaptation for eight slices; its bench closes the loops around
-the model in Icarus, and bench flow takes it through the kit's stock OpenROAD flow on sky130hd and times the
-routed block at the slow and fast corners. doc/datasheet.md gathers the figures of one whole run.
+the model in Verilator (its reset test in Icarus, which keeps unknown values), and bench flow takes it through
+the kit's stock OpenROAD flow on sky130hd and times the routed block at the slow and fast corners. doc/datasheet.md gathers the figures of one whole run.
 
 ## Results
 
@@ -92,9 +92,9 @@ doc/design_notes.md.
 ## Tools
 
 The project needs ngspice 45 with the SKY130 kit (sky130A under `$PDK_ROOT`), Python 3.11 with the packages in
-requirements.txt (klayout among them, for the layout), Magic for the kit's device generator, Icarus Verilog with
-cocotb for the logic bench, Yosys, OpenROAD, OpenSTA and the OpenROAD flow scripts (`$FLOW_HOME`) for the logic's
-physical flow, and `signoff`, the sign-off command installed on the machine, which the project needs and does not
+requirements.txt (klayout among them, for the layout), Magic for the kit's device generator, Verilator with a C++
+compiler, cocotb and Icarus Verilog for the logic bench, Yosys, OpenROAD, OpenSTA and the OpenROAD flow scripts
+(`$FLOW_HOME`) for the logic's physical flow, and `signoff`, the sign-off command installed on the machine, which the project needs and does not
 contain. `signoff run` judges each configuration in signoff/ against the specification's limits
 (signoff/lane.limits.toml and signoff/sumnode.limits.toml are locked copies) and runs the planted faults under
 tests/faults/. Only SIGNOFF PASS on its last line is signed off; SIGNOFF OPEN means that everything that fails is
@@ -122,7 +122,7 @@ Other targets, each writing its record into doc/ or printing it:
 | `make zq-mismatch` | twenty mismatch samples of the ZQ search and the comparator at two corners |
 | `make characterise CORNER=...` | the model bench at one corner, saving its characterisation under build/model/ |
 | `make dr6`, `make sweeps` | the model's eight-seed, four-phase adaptation run and its termination and stub sweeps, on the saved characterisations (SWEEPS_RUN names their run) |
-| `make logic` | the logic bench (cocotb on Icarus around the stated model in tests/cases/) |
+| `make logic` | the logic bench (cocotb on Verilator around the stated model in tests/cases/, the reset test on Icarus) |
 | `make logic-synth`, `make logic-sta` | Yosys synthesis of the byte logic, and a pre-layout timing estimate in OpenROAD |
 | `make flow` | the byte logic through the OpenROAD flow into build/flow, timed again one corner a session (bench flow; about 22 minutes with four threads) |
 | `make layout`, `make layout-png` | the summing node's layout into build/layout/sumnode.gds, and its picture in doc/figures/ |

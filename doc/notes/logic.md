@@ -200,7 +200,7 @@ late.
 
 ## Bench
 
-The bench (tests/logic/) is cocotb 2.1 on Icarus Verilog 13 around tb_byte, with a Python plant
+The bench (tests/logic/) is cocotb 2.1 on Verilator 5.046 around tb_byte, with a Python plant
 (model/plant.py) stepped on every clk_rd cycle. The plant holds a stated model written by
 scripts/write_logic_case.py: slicer input samples of each pattern at the strobe and VREF codes, the realised tail
 table, the threshold steps and the termination table. It turns the logic's codes into what the slices return:
@@ -218,6 +218,17 @@ table, the threshold steps and the termination table. It turns the logic's codes
 
 The host in the bench polls STATUS, sets the DRAM's pattern for each waiting phase (all ones, marker, PRBS15,
 PRBS7), writes the model's strobe and VREF codes and sets ready.
+
+Every case runs in one simulation of one Verilator build. tb_byte also brings out a dq_vote of its own, which
+the vote cases drive while the byte's read clock rests. The build runs on one core with every compiler flag set
+in tests/logic/run_logic.py, and it puts the design through the compiler as one file, optimised at -O1, with the
+Verilator runtime at -O0. The reset test stays on Icarus, because Verilator holds no unknown values.
+
+The plant starts 1 ns before the fourth pclk edge after reset, not on that edge. clk_rd falls with every pclk
+edge, and a coroutine woken by the pclk edge still saw that clk_rd edge in Icarus but not in Verilator, so the
+plant started a read-clock cycle later there. That gave other noise and an 8-bit shift of every slip, and
+tail_limit failed with no lane on its limit. With the start moved, Verilator gives the same phase changes, codes,
+trims, slips and tail-limit events as Icarus gave before, line for line in the cases' log.
 
 Two stated models are used, both written by scripts/write_logic_case.py from one characterisation at
 tt_025C_1v80 (`signoff sim signoff/lane.toml model --corner tt_025C_1v80 --out build/logic/model_tt`, schematic
