@@ -23,6 +23,7 @@ RESULTS = {}
 def model_range(name, model=MODEL):
     """The span of a code over the model's adaptation runs (one per seed)."""
     values = [run["final"][name] for run in model["adapt"]]
+    assert values, "the case holds none of the model's adaptation runs (written with --seeds 0)"
     return min(values), max(values)
 
 

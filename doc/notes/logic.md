@@ -254,11 +254,13 @@ A code is held to be reached when it lies within one code of the span of the mod
 The writer takes no more than the saved characterisation.json, so the lane bench can write a case at every corner
 from its own model run with `python scripts/write_logic_case.py --data CHARACTERISATION.json --corner CORNER --out
 FILE` (add `--run` to record the run that saved the file, `--jobs` for the runs side by side, 4 by default). Its
-32 adaptation runs take about 110 CPU seconds for
-the characterised lane.
+32 adaptation runs take about 110 CPU seconds for the characterised lane. `--seeds N` runs seeds 1 to N in
+their place, and `--seeds 0` writes a case whose codes cannot be held to the model's spread (codes_dfe fails
+on it), which is enough for the full sequence alone.
 
-The lane bench then runs `python tests/logic/run_logic.py --model FILE --codes` with SIGNOFF_DIR set to a folder of
-its own run, which runs the whole sequence alone and prints the codes of every lane. In that run the plant's
+The lane bench writes its case with `--seeds 0` and then runs `python tests/logic/run_logic.py --model FILE
+--codes` with SIGNOFF_DIR set to a folder of its own run, which runs the whole sequence alone and prints the
+codes of every lane. In that run the plant's
 slicers carry no planted offset, because the schematic lane has no mismatch, so lane 0's trims are those of the
 corner's own lane. The bench takes lane 0's termination, trims, h1, error code, amplitude and pole, and stops on
 a non-zero exit, a stdout line that is not `name = integer`, a missing code or failures above zero.

@@ -170,9 +170,9 @@ smaller of the two phases, on the bit list given and with the line idle at the b
 
 The transistor lane runs at the codes that the byte logic finds around the corner's own model, as the chip
 would set them. After the characterisation and the model's choice, the lane bench (bench `lane`) writes the
-corner's stated model from its own characterisation.json with scripts/write_logic_case.py, runs the logic's
-full sequence around it (tests/logic/run_logic.py --codes, Icarus under cocotb, in logic/run of the bench's
-run folder) and takes lane 0's codes from its output (model/logic_codes.py). A non-zero exit, a line that is
+corner's stated model from its own characterisation.json with scripts/write_logic_case.py (without the model's
+own adaptation runs, `--seeds 0`), runs the logic's full sequence around it (tests/logic/run_logic.py --codes,
+Verilator under cocotb, in logic/run of the bench's run folder) and takes lane 0's codes from its output (model/logic_codes.py). A non-zero exit, a line that is
 not a figure, a missing code or failures above 0 stops the bench with the reason. The model bench runs no
 logic.
 
