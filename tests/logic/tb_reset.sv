@@ -32,13 +32,15 @@ module tb_reset;
     int unknown = 0;
     int checked = 0;
 
+    // One count for each output, at its first unknown bit. A flag stands in for break, which Icarus 12 lacks.
     task automatic check(input string name, input logic [511:0] value, input int width);
+        bit seen = 1'b0;
         checked++;
         for (int i = 0; i < width; i++) begin
-            if (value[i] !== 1'b0 && value[i] !== 1'b1) begin
+            if (!seen && value[i] !== 1'b0 && value[i] !== 1'b1) begin
+                seen = 1'b1;
                 unknown++;
                 $display("unknown output %s[%0d] = %b at %0t", name, i, value[i], $time);
-                break;
             end
         end
     endtask
