@@ -227,7 +227,8 @@ def main(bench):
     (folder / "characterisation.json").write_text(json.dumps(data))
     chosen = lane_codes.choose(sim, data)
     if bench == "lane":
-        logic, logic_cpu_s = logic_codes.find(folder / "characterisation.json", corner, folder / "logic")
+        logic, logic_cpu_s = logic_codes.find(folder / "characterisation.json", corner, folder / "logic",
+                                              strobe=logic_codes.strobe_of(chosen))
         chosen = logic_codes.merge(chosen, logic)
         print(f"logic_cpu_s = {logic_cpu_s:.4g}")
     for name, value in chosen["figures"].items():

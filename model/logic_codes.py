@@ -12,8 +12,11 @@ LANE = 0
 TRIMS = ("trim_ep", "trim_em", "trim_op", "trim_om", "trim_err")
 LANE_CODES = ("h1", "dlev", "err_code", "amp", "pole", *TRIMS)
 FIGURE = re.compile(r"([A-Za-z_]\w*) = (-?\d+)")
-WRITE_MINUTES = 20
-RUN_MINUTES = 20
+# Time-outs at well over three times a loaded whole run's time, taking a third of a core there: the writer took
+# 28 CPU s at tt_025C_1v80 (about 1.5 minutes loaded), and the code run 43 to 47 CPU s, 21 s of it the Verilator
+# build (about 2.5 minutes loaded).
+WRITE_MINUTES = 10
+RUN_MINUTES = 15
 
 # Deck codes and where they come from. The logic's err_code is the error slicer's one code (dLev with h1).
 FROM_LOGIC = {"termination": "termination", "h1": "h1", "err": "err_code", "amp": "amp", "pole": "pole",
@@ -117,10 +120,18 @@ def run_step(command, log, environment, minutes):
     return done.stdout
 
 
-def find(characterisation, corner, folder, python=sys.executable,
+def strobe_of(chosen):
+    """The strobe and VREF codes of the model's choice, as the case writer takes them."""
+    model = chosen["model_codes"]
+    return {name: int(model[name]) for name in ("coarse", "fine_even", "fine_odd", "vref", "shift")}
+
+
+def find(characterisation, corner, folder, strobe=None, python=sys.executable,
          writer="scripts/write_logic_case.py", runner="tests/logic/run_logic.py"):
     """The corner's case written from the saved characterisation, and the logic's full sequence run around it.
-    Returns lane 0's codes with the termination, and the CPU seconds the two steps took."""
+    strobe, the model's strobe and VREF codes when the caller has them, spares the writer its own eye scans and
+    adaptation, which choose the same codes again. Returns lane 0's codes with the termination, and the CPU
+    seconds the two steps took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     case = folder / f"logic_case_{corner}.json"
@@ -130,8 +141,9 @@ def find(characterisation, corner, folder, python=sys.executable,
     # The full sequence holds no code to the model's spread, so the case is written without the model's own
     # adaptation runs, which took about 110 of the 200 CPU s that the two steps once took.
     run = f"the lane bench at {corner}"
+    given = ["--strobe", json.dumps(strobe)] if strobe else []
     run_step([python, writer, "--data", str(characterisation), "--run", run, "--corner", corner, "--seeds", "0",
-              "--out", str(case)], folder / "write_case.log", dict(os.environ), WRITE_MINUTES)
+              *given, "--out", str(case)], folder / "write_case.log", dict(os.environ), WRITE_MINUTES)
     if not case.exists():
         raise LogicError(f"the case writer left no case at {case}")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder / "run"))

@@ -179,6 +179,22 @@ def weights_package(lane, corner, case):
     return "\n".join(lines)
 
 
+STROBE_KEYS = ("coarse", "fine_even", "fine_odd", "vref", "shift")
+
+
+def given_strobe(text):
+    """Strobe and VREF codes given as JSON, with every key that the model's own choice holds and whole numbers."""
+    try:
+        codes = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ValueError(f"--strobe is not JSON: {error}") from None
+    if not isinstance(codes, dict) or set(codes) != set(STROBE_KEYS):
+        raise ValueError(f"--strobe must hold exactly {', '.join(STROBE_KEYS)}")
+    if not all(isinstance(value, int) and not isinstance(value, bool) for value in codes.values()):
+        raise ValueError("--strobe codes must be whole numbers")
+    return {key: codes[key] for key in STROBE_KEYS}
+
+
 _ADAPTING = {}
 
 
@@ -207,6 +223,8 @@ def main():
     parser.add_argument("--planted", help="AMP,POLE: a synthetic lane with this realised tail in place of the "
                                           "characterised lane")
     parser.add_argument("--jobs", type=int, default=4, help="adaptation runs side by side (default 4)")
+    parser.add_argument("--strobe", help="the model's strobe and VREF codes as JSON "
+                                         f"({', '.join(STROBE_KEYS)}), when the caller has chosen them already")
     parser.add_argument("--seeds", type=int, default=len(SEEDS),
                         help=f"adaptation runs of the model, seeds 1 to N (default {len(SEEDS)}); 0 writes a case for "
                              "the full sequence alone, whose codes are not held to the model's spread")
@@ -239,7 +257,14 @@ def main():
         source += f"; synthetic lane with the realised tail planted at amplitude {amp}, pole {pole}"
     # Strobe and VREF codes by the model's own choice, then adaptation from mid-codes over every start phase
     start = lane_codes.START
-    strobe = lane_codes.operating_codes(lane)
+    if args.strobe and args.planted:
+        raise SystemExit("--strobe is for the characterised lane, not a planted one")
+    try:
+        strobe = given_strobe(args.strobe) if args.strobe else lane_codes.operating_codes(lane)
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
+    if args.strobe:
+        source += "; strobe and VREF codes as the caller chose them"
     # Forked workers inherit the lane, which holds closures that cannot be pickled.
     _ADAPTING.update(lane=lane, strobe=strobe, start=start)
     if args.seeds < 0:

@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import re
 import sys
@@ -7,6 +8,8 @@ import pytest
 
 from model import lane_bench, logic_codes
 from model.logic_codes import LogicError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 LANE0 = {"h1": 19, "dlev": 33, "err_code": 44, "amp": 16, "pole": 3, "trim_ep": 41, "trim_em": 21, "trim_op": 43,
          "trim_om": 42, "trim_err": 20}
@@ -169,6 +172,42 @@ def test_find_writes_the_case_without_the_model_adaptation(tmp_path, monkeypatch
     argv = json.loads((tmp_path / "argv.json").read_text())
     assert argv[argv.index("--seeds") + 1] == "0"
     assert argv[argv.index("--corner") + 1] == "ss_125C_1v71"
+    assert "--strobe" not in argv
+
+    strobe = {"coarse": 7, "fine_even": 27, "fine_odd": 31, "vref": 33, "shift": 2}
+    logic_codes.find(tmp_path / "data.json", "ss_125C_1v71", tmp_path / "logic", strobe=strobe,
+                     python=sys.executable, **steps)
+    argv = json.loads((tmp_path / "argv.json").read_text())
+    assert json.loads(argv[argv.index("--strobe") + 1]) == strobe
+
+
+def test_strobe_of_the_model_choice():
+    assert logic_codes.strobe_of(model_choice()) == {"coarse": 8, "fine_even": 10, "fine_odd": 14, "vref": 34,
+                                                     "shift": 2}
+
+
+# CASE WRITER'S GIVEN CODES
+
+def writer():
+    spec = importlib.util.spec_from_file_location("write_logic_case", ROOT / "scripts/write_logic_case.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_writer_takes_given_strobe_codes():
+    text = '{"vref": 33, "coarse": 7, "fine_even": 27, "fine_odd": 31, "shift": 2}'
+    assert writer().given_strobe(text) == {"coarse": 7, "fine_even": 27, "fine_odd": 31, "vref": 33, "shift": 2}
+
+
+@pytest.mark.parametrize("text", ['{"vref": 33, "coarse": 7, "fine_even": 27, "fine_odd": 31}',
+                                  '{"vref": 33, "coarse": 7, "fine_even": 27, "fine_odd": 31, "shift": 2, "h1": 9}',
+                                  '{"vref": 33.5, "coarse": 7, "fine_even": 27, "fine_odd": 31, "shift": 2}',
+                                  '{"vref": 33, "coarse": 7, "fine_even": 27, "fine_odd": 31, "shift": true}',
+                                  '{"vref": 33, "coarse": 7,', "[7, 27, 31, 33, 2]", ""])
+def test_writer_refuses_garbled_strobe_codes(text):
+    with pytest.raises(ValueError, match="--strobe"):
+        writer().given_strobe(text)
 
 
 def test_find_fails_on_a_non_zero_exit(tmp_path, monkeypatch):
@@ -209,8 +248,8 @@ def bench(tmp_path, monkeypatch, mode, nice=None):
     monkeypatch.setattr(lane_bench.lane_codes, "choose", lambda sim, data: model_choice())
     asked = {}
 
-    def find(characterisation, corner, folder):
-        asked.update(characterisation=characterisation, corner=corner, folder=folder)
+    def find(characterisation, corner, folder, strobe=None):
+        asked.update(characterisation=characterisation, corner=corner, folder=folder, strobe=strobe)
         return dict(LANE0, termination=26), 12.5
 
     def deck(bits, codes, stop):
@@ -233,6 +272,7 @@ def test_lane_mode_puts_the_logic_codes_in_the_deck(tmp_path, monkeypatch, capsy
     assert asked["corner"] == "ss_n40C_1v71"
     assert asked["characterisation"] == tmp_path / "characterisation.json"
     assert asked["folder"] == tmp_path / "logic"
+    assert asked["strobe"] == {"coarse": 8, "fine_even": 10, "fine_odd": 14, "vref": 34, "shift": 2}
     assert asked["deck"]["h1"] == 19 and asked["deck"]["trim_err"] == 20 and asked["deck"]["vref"] == 34
     printed = capsys.readouterr().out.splitlines()
     assert printed.count("code_h1 = 19") == 1 and "model_code_h1 = 14" in printed

@@ -4,23 +4,23 @@ The logic bench (bench `logic`, tests/logic/run_logic.py) must finish within 2 m
 the lane bench's logic run (case writer and `run_logic.py --codes`) within about 60 CPU s a corner. In a loaded
 whole run the Icarus bench did not finish inside its 15 minutes, so logic_bench gave no value. Every figure
 here is RTL simulation around the stated model of tests/cases/logic_model_tt.json, run on the shared machine
-with a load average between 6 and 10 on its eight cores, one core for these runs. The run folders were under
-/tmp and are not kept.
+with a load average between 6 and 10 on its eight cores, one core for these runs. Every run wrote into a
+folder of its own outside the tree, given with --out or SIGNOFF_DIR, and those folders are not kept.
 
 | Attempt | What was tried | Figure | Run |
 |---|---|---|---|
-| 0 | The bench as it was: cocotb on Icarus 13, two toplevels | 5 min 43 s wall, 339 CPU s; 23 cases, 0 failures; the byte's cases 299 s, the vote cases 34 s | `signoff sim signoff/lane.toml logic -j 1 --out /tmp/logicsim/base_icarus` at 213e358 |
-| 1 | Verilator 5.046 through cocotb's runner commands, one build per toplevel at -O1, plant unchanged | 3 min 23 s wall, 199 CPU s; builds 38 s and 20 s; tail_limit failed (no lane on its limit) and every slip moved by 8 | `run_logic.py` with SIGNOFF_DIR=/tmp/logicsim/v1 |
+| 0 | The bench as it was: cocotb on Icarus 13, two toplevels | 5 min 43 s wall, 339 CPU s; 23 cases, 0 failures; the byte's cases 299 s, the vote cases 34 s | `signoff sim signoff/lane.toml logic -j 1` at 213e358 |
+| 1 | Verilator 5.046 through cocotb's runner commands, one build per toplevel at -O1, plant unchanged | 3 min 23 s wall, 199 CPU s; builds 38 s and 20 s; tail_limit failed (no lane on its limit) and every slip moved by 8 | `run_logic.py` on the tree of 213e358 with the new build |
 | 2 | The plant starts 1 ns before the fourth pclk edge after reset instead of on it (the race below) | the byte's cases in 106 s, all passed, phase changes, codes, trims, slips and tail-limit events equal to attempt 0 line for line | the byte's cases alone on the build of attempt 1 |
 | 3 | Plant: the tail of earlier steps for the eight bits at once, each bit's own-step corrections in a Python loop per lane | 310 to 120 µs a plant step; the byte's cases in 56 s, logs equal to attempt 0 | plant against the old one over 24,000 steps of random codes, outputs equal; the byte's cases on the build of attempt 1 |
-| 4 | One build: tb_byte brings out a dq_vote of its own, one simulation for every case; design at -O1, runtime at -O0 | 2 min 2 s wall, 122 CPU s; build 31 s; vote cases 30 s, because the byte's clocks ran beside them | `signoff sim signoff/lane.toml logic -j 1 --out /tmp/logicsim/v4` |
+| 4 | One build: tb_byte brings out a dq_vote of its own, one simulation for every case; design at -O1, runtime at -O0 | 2 min 2 s wall, 122 CPU s; build 31 s; vote cases 30 s, because the byte's clocks ran beside them | `signoff sim signoff/lane.toml logic -j 1`, the tree just before 4b9cc06 |
 | 5 | The vote stream counted its votes again for every word (quadratic), and the byte's read clock rests in the vote cases | vote cases 34 s (Icarus) and 30 s (attempt 4) to 13 s, the same streams | the cases on the build of attempt 4 |
 | 6 | The design compiled as one file, without precompiled headers (VM_PARALLEL_BUILDS=0) | make 28.7 s to 20.3 s | the build commands of run_logic.py by hand |
 | 7 | Each lane's settings kept by its codes; each bit takes out its own step's decisions as it is decided | about 100 µs a plant step against 210 to 340 µs for the old plant in the same run | plant outputs equal to the old plant's over 24,000 steps |
 | 8 | Public signals named in a Verilator configuration file in place of --public-flat-rw | build 20.9 s, no gain; tb_byte's ports were then out of cocotb's reach | not kept |
-| 9 | The bench as committed, at nice 19 beside the loaded machine | 1 min 56 s wall, 114 CPU s; 23 cases, 0 failures | `nice -n 19 signoff sim signoff/lane.toml logic -j 1 --out /tmp/logicsim/loaded1` |
-| 10 | The same at normal priority | 1 min 52 s wall, 112 CPU s; build 28 s, cases 76 s; logs equal to attempt 0 | `signoff sim signoff/lane.toml logic -j 1 --out /tmp/logicsim/v6` |
-| 11 | `run_logic.py --codes` (the lane's code run without its case writer) | 42.9 s wall, 42.7 CPU s, failures = 0, the codes of attempt 0 | SIGNOFF_DIR=/tmp/logicsim/codes1 |
+| 9 | The bench as committed, at nice 19 beside the loaded machine | 1 min 56 s wall, 114 CPU s; 23 cases, 0 failures | `nice -n 19 signoff sim signoff/lane.toml logic -j 1` at 2f04411 |
+| 10 | The same at normal priority | 1 min 52 s wall, 112 CPU s; build 28 s, cases 76 s; logs equal to attempt 0 | `signoff sim signoff/lane.toml logic -j 1` at 11bfe8c |
+| 11 | `run_logic.py --codes` (the lane's code run without its case writer) | 42.9 s wall, 42.7 CPU s, failures = 0, the codes of attempt 0 | `run_logic.py --codes` at 4b9cc06 |
 
 ## The start race
 
