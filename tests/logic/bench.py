@@ -13,6 +13,7 @@ MODEL_CASE = Path(os.environ.get("LOGIC_MODEL", ROOT / "tests/cases/logic_model_
 # REGISTERS
 CTRL, STATUS, TIMEOUT, CONFIG, ZQ, STROBE, VREF_LO, VREF_HI, START, MARKER = range(0, 0x28, 4)
 LANE_BASE = 0x40
+PCLK_NS = 10                    # tb_byte's pclk period
 
 PHASES = {1: "zq", 2: "read", 3: "offset", 4: "codes", 5: "align", 6: "adapt", 7: "prbs", 8: "done", 9: "stop"}
 ENABLE = {"zq": 1, "read": 2, "offset": 4, "codes": 8, "align": 16, "adapt": 32, "prbs": 64}
@@ -100,7 +101,9 @@ class Host:
         self.enable = enable
         await self.write(CTRL, 1 | enable << 8)
         for _ in range(polls):
-            await ClockCycles(self.dut.pclk, every)
+            # Every poll starts on a falling pclk edge, so this lands where every rising edges would have, with
+            # one wake-up in place of one a cycle.
+            await Timer(PCLK_NS * every - 3, "ns")
             state = await self.status()
             step = (state["phase"], state["lane"])
             if not self.steps or self.steps[-1][1:] != step:
