@@ -18,9 +18,12 @@ folder of its own outside the tree, given with --out or SIGNOFF_DIR, and those f
 | 6 | The design compiled as one file, without precompiled headers (VM_PARALLEL_BUILDS=0) | make 28.7 s to 20.3 s | the build commands of run_logic.py by hand |
 | 7 | Each lane's settings kept by its codes; each bit takes out its own step's decisions as it is decided | about 100 µs a plant step against 210 to 340 µs for the old plant in the same run | plant outputs equal to the old plant's over 24,000 steps |
 | 8 | Public signals named in a Verilator configuration file in place of --public-flat-rw | build 20.9 s, no gain; tb_byte's ports were then out of cocotb's reach | not kept |
-| 9 | The bench as committed, at nice 19 beside the loaded machine | 1 min 56 s wall, 114 CPU s; 23 cases, 0 failures | `nice -n 19 signoff sim signoff/lane.toml logic -j 1` at 2f04411 |
-| 10 | The same at normal priority | 1 min 52 s wall, 112 CPU s; build 28 s, cases 76 s; logs equal to attempt 0 | `signoff sim signoff/lane.toml logic -j 1` at 11bfe8c |
-| 11 | `run_logic.py --codes` (the lane's code run without its case writer) | 42.9 s wall, 42.7 CPU s, failures = 0, the codes of attempt 0 | `run_logic.py --codes` at 4b9cc06 |
+| 9 | The bench at 2f04411, at nice 19 beside the loaded machine | 1 min 56 s wall, 114 CPU s; 23 cases, 0 failures | `nice -n 19 signoff sim signoff/lane.toml logic -j 1` |
+| 10 | The host polls with one timer in place of a wake-up each pclk cycle, landing on the same edge | the byte's cases 64 s to 56 s on one build, logs equal to attempt 0 | the cases on the build of attempt 11 |
+| 11 | The bench as committed (99ff495) | 1 min 41 s wall, 101 CPU s (build 25 s, cases 74 s); 23 cases, 0 failures; logs equal to attempt 0 | `signoff sim signoff/lane.toml logic -j 1`, load average 8 to 9 |
+| 12 | The planted fault tests/faults/logic_zq_polarity.patch on a copy of 99ff495 | failures = 6 (full_sequence, codes_termination, codes_trims, codes_dfe, adaptation_exit, prbs_error_free), row logic_bench missed | the same command in the patched copy |
+| 13 | The lane's logic run as the lane bench makes it: writer with `--seeds 0` and then `run_logic.py --codes` | 82 CPU s (writer 35 s, most of it the pad model's waveforms, which the eye scans and the plant tables share; code run 47 s); against 226 to 503 CPU s a corner in whole runs before | model/logic_codes.find on the tt_025C_1v80 characterisation of `signoff sim signoff/lane.toml model --corner tt_025C_1v80 --schematic -j 1` at ebc8bd5 |
+| 14 | The writer takes the strobe and VREF codes that the lane bench has chosen (`--strobe`) instead of choosing them again | 71 to 74 CPU s (writer 28 to 31 s, build 21 to 22 s, full sequence 20 to 22 s); the case equal to attempt 13's apart from its run line, the same codes | the same, at 762e173 and 99ff495 |
 
 ## The start race
 
@@ -33,7 +36,11 @@ simulators alike.
 
 ## What is left
 
-The bench is near its 2-minute aim in a loaded machine's wall time. Of about 200 µs a read-clock cycle in the
-byte's cases, the plant takes about 100, cocotb's wake-up and the port reads and writes about 50, and
-Verilator's own evaluation about 11 (500 µs of simulated time alone took 1.07 CPU s). The build is a quarter
-of the bench, most of it Verilator's runtime library, which no bench may keep from an earlier run.
+The bench meets its 2-minute aim alone, with about 20 s to spare on the loaded machine. Of about 200 µs a
+read-clock cycle in the byte's cases, the plant takes about 100, cocotb's wake-up and the port reads and writes
+about 50, and Verilator's own evaluation about 11 (500 µs of simulated time alone took 1.07 CPU s). The build is
+a quarter of the bench, most of it Verilator's runtime library, which no bench may keep from an earlier run.
+
+The lane's logic run misses its aim of about 60 CPU s a corner at 71 to 74. The writer's plant tables take 28 s,
+nearly all of it in the pad model's recurrence (model/pad.py) for the periodic patterns, PRBS15 the longest.
+Those tables are what the plant plays, so we left them as they are.
