@@ -278,6 +278,12 @@ The tail limit run (the same command with SIGNOFF_DIR=build/tail_limit/bench2, R
 gearbox of 9f51396) gave 23 cases and 0 failures in 5 minutes 23 s of wall time. Its only new figures are those
 of the tail_limit row.
 
+On Verilator, `signoff sim signoff/lane.toml logic -j 1` at 99ff495 gave 23 cases and 0 failures in 1 minute 41 s
+of wall time and 101 CPU s (build 25 s), with the machine's load average at 8 to 9 on eight cores. The same
+command at 213e358, on Icarus, had taken 5 minutes 43 s and 339 CPU s. The figures of the table did not move,
+because every phase change, code, trim, slip and tail-limit event in the cases' log is the same as on Icarus
+("Logic bench time", the attempt record).
+
 | Case | What it checks | Result |
 |---|---|---|
 | full_sequence | every phase from reset, random start positions, offsets of ±20 mV on every slicer | done, no flag, no misuse, 368 µs simulated |
@@ -310,10 +316,11 @@ The model ends its 32 runs of the characterised lane after 35,786 to 84,778 UI, 
 UI; the logic's eight lanes ended after 42,240 to 60,192 UI in the run before the coarse steps.
 
 `run_logic.py --codes` runs the full sequence alone and prints the codes (build/logic/h12/codes2): failures = 0 and the same codes as above, in 1 minute 34 s of wall
-time and 94 CPU seconds. On a copy in build/ whose engine ends each lane as its refinement starts, the same run
+time and 94 CPU seconds on Icarus, and 43 CPU s on Verilator with its build. With the case writer, the lane
+bench's logic run took 71 to 74 CPU s on the tt_025C_1v80 schematic characterisation. On a copy in build/ whose engine ends each lane as its refinement starts, the same run
 gave h1 12 to 23 and dLev 34 to 41, four lanes outside the model's span, which codes_dfe fails.
 
-tests/logic/test_plant.py (18 pytest cases) holds the plant and the result readers to known answers, and
+tests/logic/test_plant.py (24 pytest cases) holds the plant, the result readers and the Verilator build to known answers, and
 tests/logic/test_sta_report.py (7 cases) holds the reader of the timing report to a known answer, distinct values
 for every figure, and a missing, garbled or empty report, each of which fails.
 
@@ -330,7 +337,8 @@ tests/faults/logic_zq_polarity.patch is a deliberate test bug, a [[fault]] of si
 is the stronger. The search ends away from the resistor's code, the bracket check fails on every pass and the
 sequence stops at the ZQ time-out. The patch applies with `patch -p1 --dry-run` to the present tree, and on a
 patched copy in build/logic/h12/fault2 the whole bench (`run_logic.py`) gave failures = 6 (full_sequence,
-codes_termination, codes_trims, codes_dfe, adaptation_exit, prbs_error_free).
+codes_termination, codes_trims, codes_dfe, adaptation_exit, prbs_error_free). On Verilator, a patched copy of
+99ff495 gave the same six failures under `signoff sim signoff/lane.toml logic`, and the clean tree 0.
 
 ### Size
 
