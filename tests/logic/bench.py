@@ -13,6 +13,7 @@ MODEL_CASE = Path(os.environ.get("LOGIC_MODEL", ROOT / "tests/cases/logic_model_
 # REGISTERS
 CTRL, STATUS, TIMEOUT, CONFIG, ZQ, STROBE, VREF_LO, VREF_HI, START, MARKER = range(0, 0x28, 4)
 LANE_BASE = 0x40
+PCLK_NS = 10                    # tb_byte's pclk period
 
 PHASES = {1: "zq", 2: "read", 3: "offset", 4: "codes", 5: "align", 6: "adapt", 7: "prbs", 8: "done", 9: "stop"}
 ENABLE = {"zq": 1, "read": 2, "offset": 4, "codes": 8, "align": 16, "adapt": 32, "prbs": 64}
@@ -100,7 +101,9 @@ class Host:
         self.enable = enable
         await self.write(CTRL, 1 | enable << 8)
         for _ in range(polls):
-            await ClockCycles(self.dut.pclk, every)
+            # Every poll starts on a falling pclk edge, so this lands where every rising edges would have, with
+            # one wake-up in place of one a cycle.
+            await Timer(PCLK_NS * every - 3, "ns")
             state = await self.status()
             step = (state["phase"], state["lane"])
             if not self.steps or self.steps[-1][1:] != step:
@@ -140,22 +143,28 @@ async def reset(dut, strobe=True):
     dut.presetn.value = 0
     await ClockCycles(dut.pclk, 4)
     dut.presetn.value = 1
-    await ClockCycles(dut.pclk, 4)
+
+    # Hand over 1 ns before the fourth pclk edge. clk_rd falls with that edge, and Icarus lets a coroutine woken
+    # by the edge still see it while Verilator does not, so the plants would start a read-clock cycle apart.
+    await ClockCycles(dut.pclk, 3)
+    await Timer(9, "ns")
 
 
 async def drive_slices(dut, plant):
     """Steps the plant once a read-clock cycle. The words change on the falling edge and are taken on the
     rising one."""
+    clock, bus, even_port, odd_port, err_port = dut.clk_rd, dut.codes, dut.rd_even, dut.rd_odd, dut.rd_err
+    places = [4 * lane for lane in range(LANES)]
     last, codes = None, None
     while True:
-        await FallingEdge(dut.clk_rd)
-        value = int(dut.codes.value)
+        await FallingEdge(clock)
+        value = int(bus.value)
         if value != last:
             last, codes = value, unpack(value)
         even, odd, err = plant.step(codes)
-        dut.rd_even.value = sum(word << 4 * lane for lane, word in enumerate(even))
-        dut.rd_odd.value = sum(word << 4 * lane for lane, word in enumerate(odd))
-        dut.rd_err.value = sum(word << 4 * lane for lane, word in enumerate(err))
+        even_port.value = sum(word << place for word, place in zip(even, places))
+        odd_port.value = sum(word << place for word, place in zip(odd, places))
+        err_port.value = sum(word << place for word, place in zip(err, places))
 
 
 async def drive_zq(dut, plant):

@@ -200,7 +200,7 @@ late.
 
 ## Bench
 
-The bench (tests/logic/) is cocotb 2.1 on Icarus Verilog 13 around tb_byte, with a Python plant
+The bench (tests/logic/) is cocotb 2.1 on Verilator 5.046 around tb_byte, with a Python plant
 (model/plant.py) stepped on every clk_rd cycle. The plant holds a stated model written by
 scripts/write_logic_case.py: slicer input samples of each pattern at the strobe and VREF codes, the realised tail
 table, the threshold steps and the termination table. It turns the logic's codes into what the slices return:
@@ -218,6 +218,17 @@ table, the threshold steps and the termination table. It turns the logic's codes
 
 The host in the bench polls STATUS, sets the DRAM's pattern for each waiting phase (all ones, marker, PRBS15,
 PRBS7), writes the model's strobe and VREF codes and sets ready.
+
+Every case runs in one simulation of one Verilator build. tb_byte also brings out a dq_vote of its own, which
+the vote cases drive while the byte's read clock rests. The build runs on one core with every compiler flag set
+in tests/logic/run_logic.py, and it puts the design through the compiler as one file, optimised at -O1, with the
+Verilator runtime at -O0. The reset test stays on Icarus, because Verilator holds no unknown values.
+
+The plant starts 1 ns before the fourth pclk edge after reset, not on that edge. clk_rd falls with every pclk
+edge, and a coroutine woken by the pclk edge still saw that clk_rd edge in Icarus but not in Verilator, so the
+plant started a read-clock cycle later there. That gave other noise and an 8-bit shift of every slip, and
+tail_limit failed with no lane on its limit. With the start moved, Verilator gives the same phase changes, codes,
+trims, slips and tail-limit events as Icarus gave before, line for line in the cases' log.
 
 Two stated models are used, both written by scripts/write_logic_case.py from one characterisation at
 tt_025C_1v80 (`signoff sim signoff/lane.toml model --corner tt_025C_1v80 --out build/logic/model_tt`, schematic
@@ -243,11 +254,13 @@ A code is held to be reached when it lies within one code of the span of the mod
 The writer takes no more than the saved characterisation.json, so the lane bench can write a case at every corner
 from its own model run with `python scripts/write_logic_case.py --data CHARACTERISATION.json --corner CORNER --out
 FILE` (add `--run` to record the run that saved the file, `--jobs` for the runs side by side, 4 by default). Its
-32 adaptation runs take about 110 CPU seconds for
-the characterised lane.
+32 adaptation runs take about 110 CPU seconds for the characterised lane. `--seeds N` runs seeds 1 to N in
+their place, and `--seeds 0` writes a case whose codes cannot be held to the model's spread (codes_dfe fails
+on it), which is enough for the full sequence alone.
 
-The lane bench then runs `python tests/logic/run_logic.py --model FILE --codes` with SIGNOFF_DIR set to a folder of
-its own run, which runs the whole sequence alone and prints the codes of every lane. In that run the plant's
+The lane bench writes its case with `--seeds 0` and then runs `python tests/logic/run_logic.py --model FILE
+--codes` with SIGNOFF_DIR set to a folder of its own run, which runs the whole sequence alone and prints the
+codes of every lane. In that run the plant's
 slicers carry no planted offset, because the schematic lane has no mismatch, so lane 0's trims are those of the
 corner's own lane. The bench takes lane 0's termination, trims, h1, error code, amplitude and pole, and stops on
 a non-zero exit, a stdout line that is not `name = integer`, a missing code or failures above zero.
@@ -264,6 +277,12 @@ logic.failures and logic.cases.
 The tail limit run (the same command with SIGNOFF_DIR=build/tail_limit/bench2, RTL with the tail limit and the
 gearbox of 9f51396) gave 23 cases and 0 failures in 5 minutes 23 s of wall time. Its only new figures are those
 of the tail_limit row.
+
+On Verilator, `signoff sim signoff/lane.toml logic -j 1` at 99ff495 gave 23 cases and 0 failures in 1 minute 41 s
+of wall time and 101 CPU s (build 25 s), with the machine's load average at 8 to 9 on eight cores. The same
+command at 213e358, on Icarus, had taken 5 minutes 43 s and 339 CPU s. The figures of the table did not move,
+because every phase change, code, trim, slip and tail-limit event in the cases' log is the same as on Icarus
+("Logic bench time", the attempt record).
 
 | Case | What it checks | Result |
 |---|---|---|
@@ -297,10 +316,11 @@ The model ends its 32 runs of the characterised lane after 35,786 to 84,778 UI, 
 UI; the logic's eight lanes ended after 42,240 to 60,192 UI in the run before the coarse steps.
 
 `run_logic.py --codes` runs the full sequence alone and prints the codes (build/logic/h12/codes2): failures = 0 and the same codes as above, in 1 minute 34 s of wall
-time and 94 CPU seconds. On a copy in build/ whose engine ends each lane as its refinement starts, the same run
+time and 94 CPU seconds on Icarus, and 43 CPU s on Verilator with its build. With the case writer, the lane
+bench's logic run took 71 to 74 CPU s on the tt_025C_1v80 schematic characterisation. On a copy in build/ whose engine ends each lane as its refinement starts, the same run
 gave h1 12 to 23 and dLev 34 to 41, four lanes outside the model's span, which codes_dfe fails.
 
-tests/logic/test_plant.py (18 pytest cases) holds the plant and the result readers to known answers, and
+tests/logic/test_plant.py (24 pytest cases) holds the plant, the result readers and the Verilator build to known answers, and
 tests/logic/test_sta_report.py (7 cases) holds the reader of the timing report to a known answer, distinct values
 for every figure, and a missing, garbled or empty report, each of which fails.
 
@@ -317,7 +337,8 @@ tests/faults/logic_zq_polarity.patch is a deliberate test bug, a [[fault]] of si
 is the stronger. The search ends away from the resistor's code, the bracket check fails on every pass and the
 sequence stops at the ZQ time-out. The patch applies with `patch -p1 --dry-run` to the present tree, and on a
 patched copy in build/logic/h12/fault2 the whole bench (`run_logic.py`) gave failures = 6 (full_sequence,
-codes_termination, codes_trims, codes_dfe, adaptation_exit, prbs_error_free).
+codes_termination, codes_trims, codes_dfe, adaptation_exit, prbs_error_free). On Verilator, a patched copy of
+99ff495 gave the same six failures under `signoff sim signoff/lane.toml logic`, and the clean tree 0.
 
 ### Size
 
