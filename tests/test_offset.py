@@ -9,7 +9,7 @@ spec = importlib.util.spec_from_file_location("offset", ROOT / "benches/blocks/o
 offset = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(offset)
 
-LEVELS = [-3.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 4.0]
+LEVELS = [-2.5, -1.5, -0.5, 0.5, 1.5, 2.5]
 
 
 def log(codes, flips, fallback=None):
@@ -27,24 +27,24 @@ def log(codes, flips, fallback=None):
 
 
 MID = {slicer: 32 for slicer in offset.SLICERS}
-AT_ZERO = {slicer: 5 for slicer in offset.SLICERS}  # first 1 at +0.5 mV, last 0 at 0 mV
+AT_ZERO = {slicer: 3 for slicer in offset.SLICERS}  # first 1 at +0.5 mV, last 0 at -0.5 mV
 
 
 # KNOWN ANSWERS
 
 def test_bracket_is_last_zero_and_next_level():
-    assert offset.bracket(LEVELS, [0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1]) == (1.0, 1.5)
-    assert offset.bracket(LEVELS, [0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1]) == (-3.0, -1.5)
+    assert offset.bracket(LEVELS, [0, 0, 0, 0, 1, 1]) == (0.5, 1.5)
+    assert offset.bracket(LEVELS, [0, 1, 1, 1, 1, 1]) == (-2.5, -1.5)
 
 
 def test_bracket_takes_the_last_zero_when_decisions_chatter():
-    assert offset.bracket(LEVELS, [0, 0, 1, 0, 0, 1, 1, 0, 1, 1, 1]) == (1.5, 2.0)
+    assert offset.bracket(LEVELS, [0, 0, 1, 1, 0, 1]) == (1.5, 2.5)
 
 
 def test_unbracketed_sweep_gives_none():
-    assert offset.bracket(LEVELS, [1] * 11) is None
-    assert offset.bracket(LEVELS, [0] * 11) is None
-    assert offset.bracket(LEVELS, [1] + [0] * 9 + [1]) is None
+    assert offset.bracket(LEVELS, [1] * 6) is None
+    assert offset.bracket(LEVELS, [0] * 6) is None
+    assert offset.bracket(LEVELS, [1] + [0] * 4 + [1]) is None
 
 
 def test_residual_is_the_larger_end_of_the_bracket():
@@ -62,18 +62,30 @@ def test_untrimmed_moves_back_by_the_code_distance():
 
 def test_figures_from_a_log():
     codes = dict(MID, ep=13, om=40)
-    flips = dict(AT_ZERO, ep=8, om=3)  # ep in (1.5, 2.0], om in (-1.0, -0.5]
+    flips = dict(AT_ZERO, ep=5, om=2)  # ep in (1.5, 2.5], om in (-1.5, -0.5]
     rows, worst = offset.figures(offset.values(log(codes, flips)))
-    assert rows["ep"]["residual_mv"] == 2.0
-    assert rows["om"]["residual_mv"] == 1.0
+    assert rows["ep"]["residual_mv"] == 2.5
+    assert rows["om"]["residual_mv"] == 1.5
     assert rows["em"]["residual_mv"] == 0.5
-    assert worst["trimmed_mv"] == 2.0
-    assert worst["untrimmed_mv"] == pytest.approx(abs(1.75 + (13 - 32) * 1.5))
+    assert worst["trimmed_mv"] == 2.5
+    assert worst["untrimmed_mv"] == pytest.approx(abs(2.0 + (13 - 32) * 1.5))
+
+
+def test_levels_scaled_by_the_measured_gain():
+    # The deck prints each level as its drive times the measured share, so the levels are not round.
+    scaled = [round(level * 1.0123, 6) for level in LEVELS]
+    text = log(MID, dict(AT_ZERO, op=4))
+    for level, value in zip(LEVELS, scaled):
+        text = text.replace(f"_mv = {level:g}\n", f"_mv = {value:g}\n")
+    rows, worst = offset.figures(offset.values(text))
+    assert rows["op"]["residual_mv"] == pytest.approx(1.5 * 1.0123, abs=1e-6)
+    assert rows["ep"]["residual_mv"] == pytest.approx(0.5 * 1.0123, abs=1e-6)
+    assert worst["trimmed_mv"] == pytest.approx(1.5 * 1.0123, abs=1e-6)
 
 
 def test_fallback_search_replaces_the_sweep():
     codes = dict(MID, err=63)
-    flips = dict(AT_ZERO, err=11)  # err never decides 1 in the sweep
+    flips = dict(AT_ZERO, err=6)  # err never decides 1 in the sweep
     rows, worst = offset.figures(offset.values(log(codes, flips, {"err": (13.5, 14.0)})))
     assert rows["err"]["residual_mv"] == 14.0
     assert worst["trimmed_mv"] == 14.0
@@ -83,15 +95,15 @@ def test_fallback_search_replaces_the_sweep():
 
 @pytest.mark.parametrize("first, second", [("ep", "err"), ("err", "ep")])
 def test_worst_slicer_is_found_in_either_place(first, second):
-    flips = dict(AT_ZERO, **{first: 9, second: 7})  # first in (2.0, 2.5], second in (1.0, 1.5]
+    flips = dict(AT_ZERO, **{first: 5, second: 4})  # first in (1.5, 2.5], second in (0.5, 1.5]
     _, worst = offset.figures(offset.values(log(MID, flips)))
     assert worst["trimmed_mv"] == 2.5
     codes = dict(MID, **{first: 20, second: 50})
     _, worst = offset.figures(offset.values(log(codes, AT_ZERO)))
-    assert worst["untrimmed_mv"] == pytest.approx(18 * 1.5 + 0.25)
+    assert worst["untrimmed_mv"] == pytest.approx(18 * 1.5)
     codes = dict(MID, **{first: 50, second: 20})
     _, worst = offset.figures(offset.values(log(codes, AT_ZERO)))
-    assert worst["untrimmed_mv"] == pytest.approx(18 * 1.5 + 0.25)
+    assert worst["untrimmed_mv"] == pytest.approx(18 * 1.5)
 
 
 # MISSING OR GARBLED INPUT
@@ -103,8 +115,8 @@ def test_missing_final_code_fails():
 
 
 def test_missing_sweep_decision_fails():
-    text = log(MID, AT_ZERO).replace("sweep4_err = 0\n", "")
-    with pytest.raises(offset.OffsetError, match="sweep4_err"):
+    text = log(MID, AT_ZERO).replace("sweep2_err = 0\n", "")
+    with pytest.raises(offset.OffsetError, match="sweep2_err"):
         offset.figures(offset.values(text))
 
 
@@ -121,7 +133,7 @@ def test_garbled_values_fail():
     with pytest.raises(offset.OffsetError, match="printed twice"):
         offset.values("final_ep_code = 32\nfinal_ep_code = 31\n")
     with pytest.raises(offset.OffsetError, match="not a decision"):
-        offset.figures(offset.values(log(MID, AT_ZERO).replace("sweep3_ep = 0", "sweep3_ep = 0.5")))
+        offset.figures(offset.values(log(MID, AT_ZERO).replace("sweep2_ep = 0", "sweep2_ep = 0.5")))
 
 
 def test_empty_value_fails():
@@ -141,13 +153,13 @@ def test_missing_or_implausible_gain_fails():
 
 
 def test_sweep_with_a_level_missing_fails():
-    lines = [line for line in log(MID, AT_ZERO).splitlines() if not line.startswith("sweep6_")]
+    lines = [line for line in log(MID, AT_ZERO).splitlines() if not line.startswith("sweep4_")]
     with pytest.raises(offset.OffsetError, match="numbered"):
         offset.figures(offset.values("\n".join(lines)))
 
 
 def test_levels_that_do_not_rise_fail():
-    text = log(MID, AT_ZERO).replace("sweep10_mv = 4", "sweep10_mv = 2.5")
+    text = log(MID, AT_ZERO).replace("sweep5_mv = 2.5", "sweep5_mv = 1.5")
     with pytest.raises(offset.OffsetError, match="do not rise"):
         offset.figures(offset.values(text))
 
@@ -167,7 +179,7 @@ def test_empty_or_cut_log_fails(tmp_path):
     with pytest.raises(offset.OffsetError):
         offset.main(tmp_path)
     text = log(MID, AT_ZERO)
-    (tmp_path / "run.log").write_text(text[:text.index("sweep7_mv")])
+    (tmp_path / "run.log").write_text(text[:text.index("sweep4_mv")])
     with pytest.raises(offset.OffsetError, match="sweep"):
         offset.main(tmp_path)
 

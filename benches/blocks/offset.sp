@@ -47,26 +47,34 @@ cw_sum_n sum_n vss 25f ; wire, est.
 xthr_h1 vdd vss vss vss vss vss vss vss vss h1p h1n sum_p sum_n thr_dac step=2.4m
 xthr_err vdd vss vss vss vss vss vss vss vss errp errn sum_p sum_n thr_dac step=4m
 
-* THRESHOLD SWEEP
-* Two 10 kohm kit resistors drive a differential current into the summing node: sweep_dc for DC levels,
-* sweep_step times the staircase sweep for the sweep after the search. Both are zero during the search.
-* The staircase holds each level for one clock period and moves 0.95 ns after a clk0 edge, between the
-* clk180 sample and the next clk0 sample. Its levels are in units of level_mv at the slicer input, 0.5 mV
-* apart around zero, with one guard level below and above. The lowest level also lets the trim gates take
-* up the kickback of the first cycles.
+* THRESHOLD DRIVE
+* Two 10 kohm kit resistors drive a differential current into the summing node. sweep_dc is zero during the
+* search, and the control steps it for the gain reading, the staircase and the fallback search.
 vsweep_dc sweep_dc 0 0
-vsweep_step sweep_step 0 0
-vsweep sweep 0 pwl(0 -6 1n -6 1.04n -3 2.25n -3 2.29n -2 3.5n -2 3.54n -1 4.75n -1 4.79n 0 6n 0 6.04n 1
-+ 7.25n 1 7.29n 2 8.5n 2 8.54n 3 9.75n 3 9.79n 4 11n 4 11.04n 5 12.25n 5 12.29n 8)
-bstp stp 0 v = {stim_cm} + (v(sweep_dc) + v(sweep_step)*v(sweep))/2
-bstn stn 0 v = {stim_cm} - (v(sweep_dc) + v(sweep_step)*v(sweep))/2
+bstp stp 0 v = {stim_cm} + v(sweep_dc)/2
+bstn stn 0 v = {stim_cm} - v(sweep_dc)/2
 xrstp stp sum_p vss sky130_fd_pr__res_high_po w=1.41 l=42
 xrstn stn sum_n vss sky130_fd_pr__res_high_po w=1.41 l=42
 
 * CLOCKS
 * 800 MHz, clk180 half a period after clk0, each through two kit inverters sized for its slicers and wire.
-vck0 ck0 0 pulse(0 {vdd} 50p 40p 40p 585p 1.25n)
-vck1 ck1 0 pulse(0 {vdd} 675p 40p 40p 585p 1.25n)
+* The clock runs one cycle for each search step and rests low in between, while the trim gates settle on
+* the new code. The quiet stretches are 5.0, 4.5, 4.0, 3.5 and 3.0 ns, as the step of the code halves. The
+* low bits settle slowest, through the trim ladder (about 0.3 LSB left after each stretch). From the last step
+* on the clock runs without a break. The edge times are repeated in the control.
+.param edge0=0.3n edge1=6.75n edge2=12.7n edge3=18.15n edge4=23.1n edge5=27.55n
+vck0 ck0 ck0_run pwl(0 0 {edge0} 0 {edge0+40p} {vdd} {edge0+625p} {vdd} {edge0+665p} 0
++ {edge1} 0 {edge1+40p} {vdd} {edge1+625p} {vdd} {edge1+665p} 0
++ {edge2} 0 {edge2+40p} {vdd} {edge2+625p} {vdd} {edge2+665p} 0
++ {edge3} 0 {edge3+40p} {vdd} {edge3+625p} {vdd} {edge3+665p} 0
++ {edge4} 0 {edge4+40p} {vdd} {edge4+625p} {vdd} {edge4+665p} 0)
+vck0_run ck0_run 0 pulse(0 {vdd} {edge5} 40p 40p 585p 1.25n)
+vck1 ck1 ck1_run pwl(0 0 {edge0+625p} 0 {edge0+665p} {vdd} {edge0+1250p} {vdd} {edge0+1290p} 0
++ {edge1+625p} 0 {edge1+665p} {vdd} {edge1+1250p} {vdd} {edge1+1290p} 0
++ {edge2+625p} 0 {edge2+665p} {vdd} {edge2+1250p} {vdd} {edge2+1290p} 0
++ {edge3+625p} 0 {edge3+665p} {vdd} {edge3+1250p} {vdd} {edge3+1290p} 0
++ {edge4+625p} 0 {edge4+665p} {vdd} {edge4+1250p} {vdd} {edge4+1290p} 0)
+vck1_run ck1_run 0 pulse(0 {vdd} {edge5+625p} 40p 40p 585p 1.25n)
 xck0a ck0a ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xck0b ck0a ck0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xck0c clk0 ck0a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -132,59 +140,82 @@ cl_err_b err_b vss 5f
 * The operating point of the bias loop needs gmin stepping, and direct iteration never converges there.
 * Without a shunt on every node, gmin stepping failed at ff_n40C_1v89 and ss_n40C_1v71, and on the way a
 * resistor's voltage coefficient overflowed. 1 Tohm is six decades above the highest resistance in the bench.
-.options klu noopiter noinit rshunt=1e12
+* Bypass skips the evaluation of devices whose terminals did not move, which is most of the summing node
+* while it sits in calibration.
+.options klu noopiter noinit rshunt=1e12 bypass=1
 
 .control
 set noaskquit
-save ep ep_b em em_b op op_b om om_b err err_b sum_p sum_n
+set kept = ( ep ep_b em em_b op op_b om om_b err err_b sum_p sum_n )
+save $kept
 let vddv = @vsup[dc]
 
 * TIMING
-* clk0 rises at the source at 50 ps + n 1.25 ns and clk180 625 ps later. Decisions are read 0.8 ns after
-* their edge.
+* clk0 rises at the source at edge[j] in search step j, as in the netlist, and every period after edge[5].
+* clk180 follows half a period later. Decisions are read 0.8 ns after their edge. The drive steps 0.95 ns
+* after a clk0 edge, between the clk180 sample and the next clk0 sample. A step ends once the clk180 slicers
+* have decided, and the trims move there.
+let edge = vector(6)
+let edge[0] = 0.3e-9
+let edge[1] = 6.75e-9
+let edge[2] = 12.7e-9
+let edge[3] = 18.15e-9
+let edge[4] = 23.1e-9
+let edge[5] = 27.55e-9
 let period = 1.25e-9
-let edge0 = 50e-12
 let half = 625e-12
 let late = 0.8e-9
-let grid = 5e-12
-let search_stop = 4.0e-9
-let early_stop = 2.75e-9
-let sweep_stop = 14.0e-9
-let sweep_first = 0
-let sweep_last = 10
-let sweep_units = vector(11) - 4
-let sweep_units[0] = -6
-let sweep_units[10] = 8
-let level_mv = 0.5
+let shift = 0.95e-9
+let step_end = 1.45e-9
 let gain_drive = 0.2
+let nominal_gain = 0.033
+let level_mv = 0.5
+let stair_units = vector(6)*2 - 5
+let stair_first = 0
+let stair_last = 5
 let fallback_mv = 32
+let run_stop = 130e-9
+let lag = vector(5)*0
+let lag[2] = half
+let lag[3] = half
 
-* SEARCH
-* Successive approximation from the MSB as the logic runs it. A bit is cleared when the majority of three
-* decisions is outp = 1, since a higher code pushes the decision towards outp = 1. The run stops after two
-* decisions, and goes on to the third only where a slicer's first two differ. A seventh step measures the code
-* beside the last one tried (one lower where that one gave outp = 1, else one higher), and the code whose share
-* of ones lies nearer half is kept, the last one tried on a tie, as in the logic.
 let code = vector(5)*0
-let share = vector(5)*0
-let last = vector(5)*0
-let last_share = vector(5)*0
+let tried = vector(5)*0 + 32
+let decided = vector(5)*0
 let zero_input = vector(2)*0
 let gain = vector(2)*0
+let drives = vector(6)*0
+let fallback = vector(10)*0
 let bracketed = vector(5)*0
 let bounds = vector(2)*0
+
+* SEARCH
+* Successive approximation from the MSB as the logic runs it, one decision a step. A bit is cleared where
+* the decision is outp = 1, since a higher code pushes the decision towards outp = 1. The code tried in the
+* last step is kept. With one decision a step every share of ones is 0 or 1, so the logic's seventh step,
+* which compares the share of the last code with its neighbour's, always ties and is left out.
 let step = 0
-while step lt 7
-  if step lt 6
-    let tried = code + 2^(5 - step)
+while step lt 5
+  let stop_at = edge[step] + step_end
+  stop when time > $&stop_at
+  if step eq 0
+    tran 50p $&run_stop 0 250p
+    let zero_input[0] = v(sum_p)[0] - v(sum_n)[0]
   else
-    let last = tried
-    let last_share = share
-    let tried = last + 1 - 2*(last_share gt 0.5)
-    let tried = tried - (tried gt 63)
+    resume
   end
   let k = 0
   foreach s ep em op om err
+    let at = mean(time lt (edge[step] + lag[k] + late))*length(time)
+    let decided[k] = v($s)[$&at] gt v({$s}_b)[$&at]
+    let c = tried[k]
+    let d = decided[k]
+    echo search{$&step}_{$s}_code = $&c
+    echo search{$&step}_{$s}_votes = $&d
+    if d eq 0
+      let code[k] = tried[k]
+    end
+    let tried[k] = code[k] + 2^(4 - step)
     let c = tried[k]
     alter vt0_$s dc = vddv*(c - 2*floor(c/2))
     alter vt1_$s dc = vddv*(floor(c/2) - 2*floor(c/4))
@@ -194,157 +225,142 @@ while step lt 7
     alter vt5_$s dc = vddv*(floor(c/32) - 2*floor(c/64))
     let k = k + 1
   end
-  stop when time > $&early_stop
-  tran 5p $&search_stop 0 20p
-  let zero_input[0] = v(sum_p)[0] - v(sum_n)[0]
-  let votes = vector(5)*0
-  let reads = 2
-  let n = 0
-  while n lt 3
-    let k = 0
-    foreach s ep em op om err
-      let lag = 0
-      if k gt 1 & k lt 4
-        let lag = half
-      end
-      let at = mean(time lt (edge0 + lag + n*period + late))*length(time)
-      let votes[k] = votes[k] + (v($s)[$&at] gt v({$s}_b)[$&at])
-      let k = k + 1
-    end
-    let n = n + 1
-    if n eq 2
-      delete all
-      save ep ep_b em em_b op op_b om om_b err err_b sum_p sum_n
-      if mean(votes eq 1) gt 0
-        resume
-        let reads = 3
-      else
-        let n = 3
-      end
-    end
-  end
-  let k = 0
-  foreach s ep em op om err
-    let c = tried[k]
-    let count = votes[k]
-    echo search{$&step}_{$s}_code = $&c
-    echo search{$&step}_{$s}_votes = $&count
-    let share[k] = count/reads
-    if (step lt 6) & (count lt reads/2)
-      let code[k] = tried[k]
-    end
-    let k = k + 1
-  end
-  echo search{$&step}_reads = $&reads
-  destroy all
+  delete all
+  save $kept
   let step = step + 1
 end
-let k = 0
-foreach s ep em op om err
-  let code[k] = last[k]
-  if abs(share[k] - 0.5) lt abs(last_share[k] - 0.5)
-    let code[k] = tried[k]
-  end
-  let k = k + 1
+
+* THRESHOLD STAIRCASE
+* The trims stay at the last codes tried, and the clock runs on. The slicer-input differential x steps
+* through the levels below, one a clock period, and every slicer decides once at each. The drive for a level
+* assumes a nominal share of the drive at the slicer input, and the levels are printed with the share
+* measured at the end. A slicer is bracketed (3) when it decides 0 at the lowest level (1) and 1 at the
+* highest (2).
+let n = stair_first
+while n le stair_last
+  let stop_at = edge[5] + n*period + shift
+  stop when time > $&stop_at
+  resume
+  let drives[n] = level_mv*stair_units[n]*1e-3/nominal_gain
+  let drive = drives[n]
+  alter vsweep_dc dc = $&drive
+  delete all
+  save $kept
+  let n = n + 1
 end
+let stop_at = edge[5] + (stair_last + 1)*period + half + late + 25e-12
+stop when time > $&stop_at
+resume
 
 * FINAL CODES
 let k = 0
 foreach s ep em op om err
-  let c = code[k]
+  let at = mean(time lt (edge[5] + lag[k] + late))*length(time)
+  let d = v($s)[$&at] gt v({$s}_b)[$&at]
+  let c = tried[k]
+  echo search5_{$s}_code = $&c
+  echo search5_{$s}_votes = $&d
   echo final_{$s}_code = $&c
-  alter vt0_$s dc = vddv*(c - 2*floor(c/2))
-  alter vt1_$s dc = vddv*(floor(c/2) - 2*floor(c/4))
-  alter vt2_$s dc = vddv*(floor(c/4) - 2*floor(c/8))
-  alter vt3_$s dc = vddv*(floor(c/8) - 2*floor(c/16))
-  alter vt4_$s dc = vddv*(floor(c/16) - 2*floor(c/32))
-  alter vt5_$s dc = vddv*(floor(c/32) - 2*floor(c/64))
   let k = k + 1
 end
 
-* SWEEP GAIN
-* The slicers draw no DC input current in reset, so two operating points give the share of the sweep
-* drive that reaches the slicer input.
-alter vsweep_dc dc = $&gain_drive
-op
-let gain[0] = (v(sum_p) - v(sum_n) - zero_input[0])/gain_drive
-let sweep_gain = gain[0]
-echo sweep_gain = $&sweep_gain
-destroy all
-alter vsweep_dc dc = 0
-
-* THRESHOLD SWEEP
-* One decision a level with the trims at their final codes. A slicer is bracketed when it decides 0 at the
-* lowest level and 1 at the highest.
-let drive_step = level_mv*1e-3/gain[0]
-alter vsweep_step dc = $&drive_step
-tran 5p $&sweep_stop 0 20p
-linearize
-let n = sweep_first
-while n le sweep_last
-  let level = level_mv*sweep_units[n]
-  echo sweep{$&n}_mv = $&level
+* STAIRCASE DECISIONS
+let n = stair_first
+while n le stair_last
   let k = 0
   foreach s ep em op om err
-    let lag = 0
-    if k gt 1 & k lt 4
-      let lag = half
-    end
-    let at = floor((edge0 + lag + n*period + late)/grid + 0.5)
+    let at = mean(time lt (edge[5] + (n + 1)*period + lag[k] + late))*length(time)
     let d = v($s)[$&at] gt v({$s}_b)[$&at]
     echo sweep{$&n}_{$s} = $&d
-    if (n eq sweep_first) & (d eq 0)
-      let bracketed[k] = 0.5
+    if (n eq stair_first) & (d eq 0)
+      let bracketed[k] = bracketed[k] + 1
     end
-    if (n eq sweep_last) & (d eq 1)
-      let bracketed[k] = bracketed[k] + 0.5
+    if (n eq stair_last) & (d eq 1)
+      let bracketed[k] = bracketed[k] + 2
     end
     let k = k + 1
   end
   let n = n + 1
 end
-destroy all
-alter vsweep_step dc = 0
 
 * FALLBACK
-* A slicer that the sweep does not bracket gets a binary search of sweep_dc over +-32 mV, with three
-* decisions a step as in the search.
+* A slicer that the staircase does not bracket gets a binary search of x on the running clock, one decision
+* a step, over 32 mV beyond the staircase on the side where it decided alike (0.5 mV in six steps). A clk180
+* slicer decides after the next drive step, so its steps take two periods.
+let slot = stair_last + 2
+let started = 0
 let k = 0
 foreach s ep em op om err
-  if bracketed[k] lt 1
-    let lag = 0
-    if k gt 1 & k lt 4
-      let lag = half
+  if bracketed[k] lt 3
+    if started eq 0
+      let stop_at = edge[5] + slot*period + shift
+      delete all
+      save $kept
+      stop when time > $&stop_at
+      resume
+      let started = 1
     end
     let bounds[0] = -fallback_mv
     let bounds[1] = fallback_mv
+    if bracketed[k] eq 1
+      let bounds[0] = level_mv*stair_units[stair_last]
+      let bounds[1] = bounds[0] + fallback_mv
+    end
+    if bracketed[k] eq 2
+      let bounds[1] = level_mv*stair_units[stair_first]
+      let bounds[0] = bounds[1] - fallback_mv
+    end
     let m = 0
-    while m lt 7
+    while m lt 6
       let middle = (bounds[0] + bounds[1])/2
-      let drive = middle*1e-3/gain[0]
+      let drive = middle*1e-3/nominal_gain
       alter vsweep_dc dc = $&drive
-      tran 5p $&search_stop 0 20p
-      linearize
-      let votes = 0
-      let n = 0
-      while n lt 3
-        let at = floor((edge0 + lag + n*period + late)/grid + 0.5)
-        let votes = votes + (v($s)[$&at] gt v({$s}_b)[$&at])
-        let n = n + 1
-      end
-      if votes ge 2
+      let read_at = edge[5] + (slot + 1)*period + lag[k] + late
+      let slot = slot + 1 + (lag[k] gt 0)
+      let stop_at = edge[5] + slot*period + shift
+      delete all
+      save $kept
+      stop when time > $&stop_at
+      resume
+      let at = mean(time lt read_at)*length(time)
+      let d = v($s)[$&at] gt v({$s}_b)[$&at]
+      if d eq 1
         let bounds[1] = middle
       else
         let bounds[0] = middle
       end
-      destroy all
       let m = m + 1
     end
-    let low = bounds[0]
-    let high = bounds[1]
+    let fallback[2*k] = bounds[0]
+    let fallback[2*k + 1] = bounds[1]
+  end
+  let k = k + 1
+end
+
+* SWEEP GAIN
+* An operating point with a DC drive, against the transient's own at zero drive, gives the share of the
+* drive that reaches the slicer input. The slicers draw no DC input current in reset, so that share also
+* holds at the sampling edges. The trims do not load the summing node.
+delete all
+alter vsweep_dc dc = $&gain_drive
+op
+let gain[0] = (v(sum_p) - v(sum_n) - zero_input[0])/gain_drive
+let sweep_gain = gain[0]
+echo sweep_gain = $&sweep_gain
+let scale = gain[0]/nominal_gain
+let n = stair_first
+while n le stair_last
+  let level = drives[n]*gain[0]*1e3
+  echo sweep{$&n}_mv = $&level
+  let n = n + 1
+end
+let k = 0
+foreach s ep em op om err
+  if bracketed[k] lt 3
+    let low = fallback[2*k]*scale
+    let high = fallback[2*k + 1]*scale
     echo fallback_{$s}_low_mv = $&low
     echo fallback_{$s}_high_mv = $&high
-    alter vsweep_dc dc = 0
   end
   let k = k + 1
 end
