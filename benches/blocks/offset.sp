@@ -58,23 +58,8 @@ xrstn stn sum_n vss sky130_fd_pr__res_high_po w=1.41 l=42
 
 * CLOCKS
 * 800 MHz, clk180 half a period after clk0, each through two kit inverters sized for its slicers and wire.
-* The clock runs one cycle for each search step and rests low in between, while the trim gates settle on
-* the new code. The quiet stretches are 5.0, 4.5, 4.0, 3.5 and 3.0 ns, as the step of the code halves. The
-* low bits settle slowest, through the trim ladder (about 0.3 LSB left after each stretch). From the last step
-* on the clock runs without a break. The edge times are repeated in the control.
-.param edge0=0.3n edge1=6.75n edge2=12.7n edge3=18.15n edge4=23.1n edge5=27.55n
-vck0 ck0 ck0_run pwl(0 0 {edge0} 0 {edge0+40p} {vdd} {edge0+625p} {vdd} {edge0+665p} 0
-+ {edge1} 0 {edge1+40p} {vdd} {edge1+625p} {vdd} {edge1+665p} 0
-+ {edge2} 0 {edge2+40p} {vdd} {edge2+625p} {vdd} {edge2+665p} 0
-+ {edge3} 0 {edge3+40p} {vdd} {edge3+625p} {vdd} {edge3+665p} 0
-+ {edge4} 0 {edge4+40p} {vdd} {edge4+625p} {vdd} {edge4+665p} 0)
-vck0_run ck0_run 0 pulse(0 {vdd} {edge5} 40p 40p 585p 1.25n)
-vck1 ck1 ck1_run pwl(0 0 {edge0+625p} 0 {edge0+665p} {vdd} {edge0+1250p} {vdd} {edge0+1290p} 0
-+ {edge1+625p} 0 {edge1+665p} {vdd} {edge1+1250p} {vdd} {edge1+1290p} 0
-+ {edge2+625p} 0 {edge2+665p} {vdd} {edge2+1250p} {vdd} {edge2+1290p} 0
-+ {edge3+625p} 0 {edge3+665p} {vdd} {edge3+1250p} {vdd} {edge3+1290p} 0
-+ {edge4+625p} 0 {edge4+665p} {vdd} {edge4+1250p} {vdd} {edge4+1290p} 0)
-vck1_run ck1_run 0 pulse(0 {vdd} {edge5+625p} 40p 40p 585p 1.25n)
+vck0 ck0 0 pulse(0 {vdd} 50p 40p 40p 585p 1.25n)
+vck1 ck1 0 pulse(0 {vdd} 675p 40p 40p 585p 1.25n)
 xck0a ck0a ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xck0b ck0a ck0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xck0c clk0 ck0a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -151,71 +136,46 @@ save $kept
 let vddv = @vsup[dc]
 
 * TIMING
-* clk0 rises at the source at edge[j] in search step j, as in the netlist, and every period after edge[5].
-* clk180 follows half a period later. Decisions are read 0.8 ns after their edge. The drive steps 0.95 ns
-* after a clk0 edge, between the clk180 sample and the next clk0 sample. A step ends once the clk180 slicers
-* have decided, and the trims move there.
-let edge = vector(6)
-let edge[0] = 0.3e-9
-let edge[1] = 6.75e-9
-let edge[2] = 12.7e-9
-let edge[3] = 18.15e-9
-let edge[4] = 23.1e-9
-let edge[5] = 27.55e-9
+* clk0 rises at the source at 50 ps + n 1.25 ns and clk180 625 ps later. Decisions are read 0.8 ns after
+* their edge. The drive steps 0.95 ns after a clk0 edge, between the clk180 sample and the next clk0 sample.
 let period = 1.25e-9
+let edge0 = 50e-12
 let half = 625e-12
 let late = 0.8e-9
 let shift = 0.95e-9
-let step_end = 1.45e-9
+let search_stop = 1.5e-9
+let run_stop = 100e-9
 let gain_drive = 0.2
 let nominal_gain = 0.033
 let level_mv = 0.5
-let stair_units = vector(6)*2 - 5
+let stair_units = vector(7)*2 - 6
 let stair_first = 0
-let stair_last = 5
+let stair_last = 6
 let fallback_mv = 32
-let run_stop = 130e-9
 let lag = vector(5)*0
 let lag[2] = half
 let lag[3] = half
 
 let code = vector(5)*0
 let tried = vector(5)*0 + 32
-let decided = vector(5)*0
 let zero_input = vector(2)*0
 let gain = vector(2)*0
-let drives = vector(6)*0
+let drives = vector(7)*0
 let fallback = vector(10)*0
 let bracketed = vector(5)*0
 let bounds = vector(2)*0
 
 * SEARCH
-* Successive approximation from the MSB as the logic runs it, one decision a step. A bit is cleared where
-* the decision is outp = 1, since a higher code pushes the decision towards outp = 1. The code tried in the
-* last step is kept. With one decision a step every share of ones is 0 or 1, so the logic's seventh step,
-* which compares the share of the last code with its neighbour's, always ties and is left out.
+* Successive approximation from the MSB as the logic runs it, one decision a step, each step from a fresh
+* operating point so that the trim ladders are settled at the first edge. A bit is cleared where the
+* decision is outp = 1, since a higher code pushes the decision towards outp = 1. The code tried in the last
+* step is kept. With one decision a step every share of ones is 0 or 1, so the logic's seventh step, which
+* compares the share of the last code with its neighbour's, always ties and is left out. The last step's
+* transient runs on into the staircase below.
 let step = 0
-while step lt 5
-  let stop_at = edge[step] + step_end
-  stop when time > $&stop_at
-  if step eq 0
-    tran 50p $&run_stop 0 250p
-    let zero_input[0] = v(sum_p)[0] - v(sum_n)[0]
-  else
-    resume
-  end
+while step lt 6
   let k = 0
   foreach s ep em op om err
-    let at = mean(time lt (edge[step] + lag[k] + late))*length(time)
-    let decided[k] = v($s)[$&at] gt v({$s}_b)[$&at]
-    let c = tried[k]
-    let d = decided[k]
-    echo search{$&step}_{$s}_code = $&c
-    echo search{$&step}_{$s}_votes = $&d
-    if d eq 0
-      let code[k] = tried[k]
-    end
-    let tried[k] = code[k] + 2^(4 - step)
     let c = tried[k]
     alter vt0_$s dc = vddv*(c - 2*floor(c/2))
     alter vt1_$s dc = vddv*(floor(c/2) - 2*floor(c/4))
@@ -225,8 +185,32 @@ while step lt 5
     alter vt5_$s dc = vddv*(floor(c/32) - 2*floor(c/64))
     let k = k + 1
   end
-  delete all
-  save $kept
+  if step lt 5
+    tran 5p $&search_stop 0 20p
+  else
+    let stop_at = edge0 + shift
+    stop when time > $&stop_at
+    tran 5p $&run_stop 0 20p
+    let zero_input[0] = v(sum_p)[0] - v(sum_n)[0]
+  end
+  let k = 0
+  foreach s ep em op om err
+    let c = tried[k]
+    echo search{$&step}_{$s}_code = $&c
+    if step lt 5
+      let at = mean(time lt (edge0 + lag[k] + late))*length(time)
+      let d = v($s)[$&at] gt v({$s}_b)[$&at]
+      echo search{$&step}_{$s}_votes = $&d
+      if d eq 0
+        let code[k] = tried[k]
+      end
+      let tried[k] = code[k] + 2^(4 - step)
+    end
+    let k = k + 1
+  end
+  if step lt 5
+    destroy all
+  end
   let step = step + 1
 end
 
@@ -238,27 +222,26 @@ end
 * highest (2).
 let n = stair_first
 while n le stair_last
-  let stop_at = edge[5] + n*period + shift
-  stop when time > $&stop_at
-  resume
   let drives[n] = level_mv*stair_units[n]*1e-3/nominal_gain
   let drive = drives[n]
   alter vsweep_dc dc = $&drive
+  let stop_at = edge0 + (n + 1)*period + shift
+  if n eq stair_last
+    let stop_at = edge0 + (n + 1)*period + half + late + 25e-12
+  end
   delete all
   save $kept
+  stop when time > $&stop_at
+  resume
   let n = n + 1
 end
-let stop_at = edge[5] + (stair_last + 1)*period + half + late + 25e-12
-stop when time > $&stop_at
-resume
 
 * FINAL CODES
 let k = 0
 foreach s ep em op om err
-  let at = mean(time lt (edge[5] + lag[k] + late))*length(time)
+  let at = mean(time lt (edge0 + lag[k] + late))*length(time)
   let d = v($s)[$&at] gt v({$s}_b)[$&at]
   let c = tried[k]
-  echo search5_{$s}_code = $&c
   echo search5_{$s}_votes = $&d
   echo final_{$s}_code = $&c
   let k = k + 1
@@ -269,7 +252,7 @@ let n = stair_first
 while n le stair_last
   let k = 0
   foreach s ep em op om err
-    let at = mean(time lt (edge[5] + (n + 1)*period + lag[k] + late))*length(time)
+    let at = mean(time lt (edge0 + (n + 1)*period + lag[k] + late))*length(time)
     let d = v($s)[$&at] gt v({$s}_b)[$&at]
     echo sweep{$&n}_{$s} = $&d
     if (n eq stair_first) & (d eq 0)
@@ -285,21 +268,13 @@ end
 
 * FALLBACK
 * A slicer that the staircase does not bracket gets a binary search of x on the running clock, one decision
-* a step, over 32 mV beyond the staircase on the side where it decided alike (0.5 mV in six steps). A clk180
-* slicer decides after the next drive step, so its steps take two periods.
+* a period, over 32 mV beyond the staircase on the side where it decided alike (0.5 mV in six steps). The
+* drive steps 0.95 ns after the slicer's own clock edge.
 let slot = stair_last + 2
-let started = 0
+let now = edge0 + (stair_last + 1)*period + half + late + 25e-12
 let k = 0
 foreach s ep em op om err
   if bracketed[k] lt 3
-    if started eq 0
-      let stop_at = edge[5] + slot*period + shift
-      delete all
-      save $kept
-      stop when time > $&stop_at
-      resume
-      let started = 1
-    end
     let bounds[0] = -fallback_mv
     let bounds[1] = fallback_mv
     if bracketed[k] eq 1
@@ -310,17 +285,26 @@ foreach s ep em op om err
       let bounds[1] = level_mv*stair_units[stair_first]
       let bounds[0] = bounds[1] - fallback_mv
     end
+    let stop_at = edge0 + slot*period + shift + lag[k]
+    if stop_at le now
+      let slot = slot + 1
+      let stop_at = stop_at + period
+    end
+    delete all
+    save $kept
+    stop when time > $&stop_at
+    resume
     let m = 0
     while m lt 6
       let middle = (bounds[0] + bounds[1])/2
       let drive = middle*1e-3/nominal_gain
       alter vsweep_dc dc = $&drive
-      let read_at = edge[5] + (slot + 1)*period + lag[k] + late
-      let slot = slot + 1 + (lag[k] gt 0)
-      let stop_at = edge[5] + slot*period + shift
+      let read_at = edge0 + (slot + 1)*period + lag[k] + late
+      let slot = slot + 1
+      let now = edge0 + slot*period + shift + lag[k]
       delete all
       save $kept
-      stop when time > $&stop_at
+      stop when time > $&now
       resume
       let at = mean(time lt read_at)*length(time)
       let d = v($s)[$&at] gt v({$s}_b)[$&at]
