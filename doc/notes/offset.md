@@ -19,8 +19,8 @@ input (the slicer's own benches assume 8 fF). clk0 and clk180 run at 800 MHz fro
 two kit inverters each (2/1 µm, then 8/4 µm), with the lane's wire estimates on both clocks.
 
 The trim bits are DC sources. The search changes them with `alter` between transients inside one ngspice
-run, and each transient starts from a fresh operating point, so the trim ladders are settled at the first
-edge. A run is one mismatch sample, and the mismatch stays the same across the steps. We checked this once
+run, and each step's transient starts from a fresh operating point, so the trim ladders are settled at the
+first edge. A run is one mismatch sample, and the mismatch stays the same across the steps. We checked this once
 with alterparam and reset too: the summing node's differential read the same before and after reset, and
 differed between samples. A seed gave the same sample after the preamp's and the tail pole's values changed
 (Results), but a cell that gains or loses a device may give another sample for the same seed.
@@ -30,32 +30,36 @@ differed between samples. A seed gave the same sample after the preamp's and the
 | trimmed_mv | worst of the five residual offsets after the search, at the slicer input (row slicer_offset) |
 | untrimmed_mv | worst of the five offsets at code 100000, at the slicer input (row slicer_offset_untrimmed) |
 | residual_S_mv, untrimmed_S_mv | the same for slicer S (ep, em, op, om, err) |
-| search*J*\_S_code, search*J*\_S_votes, search*J*\_reads | code tried at step J, decisions with outp = 1, decisions read |
+| search*J*\_S_code, search*J*\_S_votes | code tried at step J, and the decision there (1 for outp = 1) |
 | final_S_code | code kept by the search |
-| sweep_gain | share of the sweep drive that reaches the slicer input |
-| sweep*N*\_mv, sweep*N*\_S | sweep level and each slicer's decision there |
-| fallback_S_low_mv, fallback_S_high_mv | threshold bracket from the fallback search, where the sweep does not bracket |
+| sweep_gain | share of the drive that reaches the slicer input |
+| sweep*N*\_mv, sweep*N*\_S | staircase level and each slicer's decision there |
+| fallback_S_low_mv, fallback_S_high_mv | threshold bracket from the fallback search, where the staircase does not bracket |
 
 ## Search
 
-The search is the logic's (dq_offset_cal). Six steps of successive approximation from the MSB start at
-100000, and a bit is cleared when most decisions are outp = 1, since a higher code pushes the decision towards
-outp = 1. A seventh step measures the code beside the last one tried (one lower where that one gave outp = 1,
-else one higher) and keeps the code whose share of ones lies nearer half, the last one tried on a tie.
+The search is the logic's (dq_offset_cal), with one decision a step. Six steps of successive approximation
+from the MSB start at 100000, and a bit is cleared when the decision is outp = 1, since a higher code pushes
+the decision towards outp = 1. The code tried in the sixth step is kept. The logic's seventh step compares the
+share of ones at the last code with its neighbour's and keeps the one nearer half, the last one on a tie.
+With one decision a step both shares are 0 or 1, so it always ties, and the bench leaves it out.
 
-Each step reads the five latches side by side after two 800 MHz decisions, and goes on to a third only where
-a slicer's first two differ, so every step is a majority of three. The logic counts 256 samples a step, and
-searches one slicer at a time with the others at their own codes. Here all five search together.
+Each step is a transient of 1.5 ns from a fresh operating point, and the five latches are read side by side
+0.8 ns after their first edge. The logic counts 256 samples a step, and searches one slicer at a time with the
+others at their own codes. Here all five search together.
 
 ## Offset at the slicer input
 
-After the search the trims stay at their final codes, and two 10 kΩ kit resistors drive a differential current
-into the summing node. Two operating points, with and without a DC drive, give the share of the drive that
-reaches sum_p − sum_n (about 0.033 at tt_025C_1v80, up to 0.035 at ss_n40C_1v71). The slicers draw no DC input current in
-reset, so that share also holds at the sampling edges. A staircase then steps the slicer-input differential x
-through −3, −1.5, −1, −0.5, 0, 0.5, 1, 1.5, 2, 2.5 and 4 mV, one level a clock period, and reads every
-slicer's decision at every level. The lowest level also lets the trim gates take up the kickback of the first
-cycles.
+The sixth step's transient runs on with the trims at their final codes. Two 10 kΩ kit resistors drive a
+differential current into the summing node, and the control steps that drive 0.95 ns after each clk0 edge,
+between the clk180 sample and the next clk0 sample. The slicer-input differential x steps through −3, −2,
+−1, 0, 1, 2 and 3 mV, one level a clock period, and every slicer decides once at each. The lowest level also
+lets the trim gates take up the kickback of the first cycles.
+
+The drive for a level assumes a share of 0.033 of the drive at the slicer input. An operating point with a
+DC drive at the end of the run, against the transient's own operating point at zero drive, gives the
+measured share (about 0.033 at tt_025C_1v80, up to 0.035 at ss_n40C_1v71), and the levels are printed
+scaled by it. The slicers draw no DC input current in reset, so that share also holds at the sampling edges.
 
 x = 0 is the calibration condition itself: preamp inputs shorted, thresholds at code 0. A slicer's offset at
 the slicer input is the x at which its decision turns from outp = 0 to outp = 1. It therefore holds the preamp's
@@ -63,9 +67,9 @@ and the Gm pair's offsets as the slicer sees them, the code-0 offset of its thre
 which is what the trim must cancel.
 
 - **trimmed_mv.** Each slicer's threshold lies between the last level that decides 0 and the next level. Its
-  residual is the larger magnitude of the two, a bound with 0.5 mV resolution (1.5 mV in the guard levels at
-  −3 and 4 mV). A slicer that the staircase does not bracket gets a binary search of x over ±32 mV (seven
-  steps of three decisions, 0.5 mV), and 32 mV there means at or beyond the window.
+  residual is the larger magnitude of the two, a bound with 1 mV resolution. A slicer that the staircase does
+  not bracket gets a binary search of x over 32 mV beyond the staircase, on the side where it decided alike,
+  six steps of one decision a clock period (0.5 mV). Its drive steps 0.95 ns after the slicer's own edge.
 - **untrimmed_mv.** The threshold at 100000 is the middle of the final code's bracket moved back by the code
   distance in design steps of 1.5 mV: T(32) = T(c) + (c − 32) × 1.5 mV. It is an estimate, since the trim step
   varies with the code and the sample. The cell's step is 1.50 mV around 100000 and 1.54 to 1.67 mV on
@@ -202,8 +206,20 @@ What was tried to shorten it is kept in the attempts record Offset bench CPU tim
   converge at both corners.
 - The post script skipped a line such as `sweep_gain =` with nothing after it (an early deck's expression
   error left one) and took a sweep cut short after its seventh level as bracketed. It now fails on any
-  `name =` line without exactly one finite number, on a sweep that is not numbered 0 to 10, and on a missing
+  `name =` line without exactly one finite number, on a staircase not numbered as the deck's, and on a missing
   sweep_gain or one outside 0.01 to 0.1.
+- A `stop when time > t` stays true once it is met, so `resume` stopped again at the next time point. The deck
+  deletes the stop, and saves again, before it sets the next one.
+- An `op` after a transient paused at a time breakpoint stopped with "time: no such node", which voids the run.
+  The deck deletes every breakpoint before the gain's operating point.
+- A search in one transient with the clock resting between steps read the gain 5 % low in a 0.6 ns quiet
+  stretch, because the summing node's differential settles with a tail of more than 1 ns. The gain comes from
+  an operating point again.
+- The fallback search first started at x = 0 and moved up to 16 mV at a time. The summing node reaches only
+  about 88 % of a step by the next sample, so its bracket lay up to 1 mV from the staircase's. It now searches
+  only beyond the staircase, on the side where the slicer decided alike.
+- After the staircase lost levels, runs whose post script still expected the old count gave no figures, as
+  they should. The count is one constant in offset.py, beside stair_last in the deck.
 
 ## Not done
 
