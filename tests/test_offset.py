@@ -9,7 +9,7 @@ spec = importlib.util.spec_from_file_location("offset", ROOT / "benches/blocks/o
 offset = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(offset)
 
-LEVELS = [-3.0, -2.0, -1.0, 1.0, 2.0, 3.0]
+LEVELS = [-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0]
 
 
 def log(codes, flips, fallback=None):
@@ -27,25 +27,24 @@ def log(codes, flips, fallback=None):
 
 
 MID = {slicer: 32 for slicer in offset.SLICERS}
-AT_ZERO = {slicer: 3 for slicer in offset.SLICERS}  # first 1 at +1 mV, last 0 at -1 mV
+AT_ZERO = {slicer: 4 for slicer in offset.SLICERS}  # first 1 at +1 mV, last 0 at 0 mV
 
 
 # KNOWN ANSWERS
 
 def test_bracket_is_last_zero_and_next_level():
-    assert offset.bracket(LEVELS, [0, 0, 0, 0, 1, 1]) == (1.0, 2.0)
-    assert offset.bracket(LEVELS, [0, 1, 1, 1, 1, 1]) == (-3.0, -2.0)
-    assert offset.bracket(LEVELS, [0, 0, 0, 1, 1, 1]) == (-1.0, 1.0)
+    assert offset.bracket(LEVELS, [0, 0, 0, 0, 0, 1, 1]) == (1.0, 2.0)
+    assert offset.bracket(LEVELS, [0, 1, 1, 1, 1, 1, 1]) == (-3.0, -2.0)
 
 
 def test_bracket_takes_the_last_zero_when_decisions_chatter():
-    assert offset.bracket(LEVELS, [0, 0, 1, 0, 0, 1]) == (2.0, 3.0)
+    assert offset.bracket(LEVELS, [0, 0, 1, 1, 0, 0, 1]) == (2.0, 3.0)
 
 
 def test_unbracketed_sweep_gives_none():
-    assert offset.bracket(LEVELS, [1] * 6) is None
-    assert offset.bracket(LEVELS, [0] * 6) is None
-    assert offset.bracket(LEVELS, [1] + [0] * 4 + [1]) is None
+    assert offset.bracket(LEVELS, [1] * 7) is None
+    assert offset.bracket(LEVELS, [0] * 7) is None
+    assert offset.bracket(LEVELS, [1] + [0] * 5 + [1]) is None
 
 
 def test_residual_is_the_larger_end_of_the_bracket():
@@ -63,7 +62,7 @@ def test_untrimmed_moves_back_by_the_code_distance():
 
 def test_figures_from_a_log():
     codes = dict(MID, ep=13, om=40)
-    flips = dict(AT_ZERO, ep=5, om=2)  # ep in (2, 3], om in (-2, -1]
+    flips = dict(AT_ZERO, ep=6, om=2)  # ep in (2, 3], om in (-2, -1]
     rows, worst = offset.figures(offset.values(log(codes, flips)))
     assert rows["ep"]["residual_mv"] == 3.0
     assert rows["om"]["residual_mv"] == 2.0
@@ -75,7 +74,7 @@ def test_figures_from_a_log():
 def test_levels_scaled_by_the_measured_gain():
     # The deck prints each level as its drive times the measured share, so the levels are not round.
     scaled = [round(level * 1.0123, 6) for level in LEVELS]
-    text = log(MID, dict(AT_ZERO, op=4))
+    text = log(MID, dict(AT_ZERO, op=5))
     for level, value in zip(LEVELS, scaled):
         text = text.replace(f"_mv = {level:g}\n", f"_mv = {value:g}\n")
     rows, worst = offset.figures(offset.values(text))
@@ -86,7 +85,7 @@ def test_levels_scaled_by_the_measured_gain():
 
 def test_fallback_search_replaces_the_sweep():
     codes = dict(MID, err=63)
-    flips = dict(AT_ZERO, err=6)  # err never decides 1 in the sweep
+    flips = dict(AT_ZERO, err=7)  # err never decides 1 in the sweep
     rows, worst = offset.figures(offset.values(log(codes, flips, {"err": (13.5, 14.0)})))
     assert rows["err"]["residual_mv"] == 14.0
     assert worst["trimmed_mv"] == 14.0
@@ -96,15 +95,15 @@ def test_fallback_search_replaces_the_sweep():
 
 @pytest.mark.parametrize("first, second", [("ep", "err"), ("err", "ep")])
 def test_worst_slicer_is_found_in_either_place(first, second):
-    flips = dict(AT_ZERO, **{first: 5, second: 4})  # first in (2, 3], second in (1, 2]
+    flips = dict(AT_ZERO, **{first: 6, second: 5})  # first in (2, 3], second in (1, 2]
     _, worst = offset.figures(offset.values(log(MID, flips)))
     assert worst["trimmed_mv"] == 3.0
     codes = dict(MID, **{first: 20, second: 50})
     _, worst = offset.figures(offset.values(log(codes, AT_ZERO)))
-    assert worst["untrimmed_mv"] == pytest.approx(18 * 1.5)
+    assert worst["untrimmed_mv"] == pytest.approx(18 * 1.5 + 0.5)
     codes = dict(MID, **{first: 50, second: 20})
     _, worst = offset.figures(offset.values(log(codes, AT_ZERO)))
-    assert worst["untrimmed_mv"] == pytest.approx(18 * 1.5)
+    assert worst["untrimmed_mv"] == pytest.approx(18 * 1.5 + 0.5)
 
 
 # MISSING OR GARBLED INPUT
@@ -160,7 +159,7 @@ def test_sweep_with_a_level_missing_fails():
 
 
 def test_levels_that_do_not_rise_fail():
-    text = log(MID, AT_ZERO).replace("sweep5_mv = 3", "sweep5_mv = 2")
+    text = log(MID, AT_ZERO).replace("sweep6_mv = 3", "sweep6_mv = 2")
     with pytest.raises(offset.OffsetError, match="do not rise"):
         offset.figures(offset.values(text))
 

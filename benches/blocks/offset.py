@@ -6,7 +6,7 @@ from pathlib import Path
 
 SLICERS = ("ep", "em", "op", "om", "err")
 MID_CODE = 32
-SWEEP_LEVELS = 6  # stair_first to stair_last in the deck
+SWEEP_LEVELS = 7  # stair_first to stair_last in the deck
 TRIM_STEP_MV = 1.5  # the trim's design step at the slicer input
 LINE = re.compile(r"^\s*([a-z]\w*)\s*=(.*)$")
 

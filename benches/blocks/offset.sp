@@ -148,10 +148,9 @@ let run_stop = 100e-9
 let gain_drive = 0.2
 let nominal_gain = 0.033
 let level_mv = 0.5
-let stair_units = vector(6)*2 - 6
-let stair_units = stair_units + 2*(vector(6) ge 3)
+let stair_units = vector(7)*2 - 6
 let stair_first = 0
-let stair_last = 5
+let stair_last = 6
 let fallback_mv = 32
 let lag = vector(5)*0
 let lag[2] = half
@@ -161,7 +160,7 @@ let code = vector(5)*0
 let tried = vector(5)*0 + 32
 let zero_input = vector(2)*0
 let gain = vector(2)*0
-let drives = vector(6)*0
+let drives = vector(7)*0
 let fallback = vector(10)*0
 let bracketed = vector(5)*0
 let bounds = vector(2)*0
@@ -217,8 +216,7 @@ end
 
 * THRESHOLD STAIRCASE
 * The trims stay at the last codes tried, and the clock runs on. The slicer-input differential x steps
-* through the levels below, one a clock period, and every slicer decides once at each. There is no level at
-* zero, since a threshold in (-1, 0] or (0, 1] mV leaves the same residual bound of 1 mV. The drive for a level
+* through the levels below, one a clock period, and every slicer decides once at each. The drive for a level
 * assumes a nominal share of the drive at the slicer input, and the levels are printed with the share
 * measured at the end. A slicer is bracketed (3) when it decides 0 at the lowest level (1) and 1 at the
 * highest (2).

@@ -16,10 +16,10 @@ at tt_025C_1v80 on the fixed seeds of signoff's samples.
 | 4 | Device bypass | the operating point took 520 iterations against 150, so slower | plain ngspice copies of the bench |
 | 5 | A 50 ps ceiling on the time step in place of 20 ps | 110.0 s and 14,211 iterations, against 105.6 s and 13,982 iterations for the same deck with 20 ps run just before it. The final codes were the same, and two residuals moved, by 1.0 and 0.5 mV | plain ngspice, the deck of sample 1 of the 20-sample run as signoff wrote it, with `rusage` added |
 | 6 | One transient for the whole search. The clock runs one cycle a step and rests low while the trim gates settle (4.1, 3.3, 2.6, 1.7 and 1.1 ns), the trims step by `stop`, `alter` and `resume`, one decision a step, no seventh step, a six-level staircase (−2.5 to 2.5 mV, 1 mV apart), the gain read in a quiet stretch before the first clock, time-step ceiling 250 ps, device bypass | 60.8 s with one fallback search; ep ended at code 19 against 21, and the gain read 0.0313 against 0.0331 from two operating points | plain ngspice, the deck of sample 2 as signoff wrote it for the extracted summing node, tt_025C_1v80 |
-| 7 | As 6 with quiet stretches of 5.0, 4.5, 4.0, 3.5 and 3.0 ns and the gain from one operating point at the end | 77.2, 61.2 and 49.4 s (samples 1 to 3, two with a fallback search); trimmed_mv 3.51, 3.01 and 2.54 against 1.0, 1.5 and 1.0 | `signoff sim signoff/lane.toml offset --corner tt_025C_1v80 --samples 3 -j 1 --out /tmp/offset/new_tt` |
+| 7 | As 6 with quiet stretches of 5.0, 4.5, 4.0, 3.5 and 3.0 ns and the gain from one operating point at the end | 77.2, 61.2 and 49.4 s (samples 1 to 3, two with a fallback search); trimmed_mv 3.51, 3.01 and 2.54 against 1.0, 1.5 and 1.0 | `signoff sim signoff/lane.toml offset --corner tt_025C_1v80 --samples 3 -j 1`, run new_tt |
 | 8 | Numerics of the search of attempt 7 on sample 1: ceiling 250, 50 and 20 ps, bypass on and off, `trtol=1` | ceilings of 250 and 50 ps turned ep's decision at code 22 (more than one step from its threshold), bypass changed no decision. A clocked cycle took about 320 iterations at 20 ps and about 660 with `trtol=1`, and a quiet stretch of 4 to 5 ns about 200 at 250 ps | plain ngspice, sample 1, search only |
-| 9 | As 7 with the present 20 ps ceiling | 124.6, 102.6 and 91.0 s, a fallback search in every sample; trimmed_mv 3.01, 3.01 and 3.04, final codes one or two away from the present bench's | `signoff sim ... --samples 3 -j 1 --out /tmp/offset/new2_tt`, tt_025C_1v80 |
-| 10 | A fresh operating point a step as before, one decision a step (1.5 ns), no seventh step, the last step's transient running on into a seven-level staircase (−3 to 3 mV, 1 mV apart), one operating point for the gain, a one-sided fallback search of one decision a period, device bypass (the bench as it stands) | 73.0, 58.4 and 73.4 s against 126.9, about 139 and 152.0 s for the bench of attempt 2 on the same samples; trimmed_mv 2.0, 2.0 and 2.0 against 1.0, 1.5 and 1.0, untrimmed_mv 17.0, 17.0 and 12.0 against 16.75, 16.75 and 11.75 | `signoff sim ... --samples 3 -j 1 --out /tmp/offset/new3_tt` against `--out /tmp/offset/base_tt`, tt_025C_1v80 |
+| 9 | As 7 with the present 20 ps ceiling | 124.6, 102.6 and 91.0 s, a fallback search in every sample; trimmed_mv 3.01, 3.01 and 3.04, final codes one or two away from the present bench's | the same command, run new2_tt |
+| 10 | A fresh operating point a step as before, one decision a step (1.5 ns), no seventh step, the last step's transient running on into a seven-level staircase (−3 to 3 mV, 1 mV apart), one operating point for the gain, a one-sided fallback search of one decision a period, device bypass (the bench as it stands) | 73.0, 58.4 and 73.4 s against 126.9, about 139 and 152.0 s for the bench of attempt 2 on the same samples; trimmed_mv 2.0, 2.0 and 2.0 against 1.0, 1.5 and 1.0, untrimmed_mv 17.0, 17.0 and 12.0 against 16.75, 16.75 and 11.75 | the same command, runs new3_tt and final_tt, against run base_tt of the bench of attempt 2 (commit 213e358) |
 
 Attempt 10 is what CI runs. Attempts 1, 3 and 4 are recorded with the figures that were kept at the time,
 and no CPU time a sample was kept for them.

@@ -54,7 +54,9 @@ The sixth step's transient runs on with the trims at their final codes. Two 10 k
 differential current into the summing node, and the control steps that drive 0.95 ns after each clk0 edge,
 between the clk180 sample and the next clk0 sample. The slicer-input differential x steps through −3, −2,
 −1, 0, 1, 2 and 3 mV, one level a clock period, and every slicer decides once at each. The lowest level also
-lets the trim gates take up the kickback of the first cycles.
+lets the trim gates take up the kickback of the first cycles, and the level at zero keeps the later levels at
+the cycles where the staircase was compared with the earlier bench (attempts 10 and 11 in the record Offset
+bench CPU time).
 
 The drive for a level assumes a share of 0.033 of the drive at the slicer input. An operating point with a
 DC drive at the end of the run, against the transient's own operating point at zero drive, gives the
@@ -223,14 +225,16 @@ What was tried to shorten it is kept in the attempts record Offset bench CPU tim
 
 ## Not done
 
-- The search reads its decisions in the first cycles after an operating point, while the logic reads them in
-  steady operation. Without mismatch every search ends at code 31, at every corner run, while the sweep then
+- The search reads its first decision after an operating point, while the logic reads 256 in steady
+  operation. Without mismatch every search ends at code 31, at every corner run, while the sweep then
   puts the threshold at code 31 between 1.5 and 2.5 mV, so in steady state code 32 would have been kept. On
   the cell of commit 72c5e29 a long run showed why: the trim gates moved 2.3 mV (about 0.45 mV at the input)
   over the first four cycles as they took up kickback, and the threshold DAC outputs drifted by about 0.2 mV
   with a 40 ns time constant. The residual is measured at the found codes, so this error is inside
-  trimmed_mv. In the 20-sample run it left 3.0 to 4.0 mV in three of the 100 slicers, against 0.5 to 2.5 mV
-  in the others.
+  trimmed_mv. In the 20-sample run of the earlier bench it left 3.0 to 4.0 mV in three of the 100 slicers,
+  against 0.5 to 2.5 mV in the others. A decision this close to its threshold also turns with the numerics
+  (time-step ceiling, operating-point method), so two benches that search alike can end one or two codes
+  apart on the same sample.
 - The five searches run together, so each slicer sees the others' kickback at their trial codes rather than at
   their final codes. In one sample a slicer's decision at a fixed code changed when the other four codes did.
 - The threshold DAC's common-mode loop settles in about 1 µs. Every step starts from an operating point, so
@@ -241,7 +245,12 @@ What was tried to shorten it is kept in the attempts record Offset bench CPU tim
 - Samples 3 to 20 were not rerun on the preamp and tail pole values that changed during the run.
 - The slicer outputs are loaded with 5 fF for the dfe_select input, while the slicer's own benches assume
   8 fF. The 20 samples were run with 5 fF and the load was left as it is.
-- CPU time is not within the 20 s a sample of R3-7 (above).
+- CPU time is not within the 30 s a sample asked for with the summing node extracted (above), nor the 20 s
+  of R3-7.
+- The bench as it stands ran samples 1 to 3 at tt_025C_1v80 and 1 and 2 at ss_n40C_1v71. The 20 samples
+  and the other corners were not run again.
+- The fallback search was run in an earlier version of the deck, not in the bench as it stands, since no
+  sample run since needed it.
 
 ## Findings in other blocks
 
