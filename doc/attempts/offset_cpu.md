@@ -19,7 +19,8 @@ at tt_025C_1v80 on the fixed seeds of signoff's samples.
 | 7 | As 6 with quiet stretches of 5.0, 4.5, 4.0, 3.5 and 3.0 ns and the gain from one operating point at the end | 77.2, 61.2 and 49.4 s (samples 1 to 3, two with a fallback search); trimmed_mv 3.51, 3.01 and 2.54 against 1.0, 1.5 and 1.0 | `signoff sim signoff/lane.toml offset --corner tt_025C_1v80 --samples 3 -j 1`, run new_tt |
 | 8 | Numerics of the search of attempt 7 on sample 1: ceiling 250, 50 and 20 ps, bypass on and off, `trtol=1` | ceilings of 250 and 50 ps turned ep's decision at code 22 (more than one step from its threshold), bypass changed no decision. A clocked cycle took about 320 iterations at 20 ps and about 660 with `trtol=1`, and a quiet stretch of 4 to 5 ns about 200 at 250 ps | plain ngspice, sample 1, search only |
 | 9 | As 7 with the present 20 ps ceiling | 124.6, 102.6 and 91.0 s, a fallback search in every sample; trimmed_mv 3.01, 3.01 and 3.04, final codes one or two away from the present bench's | the same command, run new2_tt |
-| 10 | A fresh operating point a step as before, one decision a step (1.5 ns), no seventh step, the last step's transient running on into a seven-level staircase (−3 to 3 mV, 1 mV apart), one operating point for the gain, a one-sided fallback search of one decision a period, device bypass (the bench as it stands) | 73.0, 58.4 and 73.4 s against 126.9, about 139 and 152.0 s for the bench of attempt 2 on the same samples; trimmed_mv 2.0, 2.0 and 2.0 against 1.0, 1.5 and 1.0, untrimmed_mv 17.0, 17.0 and 12.0 against 16.75, 16.75 and 11.75 | the same command, runs new3_tt and final_tt, against run base_tt of the bench of attempt 2 (commit 213e358) |
+| 10 | A fresh operating point a step as before, one decision a step (1.5 ns), no seventh step, the last step's transient running on into a seven-level staircase (−3 to 3 mV, 1 mV apart), one operating point for the gain, a one-sided fallback search of one decision a period, device bypass (the bench as it stands) | 73.0, 58.4 and 73.4 s (run new3_tt) and 75.6, 64.7 and 73.6 s (run final_tt), against 126.9, about 139 and 152.0 s for the bench of attempt 2 on the same samples; trimmed_mv 2.0, 2.0 and 2.0 against 1.0, 1.5 and 1.0, untrimmed_mv 17.0, 17.0 and 12.0 against 16.75, 16.75 and 11.75 | the same command, runs new3_tt and final_tt, against run base_tt of the bench of attempt 2 (commit 213e358) |
+| 11 | As 10 without the staircase's level at zero, since (−1, 0] and (0, 1] mV give the same residual bound | 77.6, 65.7 and 80.4 s, no saving above the spread of the machine's load; trimmed_mv 2.0, 2.0 and 3.04, as ep of sample 3 moved from (1, 2] to (2, 3] mV at the same code when the later levels came a cycle earlier, 2 mV from the earlier bench. Withdrawn | the same command, run final2_tt |
 
 Attempt 10 is what CI runs. Attempts 1, 3 and 4 are recorded with the figures that were kept at the time,
 and no CPU time a sample was kept for them.
@@ -31,7 +32,7 @@ operating point takes 354 Newton iterations with device bypass (548 without). An
 with the machine's load average between 5 and 10. A clocked 800 MHz cycle takes about 320 iterations at the
 20 ps ceiling, since each clock edge and each latch decision needs about four iterations a time point. The
 bench of attempt 10 spends six operating points, five 1.5 ns search transients, the 9.5 ns staircase and
-one more operating point for the gain, about 6,500 to 7,000 iterations, which is 58 to 73 s.
+one more operating point for the gain, about 6,500 to 7,000 iterations, which is 58 to 76 s.
 
 After parsing, 30 s buys about 2,700 iterations: one operating point and about seven clocked cycles. The
 search needs six decisions and the threshold at the final code about seven staircase levels, each a cycle

@@ -102,6 +102,30 @@ prints the mean voltage across the preamp's calibration short in every step (DR-
 
 ## Results
 
+### Bench as it stands
+
+These figures have the summing node extracted from its layout and every other cell schematic, with the
+kit's mismatch on signoff's seeds (`signoff sim signoff/lane.toml offset --corner tt_025C_1v80 --samples 3
+-j 1`, cells of commit 213e358). The earlier bench of that commit (two decisions a step, the seventh step,
+eleven sweep levels) ran the same samples for comparison, and its figures are in parentheses.
+
+| Sample | trimmed_mv | untrimmed_mv | Final codes (ep, em, op, om, err) | sweep_gain |
+|---|---|---|---|---|
+| 1 | 2.0 (1.0) | 17.0 (16.75) | 23, 31, 43, 41, 25 (23, 31, 43, 40, 25) | 0.0331 |
+| 2 | 2.0 (1.5) | 17.0 (16.75) | 21, 33, 37, 25, 39 (21, 33, 37, 24, 39) | 0.0331 |
+| 3 | 2.03 (1.0) | 11.98 (11.75) | 23, 25, 29, 33, 39 (24, 25, 29, 33, 39) | 0.0335 |
+
+Both figures lie within one trim step (1.5 mV) of the earlier bench's in every sample. Three of the fifteen
+searches ended one code away, each where a first decision lay within about one step of its threshold. The
+residuals also read higher because the staircase resolves 1 mV, where the earlier sweep resolved 0.5 mV. No
+sample needed the fallback search.
+
+At ss_n40C_1v71 (`--corner ss_n40C_1v71 --samples 2`), samples 1 and 2 gave trimmed_mv 2.09 and 2.09 and
+untrimmed_mv 21.07 and 21.98, with sweep_gain 0.0344 and no fallback search. The earlier bench was not run
+there on these cells.
+
+### Earlier bench
+
 All figures are schematic (hand-written cells with estimated wire loads) and come from `signoff sim` of bench
 offset at tt_025C_1v80 with the kit's mismatch, samples 1 to 20 (signoff's seeds), `-j 1`. The run used the
 cells of commit 793a4e4 with the preamp and tail pole as they stood in the working tree at 13:17 UTC. Both
@@ -164,26 +188,32 @@ took 3102 CPU s (`signoff sim` of bench offset_path at tt_025C_1v80).
 
 | Run | CPU a sample | Wall time |
 |---|---|---|
-| 20 samples at tt_025C_1v80 (above) | 92.5 to 161.3 s for ngspice (samples 5 to 20), 126 s on average over all 20 | 42 min 26 s for the 20, load average 5 to 14 |
-| earlier runs at the four corners, one to four samples | 109 to 164 s, no-mismatch runs 105 to 131 s | not kept |
+| this bench, samples 1 to 3 at tt_025C_1v80, summing node extracted | 75.6, 64.7 and 73.6 s | 3 min 43 s for the three |
+| this bench, samples 1 and 2 at ss_n40C_1v71, summing node extracted | 94.8 and 108.3 s | 3 min 37 s for the two |
+| earlier bench, samples 1 to 3 at tt_025C_1v80, summing node extracted | 126.9, about 139 and 152.0 s | 7 min 7 s for the three |
+| earlier bench, 20 samples at tt_025C_1v80, schematic | 92.5 to 161.3 s, 126 s on average | 42 min 26 s for the 20, load average 5 to 14 |
 
-CPU is user and system time of `signoff sim -j 1` under `/usr/bin/time`, and for single samples the ngspice
-process's own time read from /proc once a second. That is six times the 20 s a sample aimed at in the review
-(R3-7). signoff runs a row's samples at the typical corner only, so CI runs 20 samples at tt_025C_1v80, about
-42 CPU minutes, and not 20 at every corner. The bench's `minutes = 20` bounds one sample: the worst sample
-took 161 CPU s and about 5 min of wall time on the loaded machine, and a sample in which every slicer needs
-the fallback search would add about 300 CPU s.
+CPU is the ngspice process's own user and system time, read from /proc once a second, while the machine's
+load average stood between 5 and 10 (for the 20-sample run, user and system time of `signoff sim -j 1`
+under `/usr/bin/time`). The same deck of sample 2 took 58.4 s in another run, so a sample's figure moves by
+about 10 % with the load. The bench takes half the time of the earlier one, and twice the 30 s a sample asked
+for with the summing node extracted. signoff runs a row's samples at the typical corner only, so CI runs 20
+samples at tt_025C_1v80, about 24 CPU minutes.
 
-Where the time goes (tt_025C_1v80, one sample, plain ngspice):
+Where the time goes (tt_025C_1v80, one sample):
 
-- Each of the seven search steps starts from a new operating point, and the bias cell's loop needs gmin
-  stepping there, 150 to 550 Newton iterations a step.
-- Each step then runs 2.75 ns (4 ns where a vote splits), about 700 to 1000 iterations.
-- The sweep runs 14 ns, about 3700 iterations.
-- The bench holds about 700 transistors, and one iteration cost 6 to 12 ms on the shared machine, depending on
-  its load.
+- Reading and expanding the netlist takes about 6 s.
+- Seven operating points (one for each search step and one for the gain) take 354 Newton iterations each
+  with device bypass, against 548 without it. The bias cell's loop needs gmin stepping.
+- The five 1.5 ns step transients and the last step's 10.3 ns with the staircase take about 320 iterations a
+  clock cycle, about four a time point at every clock edge and latch decision.
+- One iteration costs 8 to 11 ms on the shared machine.
 
-What was tried to shorten it is kept in the attempts record Offset bench CPU time. The aim stays missed.
+A fallback search adds six clock periods a slicer, about 20 s. The bench's `minutes = 30` bounds one sample
+in a loaded whole run: a sample takes about 75 s alone and about 3 min if every slicer needs the fallback
+search, and a bench gets about a third of a core beside the lanes.
+
+What was tried to shorten it is kept in the attempts record Offset bench CPU time.
 
 ## Design failures
 
@@ -249,8 +279,9 @@ What was tried to shorten it is kept in the attempts record Offset bench CPU tim
   of R3-7.
 - The bench as it stands ran samples 1 to 3 at tt_025C_1v80 and 1 and 2 at ss_n40C_1v71. The 20 samples
   and the other corners were not run again.
-- The fallback search was run in an earlier version of the deck, not in the bench as it stands, since no
-  sample run since needed it.
+- No sample of the bench as it stands needed the fallback search. It was checked once with the staircase's
+  levels scaled down twenty times (plain ngspice, the deck of sample 1 at tt_025C_1v80): four slicers took it,
+  and each ended with a 0.5 mV bracket on the side the staircase showed, in 164 CPU s for the run.
 
 ## Findings in other blocks
 
