@@ -19,8 +19,8 @@ input (the slicer's own benches assume 8 fF). clk0 and clk180 run at 800 MHz fro
 two kit inverters each (2/1 µm, then 8/4 µm), with the lane's wire estimates on both clocks.
 
 The trim bits are DC sources. The search changes them with `alter` between transients inside one ngspice
-run, and each transient starts from a fresh operating point, so the trim ladders are settled at the first
-edge. A run is one mismatch sample, and the mismatch stays the same across the steps. We checked this once
+run, and each step's transient starts from a fresh operating point, so the trim ladders are settled at the
+first edge. A run is one mismatch sample, and the mismatch stays the same across the steps. We checked this once
 with alterparam and reset too: the summing node's differential read the same before and after reset, and
 differed between samples. A seed gave the same sample after the preamp's and the tail pole's values changed
 (Results), but a cell that gains or loses a device may give another sample for the same seed.
@@ -30,32 +30,38 @@ differed between samples. A seed gave the same sample after the preamp's and the
 | trimmed_mv | worst of the five residual offsets after the search, at the slicer input (row slicer_offset) |
 | untrimmed_mv | worst of the five offsets at code 100000, at the slicer input (row slicer_offset_untrimmed) |
 | residual_S_mv, untrimmed_S_mv | the same for slicer S (ep, em, op, om, err) |
-| search*J*\_S_code, search*J*\_S_votes, search*J*\_reads | code tried at step J, decisions with outp = 1, decisions read |
+| search*J*\_S_code, search*J*\_S_votes | code tried at step J, and the decision there (1 for outp = 1) |
 | final_S_code | code kept by the search |
-| sweep_gain | share of the sweep drive that reaches the slicer input |
-| sweep*N*\_mv, sweep*N*\_S | sweep level and each slicer's decision there |
-| fallback_S_low_mv, fallback_S_high_mv | threshold bracket from the fallback search, where the sweep does not bracket |
+| sweep_gain | share of the drive that reaches the slicer input |
+| sweep*N*\_mv, sweep*N*\_S | staircase level and each slicer's decision there |
+| fallback_S_low_mv, fallback_S_high_mv | threshold bracket from the fallback search, where the staircase does not bracket |
 
 ## Search
 
-The search is the logic's (dq_offset_cal). Six steps of successive approximation from the MSB start at
-100000, and a bit is cleared when most decisions are outp = 1, since a higher code pushes the decision towards
-outp = 1. A seventh step measures the code beside the last one tried (one lower where that one gave outp = 1,
-else one higher) and keeps the code whose share of ones lies nearer half, the last one tried on a tie.
+The search is the logic's (dq_offset_cal), with one decision a step. Six steps of successive approximation
+from the MSB start at 100000, and a bit is cleared when the decision is outp = 1, since a higher code pushes
+the decision towards outp = 1. The code tried in the sixth step is kept. The logic's seventh step compares the
+share of ones at the last code with its neighbour's and keeps the one nearer half, the last one on a tie.
+With one decision a step both shares are 0 or 1, so it always ties, and the bench leaves it out.
 
-Each step reads the five latches side by side after two 800 MHz decisions, and goes on to a third only where
-a slicer's first two differ, so every step is a majority of three. The logic counts 256 samples a step, and
-searches one slicer at a time with the others at their own codes. Here all five search together.
+Each step is a transient of 1.5 ns from a fresh operating point, and the five latches are read side by side
+0.8 ns after their first edge. The logic counts 256 samples a step, and searches one slicer at a time with the
+others at their own codes. Here all five search together.
 
 ## Offset at the slicer input
 
-After the search the trims stay at their final codes, and two 10 kΩ kit resistors drive a differential current
-into the summing node. Two operating points, with and without a DC drive, give the share of the drive that
-reaches sum_p − sum_n (about 0.033 at tt_025C_1v80, up to 0.035 at ss_n40C_1v71). The slicers draw no DC input current in
-reset, so that share also holds at the sampling edges. A staircase then steps the slicer-input differential x
-through −3, −1.5, −1, −0.5, 0, 0.5, 1, 1.5, 2, 2.5 and 4 mV, one level a clock period, and reads every
-slicer's decision at every level. The lowest level also lets the trim gates take up the kickback of the first
-cycles.
+The sixth step's transient runs on with the trims at their final codes. Two 10 kΩ kit resistors drive a
+differential current into the summing node, and the control steps that drive 0.95 ns after each clk0 edge,
+between the clk180 sample and the next clk0 sample. The slicer-input differential x steps through −3, −2,
+−1, 0, 1, 2 and 3 mV, one level a clock period, and every slicer decides once at each. The lowest level also
+lets the trim gates take up the kickback of the first cycles, and the level at zero keeps the later levels at
+the cycles where the staircase was compared with the earlier bench (attempts 10 and 11 in the record Offset
+bench CPU time).
+
+The drive for a level assumes a share of 0.033 of the drive at the slicer input. An operating point with a
+DC drive at the end of the run, against the transient's own operating point at zero drive, gives the
+measured share (about 0.033 at tt_025C_1v80, up to 0.035 at ss_n40C_1v71), and the levels are printed
+scaled by it. The slicers draw no DC input current in reset, so that share also holds at the sampling edges.
 
 x = 0 is the calibration condition itself: preamp inputs shorted, thresholds at code 0. A slicer's offset at
 the slicer input is the x at which its decision turns from outp = 0 to outp = 1. It therefore holds the preamp's
@@ -63,9 +69,9 @@ and the Gm pair's offsets as the slicer sees them, the code-0 offset of its thre
 which is what the trim must cancel.
 
 - **trimmed_mv.** Each slicer's threshold lies between the last level that decides 0 and the next level. Its
-  residual is the larger magnitude of the two, a bound with 0.5 mV resolution (1.5 mV in the guard levels at
-  −3 and 4 mV). A slicer that the staircase does not bracket gets a binary search of x over ±32 mV (seven
-  steps of three decisions, 0.5 mV), and 32 mV there means at or beyond the window.
+  residual is the larger magnitude of the two, a bound with 1 mV resolution. A slicer that the staircase does
+  not bracket gets a binary search of x over 32 mV beyond the staircase, on the side where it decided alike,
+  six steps of one decision a clock period (0.5 mV). Its drive steps 0.95 ns after the slicer's own edge.
 - **untrimmed_mv.** The threshold at 100000 is the middle of the final code's bracket moved back by the code
   distance in design steps of 1.5 mV: T(32) = T(c) + (c − 32) × 1.5 mV. It is an estimate, since the trim step
   varies with the code and the sample. The cell's step is 1.50 mV around 100000 and 1.54 to 1.67 mV on
@@ -95,6 +101,30 @@ of half) and every code lies within one of 100000, so that calibration trims in 
 prints the mean voltage across the preamp's calibration short in every step (DR-2).
 
 ## Results
+
+### Bench as it stands
+
+These figures have the summing node extracted from its layout and every other cell schematic, with the
+kit's mismatch on signoff's seeds (`signoff sim signoff/lane.toml offset --corner tt_025C_1v80 --samples 3
+-j 1`, cells of commit 213e358). The earlier bench of that commit (two decisions a step, the seventh step,
+eleven sweep levels) ran the same samples for comparison, and its figures are in parentheses.
+
+| Sample | trimmed_mv | untrimmed_mv | Final codes (ep, em, op, om, err) | sweep_gain |
+|---|---|---|---|---|
+| 1 | 2.0 (1.0) | 17.0 (16.75) | 23, 31, 43, 41, 25 (23, 31, 43, 40, 25) | 0.0331 |
+| 2 | 2.0 (1.5) | 17.0 (16.75) | 21, 33, 37, 25, 39 (21, 33, 37, 24, 39) | 0.0331 |
+| 3 | 2.03 (1.0) | 11.98 (11.75) | 23, 25, 29, 33, 39 (24, 25, 29, 33, 39) | 0.0335 |
+
+Both figures lie within one trim step (1.5 mV) of the earlier bench's in every sample. Three of the fifteen
+searches ended one code away, each where a first decision lay within about one step of its threshold. The
+residuals also read higher because the staircase resolves 1 mV, where the earlier sweep resolved 0.5 mV. No
+sample needed the fallback search.
+
+At ss_n40C_1v71 (`--corner ss_n40C_1v71 --samples 2`), samples 1 and 2 gave trimmed_mv 2.09 and 2.09 and
+untrimmed_mv 21.07 and 21.98, with sweep_gain 0.0344 and no fallback search. The earlier bench was not run
+there on these cells.
+
+### Earlier bench
 
 All figures are schematic (hand-written cells with estimated wire loads) and come from `signoff sim` of bench
 offset at tt_025C_1v80 with the kit's mismatch, samples 1 to 20 (signoff's seeds), `-j 1`. The run used the
@@ -158,26 +188,32 @@ took 3102 CPU s (`signoff sim` of bench offset_path at tt_025C_1v80).
 
 | Run | CPU a sample | Wall time |
 |---|---|---|
-| 20 samples at tt_025C_1v80 (above) | 92.5 to 161.3 s for ngspice (samples 5 to 20), 126 s on average over all 20 | 42 min 26 s for the 20, load average 5 to 14 |
-| earlier runs at the four corners, one to four samples | 109 to 164 s, no-mismatch runs 105 to 131 s | not kept |
+| this bench, samples 1 to 3 at tt_025C_1v80, summing node extracted | 75.6, 64.7 and 73.6 s | 3 min 43 s for the three |
+| this bench, samples 1 and 2 at ss_n40C_1v71, summing node extracted | 94.8 and 108.3 s | 3 min 37 s for the two |
+| earlier bench, samples 1 to 3 at tt_025C_1v80, summing node extracted | 126.9, about 139 and 152.0 s | 7 min 7 s for the three |
+| earlier bench, 20 samples at tt_025C_1v80, schematic | 92.5 to 161.3 s, 126 s on average | 42 min 26 s for the 20, load average 5 to 14 |
 
-CPU is user and system time of `signoff sim -j 1` under `/usr/bin/time`, and for single samples the ngspice
-process's own time read from /proc once a second. That is six times the 20 s a sample aimed at in the review
-(R3-7). signoff runs a row's samples at the typical corner only, so CI runs 20 samples at tt_025C_1v80, about
-42 CPU minutes, and not 20 at every corner. The bench's `minutes = 20` bounds one sample: the worst sample
-took 161 CPU s and about 5 min of wall time on the loaded machine, and a sample in which every slicer needs
-the fallback search would add about 300 CPU s.
+CPU is the ngspice process's own user and system time, read from /proc once a second, while the machine's
+load average stood between 5 and 10 (for the 20-sample run, user and system time of `signoff sim -j 1`
+under `/usr/bin/time`). The same deck of sample 2 took 58.4 s in another run, so a sample's figure moves by
+about 10 % with the load. The bench takes half the time of the earlier one, and twice the 30 s a sample asked
+for with the summing node extracted. signoff runs a row's samples at the typical corner only, so CI runs 20
+samples at tt_025C_1v80, about 24 CPU minutes.
 
-Where the time goes (tt_025C_1v80, one sample, plain ngspice):
+Where the time goes (tt_025C_1v80, one sample):
 
-- Each of the seven search steps starts from a new operating point, and the bias cell's loop needs gmin
-  stepping there, 150 to 550 Newton iterations a step.
-- Each step then runs 2.75 ns (4 ns where a vote splits), about 700 to 1000 iterations.
-- The sweep runs 14 ns, about 3700 iterations.
-- The bench holds about 700 transistors, and one iteration cost 6 to 12 ms on the shared machine, depending on
-  its load.
+- Reading and expanding the netlist takes about 6 s.
+- Seven operating points (one for each search step and one for the gain) take 354 Newton iterations each
+  with device bypass, against 548 without it. The bias cell's loop needs gmin stepping.
+- The five 1.5 ns step transients and the last step's 10.3 ns with the staircase take about 320 iterations a
+  clock cycle, about four a time point at every clock edge and latch decision.
+- One iteration costs 8 to 11 ms on the shared machine.
 
-What was tried to shorten it is kept in the attempts record Offset bench CPU time. The aim stays missed.
+A fallback search adds six clock periods a slicer, about 20 s. The bench's `minutes = 30` bounds one sample
+in a loaded whole run: a sample takes about 75 s alone and about 3 min if every slicer needs the fallback
+search, and a bench gets about a third of a core beside the lanes.
+
+What was tried to shorten it is kept in the attempts record Offset bench CPU time.
 
 ## Design failures
 
@@ -202,19 +238,33 @@ What was tried to shorten it is kept in the attempts record Offset bench CPU tim
   converge at both corners.
 - The post script skipped a line such as `sweep_gain =` with nothing after it (an early deck's expression
   error left one) and took a sweep cut short after its seventh level as bracketed. It now fails on any
-  `name =` line without exactly one finite number, on a sweep that is not numbered 0 to 10, and on a missing
+  `name =` line without exactly one finite number, on a staircase not numbered as the deck's, and on a missing
   sweep_gain or one outside 0.01 to 0.1.
+- A `stop when time > t` stays true once it is met, so `resume` stopped again at the next time point. The deck
+  deletes the stop, and saves again, before it sets the next one.
+- An `op` after a transient paused at a time breakpoint stopped with "time: no such node", which voids the run.
+  The deck deletes every breakpoint before the gain's operating point.
+- A search in one transient with the clock resting between steps read the gain 5 % low in a 0.6 ns quiet
+  stretch, because the summing node's differential settles with a tail of more than 1 ns. The gain comes from
+  an operating point again.
+- The fallback search first started at x = 0 and moved up to 16 mV at a time. The summing node reaches only
+  about 88 % of a step by the next sample, so its bracket lay up to 1 mV from the staircase's. It now searches
+  only beyond the staircase, on the side where the slicer decided alike.
+- After the staircase lost levels, runs whose post script still expected the old count gave no figures, as
+  they should. The count is one constant in offset.py, beside stair_last in the deck.
 
 ## Not done
 
-- The search reads its decisions in the first cycles after an operating point, while the logic reads them in
-  steady operation. Without mismatch every search ends at code 31, at every corner run, while the sweep then
+- The search reads its first decision after an operating point, while the logic reads 256 in steady
+  operation. Without mismatch every search ends at code 31, at every corner run, while the sweep then
   puts the threshold at code 31 between 1.5 and 2.5 mV, so in steady state code 32 would have been kept. On
   the cell of commit 72c5e29 a long run showed why: the trim gates moved 2.3 mV (about 0.45 mV at the input)
   over the first four cycles as they took up kickback, and the threshold DAC outputs drifted by about 0.2 mV
   with a 40 ns time constant. The residual is measured at the found codes, so this error is inside
-  trimmed_mv. In the 20-sample run it left 3.0 to 4.0 mV in three of the 100 slicers, against 0.5 to 2.5 mV
-  in the others.
+  trimmed_mv. In the 20-sample run of the earlier bench it left 3.0 to 4.0 mV in three of the 100 slicers,
+  against 0.5 to 2.5 mV in the others. A decision this close to its threshold also turns with the numerics
+  (time-step ceiling, operating-point method), so two benches that search alike can end one or two codes
+  apart on the same sample.
 - The five searches run together, so each slicer sees the others' kickback at their trial codes rather than at
   their final codes. In one sample a slicer's decision at a fixed code changed when the other four codes did.
 - The threshold DAC's common-mode loop settles in about 1 µs. Every step starts from an operating point, so
@@ -225,7 +275,13 @@ What was tried to shorten it is kept in the attempts record Offset bench CPU tim
 - Samples 3 to 20 were not rerun on the preamp and tail pole values that changed during the run.
 - The slicer outputs are loaded with 5 fF for the dfe_select input, while the slicer's own benches assume
   8 fF. The 20 samples were run with 5 fF and the load was left as it is.
-- CPU time is not within the 20 s a sample of R3-7 (above).
+- CPU time is not within the 30 s a sample asked for with the summing node extracted (above), nor the 20 s
+  of R3-7.
+- The bench as it stands ran samples 1 to 3 at tt_025C_1v80 and 1 and 2 at ss_n40C_1v71. The 20 samples
+  and the other corners were not run again.
+- No sample of the bench as it stands needed the fallback search. It was checked once with the staircase's
+  levels scaled down twenty times (plain ngspice, the deck of sample 1 at tt_025C_1v80): four slicers took it,
+  and each ended with a 0.5 mV bracket on the side the staircase showed, in 164 CPU s for the run.
 
 ## Findings in other blocks
 
