@@ -9,12 +9,25 @@ from model.ngspice import ROOT
 
 UI = lane_model.UI
 STEP = 5e-12
-IDLE_UI = 20
+IDLE_UI = 2
 START_S = 1e-9
-EDGE_UI = 48
+EDGE_UI = 24
 STEP_RAMP = 20e-12
 STEP_AT_S = 5e-9                                                # the front end's step
-EDGES_STOP_S = START_S + (IDLE_UI + 2 * EDGE_UI + 2) * UI       # both edge decks
+EDGES_STOP_S = START_S + (IDLE_UI + 2 * EDGE_UI + 2) * UI
+STEP_STOP_S = 74.75e-9
+
+# Largest time steps. The channel's lines drift by millivolts at 20 ps, so its decks keep to 10 ps. The front
+# end's step takes points every STEP for STEP_DENSE_S from the step and is quiet after that.
+CHANNEL_MAX_STEP = 10e-12
+STEP_DENSE_S = 1.5e-9
+STEP_MAX_STEP = 100e-12
+
+# DC tables from slow ramps in a transient. A DC sweep with the extracted summing node needs gmin stepping at
+# every point, and a ramp of RAMP_S per table needs none. The front end lags by well under 1 ns, so the
+# ramp's error stays near 0.05 mV.
+RAMP_S = 8e-6
+RAMP_MAX_STEP = 100e-9
 VREF_MID = 32
 START = {"dlev": 64, "h1": 32, "amp": 32, "pole": 8}
 ADAPT_SEEDS = (1, 2, 3, 4)
@@ -57,8 +70,7 @@ def echo_points(vector, figures):
                       "  let k = k + 1", "end"])
 
 
-# The pad's admittance and its transfer to the attenuator input, with the pad held at the middle of the swing,
-# then the pad's DC current over the swing.
+# The pad's admittance and its transfer to the attenuator input, with the pad held at the middle of the swing.
 PAD_LOAD = "\n".join([
     "ac dec 10 1meg 100g",
     "let load_current = -i(vpadc)",
@@ -68,26 +80,52 @@ PAD_LOAD = "\n".join([
                               ("load_c", "part_c", "imag(load_current[k])/(2*pi*point)"),
                               ("load_hr", "part_hr", "real(load_inner[k])"),
                               ("load_hi", "part_hi", "imag(load_inner[k])")]),
-    "dc vpadc {low} {high} {step}",
-    "let pad_v = v(cpad_in)",
-    "let pad_i = -i(vpadc)",
-    echo_points("pad_v", [("pad_dc_v", "point", "pad_v[k]"), ("pad_dc_i", "part_i", "pad_i[k]")]),
-    "",
 ])
 
-# The front end's DC transfer from the attenuator's input to the summing node.
-TRANSFER = "\n".join([
-    "dc vstep 0.3 1.9 0.02",
-    "let transfer_in = v(b_in)",
-    "let transfer_out = v(bsum_p) - v(bsum_n)",
-    echo_points("transfer_in", [("transfer_v", "point", "transfer_in[k]"),
-                                ("transfer_y", "part_y", "transfer_out[k]")]),
-    "",
-])
+LOAD_VECTORS = ["v(cpad_in)", "i(vpadc)"]
+TRANSFER_VECTORS = ["v(b_in)", "v(bsum_p)", "v(bsum_n)"]
+
+
+def pad_levels(vddq):
+    """The pad voltages of the DC current table, 0.45 to 1.0 VDDQ in steps of 0.01 VDDQ."""
+    return [round((0.45 + 0.01 * index) * vddq, 5) for index in range(56)]
+
+
+def transfer_levels():
+    """The source voltages of the front end's DC transfer, 0.3 to 1.9 V in 20 mV steps."""
+    return [round(0.3 + 0.02 * index, 2) for index in range(81)]
+
+
+def ramp_times(count):
+    return np.arange(count) * (RAMP_S / (count - 1))
+
+
+def ramp(levels):
+    """PWL text through levels at even times over RAMP_S. Every level is a corner, so the transient takes a
+    point exactly on it."""
+    pairs = [f"{time:.9g} {level:.5f}" for time, level in zip(ramp_times(len(levels)), levels)]
+    return "pwl(" + "\n+ ".join(" ".join(pairs[first:first + 6]) for first in range(0, len(pairs), 6)) + ")"
+
+
+def ramp_tran(count):
+    return f"tran {RAMP_S / (count - 1):.6g} {RAMP_S:.6g} 0 {RAMP_MAX_STEP:.6g}"
+
+
+def on_ramp(waves, count, names):
+    """The named vectors at the ramp's corners."""
+    times = ramp_times(count)
+    time = np.asarray(waves["time"], dtype=float)
+    if len(time) < 2 or time[-1] < times[-1] * (1 - 1e-9):
+        raise ValueError("the ramp's transient ended before its last level")
+    found = [np.asarray(waves[name], dtype=float) for name in names]
+    if not all(np.all(np.isfinite(wave)) for wave in found):
+        raise ValueError("a ramp's vector is not finite")
+    return [np.interp(times, time, wave) for wave in found]
 
 
 def edges_deck(code_term, vddq):
-    """Driver, channel and the DQ front end with one falling and one rising edge."""
+    """Driver, channel and the DQ front end at both DC levels, then with one falling and one rising edge. The
+    line starts settled from its operating point, so two idle UI are enough before the fall."""
     bits = [1] * IDLE_UI + [0] * EDGE_UI + [1] * EDGE_UI
     return "\n".join([
         f'.include "{ROOT / "build/channel.spice"}"',
@@ -99,55 +137,63 @@ def edges_deck(code_term, vddq):
         stimulus.pwl_source("vctl", "ctl", bits, UI, START_S),
         "xpad dq dq_in vddq 0 pad_esd",
         front_end("a", "dq", "dq_in", code_term, VREF_MID),
-        ".options klu", f".tran {STEP} {EDGES_STOP_S}",
-        ".control", "run", "linearize", "$WRDATA", ".endc",
+        ".options klu", f".tran {STEP} {EDGES_STOP_S:.6g} 0 {CHANNEL_MAX_STEP:.6g}",
+        ".control", "dc vctl 0 1 1", "let pad_dc_high = v(dq_in)[0]", "let pad_dc_low = v(dq_in)[1]",
+        "print pad_dc_high pad_dc_low", "run", "linearize", "$WRDATA", ".endc",
     ])
+
+
+def step_source(vddq):
+    """The step from 0.49 VDDQ to VDDQ with a corner every STEP over its ramp and the STEP_DENSE_S after it."""
+    low, high = 0.49 * vddq, vddq
+    times = STEP_AT_S + np.arange(1, round((STEP_RAMP + STEP_DENSE_S) / STEP) + 1) * STEP
+    levels = np.interp(times, [STEP_AT_S, STEP_AT_S + STEP_RAMP], [low, high])
+    pairs = [f"0 {low:.5f}", f"{STEP_AT_S:.6g} {low:.5f}", *(f"{t:.9g} {v:.5f}" for t, v in zip(times, levels))]
+    return "pwl(" + "\n+ ".join(" ".join(pairs[first:first + 6]) for first in range(0, len(pairs), 6)) + ")"
 
 
 def step_deck(code_term, vddq):
     """A 20 ps full-swing step from a 10 ohm source at the attenuator's input, for the front end alone. It runs
     in a deck of its own, as the pad edges' deck with both circuits cost more than the two apart."""
-    low, high = 0.49 * vddq, vddq
     return "\n".join([
         "vdd vdd 0 {vdd}",
         "vddq vddq 0 {vddq}",
-        f"vstep src 0 pwl(0 {low} {STEP_AT_S} {low} {STEP_AT_S + STEP_RAMP} {high})",
+        f"vstep src 0 {step_source(vddq)}",
         "rsrc src b_in 10",
         front_end("b", "b_in", "b_in", code_term, VREF_MID),
-        ".options klu", f".tran {STEP} {EDGES_STOP_S}",
+        ".options klu", f".tran {STEP} {STEP_STOP_S:.6g} 0 {STEP_MAX_STEP:.6g}",
         ".control", "run", "linearize", "$WRDATA", ".endc",
     ])
 
 
 def load_deck(code_term, vddq):
-    """Circuit c, the pad cell and front end with the pad held at the middle of the swing, for the pad's
-    admittance and DC current.
-
-    With the extracted summing node at -40 C every point of a DC sweep needs gmin stepping. Circuits b and c in
-    one deck took over 25 CPU minutes at ff_n40C_1v89, and each in a deck of its own about 2 with the same
-    figures to the last digit, so the two sweeps run as two decks side by side, each on KLU."""
+    """Circuit c, the pad cell and front end with the pad held at the middle of the swing for the pad's
+    admittance, then ramped over the swing for its DC current. The AC analysis takes the source's DC value and
+    the transient its ramp."""
+    levels = pad_levels(vddq)
     return "\n".join([
         ".options klu",
         "vdd vdd 0 {vdd}",
         "vddq vddq 0 {vddq}",
-        f"vpadc cpad 0 dc {0.745 * vddq:.4f} ac 1",
+        f"vpadc cpad 0 dc {0.745 * vddq:.4f} ac 1 {ramp(levels)}",
         "xpadc cpad cpad_in vddq 0 pad_esd",
         front_end("c", "cpad", "cpad_in", code_term, VREF_MID),
-        ".control", PAD_LOAD.format(low=f"{0.45 * vddq:.4f}", high=f"{vddq:.4f}", step=f"{0.01 * vddq:.5f}"),
-        ".endc",
+        ".control", PAD_LOAD, ramp_tran(len(levels)), "$WRDATA", ".endc",
     ])
 
 
 def transfer_deck(code_term, vddq):
-    """Circuit b of the edges at its low level, swept for the front end's DC transfer."""
+    """Circuit b of the step, its source ramped for the front end's DC transfer."""
+    levels = transfer_levels()
     return "\n".join([
         ".options klu",
         "vdd vdd 0 {vdd}",
         "vddq vddq 0 {vddq}",
-        f"vstep src 0 dc {0.49 * vddq:.4f}",
+        f"vstep src 0 {ramp(levels)}",
         "rsrc src b_in 10",
         front_end("b", "b_in", "b_in", code_term, VREF_MID),
-        ".control", TRANSFER, ".endc",
+        f".{ramp_tran(len(levels))}",
+        ".control", "run", "$WRDATA", ".endc",
     ])
 
 
@@ -252,14 +298,8 @@ def edges_and_step(sim, code_term):
         "step": lambda step_sim: step_sim.run("frontend_step", step_deck(code_term, sim.vddq),
                                               ["v(b_in)", "v(bsum_p)", "v(bsum_n)"]),
         "load": lambda load_sim: pad_load(load_sim, code_term)})
-    _, edges = found["edges"]
-    time, pad = edges["time"], edges["v(dq_in)"]
-    t_fall, t_rise = START_S + IDLE_UI * UI, START_S + (IDLE_UI + EDGE_UI) * UI
-    window = np.arange(0, EDGE_UI * UI - 2 * UI, STEP)
-    v_high = float(np.interp(t_fall - STEP, time, pad))
-    v_low = float(np.interp(t_rise - STEP, time, pad))
-    fall = np.interp(t_fall + window, time, pad) - v_high
-    rise = np.interp(t_rise + window, time, pad) - v_low
+    levels, edges = found["edges"]
+    pad = pad_edges(levels, edges)
 
     # The source's own resistance and the termination divide the step, so it is scaled by the step at b_in. The
     # ramp's middle is the step's instant, or the front end would read half a ramp slow.
@@ -273,22 +313,39 @@ def edges_and_step(sim, code_term):
     step = (np.interp(STEP_AT_S + STEP_RAMP / 2 + after, time, y) - y_low) / swing
     gain = step[-1]
     load, transfer = found["load"]
-    pad_edges = {"rise": {"dt": STEP, "v": rise.tolist()}, "fall": {"dt": STEP, "v": fall.tolist()},
-                 "v_low": v_low, "v_high": v_high, "load": load, "strobe_phase_s": found["strobe_path"]}
-    return pad_edges, {"dt": STEP, "v": step.tolist(), "transfer": transfer}, y_low, low, gain, {"edges": edges,
-                                                                                                  "step": waves}
+    pad.update(load=load, strobe_phase_s=found["strobe_path"])
+    return pad, {"dt": STEP, "v": step.tolist(), "transfer": transfer}, y_low, low, gain, {"edges": edges,
+                                                                                            "step": waves}
+
+
+def pad_edges(values, waves):
+    """The pad's DC levels with the driver off and on, and its fall and rise, each relative to the level just
+    before it. The rise starts from where the fall has come to, a few millivolts short of the low level."""
+    missing = [name for name in ("pad_dc_high", "pad_dc_low") if name not in values]
+    if missing:
+        raise ValueError(f"the pad edges' deck printed no {' or '.join(missing)}")
+    time, pad = np.asarray(waves["time"], dtype=float), np.asarray(waves["v(dq_in)"], dtype=float)
+    t_fall, t_rise = START_S + IDLE_UI * UI, START_S + (IDLE_UI + EDGE_UI) * UI
+    window = np.arange(0, EDGE_UI * UI - 2 * UI, STEP)
+    if len(time) < 2 or time[-1] < t_rise + window[-1]:
+        raise ValueError("the pad edges' transient ended before its rise was over")
+    fall = np.interp(t_fall + window, time, pad) - np.interp(t_fall - STEP, time, pad)
+    rise = np.interp(t_rise + window, time, pad) - np.interp(t_rise - STEP, time, pad)
+    return {"rise": {"dt": STEP, "v": rise.tolist()}, "fall": {"dt": STEP, "v": fall.tolist()},
+            "v_low": values["pad_dc_low"], "v_high": values["pad_dc_high"]}
 
 
 def pad_load(sim, code_term):
     """The pad's admittance, transfer to the attenuator input and DC current, and the front end's DC transfer."""
-    (values, _), (transfer, _) = sim.run_many([
-        {"name": "frontend_load", "body": load_deck(code_term, sim.vddq), "minutes": 30},
-        {"name": "frontend_transfer", "body": transfer_deck(code_term, sim.vddq), "minutes": 30}])
+    (values, load_waves), (_, transfer_waves) = sim.run_many([
+        {"name": "frontend_load", "body": load_deck(code_term, sim.vddq), "vectors": LOAD_VECTORS},
+        {"name": "frontend_transfer", "body": transfer_deck(code_term, sim.vddq), "vectors": TRANSFER_VECTORS}])
+    dc_v, dc_i = on_ramp(load_waves, len(pad_levels(sim.vddq)), LOAD_VECTORS)
     load = {"frequency": indexed(values, "load_f"), "conductance": indexed(values, "load_g"),
             "capacitance": indexed(values, "load_c"), "inner_real": indexed(values, "load_hr"),
-            "inner_imag": indexed(values, "load_hi"), "dc_v": indexed(values, "pad_dc_v"),
-            "dc_i": indexed(values, "pad_dc_i")}
-    return load, {"v": indexed(transfer, "transfer_v"), "y": indexed(transfer, "transfer_y")}
+            "inner_imag": indexed(values, "load_hi"), "dc_v": dc_v.tolist(), "dc_i": (-dc_i).tolist()}
+    v, p, n = on_ramp(transfer_waves, len(transfer_levels()), TRANSFER_VECTORS)
+    return load, {"v": v.tolist(), "y": (p - n).tolist()}
 
 
 def characterise(sim):
