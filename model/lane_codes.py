@@ -200,9 +200,12 @@ def transfer_deck(code_term, vddq):
 # STROBE PATH
 # The strobe legs from the drivers through the channels, pads, terminations and attenuators into strobe_rx at
 # codes 0, loaded as in the lane, so the model's clocks start from the strobe's real arrival at clk0 and clk180.
-# The receiver's input coupling settles over the first cycles, so only the last STROBE_MEASURED cycles are read.
-STROBE_CYCLES = 32
-STROBE_MEASURED = 10
+# The strobe reaches the pads about 4 ns after its launch, and the receiver's input coupling then settles
+# geometrically over the next 15 ns or so. The last STROBE_MEASURED clock edges are read in three groups, and
+# the phase is the limit that the group means approach.
+STROBE_CYCLES = 24
+STROBE_MEASURED = 9
+SETTLED_S = 0.05e-12
 PERIOD = 2 * UI
 
 
@@ -244,7 +247,7 @@ def strobe_path_deck(code_term):
         "xbias vdd 0 0 ib_pre ib_dac ib_pole ib_strobe bias",
         f"xstrobe dqst_att dqsc_att {ties(0, 4)} {ties(0, 5)} {ties(0, 5)} clk0 clk180 vdd vddq 0 ib_strobe strobe_rx",
         CLOCK_LOADS,
-        ".options klu", f".tran {STEP} {stop}",
+        ".options klu", f".tran {STEP} {stop:.6g} 0 {CHANNEL_MAX_STEP:.6g}",
         ".control", "run", "linearize", "$WRDATA", ".endc",
     ])
 
@@ -254,20 +257,36 @@ def circular_mean(phases, period):
     return float(angle / (2 * np.pi) * period % period)
 
 
+def settled_phase(phases, period=PERIOD):
+    """The phase that a settling run of phases approaches: the means of three equal groups of the last ones,
+    extrapolated as a geometric series (Aitken's delta-squared). Once the groups move by less than SETTLED_S,
+    or do not shrink from one group to the next, the last group's mean stands."""
+    phases = np.asarray(phases, dtype=float)
+    if len(phases) < 3 or len(phases) % 3:
+        raise ValueError(f"{len(phases)} phases do not make three equal groups")
+    centre = circular_mean(phases, period)
+    unwrapped = centre + ((phases - centre + period / 2) % period - period / 2)
+    first, middle, last = unwrapped.reshape(3, -1).mean(axis=1)
+    early, late = middle - first, last - middle
+    if abs(late) < SETTLED_S or early * late <= 0 or abs(late) >= abs(early):
+        return float(last % period)
+    return float((last - late * late / (late - early)) % period)
+
+
 def strobe_phases(time, clk0, clk180, vdd):
     """Rising clk0 after the dqs_t driver's rising crossings, and rising clk180 after its falling ones, each
-    modulo the strobe period, averaged over the last STROBE_MEASURED cycles."""
+    modulo the strobe period, settled from the last STROBE_MEASURED cycles."""
     found = {}
     for name, wave, launch in (("clk0", clk0, START_S), ("clk180", clk180, START_S + UI)):
         edges = measure.rising_edges(time, wave, vdd / 2)
-        edges = edges[edges > START_S + 2 * (STROBE_CYCLES - STROBE_MEASURED) * UI]
-        if len(edges) < STROBE_MEASURED // 2:
+        edges = edges[edges > START_S + 2 * (STROBE_CYCLES - STROBE_MEASURED - 2) * UI]
+        if len(edges) < STROBE_MEASURED:
             raise ValueError(f"{name} made {len(edges)} rising edges in the measured cycles")
-        phases = (edges - launch) % PERIOD
+        phases = (edges[-STROBE_MEASURED:] - launch) % PERIOD
         spread = np.abs((phases - circular_mean(phases, PERIOD) + PERIOD / 2) % PERIOD - PERIOD / 2)
         if spread.max() > 20e-12:
             raise ValueError(f"{name} still moves by {spread.max() * 1e12:.0f} ps in the measured cycles")
-        found[name] = circular_mean(phases, PERIOD)
+        found[name] = settled_phase(phases)
     return found
 
 

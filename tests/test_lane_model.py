@@ -419,3 +419,24 @@ def test_indexed_tables_must_be_there():
         lane_codes.indexed(values, "other")
     with pytest.raises(ValueError):
         lane_codes.indexed(values, "load_g")
+
+
+def test_settled_phase_extrapolates_a_geometric_approach():
+    period = lane_codes.PERIOD
+    k = np.arange(9)
+    rising = 870e-12 - 6e-12 * 0.7 ** k
+    assert lane_codes.settled_phase(rising) == pytest.approx(870e-12, abs=1e-15)
+    falling = 812e-12 + 4e-12 * 0.7 ** k
+    assert lane_codes.settled_phase(falling) == pytest.approx(812e-12, abs=1e-15)
+    # across the period's wrap
+    wrapped = (period - 1e-12 + 3e-12 * (1 - 0.6 ** k)) % period
+    assert lane_codes.settled_phase(wrapped) == pytest.approx(2e-12, abs=1e-15)
+
+
+def test_settled_phase_keeps_the_last_group_when_settled_or_not_shrinking():
+    noise = 334.7e-12 + 0.03e-12 * np.array([1, -1, 0, -1, 1, 0, 1, 0, -1])
+    assert lane_codes.settled_phase(noise) == pytest.approx(334.7e-12, abs=0.02e-12)
+    growing = 500e-12 + 1e-12 * 1.5 ** np.arange(9)
+    assert lane_codes.settled_phase(growing) == pytest.approx(np.mean(growing[6:]))
+    with pytest.raises(ValueError):
+        lane_codes.settled_phase(growing[:8])
