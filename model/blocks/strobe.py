@@ -116,7 +116,7 @@ def deck(codes):
         f"cload0 k0 0 {CLK0_LOAD_FF}f",
         f"cload180 k180 0 {CLK180_LOAD_FF}f",
         *code_sources(codes),
-        ".options itl1=1000",
+        ".options itl1=1000 klu",
         ".save " + " ".join(VECTORS),
         ".control",
         f"tran {STEP * 1e12:g}p {periods * PERIOD * 1e9:.3f}n {(SETTLE - 4) * PERIOD * 1e9:.3f}n",
