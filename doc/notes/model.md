@@ -13,8 +13,9 @@ run takes fixed seeds.
 The pad waveform at the attenuator input is `PadModel.waveform` (model/pad.py, described in the channel note).
 The bench driver's conductance and our pad's measured admittance are solved together on the channel's SPICE
 network, so the echoes and the slow tail follow the driver's state. The far end is then carried through the
-pad cell's measured transfer to the attenuator input, mapped onto the transistor levels v_low and v_high, and
-bent by the pad's measured DC current between them.
+pad cell's measured transfer to the attenuator input, mapped onto the transistor levels v_low and v_high (the
+pad's operating points with the driver on and off, as the line's own levels are), and bent by the pad's
+measured DC current between them.
 
 The front end is its step response S from the pad to the slicer input, measured from the middle of a 20 ps
 ramp, followed by its DC transfer:
@@ -46,8 +47,10 @@ The clk0 sample of a bit falls at
 after the bit's launch, and clk180 adds `clk180_skew_s` and uses `fine_odd_s`. t_ref and the skew come from the
 strobe path of the characterisation: the two strobe legs driven through the channel, pads, terminations and
 attenuators into strobe_rx at codes 0, with the lane's clock loads (five slicers, dfe_select, the divider and
-the wires). Its clk0 and clk180 edges are read over the last 10 of 32 cycles, and each is placed in the period
-nearest the estimate from the pad edges' crossing and the receiver's tables. The tables then add the coarse
+the wires), at the lane transient's 10 ps step ceiling. The run lasts 24 cycles. The receiver's input coupling
+is still settling geometrically at the end at the cold corner, so the last nine clk0 and clk180 edges are
+averaged in three groups of three and the group means extrapolated to their limit. Each phase is placed in the
+period nearest the estimate from the pad edges' crossing and the receiver's tables. The tables then add the coarse
 and fine steps. A clock edge may take the bit after or before its own, so the codes carry a `shift`.
 
 ## Terms
@@ -63,9 +66,9 @@ rules). The cells of other blocks changed between these runs.
 | pad waveform of the switched driver and the channel, not superposed edges | driver law, channel SPICE network, measured pad admittance | pad 87 mV low on average, 160 mV at worst; slicer input 43 mV low on average |
 | the channel's SPICE network, not the distributed model | model/channel.py | pad eye 1.2 % lower |
 | pad cell transfer to the attenuator input | AC run of the pad and front end | pad waveform about 10 ps early |
-| termination's DC nonlinearity between the levels | DC sweep of the pad | pad eye centre 5.5 mV off (DR-9 asks 5 mV) |
+| termination's DC nonlinearity between the levels | DC table of the pad (a slow ramp) | pad eye centre 5.5 mV off (DR-9 asks 5 mV) |
 | front-end step timed from the middle of its ramp | the step run itself | 10 ps late at the slicer input |
-| front-end compression | DC sweep of the front end | 0.5 mV in the middle of the swing, 3 mV at the low level |
+| front-end compression | DC table of the front end (a slow ramp) | 0.5 mV in the middle of the swing, 3 mV at the low level |
 | slicer threshold gain and DAC offsets | slicer and threshold DAC runs | h1 and dLev 9 % small |
 | error slicer's one code | the logic's rounding | up to 0.5 error code (2 mV) |
 | strobe arrival through the real strobe legs | strobe path run | clocks 105 ps late |
