@@ -70,6 +70,8 @@ by about 15 %.
 | 24 | front-end tables, tt | KLU | 14.0 s against 16.6 s | the same tables; not kept, as the gain is within the scatter |
 | 25 | whole model bench, tt_025C_1v80 and ss_n40C_1v71 | every kept change | see below | see below |
 | 26 | strobe path, tt | as kept, with 106 fF and 71 fF on clk0 and clk180 in place of the slicers, dfe_select and clkdiv | 33.1 s against 144.3 s | clk0 3.05 ps and clk180 2.75 ps later; not kept, as the deck must load the receiver with its own next stages |
+| 27 | front-end tables, tt | one DC sweep of a code source driving the bits, in place of 128 operating points | 14.2 s against 16.6 s | the same tables, but most points still needed gmin stepping; not kept |
+| 28 | whole model bench, ff_n40C_1v89 | every kept change, against the parent commit run from an export of it | see below | see below |
 
 ## Result
 
@@ -90,15 +92,19 @@ characterisation_cpu.json of each run, against the baseline runs named above.
 | these decks | 870.1 | 320.4 | 891.4 | 310.0 |
 | whole characterisation | 1446 | 807 | 1488 | 838 |
 
+At ff_n40C_1v89 (attempt 28, `--out` charfe/model/ff_base and charfe/model/ff_v1, one worker each, run side by
+side) these decks took 922.5 CPU s before and 375.2 after, and the whole characterisation 1,448 and 878. The
+strobe path took 170.7 s there and the front-end tables 41.3 s.
+
 The tables moved as follows.
 
 - The pad's low level is the DC level, 1.47 mV (tt) and 1.44 mV (ss_n40C_1v71) below the old one. The high level,
   the admittance, and the front end's tables are unchanged, and the DC tables agree to 6 uV, 0.2 uA and 0.05 mV.
 - The step agrees to 1e-3 of the swing (at the ramp's middle, where the old deck was the one off) and its gain
   to 3e-6.
-- The strobe phases are 1.36 ps (clk0) and 1.63 ps (clk180) later at tt, and 1.05 ps and 0.94 ps at
-  ss_n40C_1v71. Almost all of it comes from the 10 ps ceiling, the lane transient's own, and less than 0.5 ps
-  from the shorter run.
+- The strobe phases are 1.36 ps (clk0) and 1.63 ps (clk180) later at tt, 1.05 ps and 0.94 ps at
+  ss_n40C_1v71, and 1.73 ps and 1.93 ps at ff_n40C_1v89. Almost all of it comes from the 10 ps ceiling, the lane
+  transient's own, and less than 0.5 ps from the shorter run.
 - The strobe tables are unchanged.
 
 The model's own figures (command.log) moved by little. At tt_025C_1v80 the eye height went from 294.97 to
@@ -108,8 +114,14 @@ after the same 42,702 UI. At ss_n40C_1v71 the eye height went from 363.81 to 363
 0.7924 to 0.7796 UI, the eye width from 0.9574 to 0.9457 UI, vref from 31 to 30, amp from 2 to 1, dlev from 54 to
 55, err from 59 to 60, the tail settled after 43,434 UI against 44,756, and the latest exit of the four
 adaptations came at 90,732 UI against 73,748. The coarse and fine codes at ss_n40C_1v71 and every other code
-are unchanged. The transistor lane was not run, so the model's agreement with it, DR-8 and DR-9 were not
-measured again.
+are unchanged. At ff_n40C_1v89 the eye height went from 300.57 to 296.20 mV, the timing margin from 0.8113 to
+0.8103 UI, fine_even and fine_odd one code earlier (8 to 7, 7 to 6), h1 from 14 to 15, err from 47 to 48, the tail
+settled after the same 50,592 UI, and the latest exit came at 79,708 UI against 101,472.
+
+The later strobe accounts for the code and eye moves at tt. The model built from the new tt characterisation
+with the old strobe phases put back (plain Python, lane_codes.choose on the saved characterisation) chose every
+code as before, with an eye height of 295.58 mV against 294.97 and a timing margin of 0.8225 UI against 0.8230.
+The transistor lane was not run, so the model's agreement with it, DR-8 and DR-9 were not measured again.
 
 The aim of about 150 CPU s for these decks is not met. The strobe path is still 140 CPU s alone and the strobe
 tables 90 CPU s. About three quarters of the strobe path goes into the five slicers, dfe_select and clkdiv that
