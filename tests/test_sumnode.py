@@ -1,3 +1,4 @@
+import json
 import re
 from pathlib import Path
 
@@ -110,13 +111,18 @@ class FakeSimulator:
         return found
 
 
-def test_characterise_keeps_each_code_with_its_own_deck():
+def test_characterise_runs_the_simulated_codes_and_fills_in_the_rest():
     sim = FakeSimulator()
     data = sumnode.characterise(sim)
-    assert len(sim.names) == 17 and len(set(sim.names)) == 17
+    expected = ["sumnode_static"] + [f"sumnode_tail_{code}" for code in sumnode.SIMULATED_CODES]
+    assert sim.names == expected
+    assert sorted(data["tail"]["codes"]) == list(sumnode.POLE_CODES)
+    assert data["tail"]["simulated"] == list(sumnode.SIMULATED_CODES)
     for code in (0, 7, 15):
         assert data["tail"]["codes"][code][0] == pytest.approx(1e-3 * (code + 1), abs=1e-9)
+        assert data["tail"]["codes"][code][4] == pytest.approx(1e-3 * (code + 1) * 0.9 ** 4, abs=1e-9)
     assert data["tail_per_amp_code"][15] == pytest.approx(16e-3 / 63, rel=1e-6)
+    assert data["tail_per_amp_code"][7] == pytest.approx(8e-3 / 63, rel=1e-6)
     assert data["preamp_gain"] == 1.6
 
 
@@ -156,6 +162,67 @@ def test_bench_crossing_follows_the_supply():
 def test_characterise_without_a_static_figure_fails():
     with pytest.raises(KeyError):
         sumnode.characterise(FakeSimulator(static={"preamp_gain": 1.6}))
+
+
+# TAIL TABLE
+
+def cubic_taps(code):
+    """Unequal taps, each a cubic in the code, which the spline must give back exactly."""
+    return [1e-3 * (40 + k + (3 - k) * code + 0.2 * code ** 2 - 0.01 * (k + 1) * code ** 3) for k in range(11)]
+
+
+def test_tail_table_follows_a_cubic_and_keeps_the_simulated_codes():
+    simulated = {code: cubic_taps(code) for code in sumnode.SIMULATED_CODES}
+    simulated[6] = [value + 1e-9 for value in simulated[6]]
+    table = sumnode.tail_table(simulated)
+    assert sorted(table) == list(sumnode.POLE_CODES)
+    assert table[6] == simulated[6]
+    for code in (1, 7, 11, 14):
+        assert table[code] == pytest.approx(cubic_taps(code), abs=1e-8)
+
+
+def test_tail_table_keeps_each_code_in_its_place():
+    rising = {code: [1e-3 * code ** 2] * 11 for code in sumnode.SIMULATED_CODES}
+    falling = {code: [1e-3 * (15 - code) ** 2] * 11 for code in sumnode.SIMULATED_CODES}
+    assert sumnode.tail_table(rising)[4][0] == pytest.approx(16e-3)
+    assert sumnode.tail_table(falling)[4][0] == pytest.approx(121e-3)
+
+
+@pytest.mark.parametrize("codes", [(0, 3, 6, 9, 12), (3, 6, 9, 12, 15), (0, 7, 15)])
+def test_tail_table_that_would_extrapolate_fails(codes):
+    with pytest.raises(ValueError):
+        sumnode.tail_table({code: cubic_taps(code) for code in codes})
+
+
+def test_tail_table_with_garbled_taps_fails():
+    simulated = {code: cubic_taps(code) for code in sumnode.SIMULATED_CODES}
+    simulated[9] = simulated[9][:10]
+    with pytest.raises(ValueError):
+        sumnode.tail_table(simulated)
+    simulated[9] = cubic_taps(9)[:10] + [float("nan")]
+    with pytest.raises(ValueError):
+        sumnode.tail_table(simulated)
+
+
+TAIL_CASES = sorted((ROOT / "tests" / "cases").glob("sumnode_tail_*.json"))
+
+
+def test_tail_cases_are_there():
+    assert {path.stem for path in TAIL_CASES} >= {"sumnode_tail_tt_025C_1v80", "sumnode_tail_ss_n40C_1v71"}
+
+
+@pytest.mark.parametrize("path", TAIL_CASES, ids=lambda path: path.stem)
+def test_interpolated_codes_match_their_own_decks(path):
+    """Every code of the case ran a deck of its own on the extracted summing node. The codes that the model
+    interpolates must come within 1 % of their own h2."""
+    case = json.loads(path.read_text())
+    assert (case["tail_reltol"], case["tail_max_step_s"]) == (sumnode.TAIL_RELTOL, sumnode.TAIL_MAX_STEP)
+    own = {int(code): taps for code, taps in case["codes"].items()}
+    assert sorted(own) == list(sumnode.POLE_CODES)
+    table = sumnode.tail_table({code: own[code] for code in sumnode.SIMULATED_CODES})
+    for code in set(sumnode.POLE_CODES) - set(sumnode.SIMULATED_CODES):
+        error = np.abs(np.subtract(table[code], own[code]))
+        assert error.max() < 0.01 * own[code][0], f"code {code}: {error.max() * 1e3:.3f} mV"
 
 
 # BENCH

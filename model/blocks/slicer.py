@@ -7,6 +7,10 @@ EDGE = 0.2e-9 + PERIOD        # second rising edge of the clock source, the one 
 STEP_RAMP = 10e-12
 SEARCH = (-100e-12, 300e-12)  # step positions around the clk pin edge that bracket the sampling instant
 HALVINGS = 9
+# Time step ceilings. 5 ps in the sampling search and 25 ps in the threshold search gave the same figures as 2 ps
+# and 10 ps to the last bit of each search, for 40 % of the CPU.
+SEARCH_STEP = "5p"
+THRESHOLD_STEP = "25p"
 
 CLOCK_DRIVER = """\
 xa{k} ck{k}a clksrc vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
@@ -59,10 +63,10 @@ def _sampling_delay(sim):
     # The search variables live in the const plot, so they outlast every run. The decision is read just
     # before the next edge as outp against outn, since a slow corner may still be resolving near the flip.
     control = [".control", "let lower = 0", "let upper = 0", "let middle = 0", "let edge = 0", "let n = 0",
-               "tran 2p 2.68n", "let half = v(vdd)[0]/2", "meas tran clk when v(ck0)=half rise=2",
+               f"tran {SEARCH_STEP} 2.68n", "let half = v(vdd)[0]/2", "meas tran clk when v(ck0)=half rise=2",
                "let edge = clk", f"let lower = clk + {SEARCH[0]:.4e}", f"let upper = clk + {SEARCH[1]:.4e}",
                f"while n < {HALVINGS}", "  let middle = (lower + upper)/2", "  alterparam tstep = $&middle",
-               "  reset", "  destroy all", "  tran 2p 2.68n",
+               "  reset", "  destroy all", f"  tran {SEARCH_STEP} 2.68n",
                "  let decided = v(op0)[length(v(op0))-1] - v(on0)[length(v(on0))-1]",
                "  if decided > 0", "    let lower = middle", "  else", "    let upper = middle", "  end",
                "  let n = n + 1", "end",
@@ -114,7 +118,7 @@ def _threshold_gain(sim):
         body.append(f"vi{k} si{k} 0 dc {0.45 + reference / 2:.6f}")
         body.append(f"vj{k} sj{k} 0 dc {0.45 - reference / 2:.6f}")
         body.append(SLICER.format(k=k, refp=0.45 + reference / 2, refn=0.45 - reference / 2))
-    body.append(".tran 10p 2.4n")
+    body.append(f".tran {THRESHOLD_STEP} 2.4n")
 
     # successive approximation, nine halvings of a 160 mV span
     control = [".control"]

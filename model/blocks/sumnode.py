@@ -3,6 +3,7 @@
 import re
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 UI = 625e-12
 FIRST_EDGE = 0.5e-9          # sampling edge of bit 0
@@ -22,6 +23,15 @@ CROSS_EXPRESSION = "{vdd < 1.75 ? 731 : (vdd < 1.85 ? 559 : 427)}"
 SOURCE_LAG = 30e-12
 SOURCE_RAMP = 40e-12
 STEP = 10e-12
+
+# The model's tail decks run these pole codes and interpolate the rest (tail_table). Every third code keeps the
+# interpolated taps within 0.25 mV of their own decks at tt_025C_1v80 and ss_n40C_1v71.
+SIMULATED_CODES = (0, 3, 6, 9, 12, 15)
+
+# Tail deck solver. A tight reltol puts the time points where the DAC switches and lets the step grow to the
+# ceiling between the edges, for the same taps as a 10 ps ceiling within 0.2 mV at about half the CPU.
+TAIL_RELTOL = 1e-4
+TAIL_MAX_STEP = 100e-12
 
 ENVIRONMENT = """\
 * SUPPLIES
@@ -130,7 +140,8 @@ def tail_circuit(pole_nodes, copies=("a", "b"), cross_ps="450.0"):
 def tail_deck(code, dac_cross):
     """A deck of its own for one pole code, so the codes can run side by side."""
     body = tail_circuit(_code(code, 4), cross_ps=f"{dac_cross * 1e12:.1f}")
-    return body + "\n".join(["", ".options klu", f".tran {STEP:.0e} {stop_time():.4e}",
+    return body + "\n".join(["", f".options klu reltol={TAIL_RELTOL:g}",
+                             f".tran {STEP:.0e} {stop_time():.4e} 0 {TAIL_MAX_STEP:.0e}",
                              ".control", "run", "$WRDATA", ".endc", ""])
 
 
@@ -145,6 +156,23 @@ def tail_samples(waves, copies=("a", "b")):
     a = waves[f"v(op{first})"] - waves[f"v(on{first})"]
     b = waves[f"v(op{second})"] - waves[f"v(on{second})"]
     return [float(np.interp(edge(FLIP_BIT + k), time, (a - b) / 2)) for k in TAPS]
+
+
+def tail_table(simulated):
+    """Taps of every pole code from those of the simulated codes ({code: [h2..h12]}), by a cubic spline in the
+    code through each tap. The simulated codes keep their own taps. The pole network is an RC whose R the code
+    selects, with tau rising by 12 to 14 % a code, so each tap is a smooth function of the code. The spline is
+    never extrapolated, so the simulated codes must include both ends."""
+    codes = sorted(int(code) for code in simulated)
+    if len(codes) < 4 or codes[0] != min(POLE_CODES) or codes[-1] != max(POLE_CODES):
+        raise ValueError(f"pole codes {codes} do not span {min(POLE_CODES)}..{max(POLE_CODES)} with four or more")
+    taps = np.array([simulated[code] for code in codes], dtype=float)
+    if taps.ndim != 2 or taps.shape[1] != len(TAPS) or not np.isfinite(taps).all():
+        raise ValueError(f"the simulated taps are not {len(TAPS)} finite values a code")
+    spline = CubicSpline(codes, taps, axis=0)
+    table = {code: [float(value) for value in spline(code)] for code in POLE_CODES}
+    table.update({code: [float(value) for value in simulated[code]] for code in codes})
+    return table
 
 
 STATIC = ENVIRONMENT + """
@@ -170,25 +198,26 @@ echo "preamp_gain = $&gain"
 def characterise(sim, dac_cross=None):
     """Returns the summing node's figures for the model at the simulator's corner:
     preamp_gain: DC (outp-outn)/(inp-inn) at the VREF level, DAC idle;
-    tail: {"dt": UI, "codes": {pole code: [h2..h12] in volts at the slicer input}}, from a single full-scale
-          (amp 63) decision of 1 on an alternating background, sampled at the sampling edges n+2 .. n+12 with
-          d_full crossing dac_cross after edge n (by default the decision path's latest transition at the
-          simulator's corner); a positive h_k means that a decision of 1 lowers outp-outn
-          by h_k k bits later (and a 0 raises it by h_k);
+    tail: {"dt": UI, "codes": {pole code: [h2..h12] in volts at the slicer input}, "simulated": [pole codes]},
+          from a single full-scale (amp 63) decision of 1 on an alternating background, sampled at the sampling
+          edges n+2 .. n+12 with d_full crossing dac_cross after edge n (by default the decision path's latest
+          transition at the simulator's corner); a positive h_k means that a decision of 1 lowers outp-outn
+          by h_k k bits later (and a 0 raises it by h_k). The codes listed in simulated ran decks of their own,
+          and the others are interpolated by tail_table;
     tail_per_amp_code: h2 / 63 at each pole code (the DAC is binary and linear to within its mirror matching);
     tail_offset_v: outp-outn with amp 0 and both inputs at VREF.
-    Every pole code is a deck of its own, and the decks run side by side on the simulator's slots."""
+    The decks run side by side on the simulator's slots."""
     if dac_cross is None:
         dac_cross = latest_cross(sim.corner)
     decks = [{"name": "sumnode_static", "body": STATIC}]
     decks += [{"name": f"sumnode_tail_{code}", "body": tail_deck(code, dac_cross), "vectors": TAIL_VECTORS}
-              for code in POLE_CODES]
+              for code in SIMULATED_CODES]
     found = sim.run_many(decks)
     values = found[0][0]
-    codes = {code: tail_samples(waves) for code, (_, waves) in zip(POLE_CODES, found[1:])}
+    codes = tail_table({code: tail_samples(waves) for code, (_, waves) in zip(SIMULATED_CODES, found[1:])})
     return {
         "preamp_gain": values["preamp_gain"],
-        "tail": {"dt": UI, "codes": codes},
+        "tail": {"dt": UI, "codes": codes, "simulated": list(SIMULATED_CODES)},
         "tail_per_amp_code": [codes[code][0] / FULL_AMP for code in POLE_CODES],
         "tail_offset_v": values["tail_offset_v"],
     }
