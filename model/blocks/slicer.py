@@ -7,8 +7,8 @@ EDGE = 0.2e-9 + PERIOD        # second rising edge of the clock source, the one 
 STEP_RAMP = 10e-12
 SEARCH = (-100e-12, 300e-12)  # step positions around the clk pin edge that bracket the sampling instant
 HALVINGS = 9
-# Time step ceilings. 5 ps in the sampling search and 25 ps in the threshold search gave the same figures as 2 ps
-# and 10 ps to the last bit of each search, for 40 % of the CPU.
+# Time step ceilings of the two searches. 5 ps and 25 ps gave the same figures as 2 ps and 10 ps to the last bit
+# of each search at tt_025C_1v80 and ss_n40C_1v71, for about half the CPU.
 SEARCH_STEP = "5p"
 THRESHOLD_STEP = "25p"
 

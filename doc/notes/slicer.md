@@ -143,6 +143,11 @@ of cells/, one deck after another (workers = 1).
 The threshold gain search resolves 0.3 mV over 0.6 V, so it reads 1.000 wherever the gain lies within 0.001
 of one.
 
+The sampling search now runs on a 5 ps ceiling on the time step (2 ps before) and the threshold search on
+25 ps (10 ps before). At tt_025C_1v80 and ss_n40C_1v71 both gave the same figures to the last bit of each
+search, and the three decks took 19.3 and 21.9 CPU s against 35.3 and 43.0 s in the model bench before the
+change. The clock to outp deck keeps its 2 ps step, because it measures delays.
+
 ## Design failures
 
 - A single PMOS StrongARM with a switch tail ran the quad at about 0.7 V of overdrive and took about 600 ps
