@@ -64,5 +64,43 @@ the baseline's header and netlist, one deck at a time, two corners side by side)
 
 | Corner | Largest change of any tap | Where | Largest h2 change | CPU of the six decks |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.25 mV (0.27 % of h2) | h4, code 1 (interpolated) | +0.24 mV | 10.7 to 23.9 s each |
+| tt_025C_1v80 | 0.25 mV (0.27 % of h2) | h4, code 1 (interpolated) | +0.24 mV | 18.1 to 23.9 s each |
 | ss_n40C_1v71 | 0.31 mV (0.50 % of h2) | h4, code 7 (interpolated) | +0.09 mV | 10.7 to 23.3 s each |
+
+## Slicer decks
+
+The sampling search runs ten transients of one slicer, and the threshold search nine of two. Their ceilings on
+the time step were taken from 2 ps to 5 ps and from 10 ps to 25 ps. At tt_025C_1v80 a 10 ps ceiling in the
+sampling search moved the delay by one step of the search (0.78 ps), and 5 ps gave the same bits as 2 ps. The
+threshold search gave the same bits at 10 and 25 ps with both edges, and at 10 and 20 ps on the first edge alone
+(stopped at 1.3 ns). We kept both edges. The clock to outp deck measures delays and keeps its 2 ps step.
+Stepping the sampling search's source with `alter` in place of alterparam and reset saved nothing, because the
+reset is a small part of each run.
+
+## Model bench
+
+`MOSAIC_SPICE_CACHE=off signoff sim signoff/lane.toml model --corner CORNER -j 2` on tree c8bbe80 (the model,
+summing node extracted), against the baseline. The front end and strobe tables came out identical to the
+baseline's, so every change in the model's figures comes from the tail table.
+
+| Figure | tt_025C_1v80 before | after | ss_n40C_1v71 before | after |
+|---|---|---|---|---|
+| summing node and slicer decks, CPU s | 576.0 | 120.9 | 596.3 | 130.5 |
+| sumnode_static | 8.8 | 8.1 | 6.8 | 5.2 |
+| tail decks | 16 × 23.8 to 39.1 | 6 × 14.0 to 16.9 | 16 × 29.5 to 39.1 | 6 × 15.2 to 21.0 |
+| slicer_sampling, slicer_clk_to_q, slicer_threshold_gain | 21.6, 3.9, 9.8 | 9.1, 3.8, 6.4 | 24.7, 4.5, 13.8 | 8.7, 3.7, 6.4 |
+| whole characterisation, CPU s | 1,446 | 994.5 | 1,488 | 993.5 |
+| largest tap change, % of h2 | | 0.27 | | 0.50 |
+| slicer figures, preamp_gain, tail_offset_v | | unchanged | | unchanged |
+| model_eye_height_scan_mv | 294.967 | 294.977 | 363.81 | 363.784 |
+| model_eye_width_ui | 0.988802 | 0.988815 | 0.957422 | 0.957436 |
+| timing_margin_ui | 0.823007 | 0.823017 | 0.79241 | 0.792418 |
+| tail_settle_ui | 42,702 | 44,098 | 44,756 | 44,756 |
+| pole_codes_inside | 3 | 2 | 4 | 4 |
+| chosen codes, adaptation errors, latest exit | | unchanged | | unchanged |
+
+At tt_025C_1v80 one of the four adaptation runs ended at pole code 13 in place of 12, which took
+pole_codes_inside from 3 to 2 and tail_settle_ui up by 3.3 %. The adaptation's outcome moves in whole codes, so
+it answers to very small changes of the table. The baseline's own table scaled by 1.001 gave the same 44,098 UI,
+pole_codes_inside 2 and final pole codes 12, 13, 12, 12, with the same chosen codes (lane_codes.choose on the
+baseline's characterisation, outside signoff, 1,478 CPU s).

@@ -145,7 +145,7 @@ of one.
 
 The sampling search now runs on a 5 ps ceiling on the time step (2 ps before) and the threshold search on
 25 ps (10 ps before). At tt_025C_1v80 and ss_n40C_1v71 both gave the same figures to the last bit of each
-search, and the three decks took 19.3 and 21.9 CPU s against 35.3 and 43.0 s in the model bench before the
+search, and the three decks took 19.3 and 18.8 CPU s in the model bench, against 35.3 and 43.0 s before the
 change. The clock to outp deck keeps its 2 ps step, because it measures delays.
 
 ## Design failures
