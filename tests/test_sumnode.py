@@ -208,7 +208,8 @@ TAIL_CASES = sorted((ROOT / "tests" / "cases").glob("sumnode_tail_*.json"))
 
 
 def test_tail_cases_are_there():
-    assert {path.stem for path in TAIL_CASES} >= {"sumnode_tail_tt_025C_1v80", "sumnode_tail_ss_n40C_1v71"}
+    assert {path.stem for path in TAIL_CASES} >= {"sumnode_tail_tt_025C_1v80", "sumnode_tail_ss_n40C_1v71",
+                                                  "sumnode_tail_ff_n40C_1v89"}
 
 
 @pytest.mark.parametrize("path", TAIL_CASES, ids=lambda path: path.stem)

@@ -25,7 +25,7 @@ SOURCE_RAMP = 40e-12
 STEP = 10e-12
 
 # The model's tail decks run these pole codes and interpolate the rest (tail_table). Every third code keeps the
-# interpolated taps within 0.25 mV of their own decks at tt_025C_1v80 and ss_n40C_1v71.
+# interpolated taps within 0.4 % of h2 of their own decks at tt_025C_1v80, ss_n40C_1v71 and ff_n40C_1v89.
 SIMULATED_CODES = (0, 3, 6, 9, 12, 15)
 
 # Tail deck solver. A tight reltol puts the time points where the DAC switches and lets the step grow to the

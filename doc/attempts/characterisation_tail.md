@@ -79,7 +79,7 @@ reset is a small part of each run.
 
 ## Model bench
 
-`MOSAIC_SPICE_CACHE=off signoff sim signoff/lane.toml model --corner CORNER -j 2` on tree c8bbe80 (the model,
+`MOSAIC_SPICE_CACHE=off signoff sim signoff/lane.toml model --corner CORNER -j 2` on tree 9d98c1d (the model,
 summing node extracted), against the baseline. The front end and strobe tables came out identical to the
 baseline's, so every change in the model's figures comes from the tail table.
 

@@ -101,7 +101,7 @@ DR-4 fails at tt and both slow corners: the largest tap of the summing node's ow
 
 ## Model characterisation
 
-model/blocks/sumnode.py characterise(sim) runs a static deck (operating point with a ±10 mV DC sweep for preamp_gain and tail_offset_v) and a tail deck for each of the pole codes 0, 3, 6, 9, 12 and 15, seven decks that the simulator runs side by side on its slots. Each tail deck holds copies a and b of sumnode_dr5 at full amplitude, with d_full at the decision path's latest transition for the corner's supply, and reads h2..h12 at the sampling edges. The other ten codes are interpolated, tap by tap, by a cubic spline in the pole code through the six. This works because the pole network is linear in its own node and τ rises by a near constant ratio from code to code, so every tap is a smooth function of the code. Against decks of their own at every code (tests/cases/sumnode_tail_CORNER.json, written by scripts/write_tail_case.py on the extracted netlist), the interpolated taps are within 0.21 mV (0.22 % of h2) at tt_025C_1v80 and 0.23 mV (0.38 % of h2) at ss_n40C_1v71. tail_per_amp_code is h2/63, which assumes the binary DAC is linear. No partial-code run was made.
+model/blocks/sumnode.py characterise(sim) runs a static deck (operating point with a ±10 mV DC sweep for preamp_gain and tail_offset_v) and a tail deck for each of the pole codes 0, 3, 6, 9, 12 and 15, seven decks that the simulator runs side by side on its slots. Each tail deck holds copies a and b of sumnode_dr5 at full amplitude, with d_full at the decision path's latest transition for the corner's supply, and reads h2..h12 at the sampling edges. The other ten codes are interpolated, tap by tap, by a cubic spline in the pole code through the six. This works because the pole network is linear in its own node and τ rises by a near constant ratio from code to code, so every tap is a smooth function of the code. Against decks of their own at every code (tests/cases/sumnode_tail_CORNER.json, written by scripts/write_tail_case.py on the extracted netlist), the interpolated taps are within 0.21 mV (0.22 % of h2) at tt_025C_1v80, 0.23 mV (0.38 % of h2) at ss_n40C_1v71 and 0.32 mV (0.27 % of h2) at ff_n40C_1v89. tail_per_amp_code is h2/63, which assumes the binary DAC is linear. No partial-code run was made.
 
 The tail decks run with reltol 1e-4 and a 100 ps ceiling on the time step, in place of the default reltol and a 10 ps ceiling. The tighter tolerance puts the time points where the DAC switches, and the ceiling lets the step grow between the edges. At code 5 at ss_n40C_1v71 this moved h2 by +0.17 mV and h3 by +0.02 mV against a 2.5 ps ceiling, where the 10 ps ceiling gave +0.13 and −0.09 mV, in about half the CPU. The bench sumnode_dr5 keeps its 10 ps ceiling. In the model bench (`signoff sim signoff/lane.toml model`, extracted) the seven decks took 101.5 CPU s at tt_025C_1v80, 111.7 s at ss_n40C_1v71 and 113.3 s at ff_n40C_1v89, where the 17 decks before took 540.7 s at tt_025C_1v80 and 553.3 s at ss_n40C_1v71. The attempts are recorded in the attempt record of the summing node and slicer characterisation CPU time.
 
