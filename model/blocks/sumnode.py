@@ -29,7 +29,7 @@ STEP = 10e-12
 SIMULATED_CODES = (0, 3, 6, 9, 12, 15)
 
 # Tail deck solver. A tight reltol puts the time points where the DAC switches and lets the step grow to the
-# ceiling between the edges, for the same taps as a 10 ps ceiling within 0.2 mV at about half the CPU.
+# ceiling between the edges, for the same taps as a 10 ps ceiling within 0.3 mV at about half the CPU.
 TAIL_RELTOL = 1e-4
 TAIL_MAX_STEP = 100e-12
 

@@ -104,3 +104,22 @@ pole_codes_inside from 3 to 2 and tail_settle_ui up by 3.3 %. The adaptation's o
 it answers to very small changes of the table. The baseline's own table scaled by 1.001 gave the same 44,098 UI,
 pole_codes_inside 2 and final pole codes 12, 13, 12, 12, with the same chosen codes (lane_codes.choose on the
 baseline's characterisation, outside signoff, 1,478 CPU s).
+
+At ff_n40C_1v89 the same bench on tree c8bbe80 took 132.7 CPU s for these decks (sumnode_static 7.5 s, six tail
+decks of 16.3 to 19.5 s, slicer 9.0, 3.7 and 6.7 s), against 524.9 s in a baseline run of tree 213e358 at that
+corner (tail decks 24.0 to 35.8 s). Against that run the largest tap change was 0.33 % of h2, the slicer
+figures, preamp_gain and tail_offset_v were unchanged, and so were the chosen codes, tail_settle_ui (50,592) and
+pole_codes_inside (0, the pole at code 15). model_eye_height_scan_mv went from 300.567 to 300.675,
+timing_margin_ui from 0.811288 to 0.811494 and latest_exit_ui from 101,472 to 86,784.
+The baseline's ff_n40C_1v89 table scaled by 1.001 also gave latest_exit_ui 86,784, with the same chosen codes
+and tail_settle_ui (lane_codes.choose on that run's characterisation, outside signoff, 1,317 CPU s).
+
+## Result
+
+The summing node and slicer decks take 121 to 133 CPU s a corner in the model bench, against 525 to 596 s,
+which meets the aim of about 150 s. The chosen codes did not move at any of the three corners, the model eye
+height moved by at most 0.11 mV, and the adaptation figures that moved (tail_settle_ui at tt_025C_1v80,
+latest_exit_ui at ff_n40C_1v89, pole_codes_inside at tt_025C_1v80) took the values that a 0.1 % scaling of the
+baseline's own table gives. The lane bench was not run, so the model's agreement with the transistor lane and
+the DR-8 and DR-9 figures were not measured again. They are computed from the same tables, which moved by at most
+0.5 % of h2 at an amplitude code of 2 to 6.
