@@ -165,6 +165,14 @@ We record here the design failures met while building the lane, each with its ca
 - With the summing node extracted the whole .ci/run took 84 minutes (5,038 s, the landing's CI record of commit 7f2963e) against 52 before it. Three changes answer it. The lane and model benches characterised the same blocks at each corner twice, so a deck's result is now kept in the signoff run's own folder (spice_cache beside spec/, emptied by signoff at every run), keyed by the deck's text and the contents of every file it includes less comments, and the second bench to reach a deck waits for it and takes its result. The front end's pad load and DC transfer, two copies of the front end in one deck, needed gmin stepping at every point at -40 C and took over 25 CPU minutes at ff_n40C_1v89 (plain ngspice on the deck of a lane bench run); the two sweeps in decks of their own took 114 and 139 CPU s with the same figures to the last digit, and they now run side by side (45 and 43 CPU s at ss_125C_1v71). The three signoff configurations now run side by side in `make signoff`, each into its own log. The lane bench's characterisation at ss_125C_1v71 then took 1,692 CPU s (`signoff sim` lane, extracted). A whole run of that tree was stopped after 35 minutes with three of the four lanes still characterising: signoff had started the four lane benches beside the twenty offset samples, so the lanes' chain of characterisation, logic and transient shared the cores with them. The lane bench now runs at a niceness of -5, so its chain goes ahead where the machine allows it (a note is printed where it may not). The pad edges deck also held two circuits, the channel's edges and the front end's step: apart they took 115 and 115 CPU s against 430 s together at ss_125C_1v71, with the pad edges equal to 1e-10 V and the step within 0.01 % (plain ngspice on the `signoff sim` lane run's netlist), and they now run side by side. The transient carries 136 bits in place of 150, a whole PRBS7 period after the eight bits that the eye passes over and one more, which the rows' 127 bits allow. In the next whole run the lanes' characterisation still ended 18 to 24 minutes into the lane configuration, with two decks a lane at a time; the lane bench now keeps three at a time. The termination bench's pad deck swept its DC current with the extracted summing node attached, and every point needed gmin stepping at -40 C; the DC sweep now runs in a deck of its own without the summing node, whose gates draw no current, beside the AC deck that keeps it, and the bench printed the same figures at ss_n40C_1v71 (46.819 ohm, -23.72 dB, `signoff sim`) in 1 minute 40 s against 2 minutes 33 s on a loaded machine. Sharing results is now asked for by the simulator that wants it (the lane bench's), since a deck that writes its own files, as the termination bench's do, cannot take another's result. In the whole run of that tree (clean clone of b38c6e9, 52 minutes 55 s) every lane row passed, and one of the twenty offset samples ran past its 20-minute time-out: the samples that start beside the lanes get a small share of the cores until the lanes' characterisation ends. The offset bench's time-out is now 45 minutes, for about 200 to 460 CPU s a sample.
 - The logic's stated models and pole weights were written again from the whole run's tt characterisation, on the cells that landed. The logic then chose pole 0 in place of 2 at ss_125C_1v71 (amplitude 1, h1 10), and with rshunt in the deck the lane's operating point there came out with the summing node at 1.35 V in place of 0.57 V, the bias cell in its normal state, so the lane made 67 errors in 150 bits (plain ngspice of the deck that signoff wrote, with the new codes). Without rshunt the same codes gave the normal operating point, and with rshunt the codes of the whole run gave it at all four corners. The lane therefore has a second DC solution in the summing node that the solver's path can reach. The weights and stated models were returned to their earlier state, so the lane runs the codes of the whole run. Open: the summing node's false state must be removed in the circuit, not avoided by the codes.
 - The pool's test of a failing batch failed once in a whole run (clean clone of 2d6b4be): the broken deck's parse error ended it before the long deck's thread had started its ngspice, so the long deck was refused instead of stopped. The broken deck now fails after a short transient of its own, which gives the long deck time to start.
+- The lane and model benches shared each deck's result through a folder of the signoff run, so a bench rerun alone, or with a fault planted in a copy, did not stand on its own simulations (R4-2). The sharing is gone: each bench runs its whole characterisation, and the decks were made cheaper instead (below).
+- The pad's DC current and the front end's DC transfer were DC sweeps, and with the extracted summing node every point needed gmin stepping at every corner (80 to 157 CPU s a sweep). They now come from 8 us transient ramps with a corner at each table level, within 0.05 mV and 0.2 uA of the sweeps.
+- Decks that hold the channel drift by about 3 mV on a quiet line with a 50 ps ceiling on the time step, and the low level is 2.6 mV off at 20 ps, so they keep a 10 ps ceiling. The pad levels now come from two operating points (driver off and on), because the old low level, read 30 ns after the fall, sat about 1.5 mV above DC.
+- The strobe receiver takes about 15 ns to settle after the strobe's first edges, whatever state the pads start in. The strobe path deck runs 24 cycles in place of 32 and extrapolates the phase's geometric settling from three groups of the last nine edges (within 0.45 ps of the 32-cycle result). Its 10 ps ceiling puts the clocks 1.0 to 1.9 ps later than the old 5 ps, which moved the fine codes by one at tt_025C_1v80 and ff_n40C_1v89.
+- The strobe tables ran without KLU. With it they give the same delays in about two thirds of the CPU.
+- The summing node's tail decks took 24 to 39 CPU s each for sixteen pole codes. Coarser fixed ceilings (20 to 50 ps) put the error into the one DAC switching event that differs between the two copies, and denser breakpoints made it worse, since each restarts the integration at first order. The decks now run at reltol 1e-4 with a 100 ps ceiling (h2 within 0.17 mV of a 2.5 ps reference), at pole codes 0, 3, 6, 9, 12 and 15, and the other codes are interpolated tap by tap with a cubic spline in the code (within 0.5 % of h2 at three corners, tests/test_sumnode.py).
+- Four pole codes as eight copies in one deck took 89.8 CPU s against 4 x 19.4 s as separate decks, because the larger matrix costs more a Newton iteration, so each code keeps its own deck.
+- Open: the logic's three-bit pole regressor weights, computed from the interpolated tables, differ by one LSB at a few codes (12 at tt_025C_1v80, 1 and 5 at ss_n40C_1v71). The RTL's weight package comes from the stated tt model in tests/cases/, which was not written again here (logic_weights_stale).
 
 ## Behavioural stand-ins
 
@@ -210,6 +218,9 @@ Figures here are from the logic bench (`python tests/logic/run_logic.py`, Icarus
 - In run 8 the rd_word registers' clock arrivals agreed within 0.033 ns, but their clock-to-output delays spread over 0.17 ns on 5 to 25 fF of wire and the port buffers that buffer_ports chose (clkdlybuf4s15_1) over 0.15 ns on 10 to 23 fF. With dfrtp_2 and buf_4 the spread fell to 0.15 ns in all (run 9), and word_clk then led the words' centre by about 0.15 ns. The registers were made dfrtp_4, the words' port buffers buf_4, and word_clk kept its clkdlybuf4s15_1 as a delay to centre them. In the whole run of 7b3bf92 that delay overshot: every bit met setup (+0.097 ns at worst) and missed hold (−0.090 to −0.287 ns at ss_100C_1v60), with the bits spread over 0.2 ns. No single delay centres a spread that wide (attempt record, Setup slack of the routed logic at ss_100C_1v60); the pair needs a clock subtree of its own. Open.
 - The error code's low half still rippled through four maj3 (−0.033 ns at ss_100C_1v60 in runs 8 and 9, with 0.4 ns of margin in the flow). It is made in three parts now, bits 1:0, 3:2 and 6:4; Yosys's SAT proof finds the new function equal to the old for every input.
 - The tail phase had no limit. On the sweep lane with 40 ohm and the 6 mm stub at tt_025C_1v80 (model) the amplitude's best value lies midway between codes 4 and 5, it moved in 35 of 49 blocks of 512 votes, and the quiet count of 3 × 512 votes seldom ran out, so the training did not end in 262,144 UI and in the logic only the sequencer's time-out would have stopped it. The model's own trial adaptation that chooses the strobe codes had the same fault at tt_025C_1v80. The tail now ends after 16,384 words at the latest, in the model and in dq_adapt (a count split into low and high parts with a registered carry). The record is Training that never ends in one termination sweep case.
+- On Verilator the plant started one read-clock cycle later than on Icarus, because clk_rd falls on every pclk edge and Icarus let the plant, woken on a pclk edge, still see that same-instant clk_rd edge. Every slip then came out 8 bits off and tail_limit failed. The plant now starts 1 ns before that edge.
+- The vote cases recounted every vote for each new word, which grows with the square of the stream. A running count gives the same streams.
+- tb_reset's `break` does not compile on Icarus 12, Debian's package and the fallback of .ci/run. A flag ends the loop.
 
 ## Offset bench
 
@@ -223,6 +234,10 @@ Figures here are from the logic bench (`python tests/logic/run_logic.py`, Icarus
 - One sample costs 92 to 161 CPU s on the shared machine (126 s on average over 20 samples at tt_025C_1v80) against the 20 s aimed at (R3-7), in about 14,000 Newton iterations of a 700-transistor deck. A 50 ps ceiling on the time step in place of 20 ps saved nothing, because the ceiling does not bind. Open.
 - The path run read the last 200 MHz word after 24.5 ns, which was the third word with the first strobe receiver. The reworked receiver starts the divided clock 1.4 ns later, so only three clock edges fell inside the run and the word reader refused it. Each step now runs 30.5 ns.
 - The post script passed over a `sweep_gain =` line with no value and accepted a sweep cut short as bracketed. It now fails on any `name =` line without one finite number, on a sweep not numbered 0 to 10, and on a missing or implausible sweep_gain.
+- One transient for the whole search, with the trims stepped inside it, needs about 20 ns of quiet time a step, because the low trim bits settle slowly through the R-2R ladder (bit 0 had 56 % of its step left after 2 ns and 6 % after 5 ns), and its first decision after a quiet stretch differed from the first after an operating point by more than 1 mV. Each step keeps its fresh operating point and now reads one decision, 0.8 ns after the edge.
+- A 250 ps or 50 ps ceiling on the time step moved a search decision by more than one trim step, so the 20 ps ceiling stays.
+- In ngspice a triggered `stop when time > t` stays true, so `resume` stops again at once, and an `op` after a transient paused at a stop loses the run's nodes. `delete all`, the saves again and then the next stop are needed.
+- A fallback search that starts at zero input with 16 mV jumps bracketed up to 1 mV away from the staircase, because the summing node reaches only about 88 % of a jump by the next sample. The fallback now searches only beyond the staircase, on the side where the slicer decided alike.
 
 ## Crossed corners
 
