@@ -31,6 +31,8 @@ export FAST_LIB_FILES = $(DQ_LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # shorts, and took 9.5 minutes an iteration on one thread.
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.50
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export FASTROUTE_TCL = $(DQ_FLOW_DIR)/fastroute.tcl
 export PRE_IO_PLACEMENT_TCL = $(DQ_FLOW_DIR)/io.tcl
 
@@ -49,7 +51,7 @@ export DQ_BYTE_SDC = $(SDC_FILE)
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(DQ_FLOW_DIR)/padding.tcl
 export PRE_DETAIL_PLACE_TCL = $(DQ_FLOW_DIR)/padding.tcl
 export PRE_CTS_TCL = $(DQ_FLOW_DIR)/padding.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(DQ_FLOW_DIR)/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(DQ_FLOW_DIR)/global_route.tcl
 
 # The bench times the routed design itself, one corner a session.
 export SKIP_REPORT_METRICS = 1

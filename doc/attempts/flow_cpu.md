@@ -1,0 +1,13 @@
+# CPU time of the byte logic's flow
+
+The flow (bench flow, flow/flow_bench.py) must take at most 40 CPU minutes, user and system time of every
+process it starts, with no route violations left. The whole run of 7b3bf92 took 153 CPU minutes, 118 of them in
+detailed routing (32.5 minutes of wall time on four threads). Every attempt below runs
+`.venv/bin/python flow/flow_bench.py --threads 2 --work /tmp/flowD/runN` under /usr/bin/time on the tree of
+its day, with other work on the machine. CPU times a step are the ones ORFS writes at the end of each step's
+log, and those inside detailed routing the router's own (DRT-0267).
+
+| Attempt | What was tried | CPU | Route violations | Run |
+|---|---|---|---|---|
+| 1 | The flow as it stood (35 %, density 0.50, half of met1 for global routing), two threads | stopped after the router's second iteration: synthesis 0.6 min, floorplan 0.2 min, placement 2.4 min, tree 0.8 min, global route 11.4 min (7.1 of them in its pin access), detailed route's pin access 7.4 min, iteration 0 8.4 min, iteration 1 6.8 min | 7,092 after iteration 0 (2,820 met1 shorts, 1,226 met1 spacing), 2,248 after iteration 1 | run1 |
+| 2 | Cells padded by two sites in global placement and one in detailed placement; the global router's own pin access left out (flow/global_route.tcl) | 39.7 min (24.2 min wall): placement 2.5 min, global route 3.3 min, detailed route 30.6 min (pin access 2.8 min, iterations 0 to 3 7.2, 5.4, 4.5 and 2.4 min, then a second pass after 15 antenna diodes, about 6 min) | 5,548 after iteration 0, 1,499 after iteration 1, 0 at the end; setup −0.105 ns and hold −0.241 ns at ss_100C_1v60 | run2 |
