@@ -162,7 +162,7 @@ logic-sta: logic-synth
 	$(PYTHON) tests/logic/sta_report.py
 
 # flow runs the logic through the stock OpenROAD flow in build/flow and times the routed design one corner a
-# session (4 threads).
+# session (two threads).
 .PHONY: flow
 flow: $(PYTHON_DEP)
 	$(PYTHON) flow/flow_bench.py

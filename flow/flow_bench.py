@@ -139,7 +139,7 @@ def time_corners(work, threads):
 def main():
     parser = argparse.ArgumentParser(description="The byte logic through the stock OpenROAD flow, then timed again "
                                                  "one corner a session.")
-    parser.add_argument("--threads", type=int, default=4)
+    parser.add_argument("--threads", type=int, default=2)
     parser.add_argument("--work", default=str(ROOT / "build/flow"), help="the flow's WORK_HOME")
     parser.add_argument("--timing-only", action="store_true", help="time the routed database already built")
     args = parser.parse_args()

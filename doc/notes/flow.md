@@ -12,18 +12,25 @@ repository, and everything the flow writes stays under build/flow.
 |---|---|---|
 | synthesis | ORFS's own Yosys script, front end read_slang (SYNTH_HDL_FRONTEND = slang) | ABC_CLOCK_PERIOD_IN_PS = 2500, ADDER_MAP_FILE empty |
 | floorplan | square die from the utilisation, tap cells, the platform's grid | CORE_UTILIZATION = 35 |
-| placement | pins (rd_word and word_clk on the top edge, flow/io.tcl), global placement, port buffers, repair_design, legalisation | PLACE_DENSITY = 0.50, PRE_IO_PLACEMENT_TCL |
+| placement | pins (rd_word and word_clk on the top edge, flow/io.tcl), global placement, port buffers, repair_design, legalisation | PLACE_DENSITY = 0.50, CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2, CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1, PRE_IO_PLACEMENT_TCL |
 | clock tree | TritonCTS, then flow/post_cts.tcl | SKIP_CTS_REPAIR_TIMING = 1, POST_CTS_TCL |
-| global route | FastRoute with half of met1 (flow/fastroute.tcl), repair_design and repair_timing on its parasitics, antenna repair | FASTROUTE_TCL |
+| global route | FastRoute with 30 % of met1 and 70 % of met2 (flow/fastroute.tcl), repair_design and repair_timing on its parasitics, antenna repair | FASTROUTE_TCL, PRE_GLOBAL_ROUTE_TCL |
 | detailed route | TritonRoute, antenna repair and reroute | |
 | timing | for each corner, flow/extract.tcl (OpenRCX with the kit's max or min rules) and flow/sta.tcl in `sta` | |
 
 Both repairs see CORNERS = slow fast, with sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95 from
-$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib as SLOW_LIB_FILES and FAST_LIB_FILES, a setup margin of 0.3 ns
+$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib as SLOW_LIB_FILES and FAST_LIB_FILES, a setup margin of 0.4 ns
 and a hold margin of 0.1 ns (SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN), and the bench's thread count as NUM_CORES
-(4 by default). The setup margin is wide because the flow estimates wires with the platform's RC and the bench
+(two by default). The setup margin is wide because the flow estimates wires with the platform's RC and the bench
 extracts them with the kit's max RC at the slow corner.
 SKIP_REPORT_METRICS = 1 leaves out ORFS's own reports, because the bench times the design itself.
+
+The placement and routing settings keep the flow within 40 CPU minutes (CPU time, below). Every cell is padded
+by one site on each side when it is legalised, and by two in global placement, so that neighbours never share
+the met1 tracks of their pin access. flow/global_route.tcl replaces ORFS's pin_access call in the global route
+step with a no-op, because the detailed router searches every pin's access again for itself. The global router
+then takes each pin from its shape. It gets only 30 % of met1 and 70 % of met2, so that more of its wires go to
+met3 and met4, which stayed below 16 % used with half of met1, and met1 is left to pin access.
 
 The synthesis is ORFS's, not ours (rtl/synth.tcl, `make logic-synth`): with SYNTH_HDL_FRONTEND = slang its script
 calls read_slang, which is built into this Yosys, so no plugin is loaded. ORFS takes the delay target for ABC
@@ -81,6 +88,40 @@ wall_minutes and cpu_minutes. route_violations counts the entries of the router'
 unread line or a disagreement exits non-zero. tests/test_flow_report.py (18 cases) holds the readers to known
 answers from tests/cases/flow_*, the worse corner in both orders, and missing, garbled and unfinished reports.
 
+## CPU time
+
+The flow must take at most 40 CPU minutes, user and system time of every process it starts, with no route
+violations left. The bench prints its own figure (cpu_minutes, from the children's resource usage), and ORFS
+writes each step's CPU time at the end of the step's log.
+
+| Step | Run 12 | Run 11 | Run 10 (four threads) |
+|---|---|---|---|
+| synthesis and floorplan | 0.9 min | 1.1 min | not kept |
+| placement | 2.5 min | 2.7 min | not kept |
+| clock tree | 1.2 min | 1.0 min | not kept |
+| global route | 3.9 min | 3.3 min | not kept |
+| detailed route | 24.3 min | 30.6 min | 118 min |
+| fillers, extraction and timing of two corners | 0.8 min | 1.0 min | not kept |
+| all | 33.5 min | 39.7 min | 153 min |
+
+The detailed router searches pin access first and then routes in iterations, each of which rips up and
+reroutes the regions left with violations. Its first pass in run 12 took 14.7 minutes: pin access 2.6,
+iteration 0 5.1 (4,318 violations left), iteration 1 4.7 (657 left), and the rest in iterations 2 to 6. The
+router then found 12 antenna violations, and ORFS's loop put in 19 diodes and routed again, with its own pin
+access, for about 5.7 minutes more.
+
+What cost most before (run 1 of the attempt record, stopped after two iterations):
+
+- pin access twice, in the global route step and again in the detailed router, 7.1 and 7.4 minutes, mostly in
+  choosing compatible access among the cells that abut in a row (10,561 groups),
+- 7,092 violations after iteration 0, 2,820 of them met1 shorts, so that iterations 0 and 1 took 8.4 and 6.8
+  minutes and the router needed six.
+
+Padding every cell cut the detailed router's pin access to 2.6 minutes, leaving it out of the global route
+saved the other search, and moving wires from met1 and met2 to met3 and met4 took iteration 0 to 4,318
+violations. Taking more of met1 and met2 away (20 % and 60 %, run 13) gave 3,806, but the longer upper-layer
+wires left 25 antenna violations and a third route pass, and 38.8 minutes in all.
+
 ## Results
 
 | Run | Setup ss | Setup ff | Hold ss | Hold ff | Route violations | Cells | Area | Wall, CPU |
@@ -92,8 +133,12 @@ answers from tests/cases/flow_*, the worse corner in both orders, and missing, g
 | 8: forwarded registers as the flow sized them, 0.3 ns setup margin, tail limit | −0.283 ns | +0.102 ns | +0.206 ns | +0.104 ns | 0 | 15,846 | 168,870 µm² | 25.7 min, 83.2 min |
 | 9: forwarded registers dfrtp_2, their port buffers buf_4, 0.4 ns setup margin | −0.191 ns | +0.134 ns | +0.166 ns | +0.104 ns | 0 | 15,888 | 169,888 µm² | 23.7 min, 75.5 min |
 | 10: error code in three parts, forwarded registers dfrtp_4, words' port buffers buf_4, word_clk's kept (whole run of 7b3bf92, `signoff run`) | −0.030 ns | +0.240 ns | −0.287 ns | +0.103 ns | 0 | 15,544 | 168,126 µm² | 27.4 min, 84.8 min |
+| 11: cells padded, the global router's pin access left out, two threads | −0.105 ns | +0.244 ns | −0.241 ns | +0.106 ns | 0 | 15,771 | 170,474 µm² | 24.2 min, 39.7 min |
+| 12: 30 % of met1 and 70 % of met2 for global routing, diodes against ratios 20 % below the kit's | −0.145 ns | +0.263 ns | −0.371 ns | +0.106 ns | 0 | 15,740 | 171,391 µm² | 19.7 min, 33.5 min |
+| 13: 20 % of met1 and 60 % of met2, no margin's diodes | −0.079 ns | +0.280 ns | −0.327 ns | +0.086 ns | 0 | 15,746 | 170,666 µm² | 21.4 min, 38.8 min |
 
-Every run is `flow_bench.py --threads 4` on the tree of its day, with other work on the machine. All figures are
+Runs 1 to 10 are `flow_bench.py --threads 4` and runs 11 to 13 `flow_bench.py --threads 2` (attempts 2 to 4 of the
+CPU record, work folders run2 to run4), each on the tree of its day, with other work on the machine. All figures are
 from the routed layout with extracted parasitics, the platform's nominal RC in run 2 and the kit's max RC at
 ss_100C_1v60 and min RC at ff_n40C_1v95 from run 5. Cells and area count the core cells of the routed database,
 clock and repair buffers included, and leave out taps, fillers and antenna diodes.
@@ -110,6 +155,7 @@ The worst paths at ss_100C_1v60:
 | 8 | rd_word, every bit, −0.034 to −0.283 ns; h1_offset to err_down −0.032 ns | the wires after each dfrtp_1 and port buffer (below) |
 | 9 | rd_word, every bit, −0.039 to −0.191 ns; h1_offset to err_down −0.033 ns | word_clk about 0.15 ns ahead of the words' centre, spread 0.15 ns |
 | 10 | hold: rd_word, every bit, −0.090 to −0.287 ns; setup: plane_ones to weighted −0.030 ns | word_clk's clkdlybuf4s15_1 delayed it by more than the 0.15 ns meant; dfrtp_4 widened the spread |
+| 11 to 13 | hold: rd_word, −0.241 to −0.371 ns at worst; setup: plane_ones to weighted[20], −0.079 to −0.145 ns | as in run 10, moved by the placement and the layers |
 
 In run 8 the 128 word registers' clock arrivals agreed within 0.033 ns. Their clock-to-output delays ran from
 0.81 to 0.98 ns on 5 to 25 fF, and the port buffers (clkdlybuf4s15_1, which buffer_ports chose) from 0.45 to
@@ -142,6 +188,12 @@ ss_100C_1v60.
   database). It takes a register step for each half now.
 - With the platform's 0.2 on every layer the detailed router began with 7,414 violations, 3,840 of them met1
   shorts, while met3 and met4 stayed below 13 % used. Global routing gets half of met1 now.
+- The whole run of 7b3bf92 took 153 CPU minutes, 118 of them in detailed routing. Pin access ran twice, 7 CPU
+  minutes each, and the router began with 7,092 violations. The cells are padded, the global route step leaves
+  pin access to the detailed router, and global routing gets 30 % of met1 and 70 % of met2 (CPU time).
+- The detailed router's wires make antenna violations that the global route's check did not see (11 to 25 in
+  runs 11 to 13), and ORFS's loop then puts in diodes and routes again with a fresh pin access, about 6 CPU
+  minutes a pass. Diodes against ratios 20 % below the kit's in the global route (run 12, 63 diodes) left 12.
 - Every rd_word bit missed its window in run 5, because the word registers also fed the marker search and the
   PRBS checker through a buffer. They drive only their ports now, and the search and the checker read a copy.
   Comparing the candidate itself (run 6) put the slip registers, four multiplexer levels and a 16-bit
@@ -158,3 +210,5 @@ ss_100C_1v60.
 - ORFS's finishing steps (fillers as final, GDS, its own reports) and any DRC or LVS of the routed block. The
   bench's violations are the detailed router's own.
 - The crossed corners: only ss_100C_1v60 and ff_n40C_1v95 are timed.
+- The flow's CPU time in a whole run: runs 11 to 13 ran alone on two threads, beside other work but not in
+  `signoff run`.

@@ -325,21 +325,25 @@ codes_termination, codes_trims, codes_dfe, adaptation_exit, prbs_error_free).
 |---|---|---|---|
 | `make logic-synth`, without the platform's lpflow cells | 19,547 cells | 12,880 cells, 2,631 flops, 129,842 µm² | 12,851 cells, 2,623 flops, 129,359 µm² |
 | `make logic-synth` as first written (lpflow cells allowed) | 19,002 cells, 2,496 flops | | |
-| the stock flow's own synthesis (ORFS `make synth`, sky130hd, run once in build/) | 18,625 cells | 11,654 cells | not run |
+| the stock flow's own synthesis (ORFS `make synth`, sky130hd, run once in build/; present: bench flow, attempt 2 of the flow's CPU record) | 18,625 cells | 11,654 cells | 13,828 cells, 140,975 µm² |
 
 The refinement, the still-block growth, the pole's floor and freeze and the new regressor weights added about 190
-cells, and counting votes while an engine is frozen (see Timing) took about 220 away. The module figures below
-were not taken again for the present logic.
+cells, and counting votes while an engine is frozen (see Timing) took about 220 away.
 
-| Module (hierarchy kept, otherwise as `make logic-synth`) | First | Before the new adaptation rules |
-|---|---|---|
-| dq_adapt with its vote engines | 5,460 | 4,287 |
-| dq_offset_cal | 3,760 | 1,497 |
-| dq_prbs_check (eight, then one) | 2,880 | 441 |
-| dq_rd_control | 2,814 | 1,843 |
-| dq_gearbox (eight) | 2,157 | 1,897 |
-| dq_apb_regs | 1,234 | 1,267 |
-| the rest | 845 | 850 |
+| Module (hierarchy kept, otherwise as `make logic-synth`) | First | Before the new adaptation rules | Present |
+|---|---|---|---|
+| dq_adapt with its vote engines | 5,460 | 4,287 | 4,338 (three dq_vote 1,876) |
+| dq_offset_cal | 3,760 | 1,497 | 1,497 |
+| dq_prbs_check (eight, then one) | 2,880 | 441 | 441 |
+| dq_rd_control | 2,814 | 1,843 | 1,837 |
+| dq_gearbox (eight) | 2,157 | 1,897 | 2,512 |
+| dq_apb_regs | 1,234 | 1,267 | 1,267 |
+| the rest | 845 | 850 | 797 |
+
+The present column keeps the hierarchy with read_slang's --keep-hierarchy and synth without -flatten (12,729 cells
+in all, against 12,851 flattened). The adaptation engine already serves the eight lanes in turn and keeps each
+lane's codes in registers, so the flow's time was cut in the layout rather than in the logic (OpenROAD flow of
+the byte logic, CPU time).
 
 What brought the count down:
 
@@ -464,8 +468,9 @@ may need that mapping left out (ADDER_MAP_FILE) to close.
 
 ## Not done
 
-- The OpenROAD flow and its timing at slow and fast corners, and any change to the RTL it asks for. The timing
-  above is a pre-layout estimate (−0.030 ns on clk_rd at ss_100C_1v60), short of the aim of +1 ns.
+- Timing closure in the routed layout. The timing above is a pre-layout estimate (−0.030 ns on clk_rd at
+  ss_100C_1v60), short of the aim of +1 ns, and the routed figures are in the flow note (OpenROAD flow of the
+  byte logic, Results).
 - The aim of about 8,000 cells: the present logic has 12,851.
 - The bench's time of under two minutes that the review asked for: it takes about 4 minutes on the shared machine.
 - A stated model in tests/cases/ at a corner other than tt_025C_1v80. The lane bench writes one at every corner
