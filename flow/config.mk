@@ -31,6 +31,8 @@ export FAST_LIB_FILES = $(DQ_LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # shorts, and took 9.5 minutes an iteration on one thread.
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.50
+# Padded cells never share met1 pin access with a neighbour, which cut the detailed router's pin access from 7.4
+# to 2.8 CPU minutes and its first violations from 7,092 to 5,548.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export FASTROUTE_TCL = $(DQ_FLOW_DIR)/fastroute.tcl
@@ -52,6 +54,7 @@ export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(DQ_FLOW_DIR)/padding.tcl
 export PRE_DETAIL_PLACE_TCL = $(DQ_FLOW_DIR)/padding.tcl
 export PRE_CTS_TCL = $(DQ_FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(DQ_FLOW_DIR)/global_route.tcl
+export POST_GLOBAL_ROUTE_TCL = $(DQ_FLOW_DIR)/antenna.tcl
 
 # The bench times the routed design itself, one corner a session.
 export SKIP_REPORT_METRICS = 1

@@ -14,7 +14,7 @@ repository, and everything the flow writes stays under build/flow.
 | floorplan | square die from the utilisation, tap cells, the platform's grid | CORE_UTILIZATION = 35 |
 | placement | pins (rd_word and word_clk on the top edge, flow/io.tcl), global placement, port buffers, repair_design, legalisation | PLACE_DENSITY = 0.50, CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2, CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1, PRE_IO_PLACEMENT_TCL |
 | clock tree | TritonCTS, then flow/post_cts.tcl | SKIP_CTS_REPAIR_TIMING = 1, POST_CTS_TCL |
-| global route | FastRoute with 30 % of met1 and 70 % of met2 (flow/fastroute.tcl), repair_design and repair_timing on its parasitics, antenna repair | FASTROUTE_TCL, PRE_GLOBAL_ROUTE_TCL |
+| global route | FastRoute with 30 % of met1 and 70 % of met2 (flow/fastroute.tcl), repair_design and repair_timing on its parasitics, antenna repair, then diodes against ratios 20 % below the kit's (flow/antenna.tcl) | FASTROUTE_TCL, PRE_GLOBAL_ROUTE_TCL, POST_GLOBAL_ROUTE_TCL |
 | detailed route | TritonRoute, antenna repair and reroute | |
 | timing | for each corner, flow/extract.tcl (OpenRCX with the kit's max or min rules) and flow/sta.tcl in `sta` | |
 
@@ -30,7 +30,8 @@ by one site on each side when it is legalised, and by two in global placement, s
 the met1 tracks of their pin access. flow/global_route.tcl replaces ORFS's pin_access call in the global route
 step with a no-op, because the detailed router searches every pin's access again for itself. The global router
 then takes each pin from its shape. It gets only 30 % of met1 and 70 % of met2, so that more of its wires go to
-met3 and met4, which stayed below 16 % used with half of met1, and met1 is left to pin access.
+met3 and met4, which stayed below 16 % used with half of met1, and met1 is left to pin access. After ORFS's own
+antenna repair, flow/antenna.tcl puts in diodes against ratios 20 % below the kit's.
 
 The synthesis is ORFS's, not ours (rtl/synth.tcl, `make logic-synth`): with SYNTH_HDL_FRONTEND = slang its script
 calls read_slang, which is built into this Yosys, so no plugin is loaded. ORFS takes the delay target for ABC
@@ -117,10 +118,11 @@ What cost most before (run 1 of the attempt record, stopped after two iterations
 - 7,092 violations after iteration 0, 2,820 of them met1 shorts, so that iterations 0 and 1 took 8.4 and 6.8
   minutes and the router needed six.
 
-Padding every cell cut the detailed router's pin access to 2.6 minutes, leaving it out of the global route
+Padding every cell cut the detailed router's pin access to 2.8 minutes, leaving it out of the global route
 saved the other search, and moving wires from met1 and met2 to met3 and met4 took iteration 0 to 4,318
 violations. Taking more of met1 and met2 away (20 % and 60 %, run 13) gave 3,806, but the longer upper-layer
-wires left 25 antenna violations and a third route pass, and 38.8 minutes in all.
+wires left 25 antenna violations and a third route pass, and 38.8 minutes in all. Without the margin's diodes
+(run 14) the flow took 37.2 minutes, of which the router's first pass was 16.8. Run 12 is what the flow runs.
 
 ## Results
 
@@ -136,9 +138,10 @@ wires left 25 antenna violations and a third route pass, and 38.8 minutes in all
 | 11: cells padded, the global router's pin access left out, two threads | −0.105 ns | +0.244 ns | −0.241 ns | +0.106 ns | 0 | 15,771 | 170,474 µm² | 24.2 min, 39.7 min |
 | 12: 30 % of met1 and 70 % of met2 for global routing, diodes against ratios 20 % below the kit's | −0.145 ns | +0.263 ns | −0.371 ns | +0.106 ns | 0 | 15,740 | 171,391 µm² | 19.7 min, 33.5 min |
 | 13: 20 % of met1 and 60 % of met2, no margin's diodes | −0.079 ns | +0.280 ns | −0.327 ns | +0.086 ns | 0 | 15,746 | 170,666 µm² | 21.4 min, 38.8 min |
+| 14: as 12, no margin's diodes | −0.140 ns | +0.263 ns | −0.372 ns | +0.106 ns | 0 | 15,740 | 171,391 µm² | 20.4 min, 37.2 min |
 
-Runs 1 to 10 are `flow_bench.py --threads 4` and runs 11 to 13 `flow_bench.py --threads 2` (attempts 2 to 4 of the
-CPU record, work folders run2 to run4), each on the tree of its day, with other work on the machine. All figures are
+Runs 1 to 10 are `flow_bench.py --threads 4` and runs 11 to 14 `flow_bench.py --threads 2` (attempts 2 to 5 of the
+CPU record, work folders run2 to run5), each on the tree of its day, with other work on the machine. All figures are
 from the routed layout with extracted parasitics, the platform's nominal RC in run 2 and the kit's max RC at
 ss_100C_1v60 and min RC at ff_n40C_1v95 from run 5. Cells and area count the core cells of the routed database,
 clock and repair buffers included, and leave out taps, fillers and antenna diodes.
@@ -155,7 +158,7 @@ The worst paths at ss_100C_1v60:
 | 8 | rd_word, every bit, −0.034 to −0.283 ns; h1_offset to err_down −0.032 ns | the wires after each dfrtp_1 and port buffer (below) |
 | 9 | rd_word, every bit, −0.039 to −0.191 ns; h1_offset to err_down −0.033 ns | word_clk about 0.15 ns ahead of the words' centre, spread 0.15 ns |
 | 10 | hold: rd_word, every bit, −0.090 to −0.287 ns; setup: plane_ones to weighted −0.030 ns | word_clk's clkdlybuf4s15_1 delayed it by more than the 0.15 ns meant; dfrtp_4 widened the spread |
-| 11 to 13 | hold: rd_word, −0.241 to −0.371 ns at worst; setup: plane_ones to weighted[20], −0.079 to −0.145 ns | as in run 10, moved by the placement and the layers |
+| 11 to 14 | hold: rd_word, −0.241 to −0.372 ns at worst; setup: plane_ones to weighted[20], −0.079 to −0.145 ns | as in run 10, moved by the placement and the layers |
 
 In run 8 the 128 word registers' clock arrivals agreed within 0.033 ns. Their clock-to-output delays ran from
 0.81 to 0.98 ns on 5 to 25 fF, and the port buffers (clkdlybuf4s15_1, which buffer_ports chose) from 0.45 to
@@ -192,8 +195,9 @@ ss_100C_1v60.
   minutes each, and the router began with 7,092 violations. The cells are padded, the global route step leaves
   pin access to the detailed router, and global routing gets 30 % of met1 and 70 % of met2 (CPU time).
 - The detailed router's wires make antenna violations that the global route's check did not see (11 to 25 in
-  runs 11 to 13), and ORFS's loop then puts in diodes and routes again with a fresh pin access, about 6 CPU
-  minutes a pass. Diodes against ratios 20 % below the kit's in the global route (run 12, 63 diodes) left 12.
+  runs 11 to 14), and ORFS's loop then puts in diodes and routes again with a fresh pin access, about 6 CPU
+  minutes a pass. Diodes against ratios 20 % below the kit's in the global route (run 12, 63 diodes) left 12, against 11 without
+  them (run 14), though that run took 3.7 minutes more.
 - Every rd_word bit missed its window in run 5, because the word registers also fed the marker search and the
   PRBS checker through a buffer. They drive only their ports now, and the search and the checker read a copy.
   Comparing the candidate itself (run 6) put the slip registers, four multiplexer levels and a 16-bit
@@ -210,5 +214,5 @@ ss_100C_1v60.
 - ORFS's finishing steps (fillers as final, GDS, its own reports) and any DRC or LVS of the routed block. The
   bench's violations are the detailed router's own.
 - The crossed corners: only ss_100C_1v60 and ff_n40C_1v95 are timed.
-- The flow's CPU time in a whole run: runs 11 to 13 ran alone on two threads, beside other work but not in
+- The flow's CPU time in a whole run: runs 11 to 14 ran alone on two threads, beside other work but not in
   `signoff run`.
