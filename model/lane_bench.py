@@ -23,6 +23,9 @@ PATTERN_BITS = 136           # a whole PRBS7 period after the SKIP_BITS that the
 STROBE_START = 1e-9
 PREAMBLE_UI = 16
 DATA_START = STROBE_START + PREAMBLE_UI * UI
+# After the last bit the run goes on for the demultiplexers' latency, so that the words hold it.
+TAIL_UI = 16
+TAIL_S = 6e-9
 MAX_SHIFT = 64
 LANE_PRIORITY = -5           # niceness added to the lane bench's own
 LANE_WORKERS = 3             # its characterisation's decks at once, ahead of the other benches
@@ -50,7 +53,7 @@ def lane_instance(codes):
 # max_step is not given. A 10 ps cap kept the decisions and the eye and energy within 0.7 % of a reltol 1e-4,
 # 2.5 ps run at tt for 35 % less CPU than a 5 ps cap. Leave device bypass out: with it the operating point at
 # ss_n40C_1v71 settled with the bias cell's pd_b at mid-rail, and the lane never started.
-SOLVER = {"options": "klu rshunt=1e12", "step": STEP, "max_step": 10e-12, "linearize": True}
+SOLVER = {"options": "klu rshunt=1e12", "step": STEP, "max_step": 10e-12, "linearize": True, "after_op": None}
 
 
 def far_end(bits, strobe_until):
@@ -75,12 +78,26 @@ def far_end(bits, strobe_until):
     ])
 
 
+def lane_stop(count=PATTERN_BITS, tail_ui=TAIL_UI, tail_s=TAIL_S):
+    return DATA_START + (count + tail_ui) * UI + tail_s
+
+
 def lane_deck(bits, codes, stop, solver=None):
     solver = dict(SOLVER, **(solver or {}))
     tran = f".tran {solver['step']} {stop}" + (f" 0 {solver['max_step']}" if solver["max_step"] else "")
-    body = [far_end(bits, stop), lane_instance(codes), f".options {solver['options']}", tran, ".control", "run",
-            *(["linearize"] if solver["linearize"] else []), "$WRDATA", ".endc"]
+    body = [far_end(bits, stop), lane_instance(codes), f".options {solver['options']}", tran, *transient_control(solver)]
     return "\n".join(body)
+
+
+def transient_control(solver):
+    """The control section of a transient with the SOLVER keys after_op and linearize."""
+    run = ["run"]
+    if solver["after_op"]:
+        # Options such as bypass upset the operating point, so they are set only once the transient has taken its
+        # first step: the run stops there, drops the stop and resumes. Simulator.run puts its save line before the
+        # first run line, and the vectors it names are still written after delete all.
+        run = ["stop when time gt 1e-12", "run", "delete all", f"option {solver['after_op']}", "resume"]
+    return [".control", *run, *(["linearize"] if solver["linearize"] else []), "$WRDATA", ".endc"]
 
 
 LANE_VECTORS = [*(f"v(q{path}{index})" for path in "eox" for index in range(4)), "v(clk200)",
@@ -242,7 +259,7 @@ def main(bench):
 
     codes = chosen["codes"]
     bits = stimulus.prbs7(PATTERN_BITS)
-    stop = DATA_START + (PATTERN_BITS + 16) * UI + 6e-9
+    stop = lane_stop()
     # The lane takes about 18 CPU minutes at tt and at ss_n40C_1v71, and up to twice that in wall time on a
     # loaded machine.
     _, waves = sim.run("lane", lane_deck(bits, codes, stop), LANE_VECTORS, minutes=60)

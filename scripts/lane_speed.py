@@ -35,6 +35,10 @@ SETTINGS = {
     "bypass_max_10p_repeat": {"options": "klu bypass=1", "step": 5e-12, "max_step": 10e-12},
     "rshunt_max_10p": {"options": "klu rshunt=1e12", "step": 5e-12, "max_step": 10e-12},
     "bypass_rshunt_max_10p": {"options": "klu bypass=1 rshunt=1e12", "step": 5e-12, "max_step": 10e-12},
+    "bench": {},
+    "reference_10p": {"options": "klu rshunt=1e12 reltol=1e-4", "step": 5e-12, "max_step": 10e-12},
+    "sparse": {"options": "rshunt=1e12", "step": 5e-12, "max_step": 10e-12},
+    "bypass_after_op": {"after_op": "bypass=1"},
 }
 
 
@@ -98,8 +102,7 @@ def lane(corner, names, workers):
     sim = simulator(corner, "lane", workers)
     chosen = choose(corner, sim)
     bits = stimulus.prbs7(lane_bench.PATTERN_BITS)
-    stop = lane_bench.DATA_START + (lane_bench.PATTERN_BITS + 16) * UI + 6e-9
-    decks = [{"name": name, "body": _with_accounting(lane_bench.lane_deck(bits, chosen["codes"], stop, SETTINGS[name])),
+    decks = [{"name": name, "body": _with_accounting(lane_bench.lane_deck(bits, chosen["codes"], stop_of(name), SETTINGS[name])),
               "vectors": lane_bench.LANE_VECTORS, "minutes": 240} for name in names]
     # A setting that fails is recorded as such, and the others run on.
     sim.pool.stop_on_failure = False
@@ -111,7 +114,7 @@ def lane(corner, names, workers):
         else:
             log = (sim.folder / name / f"{name}.log").read_text()
             try:
-                result = figures(outcome[1], bits, chosen, sim, stop)
+                result = figures(outcome[1], bits, chosen, sim, stop_of(name))
             except (SimulationError, ValueError) as error:
                 result = {"failed": f"no figures: {error}"}
             result.update(setting=SETTINGS[name], cpu_s=cpu, cpu_s_per_bit=cpu / lane_bench.PATTERN_BITS,
@@ -147,14 +150,11 @@ def rescore(corner, names):
     sim = simulator(corner, "lane", 1)
     chosen = choose(corner, sim)
     bits = stimulus.prbs7(lane_bench.PATTERN_BITS)
-    stop = lane_bench.DATA_START + (lane_bench.PATTERN_BITS + 16) * UI + 6e-9
     for name in names:
         folder = sim.folder / name
-        table = np.loadtxt(folder / f"{name}.data", ndmin=2)
-        vectors = [line for line in (folder / f"{name}.sp").read_text().splitlines() if line.startswith("wrdata")][0].split()[2:]
-        waves = {"time": table[:, 0], **{vector: table[:, 2 * index + 1] for index, vector in enumerate(vectors)}}
+        waves = read_waves(folder, name)
         try:
-            result = figures(waves, bits, chosen, sim, stop)
+            result = figures(waves, bits, chosen, sim, stop_of(name))
         except (SimulationError, ValueError) as error:
             result = {"failed": f"no figures: {error}"}
         cpu = json.loads((folder / "cpu.json").read_text())["cpu_s"] if (folder / "cpu.json").exists() else None
@@ -162,6 +162,54 @@ def rescore(corner, names):
                       codes=chosen["codes"], **_statistics((folder / f"{name}.log").read_text()))
         (corner_folder(corner) / f"lane_{name}.json").write_text(json.dumps(result, indent=1))
         print(name, {key: value for key, value in result.items() if not isinstance(value, (list, dict))})
+
+
+def stop_of(name):
+    """The run's end: the bench's own, or the tail that the setting names (tail_ui and tail_s)."""
+    setting = SETTINGS[name]
+    return lane_bench.lane_stop(tail_ui=setting.get("tail_ui", lane_bench.TAIL_UI),
+                                tail_s=setting.get("tail_s", lane_bench.TAIL_S))
+
+
+def read_waves(folder, name):
+    table = np.loadtxt(folder / f"{name}.data", ndmin=2)
+    vectors = [line for line in (folder / f"{name}.sp").read_text().splitlines() if line.startswith("wrdata")][0].split()[2:]
+    return {"time": table[:, 0], **{vector: table[:, 2 * index + 1] for index, vector in enumerate(vectors)}}
+
+
+# SHORTER TAILS
+# A run that had stopped earlier is the same run cut short, as long as no source changes before the cut, so the
+# figures of shorter tails are taken from one finished run.
+
+def tails(corner, name, candidates):
+    sim = simulator(corner, "lane", 1)
+    chosen = choose(corner, sim)
+    bits = stimulus.prbs7(lane_bench.PATTERN_BITS)
+    waves = read_waves(sim.folder / name, name)
+    base = figures(waves, bits, chosen, sim, stop_of(name))
+    rows = {}
+    for tail_ui, tail_s in candidates:
+        stop = lane_bench.lane_stop(tail_ui=tail_ui, tail_s=tail_s)
+        if stop > waves["time"][-1]:
+            raise SystemExit(f"{name} ends at {waves['time'][-1]} s, before a tail of {tail_ui} UI and {tail_s} s")
+        kept = waves["time"] <= stop + 1e-15
+        try:
+            found = figures({key: value[kept] for key, value in waves.items()}, bits, chosen, sim, stop)
+        except (SimulationError, ValueError) as error:
+            found = {"failed": str(error)}
+        found["decisions_off"] = words_off(base, found) if "failed" not in found else None
+        rows[f"{tail_ui} UI + {tail_s * 1e9:g} ns"] = {key: value for key, value in found.items() if key != "words"}
+        rows[f"{tail_ui} UI + {tail_s * 1e9:g} ns"]["stop_s"] = stop
+        print(f"{tail_ui:3d} UI + {tail_s * 1e9:4.1f} ns: ", {key: value for key, value in rows[f"{tail_ui} UI + {tail_s * 1e9:g} ns"].items()})
+    (corner_folder(corner) / f"tails_{name}.json").write_text(json.dumps(rows, indent=1))
+
+
+def words_off(base, result):
+    """Words of every path that differ from the base's, from the first data word on and over the words both hold."""
+    first = base["shift"] // 8
+    words = min(len(base["words"]["e"]), len(result["words"]["e"]))
+    return sum(int(np.sum(np.asarray(result["words"][path][first:words]) != np.asarray(base["words"][path][first:words])))
+               for path in "eox")
 
 
 STATISTICS = {"timepoints": "Transient timepoints", "iterations": "Transient iterations", "rejected": "Rejected timepoints",
@@ -182,7 +230,7 @@ def _statistics(log):
 
 def _with_accounting(deck):
     """ngspice prints its transient statistics from a control section only when asked."""
-    return deck.replace(".options ", ".options acct ", 1).replace("\nrun\n", "\nrun\nrusage all\n", 1)
+    return deck.replace(".options ", ".options acct ", 1).replace("\n.endc", "\nrusage all\n.endc", 1)
 
 
 def figures(waves, bits, chosen, sim, stop):
@@ -267,10 +315,7 @@ def compare(corner, reference, tolerance_pct):
             continue
         # Words before the first data bit hold the start-up of the select and demultiplexers, so only the words
         # from the aligned data on are compared.
-        first = base["shift"] // 8
-        words = min(len(base["words"]["e"]), len(result["words"]["e"]))
-        differ = sum(int(np.sum(np.asarray(result["words"][p][first:words]) != np.asarray(base["words"][p][first:words])))
-                     for p in "eox")
+        differ = words_off(base, result)
         height = 100 * (result["eye_height_mv"] / base["eye_height_mv"] - 1)
         width = 100 * (result["eye_width_ui"] / base["eye_width_ui"] - 1)
         energy = 100 * (result["energy_pj_per_bit"] / base["energy_pj_per_bit"] - 1)
@@ -426,6 +471,10 @@ def main():
     whole.add_argument("folders", nargs="+", help="snapshot folders under build/lane_speed, earliest first")
     whole.add_argument("--faults", default="model,termination,logic", help="the benches that the planted faults rerun")
     whole.add_argument("--workers", type=int, default=2)
+    cut = commands.add_parser("tails", help="figures of shorter tails, cut from one finished run")
+    cut.add_argument("corner")
+    cut.add_argument("setting", choices=sorted(SETTINGS))
+    cut.add_argument("tails", nargs="+", help="UI:ns after the last bit, such as 8:3")
     table = commands.add_parser("compare")
     table.add_argument("corner")
     table.add_argument("--reference", default="reference")
@@ -439,6 +488,8 @@ def main():
         rescore(args.corner, args.settings)
     elif args.command == "estimate":
         estimate(args.setting, args.choose_s, args.folders, args.faults.split(","), args.workers)
+    elif args.command == "tails":
+        tails(args.corner, args.setting, [(int(text.split(":")[0]), float(text.split(":")[1]) * 1e-9) for text in args.tails])
     elif args.command == "steps":
         steps(args.corner, args.setting, args.bits)
     elif args.command == "lane":

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import lane_bench, lane_codes, stimulus
+from model import lane_bench, lane_codes, ngspice, stimulus
 from model.ngspice import SimulationError, Simulator
 
 WORD = 5e-9
@@ -114,6 +114,49 @@ def test_lane_deck_carries_the_solver_settings():
                                                       "linearize": False})
     assert f".tran {lane_bench.SOLVER['step']} 3e-08 0 2e-11" in loose and ".options klu reltol=2e-3" in loose
     assert "linearize" not in loose
+
+
+def test_options_after_the_operating_point_wait_for_the_first_step():
+    codes = {"termination": 27, "vref": 36, "coarse": 4, "fine_even": 8, "fine_odd": 8, "h1": 20, "err": 80,
+             "amp": 20, "pole": 8}
+    deck = lane_bench.lane_deck(stimulus.prbs7(16), codes, 30e-9, {"after_op": "bypass=1"})
+    netlist, control = deck.split(".control\n")
+    assert control.splitlines()[:6] == ["stop when time gt 1e-12", "run", "delete all", "option bypass=1", "resume",
+                                        "linearize"]
+    assert "bypass" not in netlist
+    assert deck.count("\nrun\n") == 1
+
+
+RC_DECK = """v1 in 0 pulse(0 1 0 10p 10p 1 2)
+r1 in out 1k
+c1 out 0 1p
+.tran 10p 5n"""
+
+
+@pytest.mark.parametrize("linearize", [False, True])
+def test_an_option_set_after_the_operating_point_reaches_the_transient(tmp_path, monkeypatch, linearize):
+    monkeypatch.setattr(ngspice, "LEVELS", ())
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    sim = Simulator(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", "tt_025C_1v80", workers=1)
+    found = {}
+    for name, after_op in (("plain", None), ("tight", "reltol=1e-6")):
+        control = lane_bench.transient_control({"after_op": after_op, "linearize": linearize})
+        _, waves = sim.run(name, "\n".join([RC_DECK, *control]), ["v(out)"])
+        assert waves["time"][-1] == pytest.approx(5e-9)
+        assert waves["v(out)"][-1] == pytest.approx(1 - np.exp(-5), abs=2e-3)
+        found[name] = len(waves["time"])
+    if linearize:
+        assert found["tight"] == found["plain"] == 501
+    else:
+        assert found["tight"] > found["plain"]
+
+
+def test_the_run_ends_a_set_tail_after_the_last_bit():
+    assert lane_bench.lane_stop(10, 2, 1e-9) == pytest.approx(lane_bench.DATA_START + 12 * lane_bench.UI + 1e-9)
+    assert lane_bench.lane_stop() == pytest.approx(lane_bench.DATA_START + (lane_bench.PATTERN_BITS + lane_bench.TAIL_UI)
+                                                   * lane_bench.UI + lane_bench.TAIL_S)
+    assert lane_bench.lane_stop(tail_ui=0, tail_s=0) < lane_bench.lane_stop()
 
 
 # CHARACTERISATION SIDE BY SIDE
