@@ -190,7 +190,7 @@ def tails(corner, name, candidates):
     rows = {}
     for tail_ui, tail_s in candidates:
         stop = lane_bench.lane_stop(tail_ui=tail_ui, tail_s=tail_s)
-        if stop > waves["time"][-1]:
+        if stop > waves["time"][-1] + 1e-13:
             raise SystemExit(f"{name} ends at {waves['time'][-1]} s, before a tail of {tail_ui} UI and {tail_s} s")
         kept = waves["time"] <= stop + 1e-15
         try:

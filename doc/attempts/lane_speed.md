@@ -21,6 +21,22 @@ of its steps rejected, because the strobe chain, five slicers, the select, the d
 demultiplexers all switch every UI. A deck near 1 CPU s a bit would need fewer devices switching every UI,
 which the lane bench cannot drop without losing the figures it is there for.
 
+## Extracted summing node, 136 bits
+
+A second round ran on the netlist with the extracted summing node (about 2,000 MOSFETs and 136 PRBS7 bits)
+with the model's codes at tt_025C_1v80 and ss_n40C_1v71. Every figure is from plain ngspice runs of the lane
+deck through `scripts/lane_speed.py lane` on snapshots of `signoff sim` model runs at those corners
+(build/lane_speed/tt and build/lane_speed/ssn40), one process at a time. The reference is reltol 1e-4 with the
+bench's 10 ps cap (setting `reference_10p`).
+
+| Attempt | What was tried | Best figure | Run |
+|---|---|---|---|
+| 4 | Sparse in place of KLU | 245 against 182 CPU s on a 6-bit deck, load, factor and solve time all higher: KLU stays | tt_025C_1v80, 6-bit screen with the codes of the earlier convergence test |
+| 5 | Device bypass set once the transient has taken its first step, so the operating point is found without it | TT_BYPASS | tt_025C_1v80 and ss_n40C_1v71, `lane bypass_after_op` |
+| 6 | A shorter tail after the last bit, cut from finished runs | no safe gain: the last word is read 2.1 ns (tt) and 0.6 ns (ss_n40C_1v71) before the end, and a tail 6 ns shorter compares 126 bits at ss_n40C_1v71 | tt_025C_1v80 `tails` on `reference_10p`, ss_n40C_1v71 `tails` on `bypass_after_op` |
+
+RESULT_PARAGRAPH
+
 # Characterisation time
 
 The whole run needs the characterisation at about 11 CPU minutes a corner (Lane transient speed and

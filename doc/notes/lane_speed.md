@@ -92,6 +92,23 @@ cell's `pd_b` at 0.86 V although `pd` is tied low, every bias current wrong and 
 200 MHz clock made no edge and the bench failed, as it must. Without bypass the same gmin stepping found
 `pd_b` at 1.71 V.
 
+### Bypass after the operating point
+
+SOLVER's `after_op` holds options that are set only once the transient has taken its first step. The control
+section stops the run at 1 ps, deletes the stop, sets the options with `option` and resumes, so the operating
+point and its gmin stepping are found with the `.options` line alone. ngspice copies a task's options into the
+circuit at every resume, which is why the change reaches the transient. tests/test_lane_bench.py checks on an
+RC deck that an option set this way changes the time steps and that the saved vectors are written to the end.
+
+We ran the lane on the extracted summing node's netlist with the model's codes of `signoff sim` model runs
+(codes at tt_025C_1v80: termination 27, VREF 34, coarse 8, fine 19 and 22, h1 13, error threshold 48, amplitude
+5, pole 12). The reference is reltol 1e-4 with the 10 ps cap, as the 2.5 ps cap would have cost about
+45 CPU minutes a corner.
+
+TABLE
+
+NOTES_AFTER_TABLE
+
 ### What the deck spends its time on
 
 - Saved vectors cost nothing. Simulator.run saves only the 22 written vectors.
@@ -99,8 +116,14 @@ cell's `pd_b` at 0.86 V although `pd` is tied low, every bias current wrong and 
   analysis time.
 - The idle blocks (both threshold DACs, three terminations, the VREF ladder and the bias, about 200 MOSFETs
   and 200 resistors) are evaluated at every iteration like the rest. Only bypass skips them.
-- The strobe preamble is 16 UI (10 ns) of the 121 ns run. The 16 bits and 6 ns after the data cover the
-  demultiplexer latency (the alignment shift is 26 bits at tt and 14 at ss_n40C_1v71).
+- The strobe preamble is 16 UI (10 ns) of the 112 ns run of 136 bits. The 16 UI and 6 ns after the data
+  (`TAIL_UI` and `TAIL_S`) cover the demultiplexer latency, and they cannot be cut safely. The last word is
+  read at 109.9 ns at tt_025C_1v80 and at 111.4 ns at ss_n40C_1v71, 0.6 ns before the end. The same runs cut
+  earlier (`scripts/lane_speed.py tails`) keep their decisions and eye, but compare fewer bits: 132 at tt and
+  134 at ss_n40C_1v71 when cut by 3 ns, and 132 and 126 when cut by 6 ns, against the 127 of the
+  bits-compared rows. Energy rises by 0.2 % to 0.5 % as the idle tail leaves the window. The word boundaries
+  move with the divider's start-up phase from corner to corner (alignment shifts of 14 to 26 bits have been
+  seen), so the tail keeps the margin it has. A 3 ns cut would save under 3 % of the run.
 - The operating point needs gmin stepping because a node is singular at DC: `xlane.xsel.even_sel_n` on the
   committed cells (both of its pass gates can be off before the select flops have a state) and
   `xlane.xdm_err.di` on the working tree's. It costs about 1,600 Newton iterations at tt and 2,100 at
@@ -220,6 +243,10 @@ characterisation at four corners (85 CPU minutes alone), and then it must be nea
 
 ## Not done
 
+- Bypass after the operating point was run at tt_025C_1v80 and ss_n40C_1v71 only, on the model's codes and not
+  on the codes that the logic run merges in.
+- The preamble was not shortened. It is 9 % of the run, and a shorter one changes the clocks' start-up ahead
+  of the first data bit.
 - The linearize step stays at 5 ps. It was not varied, but it is finer than the 9 ps mean step of the chosen
   setting.
 - ff_n40C_1v89 and ss_125C_1v71 were not run at the chosen setting, and no setting was run at tt on the
