@@ -198,9 +198,10 @@ def tails(corner, name, candidates):
         except (SimulationError, ValueError) as error:
             found = {"failed": str(error)}
         found["decisions_off"] = words_off(base, found) if "failed" not in found else None
-        rows[f"{tail_ui} UI + {tail_s * 1e9:g} ns"] = {key: value for key, value in found.items() if key != "words"}
-        rows[f"{tail_ui} UI + {tail_s * 1e9:g} ns"]["stop_s"] = stop
-        print(f"{tail_ui:3d} UI + {tail_s * 1e9:4.1f} ns: ", {key: value for key, value in rows[f"{tail_ui} UI + {tail_s * 1e9:g} ns"].items()})
+        row = {key: value for key, value in found.items() if key != "words"}
+        row["stop_s"] = stop
+        rows[f"{tail_ui} UI + {tail_s * 1e9:g} ns"] = row
+        print(f"{tail_ui:3d} UI + {tail_s * 1e9:4.1f} ns:", row)
     (corner_folder(corner) / f"tails_{name}.json").write_text(json.dumps(rows, indent=1))
 
 

@@ -1,7 +1,7 @@
 # Lane transient speed and characterisation time
 
 The lane and model benches are most of a whole `signoff run`. Each of them characterises the blocks at its
-corner, and the lane bench then runs the whole transistor lane for 150 PRBS7 bits. We chose the lane deck's
+corner, and the lane bench then runs the whole transistor lane for 136 PRBS7 bits. We chose the lane deck's
 solver settings by a convergence test, made the characterisation decks of one corner run side by side, and
 estimated the whole run from the measured costs.
 
@@ -100,8 +100,8 @@ point and its gmin stepping are found with the `.options` line alone. ngspice co
 circuit at every resume, which is why the change reaches the transient. tests/test_lane_bench.py checks on an
 RC deck that an option set this way changes the time steps and that the saved vectors are written to the end.
 
-We ran the lane on the extracted summing node's netlist with the model's codes of `signoff sim` model runs
-(codes at tt_025C_1v80: termination 27, VREF 34, coarse 8, fine 19 and 22, h1 13, error threshold 48, amplitude
+We ran the lane on the netlists of `signoff sim` model runs, which hold the summing node as extracted from
+its layout and the other blocks as schematics, with the model's codes of those runs (at tt_025C_1v80: termination 27, VREF 34, coarse 8, fine 19 and 22, h1 13, error threshold 48, amplitude
 5, pole 12). The reference is reltol 1e-4 with the 10 ps cap, as the 2.5 ps cap would have cost about
 45 CPU minutes a corner.
 
@@ -126,8 +126,8 @@ differs by 3 and 7 mV between the two runs. The decisions are not identical, so 
 the bench keeps the setting it had.
 
 KLU stays. On a 6-bit deck at tt_025C_1v80 (with the codes of the convergence test above) Sparse took 245
-against 182 CPU s, and its load, factor and solve times were all higher. Factor and solve together are about
-9 % of the transient's time with KLU, so no option of the solver itself can gain much.
+against 182 CPU s, and its load, factor and solve times were all higher. Factor and solve together are about a
+tenth of the transient's time with KLU, so no option of the solver itself can gain much.
 
 ### What the deck spends its time on
 
