@@ -53,7 +53,8 @@ def lane_instance(codes):
 # max_step is not given. A 10 ps cap kept the decisions and the eye and energy within 0.7 % of a reltol 1e-4,
 # 2.5 ps run at tt for 35 % less CPU than a 5 ps cap. Leave device bypass out: with it the operating point at
 # ss_n40C_1v71 settled with the bias cell's pd_b at mid-rail, and the lane never started. Set only after the
-# operating point (after_op "bypass=1") it saved 6 % at tt but flipped two error samples of the reference.
+# operating point (after_op "bypass=1") it saved 6 % at tt and 19 % at ss_n40C_1v71, but it flipped two error
+# samples of the reference at tt and lowered the eye height by 2.8 % at ss_n40C_1v71.
 SOLVER = {"options": "klu rshunt=1e12", "step": STEP, "max_step": 10e-12, "linearize": True, "after_op": None}
 
 

@@ -32,12 +32,12 @@ bench's 10 ps cap (setting `reference_10p`).
 | Attempt | What was tried | Best figure | Run |
 |---|---|---|---|
 | 4 | Sparse in place of KLU | 245 against 182 CPU s on a 6-bit deck, load, factor and solve time all higher: KLU stays | tt_025C_1v80, a 6-bit lane deck from `lane_bench.lane_deck` in plain ngspice, with the codes of the earlier convergence test |
-| 5 | Device bypass set once the transient has taken its first step, so the operating point is found without it | 6.61 against 7.01 CPU s a bit at tt (6 % less, load time of an iteration 11.3 against 12.9 ms) and 6.23 at ss_n40C_1v71 with the right operating point, but two error samples of the reference flipped at tt | tt_025C_1v80 and ss_n40C_1v71, `lane bypass_after_op` |
+| 5 | Device bypass set once the transient has taken its first step, so the operating point is found without it | 6.61 against 7.01 CPU s a bit at tt (6 % less, load time of an iteration 11.3 against 12.9 ms) and 6.23 against 7.65 at ss_n40C_1v71 with the right operating point, but two error samples of the reference flipped at tt and the eye height fell 2.8 % against the bench setting at ss_n40C_1v71 | tt_025C_1v80 and ss_n40C_1v71, `lane bypass_after_op` |
 | 6 | A shorter tail after the last bit, cut from finished runs | no safe gain: the last word is read 2.1 ns (tt) and 0.6 ns (ss_n40C_1v71) before the end, and a tail 6 ns shorter compares 126 bits at ss_n40C_1v71 | tt_025C_1v80 `tails` on `reference_10p`, ss_n40C_1v71 `tails` on `bypass_after_op` |
 
-The bench setting (max step 10 ps, rshunt 1e12, no bypass) took 7.01 CPU s a bit at tt_025C_1v80 and SS_BENCH_CPU
+The bench setting (max step 10 ps, rshunt 1e12, no bypass) took 7.01 CPU s a bit at tt_025C_1v80 and 7.65
 at ss_n40C_1v71, and it kept every word of the reference at tt. We kept it, because bypass after the operating
-point changed two error samples, and `after_op` stays empty. The target of about 1 CPU s a bit stays unmet.
+point changed two error samples at tt and the eye height by 2.8 % at ss_n40C_1v71, and `after_op` stays empty. The target of about 1 CPU s a bit stays unmet.
 
 # Characterisation time
 

@@ -110,20 +110,23 @@ its layout and the other blocks as schematics, with the model's codes of those r
 | reltol 1e-4 (reference) | tt_025C_1v80 | 14.65 | 26,450 | 104,344 | 1,490 s | 0 of 136 | 0 | 287.60 mV | 0.9595 UI | 8.851 pJ/bit |
 | bench (`SOLVER`) | tt_025C_1v80 | 7.01 | 12,204 | 54,015 | 697 s | 0 of 136 | 0 | +0.06 % | -0.01 % | +0.04 % |
 | bypass after the operating point | tt_025C_1v80 | 6.61 | 12,210 | 54,598 | 617 s | 0 of 136 | 2 | -0.40 % | +0.54 % | +0.00 % |
-| bench (`SOLVER`) | ss_n40C_1v71 | SS_BENCH |
-| bypass after the operating point | ss_n40C_1v71 | 6.23 | 12,205 | 53,049 | 580 s | 0 of 136 | SS_OFF | 374.65 mV | 0.8422 UI | 7.253 pJ/bit |
+| bench (`SOLVER`) | ss_n40C_1v71 | 7.65 | 12,199 | 52,673 | 763 s | 0 of 136 | 0 | 385.49 mV | 0.8417 UI | 7.251 pJ/bit |
+| bypass after the operating point | ss_n40C_1v71 | 6.23 | 12,205 | 53,049 | 580 s | 0 of 136 | 0 | -2.81 % | +0.06 % | +0.04 % |
 
 The runs went one after another on a machine loaded by other simulations, so the CPU seconds are compared
 with care. Iterations and load time are the firmer figures. Bypass cut the load time of a Newton iteration
-from 12.9 to 11.3 ms and added 1 % more iterations, for 6 % less CPU at tt_025C_1v80. At ss_n40C_1v71 the
-operating point found without bypass was the right one, and the lane decoded every bit.
+from 12.9 to 11.3 ms and added 1 % more iterations, for 6 % less CPU at tt_025C_1v80, and from 14.5 to
+10.9 ms at ss_n40C_1v71, for 19 % less. At ss_n40C_1v71 the operating point found without bypass was the
+right one, and the lane decoded every bit. The ss_n40C_1v71 rows are compared with the bench setting there,
+as no reference was run at that corner.
 
 The bench setting kept every data word and error sample of the reference from the first data word on. Bypass
 kept every data word but flipped two error samples (bits 86 and 102), and it moved the eye height by -0.4 %
 and the width by +0.5 %. Both flipped samples lie in the band of about 163 to 191 mV where the error slicer
 returns both ones and zeros, as its threshold sits at the data level, and the summing node's output at those bits
-differs by 3 and 7 mV between the two runs. The decisions are not identical, so `after_op` stays empty and
-the bench keeps the setting it had.
+differs by 3 and 7 mV between the two runs. At ss_n40C_1v71 bypass kept every word of the bench setting but
+lowered the eye height by 2.8 %. Bypass therefore moves the summing node's waveform by a few millivolts, more
+than the 1 % that the bench allows, so `after_op` stays empty and the bench keeps the setting it had.
 
 KLU stays. On a 6-bit deck at tt_025C_1v80 (with the codes of the convergence test above) Sparse took 245
 against 182 CPU s, and its load, factor and solve times were all higher. Factor and solve together are about a
