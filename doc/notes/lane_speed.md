@@ -1,7 +1,7 @@
 # Lane transient speed and characterisation time
 
 The lane and model benches are most of a whole `signoff run`. Each of them characterises the blocks at its
-corner, and the lane bench then runs the whole transistor lane for 150 PRBS7 bits. We chose the lane deck's
+corner, and the lane bench then runs the whole transistor lane for 136 PRBS7 bits. We chose the lane deck's
 solver settings by a convergence test, made the characterisation decks of one corner run side by side, and
 estimated the whole run from the measured costs.
 
@@ -92,6 +92,46 @@ cell's `pd_b` at 0.86 V although `pd` is tied low, every bias current wrong and 
 200 MHz clock made no edge and the bench failed, as it must. Without bypass the same gmin stepping found
 `pd_b` at 1.71 V.
 
+### Bypass after the operating point
+
+SOLVER's `after_op` holds options that are set only once the transient has taken its first step. The control
+section stops the run at 1 ps, deletes the stop, sets the options with `option` and resumes, so the operating
+point and its gmin stepping are found with the `.options` line alone. ngspice copies a task's options into the
+circuit at every resume, which is why the change reaches the transient. tests/test_lane_bench.py checks on an
+RC deck that an option set this way changes the time steps and that the saved vectors are written to the end.
+
+We ran the lane on the netlists of `signoff sim` model runs, which hold the summing node as extracted from
+its layout and the other blocks as schematics, with the model's codes of those runs (at tt_025C_1v80: termination 27, VREF 34, coarse 8, fine 19 and 22, h1 13, error threshold 48, amplitude
+5, pole 12). The reference is reltol 1e-4 with the 10 ps cap, as the 2.5 ps cap would have cost about
+45 CPU minutes a corner.
+
+| Setting | Corner | CPU s a bit | Time points | Newton iterations | Load time | Bit errors | Words off | Eye height | Eye width | Energy |
+|---|---|---|---|---|---|---|---|---|---|---|
+| reltol 1e-4 (reference) | tt_025C_1v80 | 14.65 | 26,450 | 104,344 | 1,490 s | 0 of 136 | 0 | 287.60 mV | 0.9595 UI | 8.851 pJ/bit |
+| bench (`SOLVER`) | tt_025C_1v80 | 7.01 | 12,204 | 54,015 | 697 s | 0 of 136 | 0 | +0.06 % | -0.01 % | +0.04 % |
+| bypass after the operating point | tt_025C_1v80 | 6.61 | 12,210 | 54,598 | 617 s | 0 of 136 | 2 | -0.40 % | +0.54 % | +0.00 % |
+| bench (`SOLVER`) | ss_n40C_1v71 | 7.65 | 12,199 | 52,673 | 763 s | 0 of 136 | 0 | 385.49 mV | 0.8417 UI | 7.251 pJ/bit |
+| bypass after the operating point | ss_n40C_1v71 | 6.23 | 12,205 | 53,049 | 580 s | 0 of 136 | 0 | -2.81 % | +0.06 % | +0.04 % |
+
+The runs went one after another on a machine loaded by other simulations, so the CPU seconds are compared
+with care. Iterations and load time are the firmer figures. Bypass cut the load time of a Newton iteration
+from 12.9 to 11.3 ms and added 1 % more iterations, for 6 % less CPU at tt_025C_1v80, and from 14.5 to
+10.9 ms at ss_n40C_1v71, for 19 % less. At ss_n40C_1v71 the operating point found without bypass was the
+right one, and the lane decoded every bit. The ss_n40C_1v71 rows are compared with the bench setting there,
+as no reference was run at that corner.
+
+The bench setting kept every data word and error sample of the reference from the first data word on. Bypass
+kept every data word but flipped two error samples (bits 86 and 102), and it moved the eye height by -0.4 %
+and the width by +0.5 %. Both flipped samples lie in the band of about 163 to 191 mV where the error slicer
+returns both ones and zeros, as its threshold sits at the data level, and the summing node's output at those bits
+differs by 3 and 7 mV between the two runs. At ss_n40C_1v71 bypass kept every word of the bench setting but
+lowered the eye height by 2.8 %. Bypass therefore moves the summing node's waveform by a few millivolts, more
+than the 1 % that the bench allows, so `after_op` stays empty and the bench keeps the setting it had.
+
+KLU stays. On a 6-bit deck at tt_025C_1v80 (with the codes of the convergence test above) Sparse took 245
+against 182 CPU s, and its load, factor and solve times were all higher. Factor and solve together are about a
+tenth of the transient's time with KLU, so no option of the solver itself can gain much.
+
 ### What the deck spends its time on
 
 - Saved vectors cost nothing. Simulator.run saves only the 22 written vectors.
@@ -99,8 +139,14 @@ cell's `pd_b` at 0.86 V although `pd` is tied low, every bias current wrong and 
   analysis time.
 - The idle blocks (both threshold DACs, three terminations, the VREF ladder and the bias, about 200 MOSFETs
   and 200 resistors) are evaluated at every iteration like the rest. Only bypass skips them.
-- The strobe preamble is 16 UI (10 ns) of the 121 ns run. The 16 bits and 6 ns after the data cover the
-  demultiplexer latency (the alignment shift is 26 bits at tt and 14 at ss_n40C_1v71).
+- The strobe preamble is 16 UI (10 ns) of the 112 ns run of 136 bits. The 16 UI and 6 ns after the data
+  (`TAIL_UI` and `TAIL_S`) cover the demultiplexer latency, and they cannot be cut safely. The last word is
+  read at 109.9 ns at tt_025C_1v80 and at 111.4 ns at ss_n40C_1v71, 0.6 ns before the end. The same runs cut
+  earlier (`scripts/lane_speed.py tails`) keep their decisions and eye, but compare fewer bits: 132 at tt and
+  134 at ss_n40C_1v71 when cut by 3 ns, and 132 and 126 when cut by 6 ns, against the 127 of the
+  bits-compared rows. Energy rises by 0.2 % to 0.5 % as the idle tail leaves the window. The word boundaries
+  move with the divider's start-up phase from corner to corner (alignment shifts of 14 to 26 bits have been
+  seen), so the tail keeps the margin it has. A 3 ns cut would save under 3 % of the run.
 - The operating point needs gmin stepping because a node is singular at DC: `xlane.xsel.even_sel_n` on the
   committed cells (both of its pass gates can be off before the select flops have a state) and
   `xlane.xdm_err.di` on the working tree's. It costs about 1,600 Newton iterations at tt and 2,100 at
@@ -220,6 +266,12 @@ characterisation at four corners (85 CPU minutes alone), and then it must be nea
 
 ## Not done
 
+- No reltol 1e-4 reference was run at ss_n40C_1v71, where bypass after the operating point was compared with
+  the bench setting only.
+- Bypass after the operating point was run at tt_025C_1v80 and ss_n40C_1v71 only, on the model's codes and not
+  on the codes that the logic run merges in.
+- The preamble was not shortened. It is 9 % of the run, and a shorter one changes the clocks' start-up ahead
+  of the first data bit.
 - The linearize step stays at 5 ps. It was not varied, but it is finer than the 9 ps mean step of the chosen
   setting.
 - ff_n40C_1v89 and ss_125C_1v71 were not run at the chosen setting, and no setting was run at tt on the
