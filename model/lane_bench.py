@@ -262,9 +262,9 @@ def main(bench):
     codes = chosen["codes"]
     bits = stimulus.prbs7(PATTERN_BITS)
     stop = lane_stop()
-    # The lane takes about 18 CPU minutes at tt and at ss_n40C_1v71, and up to twice that in wall time on a
+    # The lane takes 16 to 17 CPU minutes at tt and at ss_n40C_1v71, and up to twice that in wall time on a
     # loaded machine.
-    _, waves = sim.run("lane", lane_deck(bits, codes, stop), LANE_VECTORS, minutes=60)
+    _, waves = sim.run("lane", lane_deck(bits, codes, stop), LANE_VECTORS, minutes=100)
     print(f"lane_cpu_s_per_bit = {sim.pool.cpu_s('lane.sp') / PATTERN_BITS:.4g}")
     time = waves["time"]
     np.savez_compressed(folder / "lane_waves.npz", **{key: value for key, value in waves.items()})
