@@ -124,7 +124,7 @@ Other targets, each writing its record into doc/ or printing it:
 | `make dr6`, `make sweeps` | the model's eight-seed, four-phase adaptation run and its termination and stub sweeps, on the saved characterisations (SWEEPS_RUN names their run) |
 | `make logic` | the logic bench (cocotb on Verilator around the stated model in tests/cases/, the reset test on Icarus) |
 | `make logic-synth`, `make logic-sta` | Yosys synthesis of the byte logic, and a pre-layout timing estimate in OpenROAD |
-| `make flow` | the byte logic through the OpenROAD flow into build/flow, timed again one corner a session (bench flow; about 22 minutes with four threads) |
+| `make flow` | the byte logic through the OpenROAD flow into build/flow, timed again one corner a session (bench flow; about 20 to 24 minutes and 34 to 40 CPU minutes with two threads) |
 | `make layout`, `make layout-png` | the summing node's layout into build/layout/sumnode.gds, and its picture in doc/figures/ |
 | `make sumnode-op` | the summing node's device operating points on the schematic at the four corners (bench sumnode_op) |
 | `make figures RUN=...`, `make datasheet RUN=...` | the eyes, training trace and bathtub drawn from a whole run's build/signoff, then doc/datasheet.md from the same run |
