@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who were given only the
 requirements and the plan. They worked concrete cases through it and reported only faults they could show.
 Every finding below was accepted and the plan was changed; no limit of the specification was eased.
-A second review of the plan added the cases R2-1 to R2-3, and a review of the first lane added R3-1 to R3-10.
+A second review of the plan added the cases R2-1 to R2-3, a review of the first lane added R3-1 to R3-10, and a
+review of the logic, the corners and the drawn summing node added R4-1 and the rows after it.
 
 The last column says what covers each finding and what that run gave. "Schematic" means the hand-written
 cells with estimated wire loads; a figure from the summing node's extracted layout says so.
@@ -294,3 +295,21 @@ cells with estimated wire loads; a figure from the summing node's extracted layo
        holds its readers). In the two-corner flow the SDC budgets rd_word on clk_rd, so the forwarded pair is
        judged only in the bench's one-corner sessions. Run in the whole run of 7b3bf92: 0 route violations,
        setup −0.030 ns and hold −0.287 ns at ss_100C_1v60 (pending logic_setup_slack, logic_hold_slack).
+   * - R4-1
+     - The whole .ci/run of 213e358 failed after 103.5 minutes and 572 CPU minutes: bench logic did not finish
+       inside its 15-minute time-out, and a two-core CI could not finish inside 120 minutes.
+     - blocking
+     - The cocotb cases run on Verilator (the reset test stays on Icarus), the flow pads its cells and leaves pin
+       access to the detailed router, the characterisation decks and the offset search were made cheaper, and
+       each bench's time-out is at least three times its time in a loaded whole run.
+     - Whole .ci/run of 41880cd on a clean clone: exit 0 in 45.6 minutes and 231 CPU minutes (logic bench
+       0 failures of 23 cases, flow 32 CPU minutes with 0 route violations). Both limits are missed, by 31 CPU
+       minutes and about half a minute (pending ci_time, with the split in the attempt record Whole-run
+       budget).
+   * - R4-2
+     - The lane and model benches took each other's characterisation from a results folder of the signoff run.
+     - serious
+     - The sharing is removed, and every bench runs its own decks.
+     - model/ngspice.py keeps no results; in the whole run of 41880cd the lane and model benches each ran their
+       own characterisation at every corner (444 to 634 CPU s a corner against the 300 aimed at, pending
+       characterisation_cpu). Passed.
