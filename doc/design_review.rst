@@ -303,9 +303,10 @@ cells with estimated wire loads; a figure from the summing node's extracted layo
        access to the detailed router, the characterisation decks and the offset search were made cheaper, and
        each bench's time-out is at least three times its time in a loaded whole run.
      - Whole .ci/run of 41880cd on a clean clone: exit 0 in 45.6 minutes and 231 CPU minutes (logic bench
-       0 failures of 23 cases, flow 32 CPU minutes with 0 route violations). Both limits are missed, by 31 CPU
-       minutes and about half a minute (pending ci_time, with the split in the attempt record Whole-run
-       budget).
+       0 failures of 23 cases, flow 32 CPU minutes with 0 route violations), with another lane bench beside
+       it. The run of 4e5c20c (documents changed only) on a quiet machine: exit 0 in 44.5 minutes and 234 CPU
+       minutes. The wall time is met; the CPU is missed by 31 to 34 minutes (pending ci_time, with the split
+       in the attempt record Whole-run budget).
    * - R4-2
      - The lane and model benches took each other's characterisation from a results folder of the signoff run.
      - serious

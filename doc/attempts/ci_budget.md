@@ -10,10 +10,12 @@ system time.
 |---|---|---|---|
 | clean clone of 213e358, eight cores | 103.5 min | 572 min | exit 2: bench logic passed its 15-minute time-out, so logic_bench had no value and the logic fault no catch |
 | clean clone of 41880cd, eight cores, empty HOME, CI=true | 45.6 min | 231 min | exit 0: sumnode SIGNOFF PASS, lane and crossed SIGNOFF OPEN (only pending items fail) |
+| clean clone of 4e5c20c, the same way, nothing else running | 44.5 min | 234 min | exit 0, the same verdicts and every row's figure the same as in the run of 41880cd |
 
 The run of 41880cd was timed by `/usr/bin/time -v bash .ci/run`. A `signoff sim` of the lane bench at
 tt_025C_1v80 ran beside its first 18 minutes and a model bench at tt_025C_1v80 beside its last few, so its wall
-time is a little longer than a quiet machine would give. Their CPU is not in the 231 minutes.
+time is a little longer than a quiet machine would give. Their CPU is not in the 231 minutes. The run of
+4e5c20c changed documents only against 41880cd and ran alone.
 
 ## CPU a bench in the run of 41880cd
 
@@ -49,8 +51,9 @@ a corner), the flow (153 minutes) and the offset bench (42 minutes).
 
 ## Open
 
-The run misses 200 CPU minutes by 31 and 45 minutes of wall time by about half a minute. The lane transient
+The runs miss 200 CPU minutes by 31 to 34, and meet 45 minutes of wall time with half a minute to spare when
+the machine is quiet. The lane transient
 (about 70 CPU minutes for four corners) is the largest item left, then the characterisation run twice a corner
 (about 70 CPU minutes for eight runs against 40 at 300 s each), whose strobe path deck carries the receiver with
-its real clock loads. The flow starts about 26 minutes into the run, after every bench with corners has started,
-and takes about 18 minutes on two threads, so it sets the wall time.
+its real clock loads. The flow starts 24 to 26 minutes into the run, after every bench with corners has started,
+and takes 18 to 19 minutes on two threads, so it sets the wall time; the machine is nearly idle meanwhile.
