@@ -368,16 +368,18 @@ def pad_load(sim, code_term):
 
 
 def characterise(sim):
-    """Every block table at the corner, and the pad edges and front-end step, as plain data. The blocks run side by
-    side in run folders of their own, longest first, on the simulator's worker slots."""
+    """Every block table at the corner with the threshold DACs' settling, and the pad edges and front-end step, as
+    plain data. The blocks run side by side in run folders of their own, longest first, on the simulator's worker
+    slots."""
     def front(block_sim):
         tables = frontend.characterise(block_sim)
         return tables, edges_and_step(block_sim, tables["termination_code"])
 
     found = sim.side_by_side({"frontend": front, "strobe": strobe.characterise, "slicer": slicer.characterise,
-                              "sumnode": sumnode.characterise})
+                              "sumnode": sumnode.characterise, "thresholds": frontend.settling})
     tables, (pad, step, y_low, low, gain, _) = found["frontend"]
-    blocks = {"frontend": tables, "sumnode": found["sumnode"], "slicer": found["slicer"], "strobe": found["strobe"]}
+    blocks = {"frontend": dict(tables, thr_tau_s=found["thresholds"]), "sumnode": found["sumnode"],
+              "slicer": found["slicer"], "strobe": found["strobe"]}
     return {"blocks": blocks, "pad": pad, "step": step, "y_low": y_low, "low": low, "gain": gain}
 
 
@@ -501,7 +503,8 @@ def choose(sim, data=None):
                "pole_codes_inside": min(min(poles), lane_model.POLE_MAX - max(poles)),
                "latest_exit_ui": max(run["done_ui"] or ADAPT_UI for run in runs),
                "adaptation_time_outs": sum(run["done_ui"] is None for run in runs),
-               "frontend_gain": extra["gain"], "pad_high_v": extra["pad"]["v_high"], "pad_low_v": extra["pad"]["v_low"]}
+               "frontend_gain": extra["gain"], "pad_high_v": extra["pad"]["v_high"], "pad_low_v": extra["pad"]["v_low"],
+               **{f"thr_{name}_tau_ns": max(tau.values()) * 1e9 for name, tau in lane.threshold_tau_s.items()}}
 
     return {"codes": lane_codes, "model_codes": codes, "figures": figures, "instants": instants,
             "h1_step_v": lane.h1_step_v, "err_step_v": lane.dlev_step_v, "pad_instant_s": pad_instant(lane),

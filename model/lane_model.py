@@ -109,13 +109,15 @@ class Lane:
     pad_rise, pad_fall: pad voltage after the driver switches at t = 0, relative to the settled level before
     the switch, {"dt", "v"}. frontend_step: pad to differential slicer input y, {"dt", "v"} (V/V).
     tail_codes: {pole code: [h2 .. h12]} in volts at amp = 63. vref_v: 64 volts at the vref pin.
-    Strobe tables in seconds. strobe_ref_s is the strobe crossing at the receiver after the driver's edge;
-    by default the crossing of the rising and falling pad edges."""
+    threshold_tau_s: {"h1": {"up": s, "down": s}, "err": ...}, the threshold DACs' time constants, or None for
+    thresholds that take their codes at once. Strobe tables in seconds. strobe_ref_s is the strobe crossing at
+    the receiver after the driver's edge; by default the crossing of the rising and falling pad edges."""
 
     def __init__(self, pad_rise, pad_fall, v_low, v_high, frontend_step, tail_codes, vref_v, attenuation,
                  sampling_delay_s=0.0, coarse_delay_s=(0.0,), fine_even_s=(0.0,), fine_odd_s=(0.0,),
                  clk180_skew_s=0.0, h1_step_v=2.4e-3, dlev_step_v=4e-3, offset_v=0.0, strobe_ref_s=None,
-                 pad_model=None, compression=None, threshold_gain=1.0, h1_offset_v=0.0, dlev_offset_v=0.0):
+                 pad_model=None, compression=None, threshold_gain=1.0, h1_offset_v=0.0, dlev_offset_v=0.0,
+                 threshold_tau_s=None):
         self.v_low = float(v_low)
         self.v_high = float(v_high)
         self.dt = min(pad_rise["dt"], pad_fall["dt"], frontend_step["dt"])
@@ -147,6 +149,7 @@ class Lane:
         self.h1_offset_v = float(h1_offset_v)
         self.dlev_offset_v = float(dlev_offset_v)
         self.offset_v = float(offset_v)
+        self.threshold_tau_s = threshold_tau_s
         if strobe_ref_s is None:
             crossing = self.pad_rise - self.pad_fall >= self.v_high - self.v_low
             strobe_ref_s = self.edge_t[np.argmax(crossing)] if crossing.any() else 0.0
@@ -166,16 +169,20 @@ class Lane:
         """A lane from the characterisation dicts (model/blocks/*.py) and the pad edges
         pad = {"rise", "fall", "v_low", "v_high"}. offset_v is the front end's own offset at the slicer input,
         which already holds the summing node's. The slicer's threshold gain and the threshold DACs' offsets at
-        code 0 scale and shift h1 and dLev. terms passes pad_model and compression on."""
+        code 0 scale and shift h1 and dLev, and the DACs settle with their measured time constants. terms passes
+        pad_model and compression on."""
         gain = slicer.get("threshold_gain", 1.0)
         offsets = frontend.get("thr_offset_v", {"h1": 0.0, "err": 0.0})
+        if "thr_tau_s" not in frontend:
+            raise ValueError("the characterisation has no threshold DAC settling; characterise again")
         return cls(pad["rise"], pad["fall"], pad["v_low"], pad["v_high"], frontend_step,
                    sumnode["tail"]["codes"], frontend["vref_v"], frontend["attenuation"],
                    sampling_delay_s=slicer["sampling_delay_s"], coarse_delay_s=strobe["coarse_delay_s"],
                    fine_even_s=strobe["fine_even_s"], fine_odd_s=strobe["fine_odd_s"],
                    clk180_skew_s=strobe.get("clk180_skew_s", 0.0), h1_step_v=frontend["thr_step_v"]["h1"],
                    dlev_step_v=frontend["thr_step_v"]["err"], offset_v=offset_v, threshold_gain=gain,
-                   h1_offset_v=offsets["h1"], dlev_offset_v=offsets["err"], **terms)
+                   h1_offset_v=offsets["h1"], dlev_offset_v=offsets["err"], threshold_tau_s=frontend["thr_tau_s"],
+                   **terms)
 
     # PAD AND FRONT END
 
@@ -332,6 +339,26 @@ class Lane:
         return amp / AMP_MAX * self.tail_table[pole]
 
 
+class Threshold:
+    """A threshold DAC's output, which moves first-order towards each new code with the up or down time constant
+    of {"up": s, "down": s}, or takes it at once when that is None. It starts settled at its first code."""
+
+    def __init__(self, tau_s=None):
+        self.tau_s = tau_s
+        self.level = None
+
+    def follow(self, target, times, span):
+        """The levels at times (s) after the code for target was set, and the level span later kept."""
+        times = np.asarray(times, dtype=float)
+        if self.tau_s is None or self.level is None or self.level == target:
+            self.level = target
+            return np.full(len(times), float(target))
+        tau = self.tau_s["up"] if target > self.level else self.tau_s["down"]
+        gap = self.level - target
+        self.level = target + gap * np.exp(-span / tau)
+        return target + gap * np.exp(-times / tau)
+
+
 # DFE
 
 def tail_sum(decisions, coefficients, history):
@@ -466,7 +493,9 @@ def equalise_chunk(y, d, sent, begin, end, coefficients, h1_v):
 
     The sent bits are tried as the decisions first, with the tail and h1 from them in one vectorised step. If
     the slicers agree with every one of them the guess was right, because each decision depends only on
-    earlier ones; otherwise the chunk is decided again bit by bit. Returns (tail, y_eq) of the chunk."""
+    earlier ones; otherwise the chunk is decided again bit by bit. h1_v is one threshold or one for each bit.
+    Returns (tail, y_eq) of the chunk."""
+    h1_v = np.broadcast_to(np.asarray(h1_v, dtype=float), (end - begin,))
     taps = len(coefficients)
     offset = taps + 2
     window = np.concatenate([d[offset + begin - taps - 2:offset + begin], sent[begin:end]])
@@ -480,7 +509,7 @@ def equalise_chunk(y, d, sent, begin, end, coefficients, h1_v):
         here = offset + n
         tail[n - begin] = np.dot(coefficients, d[here - 2:here - 2 - taps:-1])
         y_eq[n - begin] = y[n] - tail[n - begin]
-        d[here] = 1.0 if y_eq[n - begin] - h1_v * d[here - 1] > 0 else -1.0
+        d[here] = 1.0 if y_eq[n - begin] - h1_v[n - begin] * d[here - 1] > 0 else -1.0
     return tail, y_eq
 
 
@@ -519,6 +548,8 @@ def adapt(lane, bits, codes, start=None, noise_v=1e-3, jitter_s=8e-12, seed=1, t
     the logic then holds every code (after_exit "hold"). For drift tests "amplitude" holds only the pole and goes
     on adapting the amplitude and dLev, and "free" holds nothing. Votes are passed over for blank_words words
     after the error threshold changes, and a code change reaches the lane latency_words words after its word.
+    The thresholds settle with the lane's threshold_tau_s, the samples of a word taken 1 to 8 UI after its
+    codes.
 
     The regressors follow SM-LMS (Pole-Zero Decision Feedback Equalization with a Rapidly Converging Adaptive
     IIR Algorithm, Section III-C.2, eq. 9a-9d) with tau = 2, C(z) = c0 and D(z) = 1 - p z^-1: eq. 9d moves c0
@@ -561,6 +592,9 @@ def adapt(lane, bits, codes, start=None, noise_v=1e-3, jitter_s=8e-12, seed=1, t
     trajectory = {"ui": [0], **{name: [code] for name, code in lane_codes.items()}}
     state, word_in_state, chunk_words, blank = "warm", 0, 0, 0
     pattern = 1
+    tau = lane.threshold_tau_s or {}
+    err_dac, h1_dac = Threshold(tau.get("err")), Threshold(tau.get("h1"))
+    sample_times = (np.arange(WORD_UI) + 1) * UI
     acquired_ui = tail_exit_ui = done_ui = frozen_ui = tail_limited = None
     errors = quiet = 0
     cache = {}
@@ -582,10 +616,12 @@ def adapt(lane, bits, codes, start=None, noise_v=1e-3, jitter_s=8e-12, seed=1, t
             table = lane.tail_table[lane_codes["pole"]]
             regressor[lane_codes["pole"]] = np.asarray(weights[lane_codes["pole"]] if weights is not None
                                                        else pole_weights(table), dtype=float)
-        h1_v = lane.h1(lane_codes["h1"])
+        times = sample_times[:end - begin]
+        h1_v = h1_dac.follow(lane.h1(lane_codes["h1"]), times, WORD_UI * UI)
         _, y_eq = equalise_chunk(y, d, sent, begin, end, cache[key], h1_v)
         errors += int(np.sum(d[offset + begin:offset + end] != sent[begin:end]))
-        threshold = lane.error_threshold(lane_codes["dlev"], lane_codes["h1"], pattern)
+        threshold = err_dac.follow(lane.error_threshold(lane_codes["dlev"], lane_codes["h1"], pattern), times,
+                                   WORD_UI * UI)
         e = error_sign(y_eq, d[offset + begin:offset + end], d[offset + begin - 1:offset + end - 1],
                        np.arange(begin, end) % 2 == error_parity, threshold, pattern)
 

@@ -11,6 +11,13 @@ AMP_MAX = 63
 TERMINATION_ON_ERROR_V = 11e-3
 # Where each lane starts in a pattern, so that the lanes carry different data.
 LANE_STRIDE = 4099
+UI = 625e-12
+WORD_S = 8 * UI
+# Bit b of a step is sampled (b + 1) UI after the codes that the step reads were set. With two steps of latency the
+# logic then captures an error sample 10.6 to 14.4 ns after it was taken, where the transistor lane's demultiplexer
+# words reach the logic 10.5 to 14.3 ns after theirs (ss_125C_1v71, schematic with the summing node extracted).
+SAMPLE_S = (np.arange(8) + 1) * UI
+LATENCY = 2
 
 
 def position_fields(position):
@@ -24,13 +31,21 @@ def position_fields(position):
 class BytePlant:
     """The eight slices of a byte as the logic sees them. Every lane is the stated model's lane (a case written by
     scripts/write_logic_case.py); the lanes differ in their start positions, planted slicer offsets (8 dicts of
-    volts at the slicer input by slicer name), their place in the data and their noise."""
+    volts at the slicer input by slicer name), their place in the data and their noise. The threshold DACs of each
+    lane settle on their codes with the case's time constants."""
 
-    def __init__(self, case, positions, offsets=None, zq_ohm=200.0, noise_v=1e-3, seed=1, latency=2):
+    def __init__(self, case, positions, offsets=None, zq_ohm=200.0, noise_v=1e-3, seed=1, latency=LATENCY):
         tables = case["plant"]
         self.termination_ohm = np.asarray(tables["termination_ohm"], dtype=float)
         self.h1_step_v = float(tables["h1_step_v"])
         self.err_step_v = float(tables["err_step_v"])
+        if "threshold_tau_s" not in tables:
+            raise ValueError("the case has no threshold_tau_s: write it again with scripts/write_logic_case.py")
+        self.tau_s = {name: tuple(float(tables["threshold_tau_s"][name][way]) for way in ("up", "down"))
+                      for name in ("h1", "err")}
+        if min(min(pair) for pair in self.tau_s.values()) <= 0:
+            raise ValueError(f"threshold time constants {self.tau_s} must be positive")
+        self.levels = {}                                              # each DAC's output by lane, volts
         self.tail_table = {int(pole): np.asarray(taps, dtype=float) for pole, taps in tables["tail_v"].items()}
         if any(len(taps) != TAIL_TAPS for taps in self.tail_table.values()):
             raise ValueError(f"the tail table must hold {TAIL_TAPS} taps a pole code")
@@ -140,25 +155,39 @@ class BytePlant:
         if codes is self.last_codes:
             return self.last_settings
         force = codes["cal_force"]
-        lanes = [self.lane_settings(lane, tuple(codes["trim"][lane]), codes["h1"][lane], codes["err_code"][lane],
-                                    codes["amp"][lane], codes["pole"][lane], force) for lane in range(LANES)]
+        lanes = [self.lane_settings(lane, tuple(codes["trim"][lane]), codes["amp"][lane], codes["pole"][lane], force)
+                 for lane in range(LANES)]
+        targets = {"h1": np.array(codes["h1"]) * self.h1_step_v, "err": np.array(codes["err_code"]) * self.err_step_v}
         self.last_codes = codes
-        self.last_settings = (lanes, np.array([entry[2] for entry in lanes]))
+        self.last_settings = (lanes, np.array([entry[2] for entry in lanes]), targets)
         return self.last_settings
 
-    def lane_settings(self, lane, trims, h1_code, err_code, amp, pole, force):
+    def thresholds(self, targets):
+        """Each DAC's output at every bit of the step, [lane, bit], moving first-order from where it stood towards
+        its code with the time constant of the direction it moves in. The DACs start settled."""
+        found = {}
+        for name, target in targets.items():
+            level = self.levels.get(name, target)
+            up, down = self.tau_s[name]
+            tau = np.where(target > level, up, down)
+            gap = level - target
+            found[name] = target[:, None] + gap[:, None] * np.exp(-SAMPLE_S[None, :] / tau[:, None])
+            self.levels[name] = target + gap * np.exp(-WORD_S / tau)
+        return found
+
+    def lane_settings(self, lane, trims, amp, pole, force):
         """One lane's settings, kept by its codes, because the adaptation changes one lane at a time. For local
-        bits 0 to 7 in turn: the slicer pair's thresholds and forces (the clk0 or clk180 pair by the lane's parity),
+        bits 0 to 7 in turn: the slicer pair's offsets and forces (the clk0 or clk180 pair by the lane's parity),
         the taps through which the step's own earlier decisions reach the bit, and the bit's weight in the clk0 and
-        the clk180 word. Then the error slicer's threshold and the reversed tail."""
-        key = (lane, trims, h1_code, err_code, amp, pole, force)
+        the clk180 word. Then the error slicer's offset and the reversed tail. The thresholds are added as the
+        DACs settle."""
+        key = (lane, trims, amp, pole, force)
         if key in self.lane_cache:
             return self.lane_cache[key]
         shift = [offset + (trim - TRIM_MID) * TRIM_STEP_V for offset, trim in zip(self.offsets[lane].tolist(), trims)]
-        h1 = h1_code * self.h1_step_v
         # Index 0 holds the clk0 (even) slicers and index 1 the clk180 ones.
-        upper = (shift[0] - h1, shift[2] - h1)
-        lower = (shift[1] + h1, shift[3] + h1)
+        upper = (shift[0], shift[2])
+        lower = (shift[1], shift[3])
         force_upper = (bool(force & 1), bool(force & 4))
         force_lower = (bool(force & 2), bool(force & 8))
         reversed_tail = self.tail(amp, pole)[::-1]
@@ -170,7 +199,7 @@ class BytePlant:
             taps = [float(reversed_tail[TAIL_TAPS + 1 - j + m]) for m in range(j - 1)]
             bits.append((upper[phase], lower[phase], force_upper[phase], force_lower[phase], taps,
                          0 if phase else weight, weight if phase else 0))
-        entry = (bits, shift[4] - err_code * self.err_step_v, reversed_tail)
+        entry = (bits, shift[4], reversed_tail)
         self.lane_cache[key] = entry
         return entry
 
@@ -182,7 +211,8 @@ class BytePlant:
             values = self.samples(tuple(codes["vref"]), strobe)
             y = values[self.rows, (self.columns + 8 * self.step_count) % values.shape[1]]
         y = y + self.noise_v * self.rng.standard_normal((LANES, 8))
-        lanes, reversed_tail = self.settings(codes)
+        lanes, reversed_tail, targets = self.settings(codes)
+        levels = self.thresholds(targets)
 
         # Decisions go into a ring of local bits. The tail of bit b is the dot product with d(b-41) .. d(b-2). The
         # part decided in earlier steps is taken for the eight bits at once, with this step's places still zero,
@@ -199,18 +229,20 @@ class BytePlant:
         previous = (self.ring[:, start - 1] > 0).tolist()
 
         even, odd, err, signs = [], [], [], []
-        for (bits, error, _), row, last in zip(lanes, y_eq, previous):
+        for (bits, error, _), row, last, h1_row, err_row in zip(lanes, y_eq, previous, levels["h1"].tolist(),
+                                                               levels["err"].tolist()):
             even_word = odd_word = err_word = 0
             decided = []
-            for value, (upper, lower, force_upper, force_lower, taps, clk0, clk180) in zip(row, bits):
+            for value, (upper, lower, force_upper, force_lower, taps, clk0, clk180), h1, threshold in zip(
+                    row, bits, h1_row, err_row):
                 for sign, tap in zip(decided, taps):
                     value -= sign * tap
-                last = value + (upper if force_upper or (not force_lower and last) else lower) > 0
+                last = value + (upper - h1 if force_upper or (not force_lower and last) else lower + h1) > 0
                 decided.append(1.0 if last else -1.0)
                 if last:
                     even_word += clk0
                     odd_word += clk180
-                if value + error > 0:
+                if value + error - threshold > 0:
                     err_word += clk0
             even.append(even_word)
             odd.append(odd_word)

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Appended, so that PYTHONPATH can name another copy of the model package.
 sys.path.append(str(ROOT))
 from model import lane_codes, lane_model  # noqa: E402
+from model.blocks import frontend  # noqa: E402
 from model.ngspice import standalone  # noqa: E402
 
 SEEDS = range(1, 33)
@@ -92,10 +93,13 @@ def plant_tables(lane, blocks, strobe):
         for name in names:
             entry[name] = periodic_samples(lane, patterns[name], dict(codes, shift=strobe["shift"]))
         samples.append(entry)
+    if "thr_tau_s" not in blocks["frontend"]:
+        raise ValueError("the characterisation has no threshold DAC settling; characterise again")
     return {
         "termination_ohm": blocks["frontend"]["termination_ohm"],
         "h1_step_v": lane.h1_step_v,
         "err_step_v": lane.dlev_step_v,
+        "threshold_tau_s": blocks["frontend"]["thr_tau_s"],
         "tail_v": {pole: table for pole, table in lane.tail_table.items()},
         "shift": strobe["shift"],
         "marker": MARKER,
@@ -106,9 +110,10 @@ def plant_tables(lane, blocks, strobe):
 
 # PLANTED TAIL
 
-def planted_lane(tail_codes, amp, pole, h0=0.30, h1=0.05):
+def planted_lane(tail_codes, amp, pole, threshold_tau_s, h0=0.30, h1=0.05):
     """A lane with ideal pad steps whose slicer input is h0 d(n) + h1 d(n-1) plus the realised tail at (amp, pole),
-    built as the model's own tests build theirs, so that the adaptation has a known answer off the pole's rails."""
+    built as the model's own tests build theirs, so that the adaptation has a known answer off the pole's rails.
+    Its threshold DACs settle as the characterised ones."""
     v_low, v_high = 0.88, 1.80
     swing = v_high - v_low
     dt, instant = lane_model.UI / 16, 1.5 * lane_model.UI
@@ -120,7 +125,7 @@ def planted_lane(tail_codes, amp, pole, h0=0.30, h1=0.05):
     vref = np.full(64, 0.3 * (v_low + v_high) / 2)
     return lane_model.Lane({"dt": dt, "v": [swing, swing]}, {"dt": dt, "v": [-swing, -swing]}, v_low, v_high,
                            {"dt": dt, "v": list(step)}, tail_codes, vref, 0.3, coarse_delay_s=[instant],
-                           strobe_ref_s=0.0)
+                           strobe_ref_s=0.0, threshold_tau_s=threshold_tau_s)
 
 
 # POLE REGRESSOR OF THE RTL
@@ -208,6 +213,22 @@ def adapt_seed(seed):
         "final", "acquired_ui", "tail_exit_ui", "tail_limited", "done_ui", "tail_settle_ui", "errors")}}
 
 
+def amend(paths):
+    """Puts the threshold DACs' settling of this tree's cells into written cases, from the two settling decks
+    run in plain ngspice at each case's corner, and says so in each record. The rest of a case is kept."""
+    cases = {Path(path): json.loads(Path(path).read_text()) for path in paths}
+    found = {}
+    for corner in sorted({case["corner"] for case in cases.values()}):
+        found[corner] = frontend.settling(standalone(ROOT / "build/logic/settling" / corner, corner))
+    tree = revision()
+    for path, case in cases.items():
+        case["plant"]["threshold_tau_s"] = found[case["corner"]]
+        case["run"] += (f"; threshold settling from frontend.settling at {case['corner']} in plain ngspice, added "
+                        f"by scripts/write_logic_case.py --amend on tree {tree}")
+        path.write_text(text_of(rounded(case)) + "\n")
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(
         description="Writes a stated model of the logic bench from one corner's block characterisation: the "
@@ -228,7 +249,14 @@ def main():
     parser.add_argument("--seeds", type=int, default=len(SEEDS),
                         help=f"adaptation runs of the model, seeds 1 to N (default {len(SEEDS)}); 0 writes a case for "
                              "the full sequence alone, whose codes are not held to the model's spread")
+    parser.add_argument("--amend", metavar="CASE", nargs="+", help="put this tree's threshold DAC settling into "
+                                                                     "written cases and change nothing else")
     args = parser.parse_args()
+    if args.amend:
+        for corner, settling in amend([ROOT / path for path in args.amend]).items():
+            for name, tau in settling.items():
+                print(f"{corner} {name}: up {tau['up'] * 1e9:.3f} ns, down {tau['down'] * 1e9:.3f} ns")
+        return
 
     folder = ROOT / "build/logic/characterise" / args.corner
     # The tree of a saved characterisation is the one it ran on, kept beside it.
@@ -253,7 +281,7 @@ def main():
     if args.planted:
         amp, pole = (int(value) for value in args.planted.split(","))
         tail_codes = {int(code): taps for code, taps in data["blocks"]["sumnode"]["tail"]["codes"].items()}
-        lane = planted_lane(tail_codes, amp, pole)
+        lane = planted_lane(tail_codes, amp, pole, data["blocks"]["frontend"]["thr_tau_s"])
         source += f"; synthetic lane with the realised tail planted at amplitude {amp}, pole {pole}"
     # Strobe and VREF codes by the model's own choice, then adaptation from mid-codes over every start phase
     start = lane_codes.START

@@ -174,6 +174,7 @@ def fake_blocks(monkeypatch, seen, broken=None):
     monkeypatch.setattr(lane_codes.sumnode, "characterise", block("sumnode", {"preamp_gain": 3.0}))
     monkeypatch.setattr(lane_codes.slicer, "characterise", block("slicer", {"sampling_delay_s": 5e-11}))
     monkeypatch.setattr(lane_codes.strobe, "characterise", block("strobe", {"clk180_skew_s": 2e-11}))
+    monkeypatch.setattr(lane_codes.frontend, "settling", block("thresholds", {"err": {"up": 3e-9, "down": 4e-9}}))
 
     def edges(sim, code):
         seen["edges"] = (sim, code)
@@ -192,10 +193,10 @@ def test_characterise_runs_each_block_in_its_own_folder(tmp_path, monkeypatch):
     assert data["blocks"]["sumnode"] == {"preamp_gain": 3.0}
     assert data["blocks"]["slicer"] == {"sampling_delay_s": 5e-11}
     assert data["blocks"]["strobe"] == {"clk180_skew_s": 2e-11}
-    assert data["blocks"]["frontend"] == {"termination_code": 27}
+    assert data["blocks"]["frontend"] == {"termination_code": 27, "thr_tau_s": {"err": {"up": 3e-9, "down": 4e-9}}}
     assert (data["y_low"], data["low"], data["gain"]) == (0.01, 0.87, 0.48)
-    folders = {name: seen[name].folder for name in ("frontend", "sumnode", "slicer", "strobe")}
-    assert len(set(folders.values())) == 4
+    folders = {name: seen[name].folder for name in ("frontend", "sumnode", "slicer", "strobe", "thresholds")}
+    assert len(set(folders.values())) == 5
     assert all(folder.parent == sim.folder for folder in folders.values())
     assert all(seen[name].pool is sim.pool for name in folders)
     # The pad edges run at the front end's own termination code, in its folder.

@@ -153,8 +153,9 @@ def test_lane_from_characterisation_dicts():
     dt = UI / 16
     pad = {"rise": {"dt": dt, "v": [SWING] * 4}, "fall": {"dt": dt, "v": [-SWING] * 4},
            "v_low": V_LOW, "v_high": V_HIGH}
+    tau = {"h1": {"up": 4e-9, "down": 5e-9}, "err": {"up": 3e-9, "down": 6e-9}}
     frontend = {"vref_v": list(VREF_V), "attenuation": 0.3, "thr_step_v": {"h1": 2.4e-3, "err": 4e-3},
-                "thr_offset_v": {"h1": 0.0, "err": 0.0}}
+                "thr_offset_v": {"h1": 0.0, "err": 0.0}, "thr_tau_s": tau}
     sumnode = {"preamp_gain": 1.7, "tail": {"dt": UI, "codes": tail_table()}, "tail_offset_v": 0.002}
     strobe = {"coarse_delay_s": list(300e-12 + 60e-12 * np.arange(16)), "fine_even_s": list(4e-12 * np.arange(32)),
               "fine_odd_s": list(4e-12 * np.arange(32)), "clk180_skew_s": 5e-12}
@@ -166,6 +167,10 @@ def test_lane_from_characterisation_dicts():
     assert y[1] == pytest.approx(0.5 * (V_HIGH - lane.vref_pad(10)) + 0.003)
     assert y[4] == pytest.approx(0.5 * (V_LOW - lane.vref_pad(10)) + 0.003)
     assert lane.h1(10) == pytest.approx(1.1 * 24e-3)
+    assert lane.threshold_tau_s == tau
+    del frontend["thr_tau_s"]
+    with pytest.raises(ValueError, match="settling"):
+        model.Lane.from_blocks(pad, {"dt": dt, "v": [0.5] * 8}, frontend, sumnode, slicer, strobe)
 
 
 # EYE
@@ -440,3 +445,30 @@ def test_settled_phase_keeps_the_last_group_when_settled_or_not_shrinking():
     assert lane_codes.settled_phase(growing) == pytest.approx(np.mean(growing[6:]))
     with pytest.raises(ValueError):
         lane_codes.settled_phase(growing[:8])
+
+
+# THRESHOLD SETTLING
+
+def test_threshold_moves_first_order_with_the_time_constant_of_its_direction():
+    dac = model.Threshold({"up": 2e-9, "down": 8e-9})
+    assert list(dac.follow(0.10, [0.0, 1e-9], 5e-9)) == [0.10, 0.10]
+    falling = dac.follow(0.02, [8e-9, 16e-9], 8e-9)
+    assert falling == pytest.approx(0.02 + 0.08 * np.exp([-1.0, -2.0]))
+    rising = dac.follow(0.10, [2e-9], 2e-9)
+    start = 0.02 + 0.08 * np.exp(-1.0)
+    assert rising[0] == pytest.approx(0.10 - (0.10 - start) * np.exp(-1.0))
+    assert list(model.Threshold(None).follow(0.3, [1e-9], 5e-9)) == [0.3]
+    at_once = model.Threshold(None)
+    at_once.follow(0.1, [0.0], 5e-9)
+    assert list(at_once.follow(0.3, [1e-9], 5e-9)) == [0.3]
+
+
+@pytest.mark.parametrize("tau, low, high", [(None, 18, 20), (4e-9, 18, 20), (48.6e-9, 30, 63)])
+def test_slow_error_threshold_trains_h1_high(tau, low, high):
+    """h1 of 45 mV is 18.75 codes. A threshold that lags each pattern change still sits on the old side when the
+    votes resume, and in both patterns that votes h1 up."""
+    settling = None if tau is None else {name: {"up": tau, "down": tau} for name in ("h1", "err")}
+    lane = lane_from_cursors([0.15, 0.045], threshold_tau_s=settling)
+    bits = model.prbs(15, 3 * 65536, seed=5)
+    result = model.adapt(lane, bits, MID_STROBE, seed=3, total_ui=3 * 65536, jitter_s=0.0)
+    assert low <= result["final"]["h1"] <= high

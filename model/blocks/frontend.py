@@ -133,3 +133,122 @@ def characterise(sim):
 
 def _slope(table):
     return float(np.polyfit(np.arange(len(table)), table, 1)[0])
+
+
+# THRESHOLD SETTLING
+# Each DAC is run twice, one copy stepping up and one down from the operating point, so both steps start settled
+# and each copy's target is the other's starting level. The error DAC carries its slicer clocked at 800 MHz, as
+# in the lane. The h1 DAC runs in a deck of its own with its four data slicers' clocks held low, so that only
+# their gates load it: clocked, they cost about 20 CPU s a nanosecond, and a clocked slicer moved the error DAC's
+# time constant by about 1 % (ss_125C_1v71).
+SETTLING_CODES = {"err": (28, 52), "h1": (16, 20)}     # a pattern change at dLev 40 and h1 20, and one h1 step
+SETTLING_AT_S = 5e-9
+SETTLING_WINDOW_S = 100e-9
+SETTLED_FRACTION = 1 - np.exp(-1)
+
+# The logic's output buffers, with the devices of the kit's sky130_fd_sc_hd__buf_1.
+CODE_BUFFER = """\
+.subckt code_buffer a y vdd vss
+xpa n a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 ad=0.23 as=0.23 pd=2.16 ps=2.16
+xna n a vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.15 as=0.15 pd=1.62 ps=1.62
+xpy y n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 ad=0.23 as=0.23 pd=2.16 ps=2.16
+xny y n vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.15 as=0.15 pd=1.62 ps=1.62
+cw_y y vss 10f ; wire, est. (logic to the DAC)
+.ends code_buffer
+"""
+
+# The error slicer's clock driver from a source with 40 ps edges, as the slicer benches have it.
+CLOCK_DRIVER = """\
+vck clksrc 0 pulse(0 {vdd} 0.2n 40p 40p 585p 1.25n)
+xca clka clksrc vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xcb clka clksrc 0 0 sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xcc clk0 clka vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.93 as=0.93 pd=6.98 ps=6.98
+xcd clk0 clka 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
+cw_clk0 clk0 0 10f ; wire, est.
+"""
+
+
+def settling_copies(name):
+    """(tag, start code, target code) of the DAC's two copies."""
+    low, high = SETTLING_CODES[name]
+    return [(f"{name}_up", low, high), (f"{name}_down", high, low)]
+
+
+def settling_deck(name, window=SETTLING_WINDOW_S):
+    """The two copies of the error DAC (name "err") or of the h1 DAC ("h1"), each with its slicers."""
+    bits, step = (7, "4m") if name == "err" else (6, "2.4m")
+    at, end = f"{SETTLING_AT_S:.6g}", f"{SETTLING_AT_S + 100e-12:.6g}"
+    lines = [
+        "* SUPPLIES", "vd vdd 0 {vdd}", "",
+        "* CODE STEPS",
+        f"vrise rise 0 pwl(0 0 {at} 0 {end} {{vdd}})",
+        f"vfall fall 0 pwl(0 {{vdd}} {at} {{vdd}} {end} 0)", "",
+        "* SUMMING NODE COMMON MODE",
+        "* The DACs sense it and the slicer inputs sit on it, at 0.45 V behind the preamp's load resistors.",
+        "vsum sum 0 0.45",
+        "xrsum_p sum sum_p 0 sky130_fd_pr__res_high_po w=5.73 l=6.3",
+        "xrsum_n sum sum_n 0 sky130_fd_pr__res_high_po w=5.73 l=6.3", "",
+    ]
+    if name == "err":
+        lines += ["* CLOCK", CLOCK_DRIVER]
+    lines += ["* DACS", CODE_BUFFER]
+    for tag, start, target in settling_copies(name):
+        codes = []
+        for bit in range(bits):
+            before, after = (start >> bit) & 1, (target >> bit) & 1
+            source = ("rise" if after else "fall") if before != after else ("vdd" if before else "0")
+            lines.append(f"xb_{tag}{bit} {source} {tag}_c{bit} vdd 0 code_buffer")
+            codes.append(f"{tag}_c{bit}")
+        codes += ["0"] * (7 - bits)
+        lines.append(f"xdac_{tag} vdd 0 {' '.join(codes)} {tag}_p {tag}_n sum_p sum_n thr_dac step={step}")
+        if name == "err":
+            lines += [f"xs_{tag} sum_p sum_n {tag}_p {tag}_n clk0 {tag}_o {tag}_ob vdd 0 0 0 0 0 0 vdd slicer",
+                      f"cw_{tag}_o {tag}_o 0 8f ; wire, est. (dfe_select)"]
+        else:
+            for index, (plus, minus) in enumerate(((f"{tag}_p", f"{tag}_n"), (f"{tag}_n", f"{tag}_p")) * 2):
+                lines.append(f"xs_{tag}{index} sum_p sum_n {plus} {minus} 0 {tag}_o{index} {tag}_ob{index} "
+                             "vdd 0 0 0 0 0 0 vdd slicer")
+    stop = SETTLING_AT_S + window
+    # rshunt keeps Newton off a start that overflows res_xhigh_po's model in plain ngspice at tt_025C_1v80
+    lines += [".options klu rshunt=1e12", f".tran 0.1n {stop:.6g}", ".control", "run", "$WRDATA", ".endc"]
+    return "\n".join(lines)
+
+
+def settling(sim, window=SETTLING_WINDOW_S):
+    """Time constants of both threshold DACs at the simulator's corner, as {"err": {"up": s, "down": s}, "h1": ...}:
+    the time after the code bits' step at which refp - refn has covered 1 - 1/e of its way from its starting level
+    to the other copy's starting level. A step that does not get there within the window fails."""
+    decks = []
+    for name in SETTLING_CODES:
+        tags = [copy[0] for copy in settling_copies(name)]
+        decks.append({"name": f"thr_settling_{name}", "body": settling_deck(name, window),
+                      "vectors": [f"v({tag}_{side})" for tag in tags for side in "pn"]})
+    found = {}
+    for (_, waves), name in zip(sim.run_many(decks), SETTLING_CODES):
+        steps = {copy: waves[f"v({name}_{copy}_p)"] - waves[f"v({name}_{copy}_n)"] for copy in ("up", "down")}
+        found[name] = settling_from(waves["time"], steps, name)
+    return found
+
+
+def settling_from(time, steps, name="", at=SETTLING_AT_S):
+    """{"up": s, "down": s} from the two copies' waveforms of refp - refn on the time axis."""
+    time = np.asarray(time, dtype=float)
+    up, down = (np.asarray(steps[copy], dtype=float) for copy in ("up", "down"))
+    if len(time) < 2 or len(up) != len(time) or len(down) != len(time) \
+            or not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise ValueError(f"the {name} DAC's settling run gave no usable waveform")
+    found = {}
+    for copy, wave, target in (("up", up, down[0]), ("down", down, up[0])):
+        if (target > wave[0]) != (copy == "up"):
+            raise ValueError(f"the {name} DAC's copy stepping {copy} starts beyond its target")
+        level = wave[0] + SETTLED_FRACTION * (target - wave[0])
+        crossed = (wave >= level) if copy == "up" else (wave <= level)
+        hits = np.flatnonzero((time > at) & crossed)
+        if not len(hits):
+            raise ValueError(f"the {name} DAC stepping {copy} did not cover 1 - 1/e of its step by "
+                             f"{(time[-1] - at) * 1e9:.0f} ns after the code")
+        index = hits[0]
+        before = index - 1
+        fraction = (level - wave[before]) / (wave[index] - wave[before])
+        found[copy] = float(time[before] + fraction * (time[index] - time[before]) - at)
+    return found

@@ -9,14 +9,15 @@ QUIET = {"cal": 0, "term_en_b": 0, "cal_force": 0, "coarse": 0, "fine_even": 0, 
          "pole": [0] * LANES}
 
 
-def case(level_v=0.1, ohm=None, taps=40):
-    """A stated model with a flat tail table, a constant slicer input and a termination falling from 80 to 30 ohm."""
+def case(level_v=0.1, ohm=None, taps=40, tau_s=1e-12):
+    """A stated model with a flat tail table, a constant slicer input, a termination falling from 80 to 30 ohm and
+    threshold DACs that settle within a picosecond unless tau_s says otherwise."""
     ohm = list(np.linspace(80.0, 30.0, 64)) if ohm is None else ohm
     sample = int(round(level_v / 1e-4))
     return {"plant": {
         "termination_ohm": ohm, "h1_step_v": 2.4e-3, "err_step_v": 4e-3,
         "tail_v": {str(pole): [0.0] * taps for pole in range(16)}, "shift": 0, "marker": 0xF50C,
-        "sample_step_v": 1e-4,
+        "sample_step_v": 1e-4, "threshold_tau_s": {name: {"up": tau_s, "down": tau_s} for name in ("h1", "err")},
         "samples": [{"coarse": 0, "fine_even": 0, "fine_odd": 0, "vref": 32, "ones": [sample, sample]}]}}
 
 
@@ -241,3 +242,43 @@ def test_a_missing_verilator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(OSError):
         run_logic.verilator_build(tmp_path)
+
+
+# THRESHOLD SETTLING
+
+def error_ones_after_step(tau_s, steps=12):
+    """Fraction of ones in lane 0's error word in each step after the error code falls from 60 to 40 with the
+    slicer input at 200 mV, so the samples read one while the threshold is above 200 mV."""
+    plant = BytePlant(case(level_v=0.2, tau_s=tau_s), [0] * LANES, noise_v=1e-4, latency=0)
+    high, low = with_codes(err_code=[60] * LANES), with_codes(err_code=[40] * LANES)
+    for _ in range(4):
+        plant.step(high)
+    return [bin(plant.step(low)[2][0]).count("1") / 4 for _ in range(steps)]
+
+
+def test_error_threshold_crosses_the_input_after_its_time_constant():
+    # From 240 mV to 160 mV the threshold reaches the 200 mV input after ln 2 = 0.69 time constants.
+    assert error_ones_after_step(1e-12) == [1.0] * 12
+    slow = error_ones_after_step(20e-9)
+    crossed = next(index for index, value in enumerate(slow) if value == 1.0)
+    assert 2 <= crossed <= 3 and slow[0] == 0.0       # 13.9 ns, the third 5 ns step
+
+
+def test_error_threshold_takes_each_direction_own_time_constant():
+    plant = BytePlant(case(level_v=0.2), [0] * LANES)
+    plant.tau_s["err"] = (2e-9, 30e-9)
+    targets = {"err": np.full(LANES, 0.24), "h1": np.zeros(LANES)}
+    plant.thresholds(targets)
+    falling = plant.thresholds(dict(targets, err=np.full(LANES, 0.16)))["err"][0]
+    plant.levels["err"] = np.full(LANES, 0.16)
+    rising = plant.thresholds(dict(targets, err=np.full(LANES, 0.24)))["err"][0]
+    times = (np.arange(8) + 1) * 625e-12
+    assert falling == pytest.approx(0.16 + 0.08 * np.exp(-times / 30e-9))
+    assert rising == pytest.approx(0.24 - 0.08 * np.exp(-times / 2e-9))
+
+
+def test_case_without_threshold_settling_fails():
+    stated = case()
+    del stated["plant"]["threshold_tau_s"]
+    with pytest.raises(ValueError, match="threshold_tau_s"):
+        BytePlant(stated, [0] * LANES)
