@@ -143,7 +143,7 @@ def _slope(table):
 # time constant by about 1 % (ss_125C_1v71).
 SETTLING_CODES = {"err": (28, 52), "h1": (16, 20)}     # a pattern change at dLev 40 and h1 20, and one h1 step
 SETTLING_AT_S = 5e-9
-SETTLING_WINDOW_S = 100e-9
+SETTLING_WINDOW_S = 25e-9                            # six times the slowest time constant, 4.2 ns
 SETTLED_FRACTION = 1 - np.exp(-1)
 
 # The logic's output buffers, with the devices of the kit's sky130_fd_sc_hd__buf_1.
@@ -209,8 +209,10 @@ def settling_deck(name, window=SETTLING_WINDOW_S):
                 lines.append(f"xs_{tag}{index} sum_p sum_n {plus} {minus} 0 {tag}_o{index} {tag}_ob{index} "
                              "vdd 0 0 0 0 0 0 vdd slicer")
     stop = SETTLING_AT_S + window
-    # rshunt keeps Newton off a start that overflows res_xhigh_po's model in plain ngspice at tt_025C_1v80
-    lines += [".options klu rshunt=1e12", f".tran 0.1n {stop:.6g}", ".control", "run", "$WRDATA", ".endc"]
+    # rshunt keeps Newton off a start that overflows res_xhigh_po's model in plain ngspice at tt_025C_1v80. With
+    # no clock in it, the h1 deck keeps to 0.2 ns, which moved its time constants by less than 0.01 ns.
+    step = "0.1n" if name == "err" else "0.2n"
+    lines += [".options klu rshunt=1e12", f".tran {step} {stop:.6g}", ".control", "run", "$WRDATA", ".endc"]
     return "\n".join(lines)
 
 
