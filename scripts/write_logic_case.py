@@ -213,6 +213,9 @@ def adapt_seed(seed):
         "final", "acquired_ui", "tail_exit_ui", "tail_limited", "done_ui", "tail_settle_ui", "errors")}}
 
 
+SETTLING_RECORD = "; threshold settling from frontend.settling"
+
+
 def amend(paths):
     """Puts the threshold DACs' settling of this tree's cells into written cases, from the two settling decks
     run in plain ngspice at each case's corner, and says so in each record. The rest of a case is kept."""
@@ -223,8 +226,10 @@ def amend(paths):
     tree = revision()
     for path, case in cases.items():
         case["plant"]["threshold_tau_s"] = found[case["corner"]]
-        case["run"] += (f"; threshold settling from frontend.settling at {case['corner']} in plain ngspice, added "
-                        f"by scripts/write_logic_case.py --amend on tree {tree}")
+        record = case["run"].split(SETTLING_RECORD)[0]
+        case["run"] = record + f"{SETTLING_RECORD} at {case['corner']} in plain ngspice, added by " \
+                               f"scripts/write_logic_case.py --amend on tree {tree}"
+
         path.write_text(text_of(rounded(case)) + "\n")
     return found
 
