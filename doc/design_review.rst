@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 requirements and the plan. They worked concrete cases through it and reported only faults they could show.
 Every finding below was accepted and the plan was changed; no limit of the specification was eased.
 A second review of the plan added the cases R2-1 to R2-3, a review of the first lane added R3-1 to R3-10, and a
-review of the logic, the corners and the drawn summing node added R4-1 and the rows after it.
+review of the logic, the corners and the drawn summing node added R4-1 and the rows after it. S-1 came from
+the adaptation's threshold settling.
 
 The last column says what covers each finding and what that run gave. "Schematic" means the hand-written
 cells with estimated wire loads; a figure from the summing node's extracted layout says so.
@@ -314,3 +315,9 @@ cells with estimated wire loads; a figure from the summing node's extracted layo
      - model/ngspice.py keeps no results; in the whole run of 41880cd the lane and model benches each ran their
        own characterisation at every corner (444 to 634 CPU s a corner against the 300 aimed at, pending
        characterisation_cpu). Passed.
+   * - S-1
+     - Threshold DACs settled in 45 to 61 ns, past the 30 ns blank: h1 trained to 51, eye 80.5 mV at
+       ss_125C_1v71.
+     - blocking
+     - 2 kohm sources, 1 pF, input inverters: 4.2 ns at most.
+     - Row adapted_eye_height, lane bench of 68b6975: 250.0 and 348.1 mV.

@@ -47,7 +47,9 @@ byte logic found on that model.
 ```
 
 The h1 and error thresholds come from two threshold DACs (h and x codes) centred on a replica of the summing
-node's common mode. Every slicer has its own 6-bit trim.
+node's common mode. Each DAC has a 2 kohm source into 1 pF, so a new code settles well inside the words that the
+logic passes over after a pattern change; the lane bench prints each DAC's time constant at its corner
+(thr_err_tau_ns and thr_h1_tau_ns, the slower direction). Every slicer has its own 6-bit trim.
 
 ## Lane ports
 

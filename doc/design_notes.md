@@ -20,6 +20,7 @@ We record here the design failures met while building the lane, each with its ca
 - A binary conductance DAC cannot hold a 2 % step over its whole code range while it covers 38 to 72 ohm at every corner, because its relative step is largest at code 0. The largest step is 2.78 % at code 0 at every corner (schematic, bench termination_table). The 2 % is held where calibration lands instead, on both sides of the code nearest 50 ohm.
 - A single inverter per bit made VREF fall with code. The ladder now has two inverters per bit.
 - The threshold DACs first had 10 kohm sources and drew 97 uA each. With 20 kohm sources they draw about 49 uA, and the DNL of the error DAC fell from 0.56 to 0.28 LSB.
+- With 20 kohm sources into 2 pF the threshold DACs settled far slower than the words the logic passes over after a pattern change, and the adaptation trained h1 two to three times too high. A step of the error code covered 1 − 1/e of its way after 45.2 ns at tt_025C_1v80, 61.3 ns at ss_125C_1v71 and 56.7 ns at ss_n40C_1v71 (the characterisation's settling decks, schematic), while with the slice's latency the logic votes again on samples taken about 10.6 ns after the change. The threshold still lags on the old side then, and in both patterns that votes h1 up, and a larger h1 makes a larger step. The benches had not shown it, because the model and the logic bench's plant took each threshold at its code at once. With the settling in both, the logic found h1 51 at ss_125C_1v71 against 14, and the eye at the slicers' own instants fell to 80.5 mV (row adapted_eye_height, missed) and the best-phase eye to 99.98 mV (lane bench, summing node extracted, commit 4725044); at ss_n40C_1v71 h1 went from 10 to 36, and bench logic failed three cases at tt_025C_1v80. The DACs now have 2 kohm sources (4 kohm ladder units at w=2.85, ladder drivers, end legs and common-mode sink ten times wider), 1 pF on each output and a small inverter pair on every code bit, which keeps the logic's buffer on about 20 fF and took out a glitch of about 2 ns in the code path. The time constants are 2.8 to 3.2 ns at tt_025C_1v80 and 4.2 ns at worst (the h1 DAC at ss_125C_1v71); the logic then finds h1 13, 14, 9 and 14 at tt_025C_1v80, ss_125C_1v71, ss_n40C_1v71 and ff_n40C_1v89, within a code of the 13, 14, 10 and 14 that the whole run of 41880cd found with thresholds taken at once, and every lane row holds with adapted_eye_height 250.0 mV at ss_125C_1v71 and 348.1 mV at ss_n40C_1v71 (lane bench at each corner, commit 68b6975). At the lane's tt_025C_1v80 codes both DACs draw 1.47 mA in place of 0.15 mA (plain ngspice operating point), and the receiver energy rose from 8.86 to 10.19 pJ/bit there; the lane transient costs about 4 % more CPU (40 ns of the tt deck, both cells side by side).
 - The first termination_rl searched the code from the port current, which includes the attenuator, and read −12 dB. It now reads the termination's own vddq current.
 
 ## Termination and ZQ calibration

@@ -40,13 +40,17 @@ resistive summing divider (45.6 kohm from the ladder, 27.8 kohm to vddq, 6.7 koh
 res_high_po of one width, so the ratio tracks the attenuator's and VDDQ. A 6 pF MIM decouples vref. The cell has
 25 transistors.
 
-**thr_dac.** Two 7-bit R-2R ladders (40 kohm units) driven from vdd, one with the code and one with its
-complement, each into its own summing divider with a 20 kohm Thevenin source. refp rises and refn falls by
-step/2 per code from the same 0.25 vdd common mode, so refp − refn = code × step at vdd = 1.8 V. The divider
-lengths are expressions of the subcircuit parameter `step`, and steps up to 7 mV keep every resistor positive.
-Each output has a 2 pF MIM, so a new code settles with a 40 ns time constant. The cell has 30 transistors. The
-step is ratiometric to vdd, so it is 5 % small at 1.71 V and 5 % large at 1.89 V. The model takes the step of
-its own corner.
+**thr_dac.** Two 7-bit R-2R ladders (4 kohm units, w=2.85) driven from vdd, one with the code and one with its
+complement, each into its own summing divider with a 2 kohm Thevenin source. refp rises and refn falls by
+step/2 per code, so refp − refn = code × step at vdd = 1.8 V, and a slow common-mode loop holds their midpoint
+on the summing node's common mode. The divider lengths are expressions of the subcircuit parameter `step`, and
+steps up to 7 mV keep every resistor positive. Each code bit passes a small inverter pair before the ladder
+drivers, so the logic's buffer sees about 20 fF. Each output has a 1 pF MIM. A new code covers 1 − 1/e of its
+step in 1.9 to 4.2 ns (table below), well inside the words that the logic passes over after a pattern change,
+and the clocked error slicer's kickback shifts the error threshold by about 1 mV (plain ngspice of the settling
+deck with the signoff corner models, tt_025C_1v80 and ss_125C_1v71). The cell has 65 transistors. The step is
+ratiometric to vdd, so it is 5 % small at 1.71 V and 5 % large at 1.89 V. The model takes the step and the time
+constants of its own corner.
 
 ## Ports
 
@@ -64,7 +68,7 @@ side would make the switch resistance, and so the ratio, follow the signal.
 
 ## Figures
 
-Schematic, all four corners. The benches are appended to signoff/lane.toml.
+Schematic, all four corners. The benches are appended to signoff/lane.toml. The threshold DAC rows come from `signoff sim` runs of thr_dac_table and of the lane bench's characterisation on the cells of commit 68b6975.
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | Bench |
 |---|---|---|---|---|---|
@@ -93,12 +97,14 @@ Schematic, all four corners. The benches are appended to signoff/lane.toml.
 | VREF step, pad-referred, % vddq | 0.395 | 0.394 | 0.396 | 0.397 | vref_ladder_table |
 | VREF DNL, INL, LSB | 0.27, 0.19 | 0.29, 0.18 | 0.27, 0.21 | 0.26, 0.20 | vref_ladder_table |
 | ladder current, uA | 53 | 42 | 46 | 67 | vref_ladder_table |
-| h1 step, full scale, mV | 2.403, 151.5 | 2.283, 144.0 | 2.283, 144.0 | 2.524, 159.1 | thr_dac_table |
-| error step, full scale, mV | 3.994, 507.7 | 3.794, 482.3 | 3.795, 482.3 | 4.195, 533.1 | thr_dac_table |
-| offset at code 0, h1 and error, mV | 0.15, 0.40 | 0.20, 0.45 | 0.14, 0.38 | 0.11, 0.36 | thr_dac_table |
-| common mode, V | 0.450 | 0.427 | 0.427 | 0.473 | thr_dac_table |
+| h1 step, full scale, mV | 2.399, 151.3 | 2.275, 143.4 | 2.281, 143.8 | 2.524, 159.2 | thr_dac_table |
+| error step, full scale, mV | 3.988, 506.9 | 3.784, 480.8 | 3.790, 481.8 | 4.192, 532.9 | thr_dac_table |
+| offset at code 0, h1 and error, mV | 0.15, 0.40 | 0.10, 0.25 | 0.16, 0.42 | 0.21, 0.54 | thr_dac_table |
+| common mode, h1 and error, V | 0.449, 0.450 | 0.449, 0.450 | 0.449, 0.450 | 0.449, 0.449 | thr_dac_table |
 | DNL of the error DAC, LSB | 0.28 | 0.30 | 0.28 | 0.27 | thr_dac_table |
-| both DACs, current, uA | 97 | 77 | 84 | 122 | thr_dac_table |
+| time constant up and down, error DAC, ns | 2.91, 2.76 | 3.77, 3.54 | 3.67, 3.25 | 2.20, 1.94 | lane (settling decks) |
+| time constant up and down, h1 DAC, ns | 3.15, 3.04 | 4.23, 4.09 | 4.02, 3.80 | 2.36, 2.24 | lane (settling decks) |
+| both DACs at code 0, current, uA | 605 | 476 | 516 | 768 | thr_dac_table |
 
 The attenuator_ac, attenuator_step and termination_rl benches load the attenuator with a copy of the real preamp
 biased by the real bias cell, and VREF from the real ladder at code 35. The thr_dac bench loads each output with
@@ -107,7 +113,11 @@ it ran.
 
 model/blocks/frontend.py returns the tables of the model from one deck of 128 operating points (about 7 s at one
 corner). tests/test_frontend.py runs it at tt_025C_1v80 through model.ngspice.standalone (about 12 s) and checks
-range, monotonicity, the 50 ohm code, the VREF span and the threshold steps.
+range, monotonicity, the 50 ohm code, the VREF span and the threshold steps. Its two settling decks step each
+threshold DAC between two codes, one copy up and one down, with the code bits driven through copies of the
+logic's buf_1. The error DAC carries its slicer clocked at 800 MHz, and the h1 DAC its four slicers with their
+clocks held. The time at which a copy covers 1 − 1/e of its step is the DAC's time constant in that direction
+(about 30 CPU s a corner).
 
 ## Design failures
 
@@ -169,5 +179,5 @@ range, monotonicity, the 50 ohm code, the VREF span and the threshold steps.
   about 1 % low, so tests/test_frontend.py writes one into its folder. standalone could write it.
 - benches/blocks/channel_pad.sp stops in its control block at `pad_swing_v / vq` (vq lives in another plot by
   then); its transient and measures run.
-- Energy: each attenuator draws about 0.13 mA from its pad, the ladder 53 uA from vddq and each threshold DAC
-  about 49 uA from vdd (tt_025C_1v80).
+- Energy: each attenuator draws about 0.13 mA from its pad, the ladder 53 uA from vddq and the two threshold DACs
+  1.47 mA from vdd at the lane's codes (tt_025C_1v80).

@@ -144,7 +144,8 @@ The logic differs from the model where hardware needs it:
 
 - The first blank_words words after a change of the error threshold are not voted on, because words sampled at
   the old threshold are still arriving. The default is six words, where the model passes over three (see Problems
-  met).
+  met). With the slice's latency the first voted samples were taken about 10.6 ns after the new code reached the
+  DACs, which is 2.5 of the slowest DAC's time constants (4.2 ns, the h1 DAC at ss_125C_1v71).
 - g(n−1) is the tail estimate filtered by the realised tail of the current pole code, and only its sign is used.
   The logic holds it as sum W_m d(n−3−m) over 24 taps with 3-bit weights per pole code, the model's own
   pole_weights() of the realised tail of the tt_025C_1v80 characterisation (dq_pole_weights_pkg, written by
@@ -211,8 +212,12 @@ table, the threshold steps and the termination table. It turns the logic's codes
   code, the tail with its codes, and 11 mV more when the termination is left on (the DR-2 case),
 - in mission, the speculative DFE with the realised tail at the logic's amplitude and pole, each slicer's offset
   less its trim, and the error slicer at its code, with 1 mV rms noise,
+- the threshold DACs moving first-order to each new h1 and error code with the case's time constants
+  (threshold_tau_s), a word's samples taken 1 to 8 UI after the codes that the plant read for it,
 - dfe_select's forced and speculative selection, the start positions (divider phase, gearbox phase, which phase
-  leads each pair) and a latency of two words,
+  leads each pair) and a latency of two words, which with the sample times puts each error sample 10.6 to
+  14.4 ns before the logic captures it, as the transistor lane's demultiplexer words do (10.5 to 14.3 ns, lane
+  bench at ss_125C_1v71, summing node extracted),
 - a list of misuses (termination off outside calibration, both branches of a phase forced), which must stay
   empty.
 
@@ -250,6 +255,11 @@ builds the lane with the model in the tree and runs its adapt() for 32 PRBS15 se
   to 13.
 
 A code is held to be reached when it lies within one code of the span of the model's 32 seeds.
+
+The three cases carry the threshold DACs' time constants of the present cells at tt_025C_1v80 (err 2.92 ns up and
+2.76 ns down, h1 3.15 and 3.04 ns), which `python scripts/write_logic_case.py --amend CASE ...` puts in from the
+settling decks run in plain ngspice at the case's corner, leaving the rest of each case as it was. The model's
+adaptation runs in the cases took their thresholds at once.
 
 The writer takes no more than the saved characterisation.json, so the lane bench can write a case at every corner
 from its own model run with `python scripts/write_logic_case.py --data CHARACTERISATION.json --corner CORNER --out
@@ -504,7 +514,8 @@ may need that mapping left out (ADDER_MAP_FILE) to close.
   They were left as they were.
 - The broken copies of the first logic (wrong trim count, h1 or termination left on during calibration, gearbox
   order, read check, amplitude sign) were not run again on the present logic.
-- The adaptation's blank words against the real slice latency from error code to demultiplexer word, which has
-  not been simulated in transistors.
+- The adaptation's blank words against a code change in one transistor run: the DACs' settling and the slice's
+  latency from sample to demultiplexer word were run apart (the settling decks, and the lane bench at
+  ss_125C_1v71).
 - The interface timing between each lane's own 200 MHz demultiplexer clock and clk_rd: the bench samples the
   words on clk_rd only.

@@ -74,6 +74,7 @@ rules). The cells of other blocks changed between these runs.
 | strobe arrival through the real strobe legs | strobe path run | clocks 105 ps late |
 | the lane's clock loads on clk0 and clk180 | strobe path run | clocks 36 ps (clk0) and 18 ps (clk180) early |
 | summing node's offset counted once | the front end's measured offset | none on the schematic (4 nV) |
+| threshold DACs settling after each code and pattern change | the front end's settling decks | none on the present cells: the same final codes and settle times over four seeds (the lane bench's tt_025C_1v80 characterisation of the cells of commit 68b6975) |
 
 Terms left out, with their estimated size:
 
@@ -91,7 +92,9 @@ Terms left out, with their estimated size:
 `adapt` runs the adaptation as the logic runs it (rtl/dq_adapt.sv and dq_vote.sv), on the lane sampled at fixed
 strobe and VREF codes with 1 mV rms Gaussian noise and 8 ps rms Gaussian strobe jitter on every sample. The
 logic sees four error samples a 200 MHz word (one every 2 UI, on clk0), a quarter of them on the chosen
-pattern, and a code change reaches the lane three words after the word whose votes moved it.
+pattern, and a code change reaches the lane three words after the word whose votes moved it. Each threshold DAC
+moves first-order to a new code with the time constants of its corner's settling decks, up or down, and a
+word's samples are taken 1 to 8 UI after its codes.
 
 These are the rules that the logic implements. The rows marked as changed differ from the first cut of
 rtl/dq_adapt.sv.
@@ -101,7 +104,7 @@ rtl/dq_adapt.sv.
 | start | dLev 64, h1 32, amplitude 32, pole 8 |
 | warm-up before the first vote | 13 words |
 | acquisition pattern | d(n) = 1 with d(n−1) = +1 and −1 in turn, changing every 16 words |
-| votes passed over after the error threshold changes | 3 words |
+| votes passed over after the error threshold changes | 3 words, so the first voted samples are taken 15 ns after the change (about 10.6 ns in the logic) |
 | acquisition votes | dLev e(n), h1 e(n) d(n−1); steps from 8 (dLev) and 4 (h1) codes, halved on each reversal, then blocks of 16 doubling to 64 votes on each reversal |
 | acquisition ends | at a pattern change when dLev and h1 both step by one code and have each stood still for two blocks or reversed twice at 64 votes; at the latest after 2,048 words (16,384 UI) |
 | tail pattern | d(n) = d(n−1) = 1 |
@@ -230,7 +233,7 @@ below 1e-12, with its ends interpolated in log10(rate). It is an estimate that a
 
 | Function | Arguments | Returns |
 |---|---|---|
-| `Lane(pad_rise, pad_fall, v_low, v_high, frontend_step, tail_codes, vref_v, attenuation, ..., pad_model, compression, threshold_gain, h1_offset_v, dlev_offset_v)` | responses as {"dt", "v"}; tables in seconds and volts; pad_model a `PadModel`; compression {"linear", "real"} | the lane |
+| `Lane(pad_rise, pad_fall, v_low, v_high, frontend_step, tail_codes, vref_v, attenuation, ..., pad_model, compression, threshold_gain, h1_offset_v, dlev_offset_v, threshold_tau_s)` | responses as {"dt", "v"}; tables in seconds and volts; pad_model a `PadModel`; compression {"linear", "real"}; threshold_tau_s {"h1", "err"} of {"up", "down"} in seconds, or None | the lane |
 | `Lane.from_blocks(pad, frontend_step, frontend, sumnode, slicer, strobe, offset_v, **terms)` | the characterisation dicts | the lane |
 | `lane.pad_waveform(bits, dt, idle)`, `lane.input_waveform(bits, vref_code, dt, idle)` | bits 0/1, the idle bit before them | (t, v) and (t, y) |
 | `lane.sample(bits, instant, vref_code, idle, jitter)` | instant after each bit's launch, s; jitter an offset per bit | y(n) |
