@@ -340,23 +340,24 @@ class Lane:
 
 
 class Threshold:
-    """A threshold DAC's output, which moves first-order towards each new code with the up or down time constant
-    of {"up": s, "down": s}, or takes it at once when that is None. It starts settled at its first code."""
+    """A threshold DAC's output, or an array of them, which moves first-order towards each new code with the up or
+    down time constant of {"up": s, "down": s}, or takes it at once when that is None. It starts settled at its
+    first code."""
 
     def __init__(self, tau_s=None):
         self.tau_s = tau_s
         self.level = None
 
     def follow(self, target, times, span):
-        """The levels at times (s) after the code for target was set, and the level span later kept."""
+        """The levels at times (s) after the code for target was set, on a last axis of the times, and the level
+        span later kept."""
+        target = np.asarray(target, dtype=float)
         times = np.asarray(times, dtype=float)
-        if self.tau_s is None or self.level is None or self.level == target:
-            self.level = target
-            return np.full(len(times), float(target))
-        tau = self.tau_s["up"] if target > self.level else self.tau_s["down"]
-        gap = self.level - target
+        level = target if self.tau_s is None or self.level is None else self.level
+        tau = np.where(target > level, self.tau_s["up"], self.tau_s["down"]) if self.tau_s else np.inf
+        gap = level - target
         self.level = target + gap * np.exp(-span / tau)
-        return target + gap * np.exp(-times / tau)
+        return target[..., None] + gap[..., None] * np.exp(-times / np.asarray(tau)[..., None])
 
 
 # DFE

@@ -1,5 +1,7 @@
 import numpy as np
 
+from model.lane_model import UI, WORD_UI, Threshold
+
 LANES = 8
 SLICERS = ("ep", "em", "op", "om", "err")
 TRIM_MID = 32
@@ -11,8 +13,7 @@ AMP_MAX = 63
 TERMINATION_ON_ERROR_V = 11e-3
 # Where each lane starts in a pattern, so that the lanes carry different data.
 LANE_STRIDE = 4099
-UI = 625e-12
-WORD_S = 8 * UI
+WORD_S = WORD_UI * UI
 # Bit b of a step is sampled (b + 1) UI after the codes that the step reads were set. With two steps of latency the
 # logic then captures an error sample 10.6 to 14.4 ns after it was taken, where the transistor lane's demultiplexer
 # words reach the logic 10.5 to 14.3 ns after theirs (ss_125C_1v71, schematic with the summing node extracted).
@@ -41,11 +42,11 @@ class BytePlant:
         self.err_step_v = float(tables["err_step_v"])
         if "threshold_tau_s" not in tables:
             raise ValueError("the case has no threshold_tau_s: write it again with scripts/write_logic_case.py")
-        self.tau_s = {name: tuple(float(tables["threshold_tau_s"][name][way]) for way in ("up", "down"))
-                      for name in ("h1", "err")}
-        if min(min(pair) for pair in self.tau_s.values()) <= 0:
-            raise ValueError(f"threshold time constants {self.tau_s} must be positive")
-        self.levels = {}                                              # each DAC's output by lane, volts
+        tau_s = {name: {way: float(tables["threshold_tau_s"][name][way]) for way in ("up", "down")}
+                 for name in ("h1", "err")}
+        if min(min(pair.values()) for pair in tau_s.values()) <= 0:
+            raise ValueError(f"threshold time constants {tau_s} must be positive")
+        self.dacs = {name: Threshold(tau) for name, tau in tau_s.items()}      # each lane's DAC outputs, volts
         self.tail_table = {int(pole): np.asarray(taps, dtype=float) for pole, taps in tables["tail_v"].items()}
         if any(len(taps) != TAIL_TAPS for taps in self.tail_table.values()):
             raise ValueError(f"the tail table must hold {TAIL_TAPS} taps a pole code")
@@ -163,17 +164,8 @@ class BytePlant:
         return self.last_settings
 
     def thresholds(self, targets):
-        """Each DAC's output at every bit of the step, [lane, bit], moving first-order from where it stood towards
-        its code with the time constant of the direction it moves in. The DACs start settled."""
-        found = {}
-        for name, target in targets.items():
-            level = self.levels.get(name, target)
-            up, down = self.tau_s[name]
-            tau = np.where(target > level, up, down)
-            gap = level - target
-            found[name] = target[:, None] + gap[:, None] * np.exp(-SAMPLE_S[None, :] / tau[:, None])
-            self.levels[name] = target + gap * np.exp(-WORD_S / tau)
-        return found
+        """Each DAC's output at every bit of the step, [lane, bit], as it settles on the codes."""
+        return {name: self.dacs[name].follow(target, SAMPLE_S, WORD_S) for name, target in targets.items()}
 
     def lane_settings(self, lane, trims, amp, pole, force):
         """One lane's settings, kept by its codes, because the adaptation changes one lane at a time. For local

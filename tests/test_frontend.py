@@ -99,6 +99,6 @@ def test_settling_deck_steps_each_copy_between_its_codes():
         assert (begin, end) == (start, target)
     assert {start for _, start, _ in frontend.settling_copies("err")} == {low, high}
     slicers = [line for line in deck.splitlines() if line.endswith(" slicer")]
-    assert len(slicers) == 2 and all(" clk0 " in line for line in slicers)
+    assert len(slicers) == 2 and all(" ck0 " in line for line in slicers)
     held = [line for line in frontend.settling_deck("h1").splitlines() if line.endswith(" slicer")]
     assert len(held) == 8 and all(line.split()[5] == "0" for line in held)

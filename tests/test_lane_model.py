@@ -463,6 +463,15 @@ def test_threshold_moves_first_order_with_the_time_constant_of_its_direction():
     assert list(at_once.follow(0.3, [1e-9], 5e-9)) == [0.3]
 
 
+def test_thresholds_of_several_dacs_move_each_in_its_own_direction():
+    dacs = model.Threshold({"up": 2e-9, "down": 8e-9})
+    dacs.follow(np.array([0.10, 0.02]), [0.0], 1e-9)
+    levels = dacs.follow(np.array([0.02, 0.10]), [2e-9, 8e-9], 8e-9)
+    assert levels[0] == pytest.approx(0.02 + 0.08 * np.exp([-0.25, -1.0]))
+    assert levels[1] == pytest.approx(0.10 - 0.08 * np.exp([-1.0, -4.0]))
+    assert dacs.level == pytest.approx([0.02 + 0.08 * np.exp(-1.0), 0.10 - 0.08 * np.exp(-4.0)])
+
+
 @pytest.mark.parametrize("tau, low, high", [(None, 18, 20), (4e-9, 18, 20), (48.6e-9, 30, 63)])
 def test_slow_error_threshold_trains_h1_high(tau, low, high):
     """h1 of 45 mV is 18.75 codes. A threshold that lags each pattern change still sits on the old side when the

@@ -1,6 +1,9 @@
-"""Static tables of the front end (termination, attenuator, VREF ladder, threshold DACs) at one corner."""
+"""Tables of the front end (termination, attenuator, VREF ladder, threshold DACs) at one corner, and the threshold
+DACs' settling."""
 
 import numpy as np
+
+from model.blocks import slicer
 
 TERMINATION_TARGET_OHM = 50.0
 
@@ -157,15 +160,6 @@ cw_y y vss 10f ; wire, est. (logic to the DAC)
 .ends code_buffer
 """
 
-# The error slicer's clock driver from a source with 40 ps edges, as the slicer benches have it.
-CLOCK_DRIVER = """\
-vck clksrc 0 pulse(0 {vdd} 0.2n 40p 40p 585p 1.25n)
-xca clka clksrc vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
-xcb clka clksrc 0 0 sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xcc clk0 clka vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.93 as=0.93 pd=6.98 ps=6.98
-xcd clk0 clka 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
-cw_clk0 clk0 0 10f ; wire, est.
-"""
 
 
 def settling_copies(name):
@@ -190,7 +184,9 @@ def settling_deck(name, window=SETTLING_WINDOW_S):
         "xrsum_n sum sum_n 0 sky130_fd_pr__res_high_po w=5.73 l=6.3", "",
     ]
     if name == "err":
-        lines += ["* CLOCK", CLOCK_DRIVER]
+        # the slicer benches' clock driver, from a source with 40 ps edges
+        lines += ["* CLOCK", "vgnd vss 0 0", "vck clksrc 0 pulse(0 {vdd} 0.2n 40p 40p 585p 1.25n)",
+                  slicer.CLOCK_DRIVER.format(k=0), "cw_ck0 ck0 0 10f ; wire, est."]
     lines += ["* DACS", CODE_BUFFER]
     for tag, start, target in settling_copies(name):
         codes = []
@@ -202,7 +198,7 @@ def settling_deck(name, window=SETTLING_WINDOW_S):
         codes += ["0"] * (7 - bits)
         lines.append(f"xdac_{tag} vdd 0 {' '.join(codes)} {tag}_p {tag}_n sum_p sum_n thr_dac step={step}")
         if name == "err":
-            lines += [f"xs_{tag} sum_p sum_n {tag}_p {tag}_n clk0 {tag}_o {tag}_ob vdd 0 0 0 0 0 0 vdd slicer",
+            lines += [f"xs_{tag} sum_p sum_n {tag}_p {tag}_n ck0 {tag}_o {tag}_ob vdd 0 0 0 0 0 0 vdd slicer",
                       f"cw_{tag}_o {tag}_o 0 8f ; wire, est. (dfe_select)"]
         else:
             for index, (plus, minus) in enumerate(((f"{tag}_p", f"{tag}_n"), (f"{tag}_n", f"{tag}_p")) * 2):

@@ -265,12 +265,13 @@ def test_error_threshold_crosses_the_input_after_its_time_constant():
 
 
 def test_error_threshold_takes_each_direction_own_time_constant():
-    plant = BytePlant(case(level_v=0.2), [0] * LANES)
-    plant.tau_s["err"] = (2e-9, 30e-9)
+    stated = case(level_v=0.2)
+    stated["plant"]["threshold_tau_s"]["err"] = {"up": 2e-9, "down": 30e-9}
+    plant = BytePlant(stated, [0] * LANES)
     targets = {"err": np.full(LANES, 0.24), "h1": np.zeros(LANES)}
     plant.thresholds(targets)
     falling = plant.thresholds(dict(targets, err=np.full(LANES, 0.16)))["err"][0]
-    plant.levels["err"] = np.full(LANES, 0.16)
+    plant.dacs["err"].level = np.full(LANES, 0.16)
     rising = plant.thresholds(dict(targets, err=np.full(LANES, 0.24)))["err"][0]
     times = (np.arange(8) + 1) * 625e-12
     assert falling == pytest.approx(0.16 + 0.08 * np.exp(-times / 30e-9))
