@@ -356,7 +356,9 @@ class Threshold:
         level = target if self.tau_s is None or self.level is None else self.level
         tau = np.where(target > level, self.tau_s["up"], self.tau_s["down"]) if self.tau_s else np.inf
         gap = level - target
-        self.level = target + gap * np.exp(-span / tau)
+        # A gap below a nanovolt is closed, so that a settled DAC stays exactly on its code.
+        left = gap * np.exp(-span / tau)
+        self.level = target + np.where(np.abs(left) < 1e-9, 0.0, left)
         return target[..., None] + gap[..., None] * np.exp(-times / np.asarray(tau)[..., None])
 
 

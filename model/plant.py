@@ -47,6 +47,7 @@ class BytePlant:
         if min(min(pair.values()) for pair in tau_s.values()) <= 0:
             raise ValueError(f"threshold time constants {tau_s} must be positive")
         self.dacs = {name: Threshold(tau) for name, tau in tau_s.items()}      # each lane's DAC outputs, volts
+        self.settled_on = self.settled_levels = None
         self.tail_table = {int(pole): np.asarray(taps, dtype=float) for pole, taps in tables["tail_v"].items()}
         if any(len(taps) != TAIL_TAPS for taps in self.tail_table.values()):
             raise ValueError(f"the tail table must hold {TAIL_TAPS} taps a pole code")
@@ -164,8 +165,16 @@ class BytePlant:
         return self.last_settings
 
     def thresholds(self, targets):
-        """Each DAC's output at every bit of the step, [lane, bit], as it settles on the codes."""
-        return {name: self.dacs[name].follow(target, SAMPLE_S, WORD_S) for name, target in targets.items()}
+        """Each DAC's output at every bit of the step as lists [lane][bit], as it settles on the codes. Once every
+        DAC sits on its code the same lists serve until the codes change."""
+        if targets is self.settled_on:
+            return self.settled_levels
+        levels = {name: self.dacs[name].follow(target, SAMPLE_S, WORD_S).tolist() for name, target in targets.items()}
+        settled = all(np.array_equal(self.dacs[name].level, target) for name, target in targets.items())
+        self.settled_on = targets if settled else None
+        self.settled_levels = {name: np.repeat(target[:, None], len(SAMPLE_S), axis=1).tolist()
+                               for name, target in targets.items()} if settled else None
+        return levels
 
     def lane_settings(self, lane, trims, amp, pole, force):
         """One lane's settings, kept by its codes, because the adaptation changes one lane at a time. For local
@@ -221,8 +230,7 @@ class BytePlant:
         previous = (self.ring[:, start - 1] > 0).tolist()
 
         even, odd, err, signs = [], [], [], []
-        for (bits, error, _), row, last, h1_row, err_row in zip(lanes, y_eq, previous, levels["h1"].tolist(),
-                                                               levels["err"].tolist()):
+        for (bits, error, _), row, last, h1_row, err_row in zip(lanes, y_eq, previous, levels["h1"], levels["err"]):
             even_word = odd_word = err_word = 0
             decided = []
             for value, (upper, lower, force_upper, force_lower, taps, clk0, clk180), h1, threshold in zip(

@@ -273,6 +273,10 @@ def test_error_threshold_takes_each_direction_own_time_constant():
     falling = plant.thresholds(dict(targets, err=np.full(LANES, 0.16)))["err"][0]
     plant.dacs["err"].level = np.full(LANES, 0.16)
     rising = plant.thresholds(dict(targets, err=np.full(LANES, 0.24)))["err"][0]
+    settled = dict(targets, err=np.full(LANES, 0.24))
+    for _ in range(100):
+        levels = plant.thresholds(settled)
+    assert plant.thresholds(settled) is levels and levels["err"][3] == [0.24] * 8
     times = (np.arange(8) + 1) * 625e-12
     assert falling == pytest.approx(0.16 + 0.08 * np.exp(-times / 30e-9))
     assert rising == pytest.approx(0.24 - 0.08 * np.exp(-times / 2e-9))
