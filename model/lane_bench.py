@@ -262,8 +262,7 @@ def main(bench):
     codes = chosen["codes"]
     bits = stimulus.prbs7(PATTERN_BITS)
     stop = lane_stop()
-    # The lane takes 16 to 17 CPU minutes at tt and at ss_n40C_1v71, and up to twice that in wall time on a
-    # loaded machine.
+    # The lane took 25 to 28 CPU minutes and 26 to 29 minutes of wall time a corner in the whole run of ad36bce.
     _, waves = sim.run("lane", lane_deck(bits, codes, stop), LANE_VECTORS, minutes=100)
     print(f"lane_cpu_s_per_bit = {sim.pool.cpu_s('lane.sp') / PATTERN_BITS:.4g}")
     time = waves["time"]
