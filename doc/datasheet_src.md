@@ -25,6 +25,11 @@ logic adapts dLev and h1, then the tail amplitude and pole by a sign-sign Steigl
 strobe receiver has a coarse tap chain and a fine trim on each phase, and the VREF and strobe codes come from the
 model's eye scan. The logic also runs ZQ calibration of the termination and the offset trim of all five slicers.
 
+The strobe must toggle continuously from the start of training for as long as the byte reads. The logic's read
+clock is divided from it, so the gearboxes, the adaptation and the PRBS checker stop with it, and the receiver's
+clock phase settles over the first cycles after the strobe starts. After the strobe has stopped, the host runs the
+codes and alignment phases again.
+
 The preamp, the tail DAC and the pole network form the summing node, which is drawn with the PDK's PCells and
 standard cells and simulated from its extracted netlist. The other blocks are hand-written SPICE subcircuits on
 the PDK's devices, simulated as schematics with estimated wire loads. The bit-by-bit model takes every block
@@ -166,6 +171,11 @@ notes (Front end, Strobe receiver, and Summing node: bias, preamp, tail DAC, tai
 | error threshold | 7 | x | 0 to 500 mV | 4 mV | dLev ± round(0.6 h1), computed by the logic | LINK[14:8] |
 | tail amplitude | 6 | a | realised h2 of 0 to 40 mV at the slicer input at the longest tau | one table for each pole code | sign-sign SM adaptation | DFE[21:16] |
 | tail pole | 4 | p | code 0 the shortest tau, 15 the longest | 15 % in tau | sign-sign SM adaptation | DFE[27:24] |
+
+The strobe codes hold only near the die temperature at which they were chosen. Nothing in the slice or the logic
+follows the strobe path's delay, which grows with temperature while the data path's hardly moves, and codes chosen
+at −40 °C fail at 125 °C at the slow corner. After the die temperature has moved, the host chooses and writes the
+strobe codes again and runs the alignment phase again.
 
 ## Results
 

@@ -115,6 +115,12 @@ nearer 128 is kept. The data slicers are forced through cal_force (ep, em, op, o
 trimmed at error code zero without a force. After each measurement one datapath visits the eight lanes in turn,
 a lane a pclk cycle, and writes each lane's next code into its working register and the slicer's trim.
 
+**Codes.** The host writes STROBE and VREF, and the logic passes them to the slices as written. The strobe
+codes hold only near the die temperature at which they were chosen, because nothing in the slice or the logic
+follows the strobe path's delay, which grows with temperature while the data path's hardly moves. Codes chosen at
+−40 °C fail at 125 °C at the slow corner. After the die temperature has moved, the host chooses and writes them
+again and runs the alignment phase again.
+
 **Alignment.** The dividers may start in either phase, each lane's even and odd words may pair in either order,
 and the word clock adds its own phase, so the logic tries both interleaving orders and all 16 slips of a 32-bit
 window. Each candidate is compared on the registered word, and after a change of candidate the next word (two
