@@ -34,8 +34,8 @@ the kit's stock OpenROAD flow on sky130hd and times the routed block at the slow
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of commit 41880cd (`signoff run` on each
-configuration; 45.6 minutes of wall time and 231 CPU minutes on eight cores, exit 0). The summing node is drawn,
+The figures below come from one whole `.ci/run` on a clean clone of commit 81e53f2 (`signoff run` on each
+configuration; 39.5 minutes of wall time and 206.5 CPU minutes on eight cores, exit 0). The summing node is drawn,
 and every bench that lists it simulates the netlist extracted from its layout (capacitance only); the other
 blocks of the lane are schematic with estimated wire loads. signoff's table calls the lane rows "met on the
 schematic" for that reason. The logic rows come from the routed block with extracted parasitics, and the tail
@@ -45,31 +45,32 @@ the same run.
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, transistor lane | 0 | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | 0 of 136 bits | met |
-| Eye height at the slicer input, selected branch | at least 100 mV (slow) | 286.5 mV | 264.9 mV | 382.3 mV | 275.1 mV | met |
-| Eye width there | at least 0.40 UI (slow) | 0.96 UI | 0.96 UI | 0.84 UI | 0.93 UI | met |
-| Receiver energy, termination excluded | at most 16 pJ/bit (tt) | 8.86 pJ/bit | 7.70 pJ/bit | 7.25 pJ/bit | 10.17 pJ/bit | met |
-| Model against transistors, eye height | at most 20 % | 8.7 % | 3.4 % | 5.7 % | 15.9 % | met; the review's 10 % is missed at ff |
-| Tail adaptation from mid-codes, model | at most 65,536 UI | 42,184 UI | 45,138 UI | 43,434 UI | 50,592 UI | met |
-| Timing margin at an estimated 1e-12, model (stretch) | at least 0.25 UI | 0.82 UI | 0.80 UI | 0.78 UI | 0.81 UI | met |
+| Eye height at the slicer input, selected branch | at least 100 mV (slow) | 287.4 mV | 264.0 mV | 386.9 mV | 276.6 mV | met |
+| Eye width there | at least 0.40 UI (slow) | 0.96 UI | 0.96 UI | 0.85 UI | 0.93 UI | met |
+| Receiver energy, termination excluded | at most 16 pJ/bit (tt) | 10.19 pJ/bit | 8.82 pJ/bit | 8.45 pJ/bit | 12.16 pJ/bit | met |
+| Model against transistors, eye height | at most 20 % | 8.5 % | 3.5 % | 5.5 % | 15.3 % | met; the review's 10 % is missed at ff |
+| Tail adaptation from mid-codes, model | at most 65,536 UI | 42,704 UI | 38,962 UI | 44,756 UI | 51,772 UI | met |
+| Timing margin at an estimated 1e-12, model (stretch) | at least 0.25 UI | 0.82 UI | 0.80 UI | 0.79 UI | 0.81 UI | met |
 | Termination after ZQ calibration | 45 to 55 ohm | 47.7 ohm | 48.4 ohm | 46.8 ohm | 48.1 ohm | met |
 | Pad return loss, 10 to 800 MHz, termination on | at most -18 dB | -25.1 dB | -25.0 dB | -23.7 dB | -24.7 dB | met |
-| Slicer offset after trim, worst of five, 20 mismatch samples | at most 12 mV | 3.5 mV | | | | met (untrimmed 7.0 to 49.1 mV) |
+| Slicer offset after trim, worst of five, 20 mismatch samples | at most 12 mV | 3.5 mV | | | | met (untrimmed 10.0 to 37.0 mV) |
 | Logic bench failures (RTL, once) | 0 | 0 of 23 cases and the reset test | | | | met |
 | Summing node gain at 800 MHz, five slicers as load | at least 1.36 V/V | 2.05 | 1.85 | 2.46 | 2.14 | met (SIGNOFF PASS) |
 | Realised h2 at the longest pole, full amplitude (our row, DR-5) | at least 40 mV | 107.5 mV | 45.9 mV | 64.4 mV | 142.6 mV | met |
+| Eye height at the slicers' instants with the adapted h1 and the threshold DACs' settling (our row, S-1) | at least 100 mV (slow) | 268.6 mV | 250.0 mV | 348.1 mV | 257.3 mV | met |
 | Route violations of the routed logic | 0 | 0 | | | | met |
 | Setup slack of the routed logic, ss_100C_1v60 and ff_n40C_1v95 | at least 0 | -0.145 ns at ss, +0.263 ns at ff | | | | missed (pending) |
 | Hold slack of the routed logic, ss_100C_1v60 and ff_n40C_1v95 | at least 0 | -0.371 ns at ss, +0.106 ns at ff | | | | missed (pending) |
 
 The lanes took their codes from the logic, which ran its whole sequence under cocotb on Verilator around each
-corner's own model: termination codes 26, 37, 34 and 17, h1 13, 14, 10 and 14, amplitude 5, 8, 1 and 6, pole
-13, 0, 5 and 14, and trim code 32 on every slicer of the mismatch-free schematic, with VREF and the strobe codes
-from the model's eye scan. The transistor eye centre lies 0.004, 0.008, 0.136 and 0.012 UI from the model's
+corner's own model: termination codes 26, 37, 34 and 17, h1 13, 14, 9 and 14, amplitude 5, 8, 1 and 6, pole
+12, 0, 3 and 14, and trim code 32 on every slicer of the mismatch-free schematic, with VREF and the strobe codes
+from the model's eye scan. The transistor eye centre lies 0.012, 0.008, 0.132 and 0.016 UI from the model's
 sampling instant (DR-8 asks 0.05 UI, missed at ss_n40C_1v71), and the model's pad eye 0.35, 0.19, 0.32 and
-0.25 % from the transistors' (DR-9 asks 3 %). Each bench characterised its own corner, in 444 to 634 CPU s, and
-the transistor lane took 7.0 to 8.6 CPU s a bit.
+0.25 % from the transistors' (DR-9 asks 3 %). Each bench characterised its own corner, in 400 to 566 CPU s,
+and the transistor lane took 6.3 to 7.4 CPU s a bit.
 
-The routed logic (bench flow: ORFS on sky130hd, 15,740 cells, 171,391 um2, no route violations, 32 CPU minutes
+The routed logic (bench flow: ORFS on sky130hd, 15,740 cells, 171,391 um2, no route violations, 28 CPU minutes
 on two threads) misses its setup slack by 0.145 ns at ss_100C_1v60 on the pole regressor's weighted sum, and
 its hold slack by 0.371 ns on the forwarded words: every rd_word bit leaves too early against word_clk on the
 hold side. The flow cannot judge that pair itself, since a two-corner session mixes a forwarded clock's
