@@ -11,6 +11,8 @@ system time.
 | clean clone of 213e358, eight cores | 103.5 min | 572 min | exit 2: bench logic passed its 15-minute time-out, so logic_bench had no value and the logic fault no catch |
 | clean clone of 41880cd, eight cores, empty HOME, CI=true | 45.6 min | 231 min | exit 0: sumnode SIGNOFF PASS, lane and crossed SIGNOFF OPEN (only pending items fail) |
 | clean clone of 4e5c20c, the same way, nothing else running | 44.5 min | 234 min | exit 0, the same verdicts and every row's figure the same as in the run of 41880cd |
+| clean clone of ad36bce (threshold DACs of 2 kohm into 1 pF), eight cores, empty HOME | 79.4 min | 395 min | exit 0, the same verdicts; the machine was slower that day, when the lane bench of 9e6022b took 605 CPU s to characterise ss_125C_1v71 against 465 in its whole run |
+| clean clone of 81e53f2 (the same cells), eight cores, empty HOME, nothing else running | 39.5 min | 206.5 min | exit 0, the same verdicts; characterisation 400 to 566 CPU s a corner, lane transient 6.3 to 7.4 CPU s a bit, flow 27.7 CPU minutes |
 
 The run of 41880cd was timed by `/usr/bin/time -v bash .ci/run`. A `signoff sim` of the lane bench at
 tt_025C_1v80 ran beside its first 18 minutes and a model bench at tt_025C_1v80 beside its last few, so its wall
@@ -51,8 +53,8 @@ a corner), the flow (153 minutes) and the offset bench (42 minutes).
 
 ## Open
 
-The runs miss 200 CPU minutes by 31 to 34, and meet 45 minutes of wall time with half a minute to spare when
-the machine is quiet. The lane transient
+The run of 81e53f2 misses 200 CPU minutes by 6.5 and meets 45 minutes of wall time. The same cells in the run of
+ad36bce missed both by far, so the margin depends on the machine's speed on the day. The lane transient
 (about 70 CPU minutes for four corners) is the largest item left, then the characterisation run twice a corner
 (about 70 CPU minutes for eight runs against 40 at 300 s each), whose strobe path deck carries the receiver with
 its real clock loads. The flow starts 24 to 26 minutes into the run, after every bench with corners has started,
