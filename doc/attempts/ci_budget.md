@@ -54,8 +54,8 @@ a corner), the flow (153 minutes) and the offset bench (42 minutes).
 ## Open
 
 The run of 81e53f2 misses 200 CPU minutes by 6.5 and meets 45 minutes of wall time. The same cells in the run of
-ad36bce missed both by far, so the margin depends on the machine's speed on the day. The lane transient
-(about 70 CPU minutes for four corners) is the largest item left, then the characterisation run twice a corner
+ad36bce missed both by far, so the margin depends on the machine's speed on the day. In the run of 41880cd the
+lane transient (about 70 CPU minutes for four corners) was the largest item, then the characterisation run twice a corner
 (about 70 CPU minutes for eight runs against 40 at 300 s each), whose strobe path deck carries the receiver with
 its real clock loads. The flow starts 24 to 26 minutes into the run, after every bench with corners has started,
 and takes 18 to 19 minutes on two threads, so it sets the wall time; the machine is nearly idle meanwhile.
